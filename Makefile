@@ -1,0 +1,46 @@
+# sram16x16 build
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+export PDK := ihp-sg13g2
+
+LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAF_CELLS)))
+DECKS := pattern_full pattern read cycles trim_step standby lowcm
+
+.PHONY: all netlists check-decks test signoff typical clean
+
+all: netlists check-sequencer check-decks
+
+include rtl/Makefile.inc
+
+# Netlist the leaf schematics
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc xschem/netlist.sh
+	xschem/netlist.sh $*
+
+# Compare the committed decks with fresh ones
+check-decks:
+	@mkdir -p build/decks
+	$(PYTHON) benches/make_decks.py --out build/decks $(DECKS)
+	@for deck in $(DECKS); do \
+		diff -q benches/$$deck.sp build/decks/$$deck.sp >/dev/null \
+		|| { echo "check-decks: benches/$$deck.sp is stale, run benches/make_decks.py"; exit 1; }; \
+	done
+	@echo "check-decks: committed decks match benches/make_decks.py"
+
+# Python tests
+test:
+	$(PYTHON) -m pytest
+
+# Whole sign-off of the macro
+signoff: all
+	$(SIGNOFF) run signoff/sram16x16.toml
+
+# Typical write and read of the whole macro
+typical: all
+	$(SIGNOFF) sim signoff/sram16x16.toml pattern --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,540 @@
+#!/usr/bin/env python3
+"""Macro bench decks"""
+
+import argparse
+import pathlib
+import sys
+
+PERIOD_NS = 20.0
+FIRST_EDGE_NS = 10.0
+EDGE_NS = 0.1
+STROBE_NS = 4.0
+RESET_RELEASE_NS = 5.0
+CRITICAL_COLUMN = 15
+
+# Estimated column loads of the reduced circuit: charge into one column slice at tt
+# when each port swings 0 to 1.2 V (wire load included), times the 15 columns left out.
+COLUMN_LOAD_FF = {"WL": 1.50, "PRE_N": 4.25, "WEN": 8.15, "SAE": 10.20, "SAE_N": 5.63}
+MISSING_COLUMNS = 15
+
+BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer", "sram16x16"]
+REDUCED_BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer"]
+
+OPTIONS = ".option method=gear reltol=1e-3"
+
+# Steps above 30 ps let the NAND3 stage settle on the wrong side in the macro, so
+# every deck that reads caps the step there.
+READ_STEP_NS = 0.03
+
+
+class Cycle:
+    def __init__(self, kind, address=0, data=0, trim=None):
+        if kind not in ("write", "read", "idle"):
+            raise ValueError(f"unknown cycle kind {kind!r}")
+        if not 0 <= address < 16:
+            raise ValueError(f"address {address} outside 0..15")
+        if not 0 <= data < 1 << 16:
+            raise ValueError(f"data {data:#x} is not a 16-bit word")
+        self.kind = kind
+        self.address = address
+        self.data = data
+        self.trim = trim
+
+
+def edge(index):
+    return FIRST_EDGE_NS + index * PERIOD_NS
+
+
+def pwl(levels):
+    """Levels is a list of (time_ns, volts_expression); ramps take EDGE_NS."""
+    points = ["0 0"]
+    last = "0"
+    for time_ns, level in levels:
+        if level == last:
+            continue
+        points.append(f"{time_ns:.3f}n {{{last}}}")
+        points.append(f"{time_ns + EDGE_NS:.3f}n {{{level}}}")
+        last = level
+    return "pwl(" + " ".join(points) + ")"
+
+
+def input_levels(cycles, value_of):
+    """Inputs change at the falling edge before the cycle that samples them."""
+    levels = []
+    for index, cycle in enumerate(cycles):
+        change = max(edge(index) - PERIOD_NS / 2, 1.0)
+        levels.append((change, "vdd" if value_of(cycle) else "0"))
+    return levels
+
+
+def header(title, blocks):
+    lines = [title]
+    for block in blocks:
+        lines.append(f".include $ROOT/spice/{block}.spice")
+    lines += [".include $ROOT/trim/codes.spice", ""]
+    return lines
+
+
+def supplies():
+    return [
+        "* supplies: macro, and drivers with loads",
+        "VDD vdd 0 {vdd}",
+        "VIO vddio 0 {vdd}",
+        "",
+    ]
+
+
+def storage_states(prefix, columns):
+    """A transient from rest leaves symmetric latches balanced, so set every cell and Q latch."""
+    lines = ["* storage nodes start as a checkerboard, Q latches low"]
+    for column in columns:
+        for row in range(16):
+            high = (row + column) % 2
+            cell = f"{prefix}xcol{column}.xcell{row}"
+            lines.append(f".ic v({cell}.q)={{{high}*vdd}} v({cell}.qb)={{{1 - high}*vdd}}")
+        lines.append(f".ic v({prefix}xcol{column}.xsa.ql)=0 v({prefix}xcol{column}.xsa.qb)={{vdd}}")
+    lines.append("")
+    return lines
+
+
+def clock_and_reset(cycles_total):
+    stop = edge(cycles_total) + 1.0
+    return [
+        "* clock through a kit buffer, 100 ps edges",
+        f"VCLK clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - EDGE_NS / 2:.3f}n "
+        f"{EDGE_NS}n {EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS:.3f}n {PERIOD_NS}n)",
+        "XBCLK clk clk_src vddio 0 sg13g2_buf_4",
+        f"VRST rst_src 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + EDGE_NS}n {{vdd}})",
+        "XBRST rst_n rst_src vddio 0 sg13g2_buf_1",
+        "",
+    ], stop
+
+
+def driven_inputs(cycles):
+    lines = ["* control, address and data through kit buffers"]
+
+    def add(name, levels):
+        lines.append(f"V{name.upper()} {name}_src 0 {pwl(levels)}")
+        lines.append(f"XB{name.upper()} {name} {name}_src vddio 0 sg13g2_buf_1")
+
+    add("en", input_levels(cycles, lambda c: c.kind != "idle"))
+    add("we", input_levels(cycles, lambda c: c.kind == "write"))
+    for bit in range(4):
+        add(f"a{bit}", input_levels(cycles, lambda c, b=bit: (c.address >> b) & 1))
+    for bit in range(16):
+        add(f"d{bit}", input_levels(cycles, lambda c, b=bit: (c.data >> b) & 1))
+    lines.append("")
+    return lines
+
+
+def trim_inputs(cycles):
+    lines = ["* trim pins, from the committed table unless a cycle sets its own code"]
+    for bit in range(3):
+        if all(c.trim is None for c in cycles):
+            lines.append(f"VTRIM{bit} trim{bit}_src 0 {{trim_bit{bit}*vdd}}")
+        else:
+            code = 0
+            levels = []
+            for index, cycle in enumerate(cycles):
+                if cycle.trim is not None:
+                    code = cycle.trim
+                levels.append((max(edge(index) - PERIOD_NS / 2, 1.0), "vdd" if (code >> bit) & 1 else "0"))
+            lines.append(f"VTRIM{bit} trim{bit}_src 0 {pwl(levels)}")
+        lines.append(f"XBTRIM{bit} trim{bit} trim{bit}_src vddio 0 sg13g2_buf_1")
+    lines.append("")
+    return lines
+
+
+def macro_instance():
+    pins = ["clk", "rst_n", "en", "we"]
+    pins += [f"a{b}" for b in range(3, -1, -1)]
+    pins += [f"d{b}" for b in range(15, -1, -1)]
+    pins += ["trim2", "trim1", "trim0"]
+    pins += [f"q{b}" for b in range(15, -1, -1)]
+    lines = ["* macro, its own supply", "XDUT " + " ".join(pins) + " vdd 0 sram16x16", ""]
+    lines += ["* Q loads: a kit buffer input and 10 fF each"]
+    for bit in range(16):
+        lines.append(f"XLQ{bit} qload{bit} q{bit} vddio 0 sg13g2_buf_1")
+        lines.append(f"CLQ{bit} q{bit} 0 10f")
+    lines.append("")
+    return lines
+
+
+def reduced_instance():
+    """Critical row and column as transistors, the other 15 columns as loads."""
+    address = " ".join(f"a{b}" for b in range(3, -1, -1))
+    data = " ".join(f"d{b}" for b in range(15, -1, -1))
+    a_q = " ".join(f"xdut_a_q{b}" for b in range(3, -1, -1))
+    d_q = " ".join(f"xdut_d_q{b}" for b in range(15, -1, -1))
+    wordlines = " ".join(f"wl{r}" for r in range(16))
+    c = CRITICAL_COLUMN
+    lines = [
+        "* critical column and the shared periphery as transistors",
+        f"XSEQ clk rst_n en we {address} {data} sae pre_n wl_en rd wen {a_q} {d_q} vdd 0 sequencer",
+        f"XDEC {a_q} wl_en sae {wordlines} vdd 0 row_decoder",
+        "XSG rd pre_n trim2 trim1 trim0 sae sae_n vdd 0 sae_gen",
+        f"XCOL{c} {wordlines} pre_n wen xdut_d_q{c} sae sae_n q{c} bl{c} blb{c} vdd 0 colslice",
+        "",
+        "* the other 15 columns as loads",
+    ]
+    for row in range(16):
+        lines.append(f"XCLWL{row} wl{row} 0 cparasitic c={COLUMN_LOAD_FF['WL'] * MISSING_COLUMNS:.2f}f")
+    for net, key in [("pre_n", "PRE_N"), ("wen", "WEN"), ("sae", "SAE"), ("sae_n", "SAE_N")]:
+        lines.append(f"XCL{key} {net} 0 cparasitic c={COLUMN_LOAD_FF[key] * MISSING_COLUMNS:.1f}f")
+    lines += ["", f"* Q load of column {c}",
+              f"XLQ{c} qload{c} q{c} vddio 0 sg13g2_buf_1", f"CLQ{c} q{c} 0 10f", ""]
+    return lines
+
+
+def bit_checks(checks, vector):
+    """Each check is (time_ns, bit, expected); counts bits right at their strobe."""
+    lines = [f"let {vector} = 0"]
+    for index, (time_ns, bit, expected) in enumerate(checks):
+        name = f"qs{index}"
+        lines.append(f"meas tran {name} find v(q{bit}) at={time_ns:.3f}n")
+        if expected:
+            lines.append(f"if {name} > 0.8*vddnow")
+        else:
+            lines.append(f"if {name} < 0.2*vddnow")
+        lines.append(f"  let {vector} = {vector} + 1")
+        lines.append("end")
+    return lines
+
+
+def read_checks(cycles, bits=range(16)):
+    checks = []
+    for index, cycle in enumerate(cycles):
+        if cycle.kind == "read":
+            for bit in bits:
+                checks.append((edge(index) + STROBE_NS, bit, (cycle.data >> bit) & 1))
+    return checks
+
+
+def tran(stop_ns, step_ns):
+    return [OPTIONS, f".tran {step_ns}n {stop_ns:.1f}n uic", ""]
+
+
+def deck_full(title, cycles, saves, control, step_ns=READ_STEP_NS):
+    lines = header(title, BLOCKS) + supplies()
+    clock, stop = clock_and_reset(len(cycles))
+    lines += clock + driven_inputs(cycles) + trim_inputs(cycles) + macro_instance()
+    lines += storage_states("xdut.", range(16))
+    lines += [".save " + " ".join(saves)] + tran(stop, step_ns)
+    lines += [".control", "run", "meas tran vddnow find v(vdd) at=2n", "let half = 0.5*vddnow"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck_reduced(title, cycles, saves, control, step_ns=READ_STEP_NS):
+    lines = header(title, REDUCED_BLOCKS) + supplies()
+    clock, stop = clock_and_reset(len(cycles))
+    lines += clock + driven_inputs(cycles) + trim_inputs(cycles) + reduced_instance()
+    lines += storage_states("", [CRITICAL_COLUMN])
+    lines += [".save " + " ".join(saves)] + tran(stop, step_ns)
+    lines += [".control", "run", "meas tran vddnow find v(vdd) at=2n", "let half = 0.5*vddnow"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def word_code(address):
+    """A distinct, address-coded word: address and its complement in alternate nibbles."""
+    inverse = ~address & 0xF
+    return (address << 12) | (inverse << 8) | (address << 4) | inverse
+
+
+def pattern_full():
+    cycles = [Cycle("write", w, word_code(w)) for w in range(16)]
+    cycles += [Cycle("read", w, word_code(w)) for w in range(16)]
+    control = bit_checks(read_checks(cycles), "bits_correct") + ["print bits_correct"]
+    saves = [f"v(q{b})" for b in range(16)] + ["v(vdd)"]
+    return deck_full("pattern_full bench (written by benches/make_decks.py)", cycles, saves, control)
+
+
+PATTERN_WORD = 0xA5C3
+
+
+def pattern():
+    data = PATTERN_WORD
+    inverse = ~data & 0xFFFF
+    cycles = [Cycle("write", 0, data)]
+    cycles += [Cycle("write", w, inverse) for w in (1, 2, 4, 8, 15)]
+    cycles += [Cycle("read", 0, data), Cycle("write", 1, inverse), Cycle("read", 15, inverse)]
+    control = bit_checks(read_checks(cycles), "bits_correct") + ["print bits_correct"]
+
+    # Q must still hold word 0 at the end of the write that follows its read
+    hold_index = 7
+    hold_checks = [(edge(hold_index) + PERIOD_NS - 1.0, b, (data >> b) & 1) for b in range(16)]
+    control += bit_checks(hold_checks, "q_kept_bits") + ["print q_kept_bits"]
+    saves = [f"v(q{b})" for b in range(16)] + ["v(vdd)"]
+    return deck_full("pattern bench (written by benches/make_decks.py)", cycles, saves, control)
+
+
+READ_WORD = 0x5AC3
+
+
+def read():
+    c = CRITICAL_COLUMN
+    data = READ_WORD
+    inverse = ~data & 0xFFFF
+    cycles = [
+        Cycle("write", 15, data),
+        Cycle("write", 0, inverse),
+        Cycle("read", 0, inverse),
+        Cycle("read", 15, data),
+        Cycle("read", 15, data),
+        Cycle("read", 0, inverse),
+    ]
+    access, repeat, back = 3, 4, 5
+    t_access = edge(access)
+    t_repeat = edge(repeat)
+    t_back = edge(back)
+    far = "xdut.wl15"
+    control = bit_checks(read_checks(cycles), "read_bits_correct") + ["print read_bits_correct"]
+
+    # access time: clock pin to the last Q bit, every bit toggles in this read
+    control += [f"meas tran tclk when v(clk)=$&half rise=1 from={t_access - 1:.3f}n"]
+    control += ["let access_s = 0"]
+    for bit in range(16):
+        control += [
+            f"meas tran tq{bit} when v(q{bit})=$&half cross=1 from={t_access:.3f}n to={t_access + PERIOD_NS / 2:.3f}n",
+            f"if tq{bit} - tclk > access_s",
+            f"  let access_s = tq{bit} - tclk",
+            "end",
+        ]
+    control += ["let access_ns = access_s*1e9", "print access_ns"]
+
+    # sense enable against the far wordline
+    control += [
+        f"meas tran tsae when v(xdut.sae)=$&half rise=1 from={t_access:.3f}n",
+        f"meas tran twl_rise when v({far})=$&half rise=1 from={t_access:.3f}n",
+        f"meas tran twl_fall when v({far})=$&half fall=1 from={t_access:.3f}n",
+        "let sae_to_wl_ps = (twl_fall - tsae)*1e12",
+        "let wl_to_sae_ps = (tsae - twl_rise)*1e12",
+        "print sae_to_wl_ps wl_to_sae_ps",
+        f"meas tran bl_min min v(xdut.bl{c}) from={t_access:.3f}n to={t_access + PERIOD_NS / 2:.3f}n",
+        f"meas tran blb_min min v(xdut.blb{c}) from={t_access:.3f}n to={t_access + PERIOD_NS / 2:.3f}n",
+        "let min_bitline_v = bl_min",
+        "if blb_min < bl_min",
+        "  let min_bitline_v = blb_min",
+        "end",
+        "print min_bitline_v",
+    ]
+
+    # read energy of one cycle from the macro supply
+    control += [
+        f"meas tran charge integ i(VDD) from={t_access:.3f}n to={t_access + PERIOD_NS:.3f}n",
+        "let energy_pj = -charge*vddnow*1e12",
+        "print energy_pj",
+    ]
+
+    # deselected wordline peaks when 0000 and 1111 alternate with opposite data
+    control += [
+        f"meas tran peak0 max v(xdut.wl0) from={t_access:.3f}n to={t_access + PERIOD_NS:.3f}n",
+        f"meas tran peak15 max v(xdut.wl15) from={t_back:.3f}n to={t_back + PERIOD_NS:.3f}n",
+        "let wl_glitch_v = peak0",
+        "if peak15 > peak0",
+        "  let wl_glitch_v = peak15",
+        "end",
+        "print wl_glitch_v",
+    ]
+
+    # same data read twice: no Q bit may cross mid-rail
+    control += ["let q_glitches = 0"]
+    for bit in range(16):
+        expected = (data >> bit) & 1
+        kind = "min" if expected else "max"
+        test = f"qx{bit} < 0.5*vddnow" if expected else f"qx{bit} > 0.5*vddnow"
+        control += [
+            f"meas tran qx{bit} {kind} v(q{bit}) from={t_repeat:.3f}n to={t_repeat + PERIOD_NS:.3f}n",
+            f"if {test}",
+            "  let q_glitches = q_glitches + 1",
+            "end",
+        ]
+    control += ["print q_glitches"]
+
+    # waveforms for the split measurement
+    control += [f"write read.raw v(xdut.bl{c}) v(xdut.blb{c}) v(xdut.sae)"]
+    saves = [f"v(q{b})" for b in range(16)] + [
+        "v(vdd)", "v(clk)", "vdd#branch", "v(xdut.sae)", "v(xdut.wl0)", "v(xdut.wl15)",
+        f"v(xdut.bl{c})", f"v(xdut.blb{c})",
+    ]
+    return deck_full("read bench (written by benches/make_decks.py)", cycles, saves, control)
+
+
+def cycles_bench():
+    c = CRITICAL_COLUMN
+    cycles = []
+    for iteration in range(20):
+        value = 0xFFFF if iteration % 2 == 0 else 0x0000
+        cycles += [
+            Cycle("write", 15, value),
+            Cycle("write", 14, ~value & 0xFFFF),
+            Cycle("read", 15, value),
+            Cycle("read", 14, ~value & 0xFFFF),
+        ]
+
+    # an iteration counts only when both of its reads are right
+    control = ["let reads_correct = 0"]
+    for iteration in range(20):
+        first = iteration * 4 + 2
+        both = []
+        for index in (first, first + 1):
+            expected = (cycles[index].data >> c) & 1
+            name = f"qr{index}"
+            control.append(f"meas tran {name} find v(q{c}) at={edge(index) + STROBE_NS:.3f}n")
+            both.append(f"{name} > 0.8*vddnow" if expected else f"{name} < 0.2*vddnow")
+        control += [f"if ({both[0]}) & ({both[1]})", "  let reads_correct = reads_correct + 1", "end"]
+    control += ["print reads_correct"]
+    saves = [f"v(q{c})", "v(vdd)"]
+    return deck_reduced("cycles bench (written by benches/make_decks.py)", cycles, saves, control)
+
+
+def trim_step():
+    c = CRITICAL_COLUMN
+    cycles = [Cycle("write", 15, 0x0000), Cycle("write", 14, 0xFFFF)]
+    for code in range(8):
+        cycles.append(Cycle("read", 15, 0x0000, trim=code))
+    cycles[0].trim = 0
+    control = []
+    for code in range(8):
+        index = 2 + code
+        control += [
+            f"meas tran tsae{code} when v(sae)=$&half rise=1 from={edge(index):.3f}n",
+            f"meas tran twl{code} when v(wl15)=$&half rise=1 from={edge(index):.3f}n",
+            f"let window{code}_ps = (tsae{code} - twl{code})*1e12",
+            f"print window{code}_ps",
+            f"meas tran bl{code} find v(bl{c}) at=$&tsae{code}",
+            f"meas tran blb{code} find v(blb{c}) at=$&tsae{code}",
+            f"let split{code} = (blb{code} - bl{code})*1e3",
+            f"print split{code}",
+        ]
+    control += ["let min_step_mv = 1e6", "let max_step_mv = -1e6"]
+    for code in range(1, 8):
+        control += [
+            f"let step = split{code} - split{code - 1}",
+            "if step < min_step_mv",
+            "  let min_step_mv = step",
+            "end",
+            "if step > max_step_mv",
+            "  let max_step_mv = step",
+            "end",
+        ]
+    control += ["print min_step_mv max_step_mv"]
+    saves = [f"v(bl{c})", f"v(blb{c})", "v(sae)", "v(vdd)", "v(wl15)", "v(xsg.rbl)", "v(xsg.dwl)", "v(pre_n)", "v(rd)", "v(xsg.trim0_n)"]
+    return deck_reduced("trim_step bench (written by benches/make_decks.py)", cycles, saves, control)
+
+
+def standby():
+    lines = header("standby bench (written by benches/make_decks.py)", []) + [
+        "* 256 bitcells and 16 precharge blocks, idle: wordlines low, precharge on",
+        "VDD vdd 0 {vdd}",
+        "VPRE pre_n 0 0",
+    ]
+    for column in range(16):
+        lines.append(f"XPRE{column} bl{column} blb{column} pre_n vdd precharge")
+        for row in range(16):
+            lines.append(f"XCELL{row}_{column} bl{column} blb{column} 0 vdd 0 bitcell")
+    lines.append("")
+    lines.append("* storage nodes start as a checkerboard")
+    for column in range(16):
+        for row in range(16):
+            high = (row + column) % 2
+            cell = f"xcell{row}_{column}"
+            lines.append(f".ic v({cell}.q)={{{high}*vdd}} v({cell}.qb)={{{1 - high}*vdd}}")
+    lines += [
+        "",
+        "* Take the idle current from a transient, after the start has settled.",
+        OPTIONS,
+        ".tran 1n 60n uic",
+        ".save vdd#branch",
+        ".control",
+        "run",
+        "meas tran idle avg i(VDD) from=40n to=60n",
+        "let current_ua = -idle*1e6",
+        "print current_ua",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+LOW_COMMON_MODES = (0.3, 0.45, 0.6)
+LOW_CM_SPLIT = 0.075
+
+
+def lowcm():
+    """Slice reads at low common mode through the real PRE_N and SAE sequence."""
+    cases = [(vcm, sign) for vcm in LOW_COMMON_MODES for sign in (1, -1)]
+    lines = header("lowcm bench (written by benches/make_decks.py)", ["colslice", "sae_gen"]) + [
+        "* supplies: macro, and drivers with loads",
+        "VDD vdd 0 {vdd}",
+        "VIO vddio 0 {vdd}",
+        "",
+    ]
+    lines += [
+        "* read enable and precharge return from kit buffers, as the sequencer gives them",
+        f"VRD rd_src 0 pwl(0 0 1n 0 {1 + EDGE_NS}n {{vdd}} 5n {{vdd}} {5 + EDGE_NS}n 0)",
+        "XBRD rd rd_src vddio 0 sg13g2_buf_1",
+        f"VPRE pre_src 0 pwl(0 {{vdd}} 10n {{vdd}} {10 + EDGE_NS}n 0)",
+        "XBPRE pre_n pre_src vdd 0 sg13g2_buf_8",
+        "XSG rd pre_n 0 0 0 sae sae_n vdd 0 sae_gen",
+        "",
+        "* slices and replica, set at the start with the precharge off",
+    ]
+    zeros = " ".join("0" for _ in range(16))
+    ics = []
+    for index, (vcm, sign) in enumerate(cases):
+        lines.append(f"XCOL{index} {zeros} pre_n 0 0 sae sae_n q{index} bl{index} blb{index} vdd 0 colslice")
+        lines.append(f"XLQ{index} qload{index} q{index} vddio 0 sg13g2_buf_1")
+        lines.append(f"CLQ{index} q{index} 0 10f")
+        high = vcm + sign * LOW_CM_SPLIT / 2
+        low = vcm - sign * LOW_CM_SPLIT / 2
+        # start each latch on the wrong side, so a stage that does not decide is seen
+        start_q = 0 if sign > 0 else 1
+        ics.append(f".ic v(bl{index})={high:.4f} v(blb{index})={low:.4f} "
+                   f"v(xcol{index}.xsa.ql)={{{start_q}*vdd}} v(xcol{index}.xsa.qb)={{{1 - start_q}*vdd}}")
+    lines += ["", "* the other 10 columns on the enables"]
+    for net, key in [("pre_n", "PRE_N"), ("sae", "SAE"), ("sae_n", "SAE_N")]:
+        lines.append(f"XCL{key} {net} 0 cparasitic c={COLUMN_LOAD_FF[key] * (16 - len(cases)):.1f}f")
+    # The operating point holds these values, so every other node starts settled.
+    ics.append(".ic v(xsg.rbl)={vdd} v(xsg.dbl)={vdd}")
+    lines += [""] + ics + ["", OPTIONS, f".tran {READ_STEP_NS}n 16n",
+                           ".save " + " ".join(f"v(q{i})" for i in range(len(cases))) + " v(vdd)",
+                           ".control", "run", "meas tran vddnow find v(vdd) at=2n", "let reads_correct = 0"]
+    for index, (vcm, sign) in enumerate(cases):
+        expected_high = sign > 0
+        for tag, time_ns in (("s", 1 + STROBE_NS), ("e", 15.0)):
+            name = f"q{tag}{index}"
+            lines.append(f"meas tran {name} find v(q{index}) at={time_ns}n")
+        test = " & ".join(f"(q{tag}{index} {'>' if expected_high else '<'} {'0.8' if expected_high else '0.2'}*vddnow)"
+                          for tag in ("s", "e"))
+        lines += [f"if {test}", "  let reads_correct = reads_correct + 1", "end"]
+    lines += ["print reads_correct", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+DECKS = {
+    "pattern_full": pattern_full,
+    "pattern": pattern,
+    "read": read,
+    "cycles": cycles_bench,
+    "trim_step": trim_step,
+    "standby": standby,
+    "lowcm": lowcm,
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(pathlib.Path(__file__).parent))
+    parser.add_argument("names", nargs="*", help="decks to write (default: all)")
+    args = parser.parse_args()
+    names = args.names or list(DECKS)
+    for name in names:
+        if name not in DECKS:
+            sys.exit(f"make_decks.py: no deck named {name!r}; known: {', '.join(DECKS)}")
+        path = pathlib.Path(args.out) / f"{name}.sp"
+        path.write_text(DECKS[name]())
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()

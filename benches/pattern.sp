@@ -1,0 +1,589 @@
+pattern bench (written by benches/make_decks.py)
+.include $ROOT/spice/colslice.spice
+.include $ROOT/spice/row_decoder.spice
+.include $ROOT/spice/sae_gen.spice
+.include $ROOT/spice/sequencer.spice
+.include $ROOT/spice/sram16x16.spice
+.include $ROOT/trim/codes.spice
+
+* supplies: macro, and drivers with loads
+VDD vdd 0 {vdd}
+VIO vddio 0 {vdd}
+
+* clock through a kit buffer, 100 ps edges
+VCLK clk_src 0 pulse(0 {vdd} 9.950n 0.1n 0.1n 9.900n 20.0n)
+XBCLK clk clk_src vddio 0 sg13g2_buf_4
+VRST rst_src 0 pwl(0 0 5.0n 0 5.1n {vdd})
+XBRST rst_n rst_src vddio 0 sg13g2_buf_1
+
+* control, address and data through kit buffers
+VEN en_src 0 pwl(0 0 1.000n {0} 1.100n {vdd})
+XBEN en en_src vddio 0 sg13g2_buf_1
+VWE we_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd} 160.000n {vdd} 160.100n {0})
+XBWE we we_src vddio 0 sg13g2_buf_1
+VA0 a0_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0} 100.000n {0} 100.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
+XBA0 a0 a0_src vddio 0 sg13g2_buf_1
+VA1 a1_src 0 pwl(0 0 40.000n {0} 40.100n {vdd} 60.000n {vdd} 60.100n {0} 100.000n {0} 100.100n {vdd} 120.000n {vdd} 120.100n {0} 160.000n {0} 160.100n {vdd})
+XBA1 a1 a1_src vddio 0 sg13g2_buf_1
+VA2 a2_src 0 pwl(0 0 60.000n {0} 60.100n {vdd} 80.000n {vdd} 80.100n {0} 100.000n {0} 100.100n {vdd} 120.000n {vdd} 120.100n {0} 160.000n {0} 160.100n {vdd})
+XBA2 a2 a2_src vddio 0 sg13g2_buf_1
+VA3 a3_src 0 pwl(0 0 80.000n {0} 80.100n {vdd} 120.000n {vdd} 120.100n {0} 160.000n {0} 160.100n {vdd})
+XBA3 a3 a3_src vddio 0 sg13g2_buf_1
+VD0 d0_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 120.000n {0} 120.100n {vdd} 140.000n {vdd} 140.100n {0})
+XBD0 d0 d0_src vddio 0 sg13g2_buf_1
+VD1 d1_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 120.000n {0} 120.100n {vdd} 140.000n {vdd} 140.100n {0})
+XBD1 d1 d1_src vddio 0 sg13g2_buf_1
+VD2 d2_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
+XBD2 d2 d2_src vddio 0 sg13g2_buf_1
+VD3 d3_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
+XBD3 d3 d3_src vddio 0 sg13g2_buf_1
+VD4 d4_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
+XBD4 d4 d4_src vddio 0 sg13g2_buf_1
+VD5 d5_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
+XBD5 d5 d5_src vddio 0 sg13g2_buf_1
+VD6 d6_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 120.000n {0} 120.100n {vdd} 140.000n {vdd} 140.100n {0})
+XBD6 d6 d6_src vddio 0 sg13g2_buf_1
+VD7 d7_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 120.000n {0} 120.100n {vdd} 140.000n {vdd} 140.100n {0})
+XBD7 d7 d7_src vddio 0 sg13g2_buf_1
+VD8 d8_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 120.000n {0} 120.100n {vdd} 140.000n {vdd} 140.100n {0})
+XBD8 d8 d8_src vddio 0 sg13g2_buf_1
+VD9 d9_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
+XBD9 d9 d9_src vddio 0 sg13g2_buf_1
+VD10 d10_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 120.000n {0} 120.100n {vdd} 140.000n {vdd} 140.100n {0})
+XBD10 d10 d10_src vddio 0 sg13g2_buf_1
+VD11 d11_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
+XBD11 d11 d11_src vddio 0 sg13g2_buf_1
+VD12 d12_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
+XBD12 d12 d12_src vddio 0 sg13g2_buf_1
+VD13 d13_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 120.000n {0} 120.100n {vdd} 140.000n {vdd} 140.100n {0})
+XBD13 d13 d13_src vddio 0 sg13g2_buf_1
+VD14 d14_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
+XBD14 d14 d14_src vddio 0 sg13g2_buf_1
+VD15 d15_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 120.000n {0} 120.100n {vdd} 140.000n {vdd} 140.100n {0})
+XBD15 d15 d15_src vddio 0 sg13g2_buf_1
+
+* trim pins, from the committed table unless a cycle sets its own code
+VTRIM0 trim0_src 0 {trim_bit0*vdd}
+XBTRIM0 trim0 trim0_src vddio 0 sg13g2_buf_1
+VTRIM1 trim1_src 0 {trim_bit1*vdd}
+XBTRIM1 trim1 trim1_src vddio 0 sg13g2_buf_1
+VTRIM2 trim2_src 0 {trim_bit2*vdd}
+XBTRIM2 trim2 trim2_src vddio 0 sg13g2_buf_1
+
+* macro, its own supply
+XDUT clk rst_n en we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 trim2 trim1 trim0 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 sram16x16
+
+* Q loads: a kit buffer input and 10 fF each
+XLQ0 qload0 q0 vddio 0 sg13g2_buf_1
+CLQ0 q0 0 10f
+XLQ1 qload1 q1 vddio 0 sg13g2_buf_1
+CLQ1 q1 0 10f
+XLQ2 qload2 q2 vddio 0 sg13g2_buf_1
+CLQ2 q2 0 10f
+XLQ3 qload3 q3 vddio 0 sg13g2_buf_1
+CLQ3 q3 0 10f
+XLQ4 qload4 q4 vddio 0 sg13g2_buf_1
+CLQ4 q4 0 10f
+XLQ5 qload5 q5 vddio 0 sg13g2_buf_1
+CLQ5 q5 0 10f
+XLQ6 qload6 q6 vddio 0 sg13g2_buf_1
+CLQ6 q6 0 10f
+XLQ7 qload7 q7 vddio 0 sg13g2_buf_1
+CLQ7 q7 0 10f
+XLQ8 qload8 q8 vddio 0 sg13g2_buf_1
+CLQ8 q8 0 10f
+XLQ9 qload9 q9 vddio 0 sg13g2_buf_1
+CLQ9 q9 0 10f
+XLQ10 qload10 q10 vddio 0 sg13g2_buf_1
+CLQ10 q10 0 10f
+XLQ11 qload11 q11 vddio 0 sg13g2_buf_1
+CLQ11 q11 0 10f
+XLQ12 qload12 q12 vddio 0 sg13g2_buf_1
+CLQ12 q12 0 10f
+XLQ13 qload13 q13 vddio 0 sg13g2_buf_1
+CLQ13 q13 0 10f
+XLQ14 qload14 q14 vddio 0 sg13g2_buf_1
+CLQ14 q14 0 10f
+XLQ15 qload15 q15 vddio 0 sg13g2_buf_1
+CLQ15 q15 0 10f
+
+* storage nodes start as a checkerboard, Q latches low
+.ic v(xdut.xcol0.xcell0.q)={0*vdd} v(xdut.xcol0.xcell0.qb)={1*vdd}
+.ic v(xdut.xcol0.xcell1.q)={1*vdd} v(xdut.xcol0.xcell1.qb)={0*vdd}
+.ic v(xdut.xcol0.xcell2.q)={0*vdd} v(xdut.xcol0.xcell2.qb)={1*vdd}
+.ic v(xdut.xcol0.xcell3.q)={1*vdd} v(xdut.xcol0.xcell3.qb)={0*vdd}
+.ic v(xdut.xcol0.xcell4.q)={0*vdd} v(xdut.xcol0.xcell4.qb)={1*vdd}
+.ic v(xdut.xcol0.xcell5.q)={1*vdd} v(xdut.xcol0.xcell5.qb)={0*vdd}
+.ic v(xdut.xcol0.xcell6.q)={0*vdd} v(xdut.xcol0.xcell6.qb)={1*vdd}
+.ic v(xdut.xcol0.xcell7.q)={1*vdd} v(xdut.xcol0.xcell7.qb)={0*vdd}
+.ic v(xdut.xcol0.xcell8.q)={0*vdd} v(xdut.xcol0.xcell8.qb)={1*vdd}
+.ic v(xdut.xcol0.xcell9.q)={1*vdd} v(xdut.xcol0.xcell9.qb)={0*vdd}
+.ic v(xdut.xcol0.xcell10.q)={0*vdd} v(xdut.xcol0.xcell10.qb)={1*vdd}
+.ic v(xdut.xcol0.xcell11.q)={1*vdd} v(xdut.xcol0.xcell11.qb)={0*vdd}
+.ic v(xdut.xcol0.xcell12.q)={0*vdd} v(xdut.xcol0.xcell12.qb)={1*vdd}
+.ic v(xdut.xcol0.xcell13.q)={1*vdd} v(xdut.xcol0.xcell13.qb)={0*vdd}
+.ic v(xdut.xcol0.xcell14.q)={0*vdd} v(xdut.xcol0.xcell14.qb)={1*vdd}
+.ic v(xdut.xcol0.xcell15.q)={1*vdd} v(xdut.xcol0.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol0.xsa.ql)=0 v(xdut.xcol0.xsa.qb)={vdd}
+.ic v(xdut.xcol1.xcell0.q)={1*vdd} v(xdut.xcol1.xcell0.qb)={0*vdd}
+.ic v(xdut.xcol1.xcell1.q)={0*vdd} v(xdut.xcol1.xcell1.qb)={1*vdd}
+.ic v(xdut.xcol1.xcell2.q)={1*vdd} v(xdut.xcol1.xcell2.qb)={0*vdd}
+.ic v(xdut.xcol1.xcell3.q)={0*vdd} v(xdut.xcol1.xcell3.qb)={1*vdd}
+.ic v(xdut.xcol1.xcell4.q)={1*vdd} v(xdut.xcol1.xcell4.qb)={0*vdd}
+.ic v(xdut.xcol1.xcell5.q)={0*vdd} v(xdut.xcol1.xcell5.qb)={1*vdd}
+.ic v(xdut.xcol1.xcell6.q)={1*vdd} v(xdut.xcol1.xcell6.qb)={0*vdd}
+.ic v(xdut.xcol1.xcell7.q)={0*vdd} v(xdut.xcol1.xcell7.qb)={1*vdd}
+.ic v(xdut.xcol1.xcell8.q)={1*vdd} v(xdut.xcol1.xcell8.qb)={0*vdd}
+.ic v(xdut.xcol1.xcell9.q)={0*vdd} v(xdut.xcol1.xcell9.qb)={1*vdd}
+.ic v(xdut.xcol1.xcell10.q)={1*vdd} v(xdut.xcol1.xcell10.qb)={0*vdd}
+.ic v(xdut.xcol1.xcell11.q)={0*vdd} v(xdut.xcol1.xcell11.qb)={1*vdd}
+.ic v(xdut.xcol1.xcell12.q)={1*vdd} v(xdut.xcol1.xcell12.qb)={0*vdd}
+.ic v(xdut.xcol1.xcell13.q)={0*vdd} v(xdut.xcol1.xcell13.qb)={1*vdd}
+.ic v(xdut.xcol1.xcell14.q)={1*vdd} v(xdut.xcol1.xcell14.qb)={0*vdd}
+.ic v(xdut.xcol1.xcell15.q)={0*vdd} v(xdut.xcol1.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol1.xsa.ql)=0 v(xdut.xcol1.xsa.qb)={vdd}
+.ic v(xdut.xcol2.xcell0.q)={0*vdd} v(xdut.xcol2.xcell0.qb)={1*vdd}
+.ic v(xdut.xcol2.xcell1.q)={1*vdd} v(xdut.xcol2.xcell1.qb)={0*vdd}
+.ic v(xdut.xcol2.xcell2.q)={0*vdd} v(xdut.xcol2.xcell2.qb)={1*vdd}
+.ic v(xdut.xcol2.xcell3.q)={1*vdd} v(xdut.xcol2.xcell3.qb)={0*vdd}
+.ic v(xdut.xcol2.xcell4.q)={0*vdd} v(xdut.xcol2.xcell4.qb)={1*vdd}
+.ic v(xdut.xcol2.xcell5.q)={1*vdd} v(xdut.xcol2.xcell5.qb)={0*vdd}
+.ic v(xdut.xcol2.xcell6.q)={0*vdd} v(xdut.xcol2.xcell6.qb)={1*vdd}
+.ic v(xdut.xcol2.xcell7.q)={1*vdd} v(xdut.xcol2.xcell7.qb)={0*vdd}
+.ic v(xdut.xcol2.xcell8.q)={0*vdd} v(xdut.xcol2.xcell8.qb)={1*vdd}
+.ic v(xdut.xcol2.xcell9.q)={1*vdd} v(xdut.xcol2.xcell9.qb)={0*vdd}
+.ic v(xdut.xcol2.xcell10.q)={0*vdd} v(xdut.xcol2.xcell10.qb)={1*vdd}
+.ic v(xdut.xcol2.xcell11.q)={1*vdd} v(xdut.xcol2.xcell11.qb)={0*vdd}
+.ic v(xdut.xcol2.xcell12.q)={0*vdd} v(xdut.xcol2.xcell12.qb)={1*vdd}
+.ic v(xdut.xcol2.xcell13.q)={1*vdd} v(xdut.xcol2.xcell13.qb)={0*vdd}
+.ic v(xdut.xcol2.xcell14.q)={0*vdd} v(xdut.xcol2.xcell14.qb)={1*vdd}
+.ic v(xdut.xcol2.xcell15.q)={1*vdd} v(xdut.xcol2.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol2.xsa.ql)=0 v(xdut.xcol2.xsa.qb)={vdd}
+.ic v(xdut.xcol3.xcell0.q)={1*vdd} v(xdut.xcol3.xcell0.qb)={0*vdd}
+.ic v(xdut.xcol3.xcell1.q)={0*vdd} v(xdut.xcol3.xcell1.qb)={1*vdd}
+.ic v(xdut.xcol3.xcell2.q)={1*vdd} v(xdut.xcol3.xcell2.qb)={0*vdd}
+.ic v(xdut.xcol3.xcell3.q)={0*vdd} v(xdut.xcol3.xcell3.qb)={1*vdd}
+.ic v(xdut.xcol3.xcell4.q)={1*vdd} v(xdut.xcol3.xcell4.qb)={0*vdd}
+.ic v(xdut.xcol3.xcell5.q)={0*vdd} v(xdut.xcol3.xcell5.qb)={1*vdd}
+.ic v(xdut.xcol3.xcell6.q)={1*vdd} v(xdut.xcol3.xcell6.qb)={0*vdd}
+.ic v(xdut.xcol3.xcell7.q)={0*vdd} v(xdut.xcol3.xcell7.qb)={1*vdd}
+.ic v(xdut.xcol3.xcell8.q)={1*vdd} v(xdut.xcol3.xcell8.qb)={0*vdd}
+.ic v(xdut.xcol3.xcell9.q)={0*vdd} v(xdut.xcol3.xcell9.qb)={1*vdd}
+.ic v(xdut.xcol3.xcell10.q)={1*vdd} v(xdut.xcol3.xcell10.qb)={0*vdd}
+.ic v(xdut.xcol3.xcell11.q)={0*vdd} v(xdut.xcol3.xcell11.qb)={1*vdd}
+.ic v(xdut.xcol3.xcell12.q)={1*vdd} v(xdut.xcol3.xcell12.qb)={0*vdd}
+.ic v(xdut.xcol3.xcell13.q)={0*vdd} v(xdut.xcol3.xcell13.qb)={1*vdd}
+.ic v(xdut.xcol3.xcell14.q)={1*vdd} v(xdut.xcol3.xcell14.qb)={0*vdd}
+.ic v(xdut.xcol3.xcell15.q)={0*vdd} v(xdut.xcol3.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol3.xsa.ql)=0 v(xdut.xcol3.xsa.qb)={vdd}
+.ic v(xdut.xcol4.xcell0.q)={0*vdd} v(xdut.xcol4.xcell0.qb)={1*vdd}
+.ic v(xdut.xcol4.xcell1.q)={1*vdd} v(xdut.xcol4.xcell1.qb)={0*vdd}
+.ic v(xdut.xcol4.xcell2.q)={0*vdd} v(xdut.xcol4.xcell2.qb)={1*vdd}
+.ic v(xdut.xcol4.xcell3.q)={1*vdd} v(xdut.xcol4.xcell3.qb)={0*vdd}
+.ic v(xdut.xcol4.xcell4.q)={0*vdd} v(xdut.xcol4.xcell4.qb)={1*vdd}
+.ic v(xdut.xcol4.xcell5.q)={1*vdd} v(xdut.xcol4.xcell5.qb)={0*vdd}
+.ic v(xdut.xcol4.xcell6.q)={0*vdd} v(xdut.xcol4.xcell6.qb)={1*vdd}
+.ic v(xdut.xcol4.xcell7.q)={1*vdd} v(xdut.xcol4.xcell7.qb)={0*vdd}
+.ic v(xdut.xcol4.xcell8.q)={0*vdd} v(xdut.xcol4.xcell8.qb)={1*vdd}
+.ic v(xdut.xcol4.xcell9.q)={1*vdd} v(xdut.xcol4.xcell9.qb)={0*vdd}
+.ic v(xdut.xcol4.xcell10.q)={0*vdd} v(xdut.xcol4.xcell10.qb)={1*vdd}
+.ic v(xdut.xcol4.xcell11.q)={1*vdd} v(xdut.xcol4.xcell11.qb)={0*vdd}
+.ic v(xdut.xcol4.xcell12.q)={0*vdd} v(xdut.xcol4.xcell12.qb)={1*vdd}
+.ic v(xdut.xcol4.xcell13.q)={1*vdd} v(xdut.xcol4.xcell13.qb)={0*vdd}
+.ic v(xdut.xcol4.xcell14.q)={0*vdd} v(xdut.xcol4.xcell14.qb)={1*vdd}
+.ic v(xdut.xcol4.xcell15.q)={1*vdd} v(xdut.xcol4.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol4.xsa.ql)=0 v(xdut.xcol4.xsa.qb)={vdd}
+.ic v(xdut.xcol5.xcell0.q)={1*vdd} v(xdut.xcol5.xcell0.qb)={0*vdd}
+.ic v(xdut.xcol5.xcell1.q)={0*vdd} v(xdut.xcol5.xcell1.qb)={1*vdd}
+.ic v(xdut.xcol5.xcell2.q)={1*vdd} v(xdut.xcol5.xcell2.qb)={0*vdd}
+.ic v(xdut.xcol5.xcell3.q)={0*vdd} v(xdut.xcol5.xcell3.qb)={1*vdd}
+.ic v(xdut.xcol5.xcell4.q)={1*vdd} v(xdut.xcol5.xcell4.qb)={0*vdd}
+.ic v(xdut.xcol5.xcell5.q)={0*vdd} v(xdut.xcol5.xcell5.qb)={1*vdd}
+.ic v(xdut.xcol5.xcell6.q)={1*vdd} v(xdut.xcol5.xcell6.qb)={0*vdd}
+.ic v(xdut.xcol5.xcell7.q)={0*vdd} v(xdut.xcol5.xcell7.qb)={1*vdd}
+.ic v(xdut.xcol5.xcell8.q)={1*vdd} v(xdut.xcol5.xcell8.qb)={0*vdd}
+.ic v(xdut.xcol5.xcell9.q)={0*vdd} v(xdut.xcol5.xcell9.qb)={1*vdd}
+.ic v(xdut.xcol5.xcell10.q)={1*vdd} v(xdut.xcol5.xcell10.qb)={0*vdd}
+.ic v(xdut.xcol5.xcell11.q)={0*vdd} v(xdut.xcol5.xcell11.qb)={1*vdd}
+.ic v(xdut.xcol5.xcell12.q)={1*vdd} v(xdut.xcol5.xcell12.qb)={0*vdd}
+.ic v(xdut.xcol5.xcell13.q)={0*vdd} v(xdut.xcol5.xcell13.qb)={1*vdd}
+.ic v(xdut.xcol5.xcell14.q)={1*vdd} v(xdut.xcol5.xcell14.qb)={0*vdd}
+.ic v(xdut.xcol5.xcell15.q)={0*vdd} v(xdut.xcol5.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol5.xsa.ql)=0 v(xdut.xcol5.xsa.qb)={vdd}
+.ic v(xdut.xcol6.xcell0.q)={0*vdd} v(xdut.xcol6.xcell0.qb)={1*vdd}
+.ic v(xdut.xcol6.xcell1.q)={1*vdd} v(xdut.xcol6.xcell1.qb)={0*vdd}
+.ic v(xdut.xcol6.xcell2.q)={0*vdd} v(xdut.xcol6.xcell2.qb)={1*vdd}
+.ic v(xdut.xcol6.xcell3.q)={1*vdd} v(xdut.xcol6.xcell3.qb)={0*vdd}
+.ic v(xdut.xcol6.xcell4.q)={0*vdd} v(xdut.xcol6.xcell4.qb)={1*vdd}
+.ic v(xdut.xcol6.xcell5.q)={1*vdd} v(xdut.xcol6.xcell5.qb)={0*vdd}
+.ic v(xdut.xcol6.xcell6.q)={0*vdd} v(xdut.xcol6.xcell6.qb)={1*vdd}
+.ic v(xdut.xcol6.xcell7.q)={1*vdd} v(xdut.xcol6.xcell7.qb)={0*vdd}
+.ic v(xdut.xcol6.xcell8.q)={0*vdd} v(xdut.xcol6.xcell8.qb)={1*vdd}
+.ic v(xdut.xcol6.xcell9.q)={1*vdd} v(xdut.xcol6.xcell9.qb)={0*vdd}
+.ic v(xdut.xcol6.xcell10.q)={0*vdd} v(xdut.xcol6.xcell10.qb)={1*vdd}
+.ic v(xdut.xcol6.xcell11.q)={1*vdd} v(xdut.xcol6.xcell11.qb)={0*vdd}
+.ic v(xdut.xcol6.xcell12.q)={0*vdd} v(xdut.xcol6.xcell12.qb)={1*vdd}
+.ic v(xdut.xcol6.xcell13.q)={1*vdd} v(xdut.xcol6.xcell13.qb)={0*vdd}
+.ic v(xdut.xcol6.xcell14.q)={0*vdd} v(xdut.xcol6.xcell14.qb)={1*vdd}
+.ic v(xdut.xcol6.xcell15.q)={1*vdd} v(xdut.xcol6.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol6.xsa.ql)=0 v(xdut.xcol6.xsa.qb)={vdd}
+.ic v(xdut.xcol7.xcell0.q)={1*vdd} v(xdut.xcol7.xcell0.qb)={0*vdd}
+.ic v(xdut.xcol7.xcell1.q)={0*vdd} v(xdut.xcol7.xcell1.qb)={1*vdd}
+.ic v(xdut.xcol7.xcell2.q)={1*vdd} v(xdut.xcol7.xcell2.qb)={0*vdd}
+.ic v(xdut.xcol7.xcell3.q)={0*vdd} v(xdut.xcol7.xcell3.qb)={1*vdd}
+.ic v(xdut.xcol7.xcell4.q)={1*vdd} v(xdut.xcol7.xcell4.qb)={0*vdd}
+.ic v(xdut.xcol7.xcell5.q)={0*vdd} v(xdut.xcol7.xcell5.qb)={1*vdd}
+.ic v(xdut.xcol7.xcell6.q)={1*vdd} v(xdut.xcol7.xcell6.qb)={0*vdd}
+.ic v(xdut.xcol7.xcell7.q)={0*vdd} v(xdut.xcol7.xcell7.qb)={1*vdd}
+.ic v(xdut.xcol7.xcell8.q)={1*vdd} v(xdut.xcol7.xcell8.qb)={0*vdd}
+.ic v(xdut.xcol7.xcell9.q)={0*vdd} v(xdut.xcol7.xcell9.qb)={1*vdd}
+.ic v(xdut.xcol7.xcell10.q)={1*vdd} v(xdut.xcol7.xcell10.qb)={0*vdd}
+.ic v(xdut.xcol7.xcell11.q)={0*vdd} v(xdut.xcol7.xcell11.qb)={1*vdd}
+.ic v(xdut.xcol7.xcell12.q)={1*vdd} v(xdut.xcol7.xcell12.qb)={0*vdd}
+.ic v(xdut.xcol7.xcell13.q)={0*vdd} v(xdut.xcol7.xcell13.qb)={1*vdd}
+.ic v(xdut.xcol7.xcell14.q)={1*vdd} v(xdut.xcol7.xcell14.qb)={0*vdd}
+.ic v(xdut.xcol7.xcell15.q)={0*vdd} v(xdut.xcol7.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol7.xsa.ql)=0 v(xdut.xcol7.xsa.qb)={vdd}
+.ic v(xdut.xcol8.xcell0.q)={0*vdd} v(xdut.xcol8.xcell0.qb)={1*vdd}
+.ic v(xdut.xcol8.xcell1.q)={1*vdd} v(xdut.xcol8.xcell1.qb)={0*vdd}
+.ic v(xdut.xcol8.xcell2.q)={0*vdd} v(xdut.xcol8.xcell2.qb)={1*vdd}
+.ic v(xdut.xcol8.xcell3.q)={1*vdd} v(xdut.xcol8.xcell3.qb)={0*vdd}
+.ic v(xdut.xcol8.xcell4.q)={0*vdd} v(xdut.xcol8.xcell4.qb)={1*vdd}
+.ic v(xdut.xcol8.xcell5.q)={1*vdd} v(xdut.xcol8.xcell5.qb)={0*vdd}
+.ic v(xdut.xcol8.xcell6.q)={0*vdd} v(xdut.xcol8.xcell6.qb)={1*vdd}
+.ic v(xdut.xcol8.xcell7.q)={1*vdd} v(xdut.xcol8.xcell7.qb)={0*vdd}
+.ic v(xdut.xcol8.xcell8.q)={0*vdd} v(xdut.xcol8.xcell8.qb)={1*vdd}
+.ic v(xdut.xcol8.xcell9.q)={1*vdd} v(xdut.xcol8.xcell9.qb)={0*vdd}
+.ic v(xdut.xcol8.xcell10.q)={0*vdd} v(xdut.xcol8.xcell10.qb)={1*vdd}
+.ic v(xdut.xcol8.xcell11.q)={1*vdd} v(xdut.xcol8.xcell11.qb)={0*vdd}
+.ic v(xdut.xcol8.xcell12.q)={0*vdd} v(xdut.xcol8.xcell12.qb)={1*vdd}
+.ic v(xdut.xcol8.xcell13.q)={1*vdd} v(xdut.xcol8.xcell13.qb)={0*vdd}
+.ic v(xdut.xcol8.xcell14.q)={0*vdd} v(xdut.xcol8.xcell14.qb)={1*vdd}
+.ic v(xdut.xcol8.xcell15.q)={1*vdd} v(xdut.xcol8.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol8.xsa.ql)=0 v(xdut.xcol8.xsa.qb)={vdd}
+.ic v(xdut.xcol9.xcell0.q)={1*vdd} v(xdut.xcol9.xcell0.qb)={0*vdd}
+.ic v(xdut.xcol9.xcell1.q)={0*vdd} v(xdut.xcol9.xcell1.qb)={1*vdd}
+.ic v(xdut.xcol9.xcell2.q)={1*vdd} v(xdut.xcol9.xcell2.qb)={0*vdd}
+.ic v(xdut.xcol9.xcell3.q)={0*vdd} v(xdut.xcol9.xcell3.qb)={1*vdd}
+.ic v(xdut.xcol9.xcell4.q)={1*vdd} v(xdut.xcol9.xcell4.qb)={0*vdd}
+.ic v(xdut.xcol9.xcell5.q)={0*vdd} v(xdut.xcol9.xcell5.qb)={1*vdd}
+.ic v(xdut.xcol9.xcell6.q)={1*vdd} v(xdut.xcol9.xcell6.qb)={0*vdd}
+.ic v(xdut.xcol9.xcell7.q)={0*vdd} v(xdut.xcol9.xcell7.qb)={1*vdd}
+.ic v(xdut.xcol9.xcell8.q)={1*vdd} v(xdut.xcol9.xcell8.qb)={0*vdd}
+.ic v(xdut.xcol9.xcell9.q)={0*vdd} v(xdut.xcol9.xcell9.qb)={1*vdd}
+.ic v(xdut.xcol9.xcell10.q)={1*vdd} v(xdut.xcol9.xcell10.qb)={0*vdd}
+.ic v(xdut.xcol9.xcell11.q)={0*vdd} v(xdut.xcol9.xcell11.qb)={1*vdd}
+.ic v(xdut.xcol9.xcell12.q)={1*vdd} v(xdut.xcol9.xcell12.qb)={0*vdd}
+.ic v(xdut.xcol9.xcell13.q)={0*vdd} v(xdut.xcol9.xcell13.qb)={1*vdd}
+.ic v(xdut.xcol9.xcell14.q)={1*vdd} v(xdut.xcol9.xcell14.qb)={0*vdd}
+.ic v(xdut.xcol9.xcell15.q)={0*vdd} v(xdut.xcol9.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol9.xsa.ql)=0 v(xdut.xcol9.xsa.qb)={vdd}
+.ic v(xdut.xcol10.xcell0.q)={0*vdd} v(xdut.xcol10.xcell0.qb)={1*vdd}
+.ic v(xdut.xcol10.xcell1.q)={1*vdd} v(xdut.xcol10.xcell1.qb)={0*vdd}
+.ic v(xdut.xcol10.xcell2.q)={0*vdd} v(xdut.xcol10.xcell2.qb)={1*vdd}
+.ic v(xdut.xcol10.xcell3.q)={1*vdd} v(xdut.xcol10.xcell3.qb)={0*vdd}
+.ic v(xdut.xcol10.xcell4.q)={0*vdd} v(xdut.xcol10.xcell4.qb)={1*vdd}
+.ic v(xdut.xcol10.xcell5.q)={1*vdd} v(xdut.xcol10.xcell5.qb)={0*vdd}
+.ic v(xdut.xcol10.xcell6.q)={0*vdd} v(xdut.xcol10.xcell6.qb)={1*vdd}
+.ic v(xdut.xcol10.xcell7.q)={1*vdd} v(xdut.xcol10.xcell7.qb)={0*vdd}
+.ic v(xdut.xcol10.xcell8.q)={0*vdd} v(xdut.xcol10.xcell8.qb)={1*vdd}
+.ic v(xdut.xcol10.xcell9.q)={1*vdd} v(xdut.xcol10.xcell9.qb)={0*vdd}
+.ic v(xdut.xcol10.xcell10.q)={0*vdd} v(xdut.xcol10.xcell10.qb)={1*vdd}
+.ic v(xdut.xcol10.xcell11.q)={1*vdd} v(xdut.xcol10.xcell11.qb)={0*vdd}
+.ic v(xdut.xcol10.xcell12.q)={0*vdd} v(xdut.xcol10.xcell12.qb)={1*vdd}
+.ic v(xdut.xcol10.xcell13.q)={1*vdd} v(xdut.xcol10.xcell13.qb)={0*vdd}
+.ic v(xdut.xcol10.xcell14.q)={0*vdd} v(xdut.xcol10.xcell14.qb)={1*vdd}
+.ic v(xdut.xcol10.xcell15.q)={1*vdd} v(xdut.xcol10.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol10.xsa.ql)=0 v(xdut.xcol10.xsa.qb)={vdd}
+.ic v(xdut.xcol11.xcell0.q)={1*vdd} v(xdut.xcol11.xcell0.qb)={0*vdd}
+.ic v(xdut.xcol11.xcell1.q)={0*vdd} v(xdut.xcol11.xcell1.qb)={1*vdd}
+.ic v(xdut.xcol11.xcell2.q)={1*vdd} v(xdut.xcol11.xcell2.qb)={0*vdd}
+.ic v(xdut.xcol11.xcell3.q)={0*vdd} v(xdut.xcol11.xcell3.qb)={1*vdd}
+.ic v(xdut.xcol11.xcell4.q)={1*vdd} v(xdut.xcol11.xcell4.qb)={0*vdd}
+.ic v(xdut.xcol11.xcell5.q)={0*vdd} v(xdut.xcol11.xcell5.qb)={1*vdd}
+.ic v(xdut.xcol11.xcell6.q)={1*vdd} v(xdut.xcol11.xcell6.qb)={0*vdd}
+.ic v(xdut.xcol11.xcell7.q)={0*vdd} v(xdut.xcol11.xcell7.qb)={1*vdd}
+.ic v(xdut.xcol11.xcell8.q)={1*vdd} v(xdut.xcol11.xcell8.qb)={0*vdd}
+.ic v(xdut.xcol11.xcell9.q)={0*vdd} v(xdut.xcol11.xcell9.qb)={1*vdd}
+.ic v(xdut.xcol11.xcell10.q)={1*vdd} v(xdut.xcol11.xcell10.qb)={0*vdd}
+.ic v(xdut.xcol11.xcell11.q)={0*vdd} v(xdut.xcol11.xcell11.qb)={1*vdd}
+.ic v(xdut.xcol11.xcell12.q)={1*vdd} v(xdut.xcol11.xcell12.qb)={0*vdd}
+.ic v(xdut.xcol11.xcell13.q)={0*vdd} v(xdut.xcol11.xcell13.qb)={1*vdd}
+.ic v(xdut.xcol11.xcell14.q)={1*vdd} v(xdut.xcol11.xcell14.qb)={0*vdd}
+.ic v(xdut.xcol11.xcell15.q)={0*vdd} v(xdut.xcol11.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol11.xsa.ql)=0 v(xdut.xcol11.xsa.qb)={vdd}
+.ic v(xdut.xcol12.xcell0.q)={0*vdd} v(xdut.xcol12.xcell0.qb)={1*vdd}
+.ic v(xdut.xcol12.xcell1.q)={1*vdd} v(xdut.xcol12.xcell1.qb)={0*vdd}
+.ic v(xdut.xcol12.xcell2.q)={0*vdd} v(xdut.xcol12.xcell2.qb)={1*vdd}
+.ic v(xdut.xcol12.xcell3.q)={1*vdd} v(xdut.xcol12.xcell3.qb)={0*vdd}
+.ic v(xdut.xcol12.xcell4.q)={0*vdd} v(xdut.xcol12.xcell4.qb)={1*vdd}
+.ic v(xdut.xcol12.xcell5.q)={1*vdd} v(xdut.xcol12.xcell5.qb)={0*vdd}
+.ic v(xdut.xcol12.xcell6.q)={0*vdd} v(xdut.xcol12.xcell6.qb)={1*vdd}
+.ic v(xdut.xcol12.xcell7.q)={1*vdd} v(xdut.xcol12.xcell7.qb)={0*vdd}
+.ic v(xdut.xcol12.xcell8.q)={0*vdd} v(xdut.xcol12.xcell8.qb)={1*vdd}
+.ic v(xdut.xcol12.xcell9.q)={1*vdd} v(xdut.xcol12.xcell9.qb)={0*vdd}
+.ic v(xdut.xcol12.xcell10.q)={0*vdd} v(xdut.xcol12.xcell10.qb)={1*vdd}
+.ic v(xdut.xcol12.xcell11.q)={1*vdd} v(xdut.xcol12.xcell11.qb)={0*vdd}
+.ic v(xdut.xcol12.xcell12.q)={0*vdd} v(xdut.xcol12.xcell12.qb)={1*vdd}
+.ic v(xdut.xcol12.xcell13.q)={1*vdd} v(xdut.xcol12.xcell13.qb)={0*vdd}
+.ic v(xdut.xcol12.xcell14.q)={0*vdd} v(xdut.xcol12.xcell14.qb)={1*vdd}
+.ic v(xdut.xcol12.xcell15.q)={1*vdd} v(xdut.xcol12.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol12.xsa.ql)=0 v(xdut.xcol12.xsa.qb)={vdd}
+.ic v(xdut.xcol13.xcell0.q)={1*vdd} v(xdut.xcol13.xcell0.qb)={0*vdd}
+.ic v(xdut.xcol13.xcell1.q)={0*vdd} v(xdut.xcol13.xcell1.qb)={1*vdd}
+.ic v(xdut.xcol13.xcell2.q)={1*vdd} v(xdut.xcol13.xcell2.qb)={0*vdd}
+.ic v(xdut.xcol13.xcell3.q)={0*vdd} v(xdut.xcol13.xcell3.qb)={1*vdd}
+.ic v(xdut.xcol13.xcell4.q)={1*vdd} v(xdut.xcol13.xcell4.qb)={0*vdd}
+.ic v(xdut.xcol13.xcell5.q)={0*vdd} v(xdut.xcol13.xcell5.qb)={1*vdd}
+.ic v(xdut.xcol13.xcell6.q)={1*vdd} v(xdut.xcol13.xcell6.qb)={0*vdd}
+.ic v(xdut.xcol13.xcell7.q)={0*vdd} v(xdut.xcol13.xcell7.qb)={1*vdd}
+.ic v(xdut.xcol13.xcell8.q)={1*vdd} v(xdut.xcol13.xcell8.qb)={0*vdd}
+.ic v(xdut.xcol13.xcell9.q)={0*vdd} v(xdut.xcol13.xcell9.qb)={1*vdd}
+.ic v(xdut.xcol13.xcell10.q)={1*vdd} v(xdut.xcol13.xcell10.qb)={0*vdd}
+.ic v(xdut.xcol13.xcell11.q)={0*vdd} v(xdut.xcol13.xcell11.qb)={1*vdd}
+.ic v(xdut.xcol13.xcell12.q)={1*vdd} v(xdut.xcol13.xcell12.qb)={0*vdd}
+.ic v(xdut.xcol13.xcell13.q)={0*vdd} v(xdut.xcol13.xcell13.qb)={1*vdd}
+.ic v(xdut.xcol13.xcell14.q)={1*vdd} v(xdut.xcol13.xcell14.qb)={0*vdd}
+.ic v(xdut.xcol13.xcell15.q)={0*vdd} v(xdut.xcol13.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol13.xsa.ql)=0 v(xdut.xcol13.xsa.qb)={vdd}
+.ic v(xdut.xcol14.xcell0.q)={0*vdd} v(xdut.xcol14.xcell0.qb)={1*vdd}
+.ic v(xdut.xcol14.xcell1.q)={1*vdd} v(xdut.xcol14.xcell1.qb)={0*vdd}
+.ic v(xdut.xcol14.xcell2.q)={0*vdd} v(xdut.xcol14.xcell2.qb)={1*vdd}
+.ic v(xdut.xcol14.xcell3.q)={1*vdd} v(xdut.xcol14.xcell3.qb)={0*vdd}
+.ic v(xdut.xcol14.xcell4.q)={0*vdd} v(xdut.xcol14.xcell4.qb)={1*vdd}
+.ic v(xdut.xcol14.xcell5.q)={1*vdd} v(xdut.xcol14.xcell5.qb)={0*vdd}
+.ic v(xdut.xcol14.xcell6.q)={0*vdd} v(xdut.xcol14.xcell6.qb)={1*vdd}
+.ic v(xdut.xcol14.xcell7.q)={1*vdd} v(xdut.xcol14.xcell7.qb)={0*vdd}
+.ic v(xdut.xcol14.xcell8.q)={0*vdd} v(xdut.xcol14.xcell8.qb)={1*vdd}
+.ic v(xdut.xcol14.xcell9.q)={1*vdd} v(xdut.xcol14.xcell9.qb)={0*vdd}
+.ic v(xdut.xcol14.xcell10.q)={0*vdd} v(xdut.xcol14.xcell10.qb)={1*vdd}
+.ic v(xdut.xcol14.xcell11.q)={1*vdd} v(xdut.xcol14.xcell11.qb)={0*vdd}
+.ic v(xdut.xcol14.xcell12.q)={0*vdd} v(xdut.xcol14.xcell12.qb)={1*vdd}
+.ic v(xdut.xcol14.xcell13.q)={1*vdd} v(xdut.xcol14.xcell13.qb)={0*vdd}
+.ic v(xdut.xcol14.xcell14.q)={0*vdd} v(xdut.xcol14.xcell14.qb)={1*vdd}
+.ic v(xdut.xcol14.xcell15.q)={1*vdd} v(xdut.xcol14.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol14.xsa.ql)=0 v(xdut.xcol14.xsa.qb)={vdd}
+.ic v(xdut.xcol15.xcell0.q)={1*vdd} v(xdut.xcol15.xcell0.qb)={0*vdd}
+.ic v(xdut.xcol15.xcell1.q)={0*vdd} v(xdut.xcol15.xcell1.qb)={1*vdd}
+.ic v(xdut.xcol15.xcell2.q)={1*vdd} v(xdut.xcol15.xcell2.qb)={0*vdd}
+.ic v(xdut.xcol15.xcell3.q)={0*vdd} v(xdut.xcol15.xcell3.qb)={1*vdd}
+.ic v(xdut.xcol15.xcell4.q)={1*vdd} v(xdut.xcol15.xcell4.qb)={0*vdd}
+.ic v(xdut.xcol15.xcell5.q)={0*vdd} v(xdut.xcol15.xcell5.qb)={1*vdd}
+.ic v(xdut.xcol15.xcell6.q)={1*vdd} v(xdut.xcol15.xcell6.qb)={0*vdd}
+.ic v(xdut.xcol15.xcell7.q)={0*vdd} v(xdut.xcol15.xcell7.qb)={1*vdd}
+.ic v(xdut.xcol15.xcell8.q)={1*vdd} v(xdut.xcol15.xcell8.qb)={0*vdd}
+.ic v(xdut.xcol15.xcell9.q)={0*vdd} v(xdut.xcol15.xcell9.qb)={1*vdd}
+.ic v(xdut.xcol15.xcell10.q)={1*vdd} v(xdut.xcol15.xcell10.qb)={0*vdd}
+.ic v(xdut.xcol15.xcell11.q)={0*vdd} v(xdut.xcol15.xcell11.qb)={1*vdd}
+.ic v(xdut.xcol15.xcell12.q)={1*vdd} v(xdut.xcol15.xcell12.qb)={0*vdd}
+.ic v(xdut.xcol15.xcell13.q)={0*vdd} v(xdut.xcol15.xcell13.qb)={1*vdd}
+.ic v(xdut.xcol15.xcell14.q)={1*vdd} v(xdut.xcol15.xcell14.qb)={0*vdd}
+.ic v(xdut.xcol15.xcell15.q)={0*vdd} v(xdut.xcol15.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol15.xsa.ql)=0 v(xdut.xcol15.xsa.qb)={vdd}
+
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd)
+.option method=gear reltol=1e-3
+.tran 0.03n 191.0n uic
+
+.control
+run
+meas tran vddnow find v(vdd) at=2n
+let half = 0.5*vddnow
+let bits_correct = 0
+meas tran qs0 find v(q0) at=134.000n
+if qs0 > 0.8*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs1 find v(q1) at=134.000n
+if qs1 > 0.8*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs2 find v(q2) at=134.000n
+if qs2 < 0.2*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs3 find v(q3) at=134.000n
+if qs3 < 0.2*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs4 find v(q4) at=134.000n
+if qs4 < 0.2*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs5 find v(q5) at=134.000n
+if qs5 < 0.2*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs6 find v(q6) at=134.000n
+if qs6 > 0.8*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs7 find v(q7) at=134.000n
+if qs7 > 0.8*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs8 find v(q8) at=134.000n
+if qs8 > 0.8*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs9 find v(q9) at=134.000n
+if qs9 < 0.2*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs10 find v(q10) at=134.000n
+if qs10 > 0.8*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs11 find v(q11) at=134.000n
+if qs11 < 0.2*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs12 find v(q12) at=134.000n
+if qs12 < 0.2*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs13 find v(q13) at=134.000n
+if qs13 > 0.8*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs14 find v(q14) at=134.000n
+if qs14 < 0.2*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs15 find v(q15) at=134.000n
+if qs15 > 0.8*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs16 find v(q0) at=174.000n
+if qs16 < 0.2*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs17 find v(q1) at=174.000n
+if qs17 < 0.2*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs18 find v(q2) at=174.000n
+if qs18 > 0.8*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs19 find v(q3) at=174.000n
+if qs19 > 0.8*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs20 find v(q4) at=174.000n
+if qs20 > 0.8*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs21 find v(q5) at=174.000n
+if qs21 > 0.8*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs22 find v(q6) at=174.000n
+if qs22 < 0.2*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs23 find v(q7) at=174.000n
+if qs23 < 0.2*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs24 find v(q8) at=174.000n
+if qs24 < 0.2*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs25 find v(q9) at=174.000n
+if qs25 > 0.8*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs26 find v(q10) at=174.000n
+if qs26 < 0.2*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs27 find v(q11) at=174.000n
+if qs27 > 0.8*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs28 find v(q12) at=174.000n
+if qs28 > 0.8*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs29 find v(q13) at=174.000n
+if qs29 < 0.2*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs30 find v(q14) at=174.000n
+if qs30 > 0.8*vddnow
+  let bits_correct = bits_correct + 1
+end
+meas tran qs31 find v(q15) at=174.000n
+if qs31 < 0.2*vddnow
+  let bits_correct = bits_correct + 1
+end
+print bits_correct
+let q_kept_bits = 0
+meas tran qs0 find v(q0) at=169.000n
+if qs0 > 0.8*vddnow
+  let q_kept_bits = q_kept_bits + 1
+end
+meas tran qs1 find v(q1) at=169.000n
+if qs1 > 0.8*vddnow
+  let q_kept_bits = q_kept_bits + 1
+end
+meas tran qs2 find v(q2) at=169.000n
+if qs2 < 0.2*vddnow
+  let q_kept_bits = q_kept_bits + 1
+end
+meas tran qs3 find v(q3) at=169.000n
+if qs3 < 0.2*vddnow
+  let q_kept_bits = q_kept_bits + 1
+end
+meas tran qs4 find v(q4) at=169.000n
+if qs4 < 0.2*vddnow
+  let q_kept_bits = q_kept_bits + 1
+end
+meas tran qs5 find v(q5) at=169.000n
+if qs5 < 0.2*vddnow
+  let q_kept_bits = q_kept_bits + 1
+end
+meas tran qs6 find v(q6) at=169.000n
+if qs6 > 0.8*vddnow
+  let q_kept_bits = q_kept_bits + 1
+end
+meas tran qs7 find v(q7) at=169.000n
+if qs7 > 0.8*vddnow
+  let q_kept_bits = q_kept_bits + 1
+end
+meas tran qs8 find v(q8) at=169.000n
+if qs8 > 0.8*vddnow
+  let q_kept_bits = q_kept_bits + 1
+end
+meas tran qs9 find v(q9) at=169.000n
+if qs9 < 0.2*vddnow
+  let q_kept_bits = q_kept_bits + 1
+end
+meas tran qs10 find v(q10) at=169.000n
+if qs10 > 0.8*vddnow
+  let q_kept_bits = q_kept_bits + 1
+end
+meas tran qs11 find v(q11) at=169.000n
+if qs11 < 0.2*vddnow
+  let q_kept_bits = q_kept_bits + 1
+end
+meas tran qs12 find v(q12) at=169.000n
+if qs12 < 0.2*vddnow
+  let q_kept_bits = q_kept_bits + 1
+end
+meas tran qs13 find v(q13) at=169.000n
+if qs13 > 0.8*vddnow
+  let q_kept_bits = q_kept_bits + 1
+end
+meas tran qs14 find v(q14) at=169.000n
+if qs14 < 0.2*vddnow
+  let q_kept_bits = q_kept_bits + 1
+end
+meas tran qs15 find v(q15) at=169.000n
+if qs15 > 0.8*vddnow
+  let q_kept_bits = q_kept_bits + 1
+end
+print q_kept_bits
+.endc
+.end

@@ -1,0 +1,809 @@
+read bench (written by benches/make_decks.py)
+.include $ROOT/spice/colslice.spice
+.include $ROOT/spice/row_decoder.spice
+.include $ROOT/spice/sae_gen.spice
+.include $ROOT/spice/sequencer.spice
+.include $ROOT/spice/sram16x16.spice
+.include $ROOT/trim/codes.spice
+
+* supplies: macro, and drivers with loads
+VDD vdd 0 {vdd}
+VIO vddio 0 {vdd}
+
+* clock through a kit buffer, 100 ps edges
+VCLK clk_src 0 pulse(0 {vdd} 9.950n 0.1n 0.1n 9.900n 20.0n)
+XBCLK clk clk_src vddio 0 sg13g2_buf_4
+VRST rst_src 0 pwl(0 0 5.0n 0 5.1n {vdd})
+XBRST rst_n rst_src vddio 0 sg13g2_buf_1
+
+* control, address and data through kit buffers
+VEN en_src 0 pwl(0 0 1.000n {0} 1.100n {vdd})
+XBEN en en_src vddio 0 sg13g2_buf_1
+VWE we_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 40.000n {vdd} 40.100n {0})
+XBWE we we_src vddio 0 sg13g2_buf_1
+VA0 a0_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 60.000n {0} 60.100n {vdd} 100.000n {vdd} 100.100n {0})
+XBA0 a0 a0_src vddio 0 sg13g2_buf_1
+VA1 a1_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 60.000n {0} 60.100n {vdd} 100.000n {vdd} 100.100n {0})
+XBA1 a1 a1_src vddio 0 sg13g2_buf_1
+VA2 a2_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 60.000n {0} 60.100n {vdd} 100.000n {vdd} 100.100n {0})
+XBA2 a2 a2_src vddio 0 sg13g2_buf_1
+VA3 a3_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 60.000n {0} 60.100n {vdd} 100.000n {vdd} 100.100n {0})
+XBA3 a3 a3_src vddio 0 sg13g2_buf_1
+VD0 d0_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 60.000n {0} 60.100n {vdd} 100.000n {vdd} 100.100n {0})
+XBD0 d0 d0_src vddio 0 sg13g2_buf_1
+VD1 d1_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 60.000n {0} 60.100n {vdd} 100.000n {vdd} 100.100n {0})
+XBD1 d1 d1_src vddio 0 sg13g2_buf_1
+VD2 d2_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 60.000n {vdd} 60.100n {0} 100.000n {0} 100.100n {vdd})
+XBD2 d2 d2_src vddio 0 sg13g2_buf_1
+VD3 d3_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 60.000n {vdd} 60.100n {0} 100.000n {0} 100.100n {vdd})
+XBD3 d3 d3_src vddio 0 sg13g2_buf_1
+VD4 d4_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 60.000n {vdd} 60.100n {0} 100.000n {0} 100.100n {vdd})
+XBD4 d4 d4_src vddio 0 sg13g2_buf_1
+VD5 d5_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 60.000n {vdd} 60.100n {0} 100.000n {0} 100.100n {vdd})
+XBD5 d5 d5_src vddio 0 sg13g2_buf_1
+VD6 d6_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 60.000n {0} 60.100n {vdd} 100.000n {vdd} 100.100n {0})
+XBD6 d6 d6_src vddio 0 sg13g2_buf_1
+VD7 d7_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 60.000n {0} 60.100n {vdd} 100.000n {vdd} 100.100n {0})
+XBD7 d7 d7_src vddio 0 sg13g2_buf_1
+VD8 d8_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 60.000n {vdd} 60.100n {0} 100.000n {0} 100.100n {vdd})
+XBD8 d8 d8_src vddio 0 sg13g2_buf_1
+VD9 d9_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 60.000n {0} 60.100n {vdd} 100.000n {vdd} 100.100n {0})
+XBD9 d9 d9_src vddio 0 sg13g2_buf_1
+VD10 d10_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 60.000n {vdd} 60.100n {0} 100.000n {0} 100.100n {vdd})
+XBD10 d10 d10_src vddio 0 sg13g2_buf_1
+VD11 d11_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 60.000n {0} 60.100n {vdd} 100.000n {vdd} 100.100n {0})
+XBD11 d11 d11_src vddio 0 sg13g2_buf_1
+VD12 d12_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 60.000n {0} 60.100n {vdd} 100.000n {vdd} 100.100n {0})
+XBD12 d12 d12_src vddio 0 sg13g2_buf_1
+VD13 d13_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 60.000n {vdd} 60.100n {0} 100.000n {0} 100.100n {vdd})
+XBD13 d13 d13_src vddio 0 sg13g2_buf_1
+VD14 d14_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 60.000n {0} 60.100n {vdd} 100.000n {vdd} 100.100n {0})
+XBD14 d14 d14_src vddio 0 sg13g2_buf_1
+VD15 d15_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 60.000n {vdd} 60.100n {0} 100.000n {0} 100.100n {vdd})
+XBD15 d15 d15_src vddio 0 sg13g2_buf_1
+
+* trim pins, from the committed table unless a cycle sets its own code
+VTRIM0 trim0_src 0 {trim_bit0*vdd}
+XBTRIM0 trim0 trim0_src vddio 0 sg13g2_buf_1
+VTRIM1 trim1_src 0 {trim_bit1*vdd}
+XBTRIM1 trim1 trim1_src vddio 0 sg13g2_buf_1
+VTRIM2 trim2_src 0 {trim_bit2*vdd}
+XBTRIM2 trim2 trim2_src vddio 0 sg13g2_buf_1
+
+* macro, its own supply
+XDUT clk rst_n en we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 trim2 trim1 trim0 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 sram16x16
+
+* Q loads: a kit buffer input and 10 fF each
+XLQ0 qload0 q0 vddio 0 sg13g2_buf_1
+CLQ0 q0 0 10f
+XLQ1 qload1 q1 vddio 0 sg13g2_buf_1
+CLQ1 q1 0 10f
+XLQ2 qload2 q2 vddio 0 sg13g2_buf_1
+CLQ2 q2 0 10f
+XLQ3 qload3 q3 vddio 0 sg13g2_buf_1
+CLQ3 q3 0 10f
+XLQ4 qload4 q4 vddio 0 sg13g2_buf_1
+CLQ4 q4 0 10f
+XLQ5 qload5 q5 vddio 0 sg13g2_buf_1
+CLQ5 q5 0 10f
+XLQ6 qload6 q6 vddio 0 sg13g2_buf_1
+CLQ6 q6 0 10f
+XLQ7 qload7 q7 vddio 0 sg13g2_buf_1
+CLQ7 q7 0 10f
+XLQ8 qload8 q8 vddio 0 sg13g2_buf_1
+CLQ8 q8 0 10f
+XLQ9 qload9 q9 vddio 0 sg13g2_buf_1
+CLQ9 q9 0 10f
+XLQ10 qload10 q10 vddio 0 sg13g2_buf_1
+CLQ10 q10 0 10f
+XLQ11 qload11 q11 vddio 0 sg13g2_buf_1
+CLQ11 q11 0 10f
+XLQ12 qload12 q12 vddio 0 sg13g2_buf_1
+CLQ12 q12 0 10f
+XLQ13 qload13 q13 vddio 0 sg13g2_buf_1
+CLQ13 q13 0 10f
+XLQ14 qload14 q14 vddio 0 sg13g2_buf_1
+CLQ14 q14 0 10f
+XLQ15 qload15 q15 vddio 0 sg13g2_buf_1
+CLQ15 q15 0 10f
+
+* storage nodes start as a checkerboard, Q latches low
+.ic v(xdut.xcol0.xcell0.q)={0*vdd} v(xdut.xcol0.xcell0.qb)={1*vdd}
+.ic v(xdut.xcol0.xcell1.q)={1*vdd} v(xdut.xcol0.xcell1.qb)={0*vdd}
+.ic v(xdut.xcol0.xcell2.q)={0*vdd} v(xdut.xcol0.xcell2.qb)={1*vdd}
+.ic v(xdut.xcol0.xcell3.q)={1*vdd} v(xdut.xcol0.xcell3.qb)={0*vdd}
+.ic v(xdut.xcol0.xcell4.q)={0*vdd} v(xdut.xcol0.xcell4.qb)={1*vdd}
+.ic v(xdut.xcol0.xcell5.q)={1*vdd} v(xdut.xcol0.xcell5.qb)={0*vdd}
+.ic v(xdut.xcol0.xcell6.q)={0*vdd} v(xdut.xcol0.xcell6.qb)={1*vdd}
+.ic v(xdut.xcol0.xcell7.q)={1*vdd} v(xdut.xcol0.xcell7.qb)={0*vdd}
+.ic v(xdut.xcol0.xcell8.q)={0*vdd} v(xdut.xcol0.xcell8.qb)={1*vdd}
+.ic v(xdut.xcol0.xcell9.q)={1*vdd} v(xdut.xcol0.xcell9.qb)={0*vdd}
+.ic v(xdut.xcol0.xcell10.q)={0*vdd} v(xdut.xcol0.xcell10.qb)={1*vdd}
+.ic v(xdut.xcol0.xcell11.q)={1*vdd} v(xdut.xcol0.xcell11.qb)={0*vdd}
+.ic v(xdut.xcol0.xcell12.q)={0*vdd} v(xdut.xcol0.xcell12.qb)={1*vdd}
+.ic v(xdut.xcol0.xcell13.q)={1*vdd} v(xdut.xcol0.xcell13.qb)={0*vdd}
+.ic v(xdut.xcol0.xcell14.q)={0*vdd} v(xdut.xcol0.xcell14.qb)={1*vdd}
+.ic v(xdut.xcol0.xcell15.q)={1*vdd} v(xdut.xcol0.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol0.xsa.ql)=0 v(xdut.xcol0.xsa.qb)={vdd}
+.ic v(xdut.xcol1.xcell0.q)={1*vdd} v(xdut.xcol1.xcell0.qb)={0*vdd}
+.ic v(xdut.xcol1.xcell1.q)={0*vdd} v(xdut.xcol1.xcell1.qb)={1*vdd}
+.ic v(xdut.xcol1.xcell2.q)={1*vdd} v(xdut.xcol1.xcell2.qb)={0*vdd}
+.ic v(xdut.xcol1.xcell3.q)={0*vdd} v(xdut.xcol1.xcell3.qb)={1*vdd}
+.ic v(xdut.xcol1.xcell4.q)={1*vdd} v(xdut.xcol1.xcell4.qb)={0*vdd}
+.ic v(xdut.xcol1.xcell5.q)={0*vdd} v(xdut.xcol1.xcell5.qb)={1*vdd}
+.ic v(xdut.xcol1.xcell6.q)={1*vdd} v(xdut.xcol1.xcell6.qb)={0*vdd}
+.ic v(xdut.xcol1.xcell7.q)={0*vdd} v(xdut.xcol1.xcell7.qb)={1*vdd}
+.ic v(xdut.xcol1.xcell8.q)={1*vdd} v(xdut.xcol1.xcell8.qb)={0*vdd}
+.ic v(xdut.xcol1.xcell9.q)={0*vdd} v(xdut.xcol1.xcell9.qb)={1*vdd}
+.ic v(xdut.xcol1.xcell10.q)={1*vdd} v(xdut.xcol1.xcell10.qb)={0*vdd}
+.ic v(xdut.xcol1.xcell11.q)={0*vdd} v(xdut.xcol1.xcell11.qb)={1*vdd}
+.ic v(xdut.xcol1.xcell12.q)={1*vdd} v(xdut.xcol1.xcell12.qb)={0*vdd}
+.ic v(xdut.xcol1.xcell13.q)={0*vdd} v(xdut.xcol1.xcell13.qb)={1*vdd}
+.ic v(xdut.xcol1.xcell14.q)={1*vdd} v(xdut.xcol1.xcell14.qb)={0*vdd}
+.ic v(xdut.xcol1.xcell15.q)={0*vdd} v(xdut.xcol1.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol1.xsa.ql)=0 v(xdut.xcol1.xsa.qb)={vdd}
+.ic v(xdut.xcol2.xcell0.q)={0*vdd} v(xdut.xcol2.xcell0.qb)={1*vdd}
+.ic v(xdut.xcol2.xcell1.q)={1*vdd} v(xdut.xcol2.xcell1.qb)={0*vdd}
+.ic v(xdut.xcol2.xcell2.q)={0*vdd} v(xdut.xcol2.xcell2.qb)={1*vdd}
+.ic v(xdut.xcol2.xcell3.q)={1*vdd} v(xdut.xcol2.xcell3.qb)={0*vdd}
+.ic v(xdut.xcol2.xcell4.q)={0*vdd} v(xdut.xcol2.xcell4.qb)={1*vdd}
+.ic v(xdut.xcol2.xcell5.q)={1*vdd} v(xdut.xcol2.xcell5.qb)={0*vdd}
+.ic v(xdut.xcol2.xcell6.q)={0*vdd} v(xdut.xcol2.xcell6.qb)={1*vdd}
+.ic v(xdut.xcol2.xcell7.q)={1*vdd} v(xdut.xcol2.xcell7.qb)={0*vdd}
+.ic v(xdut.xcol2.xcell8.q)={0*vdd} v(xdut.xcol2.xcell8.qb)={1*vdd}
+.ic v(xdut.xcol2.xcell9.q)={1*vdd} v(xdut.xcol2.xcell9.qb)={0*vdd}
+.ic v(xdut.xcol2.xcell10.q)={0*vdd} v(xdut.xcol2.xcell10.qb)={1*vdd}
+.ic v(xdut.xcol2.xcell11.q)={1*vdd} v(xdut.xcol2.xcell11.qb)={0*vdd}
+.ic v(xdut.xcol2.xcell12.q)={0*vdd} v(xdut.xcol2.xcell12.qb)={1*vdd}
+.ic v(xdut.xcol2.xcell13.q)={1*vdd} v(xdut.xcol2.xcell13.qb)={0*vdd}
+.ic v(xdut.xcol2.xcell14.q)={0*vdd} v(xdut.xcol2.xcell14.qb)={1*vdd}
+.ic v(xdut.xcol2.xcell15.q)={1*vdd} v(xdut.xcol2.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol2.xsa.ql)=0 v(xdut.xcol2.xsa.qb)={vdd}
+.ic v(xdut.xcol3.xcell0.q)={1*vdd} v(xdut.xcol3.xcell0.qb)={0*vdd}
+.ic v(xdut.xcol3.xcell1.q)={0*vdd} v(xdut.xcol3.xcell1.qb)={1*vdd}
+.ic v(xdut.xcol3.xcell2.q)={1*vdd} v(xdut.xcol3.xcell2.qb)={0*vdd}
+.ic v(xdut.xcol3.xcell3.q)={0*vdd} v(xdut.xcol3.xcell3.qb)={1*vdd}
+.ic v(xdut.xcol3.xcell4.q)={1*vdd} v(xdut.xcol3.xcell4.qb)={0*vdd}
+.ic v(xdut.xcol3.xcell5.q)={0*vdd} v(xdut.xcol3.xcell5.qb)={1*vdd}
+.ic v(xdut.xcol3.xcell6.q)={1*vdd} v(xdut.xcol3.xcell6.qb)={0*vdd}
+.ic v(xdut.xcol3.xcell7.q)={0*vdd} v(xdut.xcol3.xcell7.qb)={1*vdd}
+.ic v(xdut.xcol3.xcell8.q)={1*vdd} v(xdut.xcol3.xcell8.qb)={0*vdd}
+.ic v(xdut.xcol3.xcell9.q)={0*vdd} v(xdut.xcol3.xcell9.qb)={1*vdd}
+.ic v(xdut.xcol3.xcell10.q)={1*vdd} v(xdut.xcol3.xcell10.qb)={0*vdd}
+.ic v(xdut.xcol3.xcell11.q)={0*vdd} v(xdut.xcol3.xcell11.qb)={1*vdd}
+.ic v(xdut.xcol3.xcell12.q)={1*vdd} v(xdut.xcol3.xcell12.qb)={0*vdd}
+.ic v(xdut.xcol3.xcell13.q)={0*vdd} v(xdut.xcol3.xcell13.qb)={1*vdd}
+.ic v(xdut.xcol3.xcell14.q)={1*vdd} v(xdut.xcol3.xcell14.qb)={0*vdd}
+.ic v(xdut.xcol3.xcell15.q)={0*vdd} v(xdut.xcol3.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol3.xsa.ql)=0 v(xdut.xcol3.xsa.qb)={vdd}
+.ic v(xdut.xcol4.xcell0.q)={0*vdd} v(xdut.xcol4.xcell0.qb)={1*vdd}
+.ic v(xdut.xcol4.xcell1.q)={1*vdd} v(xdut.xcol4.xcell1.qb)={0*vdd}
+.ic v(xdut.xcol4.xcell2.q)={0*vdd} v(xdut.xcol4.xcell2.qb)={1*vdd}
+.ic v(xdut.xcol4.xcell3.q)={1*vdd} v(xdut.xcol4.xcell3.qb)={0*vdd}
+.ic v(xdut.xcol4.xcell4.q)={0*vdd} v(xdut.xcol4.xcell4.qb)={1*vdd}
+.ic v(xdut.xcol4.xcell5.q)={1*vdd} v(xdut.xcol4.xcell5.qb)={0*vdd}
+.ic v(xdut.xcol4.xcell6.q)={0*vdd} v(xdut.xcol4.xcell6.qb)={1*vdd}
+.ic v(xdut.xcol4.xcell7.q)={1*vdd} v(xdut.xcol4.xcell7.qb)={0*vdd}
+.ic v(xdut.xcol4.xcell8.q)={0*vdd} v(xdut.xcol4.xcell8.qb)={1*vdd}
+.ic v(xdut.xcol4.xcell9.q)={1*vdd} v(xdut.xcol4.xcell9.qb)={0*vdd}
+.ic v(xdut.xcol4.xcell10.q)={0*vdd} v(xdut.xcol4.xcell10.qb)={1*vdd}
+.ic v(xdut.xcol4.xcell11.q)={1*vdd} v(xdut.xcol4.xcell11.qb)={0*vdd}
+.ic v(xdut.xcol4.xcell12.q)={0*vdd} v(xdut.xcol4.xcell12.qb)={1*vdd}
+.ic v(xdut.xcol4.xcell13.q)={1*vdd} v(xdut.xcol4.xcell13.qb)={0*vdd}
+.ic v(xdut.xcol4.xcell14.q)={0*vdd} v(xdut.xcol4.xcell14.qb)={1*vdd}
+.ic v(xdut.xcol4.xcell15.q)={1*vdd} v(xdut.xcol4.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol4.xsa.ql)=0 v(xdut.xcol4.xsa.qb)={vdd}
+.ic v(xdut.xcol5.xcell0.q)={1*vdd} v(xdut.xcol5.xcell0.qb)={0*vdd}
+.ic v(xdut.xcol5.xcell1.q)={0*vdd} v(xdut.xcol5.xcell1.qb)={1*vdd}
+.ic v(xdut.xcol5.xcell2.q)={1*vdd} v(xdut.xcol5.xcell2.qb)={0*vdd}
+.ic v(xdut.xcol5.xcell3.q)={0*vdd} v(xdut.xcol5.xcell3.qb)={1*vdd}
+.ic v(xdut.xcol5.xcell4.q)={1*vdd} v(xdut.xcol5.xcell4.qb)={0*vdd}
+.ic v(xdut.xcol5.xcell5.q)={0*vdd} v(xdut.xcol5.xcell5.qb)={1*vdd}
+.ic v(xdut.xcol5.xcell6.q)={1*vdd} v(xdut.xcol5.xcell6.qb)={0*vdd}
+.ic v(xdut.xcol5.xcell7.q)={0*vdd} v(xdut.xcol5.xcell7.qb)={1*vdd}
+.ic v(xdut.xcol5.xcell8.q)={1*vdd} v(xdut.xcol5.xcell8.qb)={0*vdd}
+.ic v(xdut.xcol5.xcell9.q)={0*vdd} v(xdut.xcol5.xcell9.qb)={1*vdd}
+.ic v(xdut.xcol5.xcell10.q)={1*vdd} v(xdut.xcol5.xcell10.qb)={0*vdd}
+.ic v(xdut.xcol5.xcell11.q)={0*vdd} v(xdut.xcol5.xcell11.qb)={1*vdd}
+.ic v(xdut.xcol5.xcell12.q)={1*vdd} v(xdut.xcol5.xcell12.qb)={0*vdd}
+.ic v(xdut.xcol5.xcell13.q)={0*vdd} v(xdut.xcol5.xcell13.qb)={1*vdd}
+.ic v(xdut.xcol5.xcell14.q)={1*vdd} v(xdut.xcol5.xcell14.qb)={0*vdd}
+.ic v(xdut.xcol5.xcell15.q)={0*vdd} v(xdut.xcol5.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol5.xsa.ql)=0 v(xdut.xcol5.xsa.qb)={vdd}
+.ic v(xdut.xcol6.xcell0.q)={0*vdd} v(xdut.xcol6.xcell0.qb)={1*vdd}
+.ic v(xdut.xcol6.xcell1.q)={1*vdd} v(xdut.xcol6.xcell1.qb)={0*vdd}
+.ic v(xdut.xcol6.xcell2.q)={0*vdd} v(xdut.xcol6.xcell2.qb)={1*vdd}
+.ic v(xdut.xcol6.xcell3.q)={1*vdd} v(xdut.xcol6.xcell3.qb)={0*vdd}
+.ic v(xdut.xcol6.xcell4.q)={0*vdd} v(xdut.xcol6.xcell4.qb)={1*vdd}
+.ic v(xdut.xcol6.xcell5.q)={1*vdd} v(xdut.xcol6.xcell5.qb)={0*vdd}
+.ic v(xdut.xcol6.xcell6.q)={0*vdd} v(xdut.xcol6.xcell6.qb)={1*vdd}
+.ic v(xdut.xcol6.xcell7.q)={1*vdd} v(xdut.xcol6.xcell7.qb)={0*vdd}
+.ic v(xdut.xcol6.xcell8.q)={0*vdd} v(xdut.xcol6.xcell8.qb)={1*vdd}
+.ic v(xdut.xcol6.xcell9.q)={1*vdd} v(xdut.xcol6.xcell9.qb)={0*vdd}
+.ic v(xdut.xcol6.xcell10.q)={0*vdd} v(xdut.xcol6.xcell10.qb)={1*vdd}
+.ic v(xdut.xcol6.xcell11.q)={1*vdd} v(xdut.xcol6.xcell11.qb)={0*vdd}
+.ic v(xdut.xcol6.xcell12.q)={0*vdd} v(xdut.xcol6.xcell12.qb)={1*vdd}
+.ic v(xdut.xcol6.xcell13.q)={1*vdd} v(xdut.xcol6.xcell13.qb)={0*vdd}
+.ic v(xdut.xcol6.xcell14.q)={0*vdd} v(xdut.xcol6.xcell14.qb)={1*vdd}
+.ic v(xdut.xcol6.xcell15.q)={1*vdd} v(xdut.xcol6.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol6.xsa.ql)=0 v(xdut.xcol6.xsa.qb)={vdd}
+.ic v(xdut.xcol7.xcell0.q)={1*vdd} v(xdut.xcol7.xcell0.qb)={0*vdd}
+.ic v(xdut.xcol7.xcell1.q)={0*vdd} v(xdut.xcol7.xcell1.qb)={1*vdd}
+.ic v(xdut.xcol7.xcell2.q)={1*vdd} v(xdut.xcol7.xcell2.qb)={0*vdd}
+.ic v(xdut.xcol7.xcell3.q)={0*vdd} v(xdut.xcol7.xcell3.qb)={1*vdd}
+.ic v(xdut.xcol7.xcell4.q)={1*vdd} v(xdut.xcol7.xcell4.qb)={0*vdd}
+.ic v(xdut.xcol7.xcell5.q)={0*vdd} v(xdut.xcol7.xcell5.qb)={1*vdd}
+.ic v(xdut.xcol7.xcell6.q)={1*vdd} v(xdut.xcol7.xcell6.qb)={0*vdd}
+.ic v(xdut.xcol7.xcell7.q)={0*vdd} v(xdut.xcol7.xcell7.qb)={1*vdd}
+.ic v(xdut.xcol7.xcell8.q)={1*vdd} v(xdut.xcol7.xcell8.qb)={0*vdd}
+.ic v(xdut.xcol7.xcell9.q)={0*vdd} v(xdut.xcol7.xcell9.qb)={1*vdd}
+.ic v(xdut.xcol7.xcell10.q)={1*vdd} v(xdut.xcol7.xcell10.qb)={0*vdd}
+.ic v(xdut.xcol7.xcell11.q)={0*vdd} v(xdut.xcol7.xcell11.qb)={1*vdd}
+.ic v(xdut.xcol7.xcell12.q)={1*vdd} v(xdut.xcol7.xcell12.qb)={0*vdd}
+.ic v(xdut.xcol7.xcell13.q)={0*vdd} v(xdut.xcol7.xcell13.qb)={1*vdd}
+.ic v(xdut.xcol7.xcell14.q)={1*vdd} v(xdut.xcol7.xcell14.qb)={0*vdd}
+.ic v(xdut.xcol7.xcell15.q)={0*vdd} v(xdut.xcol7.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol7.xsa.ql)=0 v(xdut.xcol7.xsa.qb)={vdd}
+.ic v(xdut.xcol8.xcell0.q)={0*vdd} v(xdut.xcol8.xcell0.qb)={1*vdd}
+.ic v(xdut.xcol8.xcell1.q)={1*vdd} v(xdut.xcol8.xcell1.qb)={0*vdd}
+.ic v(xdut.xcol8.xcell2.q)={0*vdd} v(xdut.xcol8.xcell2.qb)={1*vdd}
+.ic v(xdut.xcol8.xcell3.q)={1*vdd} v(xdut.xcol8.xcell3.qb)={0*vdd}
+.ic v(xdut.xcol8.xcell4.q)={0*vdd} v(xdut.xcol8.xcell4.qb)={1*vdd}
+.ic v(xdut.xcol8.xcell5.q)={1*vdd} v(xdut.xcol8.xcell5.qb)={0*vdd}
+.ic v(xdut.xcol8.xcell6.q)={0*vdd} v(xdut.xcol8.xcell6.qb)={1*vdd}
+.ic v(xdut.xcol8.xcell7.q)={1*vdd} v(xdut.xcol8.xcell7.qb)={0*vdd}
+.ic v(xdut.xcol8.xcell8.q)={0*vdd} v(xdut.xcol8.xcell8.qb)={1*vdd}
+.ic v(xdut.xcol8.xcell9.q)={1*vdd} v(xdut.xcol8.xcell9.qb)={0*vdd}
+.ic v(xdut.xcol8.xcell10.q)={0*vdd} v(xdut.xcol8.xcell10.qb)={1*vdd}
+.ic v(xdut.xcol8.xcell11.q)={1*vdd} v(xdut.xcol8.xcell11.qb)={0*vdd}
+.ic v(xdut.xcol8.xcell12.q)={0*vdd} v(xdut.xcol8.xcell12.qb)={1*vdd}
+.ic v(xdut.xcol8.xcell13.q)={1*vdd} v(xdut.xcol8.xcell13.qb)={0*vdd}
+.ic v(xdut.xcol8.xcell14.q)={0*vdd} v(xdut.xcol8.xcell14.qb)={1*vdd}
+.ic v(xdut.xcol8.xcell15.q)={1*vdd} v(xdut.xcol8.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol8.xsa.ql)=0 v(xdut.xcol8.xsa.qb)={vdd}
+.ic v(xdut.xcol9.xcell0.q)={1*vdd} v(xdut.xcol9.xcell0.qb)={0*vdd}
+.ic v(xdut.xcol9.xcell1.q)={0*vdd} v(xdut.xcol9.xcell1.qb)={1*vdd}
+.ic v(xdut.xcol9.xcell2.q)={1*vdd} v(xdut.xcol9.xcell2.qb)={0*vdd}
+.ic v(xdut.xcol9.xcell3.q)={0*vdd} v(xdut.xcol9.xcell3.qb)={1*vdd}
+.ic v(xdut.xcol9.xcell4.q)={1*vdd} v(xdut.xcol9.xcell4.qb)={0*vdd}
+.ic v(xdut.xcol9.xcell5.q)={0*vdd} v(xdut.xcol9.xcell5.qb)={1*vdd}
+.ic v(xdut.xcol9.xcell6.q)={1*vdd} v(xdut.xcol9.xcell6.qb)={0*vdd}
+.ic v(xdut.xcol9.xcell7.q)={0*vdd} v(xdut.xcol9.xcell7.qb)={1*vdd}
+.ic v(xdut.xcol9.xcell8.q)={1*vdd} v(xdut.xcol9.xcell8.qb)={0*vdd}
+.ic v(xdut.xcol9.xcell9.q)={0*vdd} v(xdut.xcol9.xcell9.qb)={1*vdd}
+.ic v(xdut.xcol9.xcell10.q)={1*vdd} v(xdut.xcol9.xcell10.qb)={0*vdd}
+.ic v(xdut.xcol9.xcell11.q)={0*vdd} v(xdut.xcol9.xcell11.qb)={1*vdd}
+.ic v(xdut.xcol9.xcell12.q)={1*vdd} v(xdut.xcol9.xcell12.qb)={0*vdd}
+.ic v(xdut.xcol9.xcell13.q)={0*vdd} v(xdut.xcol9.xcell13.qb)={1*vdd}
+.ic v(xdut.xcol9.xcell14.q)={1*vdd} v(xdut.xcol9.xcell14.qb)={0*vdd}
+.ic v(xdut.xcol9.xcell15.q)={0*vdd} v(xdut.xcol9.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol9.xsa.ql)=0 v(xdut.xcol9.xsa.qb)={vdd}
+.ic v(xdut.xcol10.xcell0.q)={0*vdd} v(xdut.xcol10.xcell0.qb)={1*vdd}
+.ic v(xdut.xcol10.xcell1.q)={1*vdd} v(xdut.xcol10.xcell1.qb)={0*vdd}
+.ic v(xdut.xcol10.xcell2.q)={0*vdd} v(xdut.xcol10.xcell2.qb)={1*vdd}
+.ic v(xdut.xcol10.xcell3.q)={1*vdd} v(xdut.xcol10.xcell3.qb)={0*vdd}
+.ic v(xdut.xcol10.xcell4.q)={0*vdd} v(xdut.xcol10.xcell4.qb)={1*vdd}
+.ic v(xdut.xcol10.xcell5.q)={1*vdd} v(xdut.xcol10.xcell5.qb)={0*vdd}
+.ic v(xdut.xcol10.xcell6.q)={0*vdd} v(xdut.xcol10.xcell6.qb)={1*vdd}
+.ic v(xdut.xcol10.xcell7.q)={1*vdd} v(xdut.xcol10.xcell7.qb)={0*vdd}
+.ic v(xdut.xcol10.xcell8.q)={0*vdd} v(xdut.xcol10.xcell8.qb)={1*vdd}
+.ic v(xdut.xcol10.xcell9.q)={1*vdd} v(xdut.xcol10.xcell9.qb)={0*vdd}
+.ic v(xdut.xcol10.xcell10.q)={0*vdd} v(xdut.xcol10.xcell10.qb)={1*vdd}
+.ic v(xdut.xcol10.xcell11.q)={1*vdd} v(xdut.xcol10.xcell11.qb)={0*vdd}
+.ic v(xdut.xcol10.xcell12.q)={0*vdd} v(xdut.xcol10.xcell12.qb)={1*vdd}
+.ic v(xdut.xcol10.xcell13.q)={1*vdd} v(xdut.xcol10.xcell13.qb)={0*vdd}
+.ic v(xdut.xcol10.xcell14.q)={0*vdd} v(xdut.xcol10.xcell14.qb)={1*vdd}
+.ic v(xdut.xcol10.xcell15.q)={1*vdd} v(xdut.xcol10.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol10.xsa.ql)=0 v(xdut.xcol10.xsa.qb)={vdd}
+.ic v(xdut.xcol11.xcell0.q)={1*vdd} v(xdut.xcol11.xcell0.qb)={0*vdd}
+.ic v(xdut.xcol11.xcell1.q)={0*vdd} v(xdut.xcol11.xcell1.qb)={1*vdd}
+.ic v(xdut.xcol11.xcell2.q)={1*vdd} v(xdut.xcol11.xcell2.qb)={0*vdd}
+.ic v(xdut.xcol11.xcell3.q)={0*vdd} v(xdut.xcol11.xcell3.qb)={1*vdd}
+.ic v(xdut.xcol11.xcell4.q)={1*vdd} v(xdut.xcol11.xcell4.qb)={0*vdd}
+.ic v(xdut.xcol11.xcell5.q)={0*vdd} v(xdut.xcol11.xcell5.qb)={1*vdd}
+.ic v(xdut.xcol11.xcell6.q)={1*vdd} v(xdut.xcol11.xcell6.qb)={0*vdd}
+.ic v(xdut.xcol11.xcell7.q)={0*vdd} v(xdut.xcol11.xcell7.qb)={1*vdd}
+.ic v(xdut.xcol11.xcell8.q)={1*vdd} v(xdut.xcol11.xcell8.qb)={0*vdd}
+.ic v(xdut.xcol11.xcell9.q)={0*vdd} v(xdut.xcol11.xcell9.qb)={1*vdd}
+.ic v(xdut.xcol11.xcell10.q)={1*vdd} v(xdut.xcol11.xcell10.qb)={0*vdd}
+.ic v(xdut.xcol11.xcell11.q)={0*vdd} v(xdut.xcol11.xcell11.qb)={1*vdd}
+.ic v(xdut.xcol11.xcell12.q)={1*vdd} v(xdut.xcol11.xcell12.qb)={0*vdd}
+.ic v(xdut.xcol11.xcell13.q)={0*vdd} v(xdut.xcol11.xcell13.qb)={1*vdd}
+.ic v(xdut.xcol11.xcell14.q)={1*vdd} v(xdut.xcol11.xcell14.qb)={0*vdd}
+.ic v(xdut.xcol11.xcell15.q)={0*vdd} v(xdut.xcol11.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol11.xsa.ql)=0 v(xdut.xcol11.xsa.qb)={vdd}
+.ic v(xdut.xcol12.xcell0.q)={0*vdd} v(xdut.xcol12.xcell0.qb)={1*vdd}
+.ic v(xdut.xcol12.xcell1.q)={1*vdd} v(xdut.xcol12.xcell1.qb)={0*vdd}
+.ic v(xdut.xcol12.xcell2.q)={0*vdd} v(xdut.xcol12.xcell2.qb)={1*vdd}
+.ic v(xdut.xcol12.xcell3.q)={1*vdd} v(xdut.xcol12.xcell3.qb)={0*vdd}
+.ic v(xdut.xcol12.xcell4.q)={0*vdd} v(xdut.xcol12.xcell4.qb)={1*vdd}
+.ic v(xdut.xcol12.xcell5.q)={1*vdd} v(xdut.xcol12.xcell5.qb)={0*vdd}
+.ic v(xdut.xcol12.xcell6.q)={0*vdd} v(xdut.xcol12.xcell6.qb)={1*vdd}
+.ic v(xdut.xcol12.xcell7.q)={1*vdd} v(xdut.xcol12.xcell7.qb)={0*vdd}
+.ic v(xdut.xcol12.xcell8.q)={0*vdd} v(xdut.xcol12.xcell8.qb)={1*vdd}
+.ic v(xdut.xcol12.xcell9.q)={1*vdd} v(xdut.xcol12.xcell9.qb)={0*vdd}
+.ic v(xdut.xcol12.xcell10.q)={0*vdd} v(xdut.xcol12.xcell10.qb)={1*vdd}
+.ic v(xdut.xcol12.xcell11.q)={1*vdd} v(xdut.xcol12.xcell11.qb)={0*vdd}
+.ic v(xdut.xcol12.xcell12.q)={0*vdd} v(xdut.xcol12.xcell12.qb)={1*vdd}
+.ic v(xdut.xcol12.xcell13.q)={1*vdd} v(xdut.xcol12.xcell13.qb)={0*vdd}
+.ic v(xdut.xcol12.xcell14.q)={0*vdd} v(xdut.xcol12.xcell14.qb)={1*vdd}
+.ic v(xdut.xcol12.xcell15.q)={1*vdd} v(xdut.xcol12.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol12.xsa.ql)=0 v(xdut.xcol12.xsa.qb)={vdd}
+.ic v(xdut.xcol13.xcell0.q)={1*vdd} v(xdut.xcol13.xcell0.qb)={0*vdd}
+.ic v(xdut.xcol13.xcell1.q)={0*vdd} v(xdut.xcol13.xcell1.qb)={1*vdd}
+.ic v(xdut.xcol13.xcell2.q)={1*vdd} v(xdut.xcol13.xcell2.qb)={0*vdd}
+.ic v(xdut.xcol13.xcell3.q)={0*vdd} v(xdut.xcol13.xcell3.qb)={1*vdd}
+.ic v(xdut.xcol13.xcell4.q)={1*vdd} v(xdut.xcol13.xcell4.qb)={0*vdd}
+.ic v(xdut.xcol13.xcell5.q)={0*vdd} v(xdut.xcol13.xcell5.qb)={1*vdd}
+.ic v(xdut.xcol13.xcell6.q)={1*vdd} v(xdut.xcol13.xcell6.qb)={0*vdd}
+.ic v(xdut.xcol13.xcell7.q)={0*vdd} v(xdut.xcol13.xcell7.qb)={1*vdd}
+.ic v(xdut.xcol13.xcell8.q)={1*vdd} v(xdut.xcol13.xcell8.qb)={0*vdd}
+.ic v(xdut.xcol13.xcell9.q)={0*vdd} v(xdut.xcol13.xcell9.qb)={1*vdd}
+.ic v(xdut.xcol13.xcell10.q)={1*vdd} v(xdut.xcol13.xcell10.qb)={0*vdd}
+.ic v(xdut.xcol13.xcell11.q)={0*vdd} v(xdut.xcol13.xcell11.qb)={1*vdd}
+.ic v(xdut.xcol13.xcell12.q)={1*vdd} v(xdut.xcol13.xcell12.qb)={0*vdd}
+.ic v(xdut.xcol13.xcell13.q)={0*vdd} v(xdut.xcol13.xcell13.qb)={1*vdd}
+.ic v(xdut.xcol13.xcell14.q)={1*vdd} v(xdut.xcol13.xcell14.qb)={0*vdd}
+.ic v(xdut.xcol13.xcell15.q)={0*vdd} v(xdut.xcol13.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol13.xsa.ql)=0 v(xdut.xcol13.xsa.qb)={vdd}
+.ic v(xdut.xcol14.xcell0.q)={0*vdd} v(xdut.xcol14.xcell0.qb)={1*vdd}
+.ic v(xdut.xcol14.xcell1.q)={1*vdd} v(xdut.xcol14.xcell1.qb)={0*vdd}
+.ic v(xdut.xcol14.xcell2.q)={0*vdd} v(xdut.xcol14.xcell2.qb)={1*vdd}
+.ic v(xdut.xcol14.xcell3.q)={1*vdd} v(xdut.xcol14.xcell3.qb)={0*vdd}
+.ic v(xdut.xcol14.xcell4.q)={0*vdd} v(xdut.xcol14.xcell4.qb)={1*vdd}
+.ic v(xdut.xcol14.xcell5.q)={1*vdd} v(xdut.xcol14.xcell5.qb)={0*vdd}
+.ic v(xdut.xcol14.xcell6.q)={0*vdd} v(xdut.xcol14.xcell6.qb)={1*vdd}
+.ic v(xdut.xcol14.xcell7.q)={1*vdd} v(xdut.xcol14.xcell7.qb)={0*vdd}
+.ic v(xdut.xcol14.xcell8.q)={0*vdd} v(xdut.xcol14.xcell8.qb)={1*vdd}
+.ic v(xdut.xcol14.xcell9.q)={1*vdd} v(xdut.xcol14.xcell9.qb)={0*vdd}
+.ic v(xdut.xcol14.xcell10.q)={0*vdd} v(xdut.xcol14.xcell10.qb)={1*vdd}
+.ic v(xdut.xcol14.xcell11.q)={1*vdd} v(xdut.xcol14.xcell11.qb)={0*vdd}
+.ic v(xdut.xcol14.xcell12.q)={0*vdd} v(xdut.xcol14.xcell12.qb)={1*vdd}
+.ic v(xdut.xcol14.xcell13.q)={1*vdd} v(xdut.xcol14.xcell13.qb)={0*vdd}
+.ic v(xdut.xcol14.xcell14.q)={0*vdd} v(xdut.xcol14.xcell14.qb)={1*vdd}
+.ic v(xdut.xcol14.xcell15.q)={1*vdd} v(xdut.xcol14.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol14.xsa.ql)=0 v(xdut.xcol14.xsa.qb)={vdd}
+.ic v(xdut.xcol15.xcell0.q)={1*vdd} v(xdut.xcol15.xcell0.qb)={0*vdd}
+.ic v(xdut.xcol15.xcell1.q)={0*vdd} v(xdut.xcol15.xcell1.qb)={1*vdd}
+.ic v(xdut.xcol15.xcell2.q)={1*vdd} v(xdut.xcol15.xcell2.qb)={0*vdd}
+.ic v(xdut.xcol15.xcell3.q)={0*vdd} v(xdut.xcol15.xcell3.qb)={1*vdd}
+.ic v(xdut.xcol15.xcell4.q)={1*vdd} v(xdut.xcol15.xcell4.qb)={0*vdd}
+.ic v(xdut.xcol15.xcell5.q)={0*vdd} v(xdut.xcol15.xcell5.qb)={1*vdd}
+.ic v(xdut.xcol15.xcell6.q)={1*vdd} v(xdut.xcol15.xcell6.qb)={0*vdd}
+.ic v(xdut.xcol15.xcell7.q)={0*vdd} v(xdut.xcol15.xcell7.qb)={1*vdd}
+.ic v(xdut.xcol15.xcell8.q)={1*vdd} v(xdut.xcol15.xcell8.qb)={0*vdd}
+.ic v(xdut.xcol15.xcell9.q)={0*vdd} v(xdut.xcol15.xcell9.qb)={1*vdd}
+.ic v(xdut.xcol15.xcell10.q)={1*vdd} v(xdut.xcol15.xcell10.qb)={0*vdd}
+.ic v(xdut.xcol15.xcell11.q)={0*vdd} v(xdut.xcol15.xcell11.qb)={1*vdd}
+.ic v(xdut.xcol15.xcell12.q)={1*vdd} v(xdut.xcol15.xcell12.qb)={0*vdd}
+.ic v(xdut.xcol15.xcell13.q)={0*vdd} v(xdut.xcol15.xcell13.qb)={1*vdd}
+.ic v(xdut.xcol15.xcell14.q)={1*vdd} v(xdut.xcol15.xcell14.qb)={0*vdd}
+.ic v(xdut.xcol15.xcell15.q)={0*vdd} v(xdut.xcol15.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol15.xsa.ql)=0 v(xdut.xcol15.xsa.qb)={vdd}
+
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd) v(clk) vdd#branch v(xdut.sae) v(xdut.wl0) v(xdut.wl15) v(xdut.bl15) v(xdut.blb15)
+.option method=gear reltol=1e-3
+.tran 0.03n 131.0n uic
+
+.control
+run
+meas tran vddnow find v(vdd) at=2n
+let half = 0.5*vddnow
+let read_bits_correct = 0
+meas tran qs0 find v(q0) at=54.000n
+if qs0 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs1 find v(q1) at=54.000n
+if qs1 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs2 find v(q2) at=54.000n
+if qs2 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs3 find v(q3) at=54.000n
+if qs3 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs4 find v(q4) at=54.000n
+if qs4 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs5 find v(q5) at=54.000n
+if qs5 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs6 find v(q6) at=54.000n
+if qs6 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs7 find v(q7) at=54.000n
+if qs7 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs8 find v(q8) at=54.000n
+if qs8 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs9 find v(q9) at=54.000n
+if qs9 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs10 find v(q10) at=54.000n
+if qs10 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs11 find v(q11) at=54.000n
+if qs11 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs12 find v(q12) at=54.000n
+if qs12 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs13 find v(q13) at=54.000n
+if qs13 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs14 find v(q14) at=54.000n
+if qs14 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs15 find v(q15) at=54.000n
+if qs15 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs16 find v(q0) at=74.000n
+if qs16 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs17 find v(q1) at=74.000n
+if qs17 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs18 find v(q2) at=74.000n
+if qs18 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs19 find v(q3) at=74.000n
+if qs19 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs20 find v(q4) at=74.000n
+if qs20 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs21 find v(q5) at=74.000n
+if qs21 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs22 find v(q6) at=74.000n
+if qs22 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs23 find v(q7) at=74.000n
+if qs23 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs24 find v(q8) at=74.000n
+if qs24 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs25 find v(q9) at=74.000n
+if qs25 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs26 find v(q10) at=74.000n
+if qs26 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs27 find v(q11) at=74.000n
+if qs27 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs28 find v(q12) at=74.000n
+if qs28 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs29 find v(q13) at=74.000n
+if qs29 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs30 find v(q14) at=74.000n
+if qs30 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs31 find v(q15) at=74.000n
+if qs31 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs32 find v(q0) at=94.000n
+if qs32 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs33 find v(q1) at=94.000n
+if qs33 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs34 find v(q2) at=94.000n
+if qs34 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs35 find v(q3) at=94.000n
+if qs35 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs36 find v(q4) at=94.000n
+if qs36 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs37 find v(q5) at=94.000n
+if qs37 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs38 find v(q6) at=94.000n
+if qs38 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs39 find v(q7) at=94.000n
+if qs39 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs40 find v(q8) at=94.000n
+if qs40 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs41 find v(q9) at=94.000n
+if qs41 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs42 find v(q10) at=94.000n
+if qs42 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs43 find v(q11) at=94.000n
+if qs43 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs44 find v(q12) at=94.000n
+if qs44 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs45 find v(q13) at=94.000n
+if qs45 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs46 find v(q14) at=94.000n
+if qs46 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs47 find v(q15) at=94.000n
+if qs47 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs48 find v(q0) at=114.000n
+if qs48 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs49 find v(q1) at=114.000n
+if qs49 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs50 find v(q2) at=114.000n
+if qs50 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs51 find v(q3) at=114.000n
+if qs51 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs52 find v(q4) at=114.000n
+if qs52 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs53 find v(q5) at=114.000n
+if qs53 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs54 find v(q6) at=114.000n
+if qs54 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs55 find v(q7) at=114.000n
+if qs55 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs56 find v(q8) at=114.000n
+if qs56 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs57 find v(q9) at=114.000n
+if qs57 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs58 find v(q10) at=114.000n
+if qs58 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs59 find v(q11) at=114.000n
+if qs59 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs60 find v(q12) at=114.000n
+if qs60 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs61 find v(q13) at=114.000n
+if qs61 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs62 find v(q14) at=114.000n
+if qs62 < 0.2*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+meas tran qs63 find v(q15) at=114.000n
+if qs63 > 0.8*vddnow
+  let read_bits_correct = read_bits_correct + 1
+end
+print read_bits_correct
+meas tran tclk when v(clk)=$&half rise=1 from=69.000n
+let access_s = 0
+meas tran tq0 when v(q0)=$&half cross=1 from=70.000n to=80.000n
+if tq0 - tclk > access_s
+  let access_s = tq0 - tclk
+end
+meas tran tq1 when v(q1)=$&half cross=1 from=70.000n to=80.000n
+if tq1 - tclk > access_s
+  let access_s = tq1 - tclk
+end
+meas tran tq2 when v(q2)=$&half cross=1 from=70.000n to=80.000n
+if tq2 - tclk > access_s
+  let access_s = tq2 - tclk
+end
+meas tran tq3 when v(q3)=$&half cross=1 from=70.000n to=80.000n
+if tq3 - tclk > access_s
+  let access_s = tq3 - tclk
+end
+meas tran tq4 when v(q4)=$&half cross=1 from=70.000n to=80.000n
+if tq4 - tclk > access_s
+  let access_s = tq4 - tclk
+end
+meas tran tq5 when v(q5)=$&half cross=1 from=70.000n to=80.000n
+if tq5 - tclk > access_s
+  let access_s = tq5 - tclk
+end
+meas tran tq6 when v(q6)=$&half cross=1 from=70.000n to=80.000n
+if tq6 - tclk > access_s
+  let access_s = tq6 - tclk
+end
+meas tran tq7 when v(q7)=$&half cross=1 from=70.000n to=80.000n
+if tq7 - tclk > access_s
+  let access_s = tq7 - tclk
+end
+meas tran tq8 when v(q8)=$&half cross=1 from=70.000n to=80.000n
+if tq8 - tclk > access_s
+  let access_s = tq8 - tclk
+end
+meas tran tq9 when v(q9)=$&half cross=1 from=70.000n to=80.000n
+if tq9 - tclk > access_s
+  let access_s = tq9 - tclk
+end
+meas tran tq10 when v(q10)=$&half cross=1 from=70.000n to=80.000n
+if tq10 - tclk > access_s
+  let access_s = tq10 - tclk
+end
+meas tran tq11 when v(q11)=$&half cross=1 from=70.000n to=80.000n
+if tq11 - tclk > access_s
+  let access_s = tq11 - tclk
+end
+meas tran tq12 when v(q12)=$&half cross=1 from=70.000n to=80.000n
+if tq12 - tclk > access_s
+  let access_s = tq12 - tclk
+end
+meas tran tq13 when v(q13)=$&half cross=1 from=70.000n to=80.000n
+if tq13 - tclk > access_s
+  let access_s = tq13 - tclk
+end
+meas tran tq14 when v(q14)=$&half cross=1 from=70.000n to=80.000n
+if tq14 - tclk > access_s
+  let access_s = tq14 - tclk
+end
+meas tran tq15 when v(q15)=$&half cross=1 from=70.000n to=80.000n
+if tq15 - tclk > access_s
+  let access_s = tq15 - tclk
+end
+let access_ns = access_s*1e9
+print access_ns
+meas tran tsae when v(xdut.sae)=$&half rise=1 from=70.000n
+meas tran twl_rise when v(xdut.wl15)=$&half rise=1 from=70.000n
+meas tran twl_fall when v(xdut.wl15)=$&half fall=1 from=70.000n
+let sae_to_wl_ps = (twl_fall - tsae)*1e12
+let wl_to_sae_ps = (tsae - twl_rise)*1e12
+print sae_to_wl_ps wl_to_sae_ps
+meas tran bl_min min v(xdut.bl15) from=70.000n to=80.000n
+meas tran blb_min min v(xdut.blb15) from=70.000n to=80.000n
+let min_bitline_v = bl_min
+if blb_min < bl_min
+  let min_bitline_v = blb_min
+end
+print min_bitline_v
+meas tran charge integ i(VDD) from=70.000n to=90.000n
+let energy_pj = -charge*vddnow*1e12
+print energy_pj
+meas tran peak0 max v(xdut.wl0) from=70.000n to=90.000n
+meas tran peak15 max v(xdut.wl15) from=110.000n to=130.000n
+let wl_glitch_v = peak0
+if peak15 > peak0
+  let wl_glitch_v = peak15
+end
+print wl_glitch_v
+let q_glitches = 0
+meas tran qx0 min v(q0) from=90.000n to=110.000n
+if qx0 < 0.5*vddnow
+  let q_glitches = q_glitches + 1
+end
+meas tran qx1 min v(q1) from=90.000n to=110.000n
+if qx1 < 0.5*vddnow
+  let q_glitches = q_glitches + 1
+end
+meas tran qx2 max v(q2) from=90.000n to=110.000n
+if qx2 > 0.5*vddnow
+  let q_glitches = q_glitches + 1
+end
+meas tran qx3 max v(q3) from=90.000n to=110.000n
+if qx3 > 0.5*vddnow
+  let q_glitches = q_glitches + 1
+end
+meas tran qx4 max v(q4) from=90.000n to=110.000n
+if qx4 > 0.5*vddnow
+  let q_glitches = q_glitches + 1
+end
+meas tran qx5 max v(q5) from=90.000n to=110.000n
+if qx5 > 0.5*vddnow
+  let q_glitches = q_glitches + 1
+end
+meas tran qx6 min v(q6) from=90.000n to=110.000n
+if qx6 < 0.5*vddnow
+  let q_glitches = q_glitches + 1
+end
+meas tran qx7 min v(q7) from=90.000n to=110.000n
+if qx7 < 0.5*vddnow
+  let q_glitches = q_glitches + 1
+end
+meas tran qx8 max v(q8) from=90.000n to=110.000n
+if qx8 > 0.5*vddnow
+  let q_glitches = q_glitches + 1
+end
+meas tran qx9 min v(q9) from=90.000n to=110.000n
+if qx9 < 0.5*vddnow
+  let q_glitches = q_glitches + 1
+end
+meas tran qx10 max v(q10) from=90.000n to=110.000n
+if qx10 > 0.5*vddnow
+  let q_glitches = q_glitches + 1
+end
+meas tran qx11 min v(q11) from=90.000n to=110.000n
+if qx11 < 0.5*vddnow
+  let q_glitches = q_glitches + 1
+end
+meas tran qx12 min v(q12) from=90.000n to=110.000n
+if qx12 < 0.5*vddnow
+  let q_glitches = q_glitches + 1
+end
+meas tran qx13 max v(q13) from=90.000n to=110.000n
+if qx13 > 0.5*vddnow
+  let q_glitches = q_glitches + 1
+end
+meas tran qx14 min v(q14) from=90.000n to=110.000n
+if qx14 < 0.5*vddnow
+  let q_glitches = q_glitches + 1
+end
+meas tran qx15 max v(q15) from=90.000n to=110.000n
+if qx15 > 0.5*vddnow
+  let q_glitches = q_glitches + 1
+end
+print q_glitches
+write read.raw v(xdut.bl15) v(xdut.blb15) v(xdut.sae)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""SRAM macro measurement and trim code"""

@@ -1,0 +1,72 @@
+* Sense-enable generator
+.subckt sae_gen RD PRE_N TRIM2 TRIM1 TRIM0 SAE SAE_N VDD VSS
+
+* Dummy wordline. It rises only in a read (RD) and once the precharge is off,
+* so neither a write nor the precharge acts on the replica.
+XIRD RD RD_N VDD VSS dec_inv
+XIPR PRE_N PRE_OFF_N VDD VSS dec_inv
+XDWD RD_N PRE_OFF_N SAE DWL VDD VSS wl_driver
+XCDWL DWL VSS cparasitic c=11f
+
+* replica column, 4 cells discharge RBL and the rest load it
+XRC0 RBL DWL VDD VSS replica_cell
+XRC1 RBL DWL VDD VSS replica_cell
+XRC2 RBL DWL VDD VSS replica_cell
+XRC3 RBL DWL VDD VSS replica_cell
+XRC4 DBL DWL VDD VSS replica_cell
+XRC5 DBL DWL VDD VSS replica_cell
+XRC6 DBL DWL VDD VSS replica_cell
+XRC7 DBL DWL VDD VSS replica_cell
+XRC8 DBL DWL VDD VSS replica_cell
+XRC9 DBL DWL VDD VSS replica_cell
+XRC10 DBL DWL VDD VSS replica_cell
+XRC11 DBL DWL VDD VSS replica_cell
+XRC12 DBL DWL VDD VSS replica_cell
+XRC13 DBL DWL VDD VSS replica_cell
+XRC14 DBL DWL VDD VSS replica_cell
+XRC15 DBL DWL VDD VSS replica_cell
+XRO4 RBL VSS VDD VSS replica_cell
+XRO5 RBL VSS VDD VSS replica_cell
+XRO6 RBL VSS VDD VSS replica_cell
+XRO7 RBL VSS VDD VSS replica_cell
+XRO8 RBL VSS VDD VSS replica_cell
+XRO9 RBL VSS VDD VSS replica_cell
+XRO10 RBL VSS VDD VSS replica_cell
+XRO11 RBL VSS VDD VSS replica_cell
+XRO12 RBL VSS VDD VSS replica_cell
+XRO13 RBL VSS VDD VSS replica_cell
+XRO14 RBL VSS VDD VSS replica_cell
+XRO15 RBL VSS VDD VSS replica_cell
+XRPRE RBL RBL PRE_N VDD precharge
+XDPRE DBL DBL PRE_N VDD precharge
+XRSA RBL VDD VSS VDD RSA_Q VDD VSS sense_amp
+XCRBL RBL VSS cparasitic c=10f
+
+* binary-weighted trim load
+XTI0 TRIM0 TRIM0_N VDD VSS dec_inv
+XTI1 TRIM1 TRIM1_N VDD VSS dec_inv
+XTI2 TRIM2 TRIM2_N VDD VSS dec_inv
+XT0 RBL TRIM0_N VDD VSS trim_load
+XT1A RBL TRIM1_N VDD VSS trim_load
+XT1B RBL TRIM1_N VDD VSS trim_load
+XT2A RBL TRIM2_N VDD VSS trim_load
+XT2B RBL TRIM2_N VDD VSS trim_load
+XT2C RBL TRIM2_N VDD VSS trim_load
+XT2D RBL TRIM2_N VDD VSS trim_load
+
+* detector and pulse timer
+XDET RBL DET VDD VSS det_inv
+XDL1 DET DL1 VDD VSS delay_inv
+XDL2 DL1 DL2 VDD VSS delay_inv
+XDL3 DL2 DL3 VDD VSS delay_inv
+XDL4 DL3 DL4 VDD VSS delay_inv
+XDL5 DL4 DET_DLY_N VDD VSS delay_inv
+XPG DET DET_DLY_N PULSE_N VDD VSS dec_nand2
+
+* SAE and SAE_N drivers
+XS1 PULSE_N S1 VDD VSS dec_inv
+XS2 S1 S2 VDD VSS mid_inv
+XS3 S2 SAE VDD VSS drv_inv
+XSN1 PULSE_N SN1 VDD VSS mid_inv
+XSN2 SN1 SAE_N VDD VSS drv_inv
+.ends sae_gen
