@@ -8,7 +8,7 @@ LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAF_CELLS)))
 DECKS := pattern_full pattern read cycles trim_step standby lowcm
 
-.PHONY: all netlists check-decks test signoff typical clean
+.PHONY: all netlists check-decks test signoff check typical clean
 
 all: netlists check-sequencer check-decks
 
@@ -34,9 +34,14 @@ check-decks:
 test:
 	$(PYTHON) -m pytest
 
-# Whole sign-off of the macro
+# Sign-off of every configuration, then the open items
 signoff: all
-	$(SIGNOFF) run signoff/sram16x16.toml
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; $(SIGNOFF) run $$config || status=1; \
+	done; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Everything CI runs
+check: all test signoff
 
 # Typical write and read of the whole macro
 typical: all

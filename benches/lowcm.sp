@@ -12,7 +12,8 @@ VRD rd_src 0 pwl(0 0 1n 0 1.1n {vdd} 5n {vdd} 5.1n 0)
 XBRD rd rd_src vddio 0 sg13g2_buf_1
 VPRE pre_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 XBPRE pre_n pre_src vdd 0 sg13g2_buf_8
-XSG rd pre_n 0 0 0 sae sae_n vdd 0 sae_gen
+XSG rd pre_n 0 0 0 sae_wl sae sae_n vdd 0 sae_gen
+XCLSAE_WL sae_wl 0 cparasitic c=80f
 
 * slices and replica, set at the start with the precharge off
 XCOL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 0 sae sae_n q0 bl0 blb0 vdd 0 colslice

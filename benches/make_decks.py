@@ -23,8 +23,12 @@ REDUCED_BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer"]
 OPTIONS = ".option method=gear reltol=1e-3"
 
 # Steps above 30 ps let the NAND3 stage settle on the wrong side in the macro, so
-# every deck that reads caps the step there.
+# every deck that reads forces a time point every 25 ps while the sense amplifiers
+# resolve, and lets ngspice take up to 200 ps steps elsewhere.
 READ_STEP_NS = 0.03
+COARSE_STEP_NS = 0.2
+GUIDE_STEP_NS = 0.025
+GUIDE_WINDOW_NS = (0.2, 2.6)
 
 
 class Cycle:
@@ -93,6 +97,8 @@ def storage_states(prefix, columns):
             cell = f"{prefix}xcol{column}.xcell{row}"
             lines.append(f".ic v({cell}.q)={{{high}*vdd}} v({cell}.qb)={{{1 - high}*vdd}}")
         lines.append(f".ic v({prefix}xcol{column}.xsa.ql)=0 v({prefix}xcol{column}.xsa.qb)={{vdd}}")
+    lines.append("* replica bitlines precharged, so no sense enable fires at the start")
+    lines.append(f".ic v({prefix}xsg.rbl)={{vdd}} v({prefix}xsg.dbl)={{vdd}}")
     lines.append("")
     return lines
 
@@ -171,8 +177,8 @@ def reduced_instance():
     lines = [
         "* critical column and the shared periphery as transistors",
         f"XSEQ clk rst_n en we {address} {data} sae pre_n wl_en rd wen {a_q} {d_q} vdd 0 sequencer",
-        f"XDEC {a_q} wl_en sae {wordlines} vdd 0 row_decoder",
-        "XSG rd pre_n trim2 trim1 trim0 sae sae_n vdd 0 sae_gen",
+        f"XDEC {a_q} wl_en sae_wl {wordlines} vdd 0 row_decoder",
+        "XSG rd pre_n trim2 trim1 trim0 sae_wl sae sae_n vdd 0 sae_gen",
         f"XCOL{c} {wordlines} pre_n wen xdut_d_q{c} sae sae_n q{c} bl{c} blb{c} vdd 0 colslice",
         "",
         "* the other 15 columns as loads",
@@ -214,21 +220,43 @@ def tran(stop_ns, step_ns):
     return [OPTIONS, f".tran {step_ns}n {stop_ns:.1f}n uic", ""]
 
 
-def deck_full(title, cycles, saves, control, step_ns=READ_STEP_NS):
+def step_guide(cycles):
+    """A source whose corners fall every 25 ps in each read's sensing window."""
+    points = ["0 0"]
+    level = 0
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "read":
+            continue
+        start, stop = GUIDE_WINDOW_NS
+        time_ns = edge(index) + start
+        while time_ns < edge(index) + stop:
+            level = 1 - level
+            points.append(f"{time_ns:.3f}n {level}m")
+            time_ns += GUIDE_STEP_NS
+    lines = ["* time-step guide, not connected to the circuit", "VGUIDE guide 0 pwl("]
+    for first in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[first:first + 8]))
+    lines.append("+ )")
+    lines.append("RGUIDE guide 0 1meg")
+    lines.append("")
+    return lines
+
+
+def deck_full(title, cycles, saves, control, step_ns=COARSE_STEP_NS):
     lines = header(title, BLOCKS) + supplies()
     clock, stop = clock_and_reset(len(cycles))
     lines += clock + driven_inputs(cycles) + trim_inputs(cycles) + macro_instance()
-    lines += storage_states("xdut.", range(16))
+    lines += storage_states("xdut.", range(16)) + step_guide(cycles)
     lines += [".save " + " ".join(saves)] + tran(stop, step_ns)
     lines += [".control", "run", "meas tran vddnow find v(vdd) at=2n", "let half = 0.5*vddnow"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def deck_reduced(title, cycles, saves, control, step_ns=READ_STEP_NS):
+def deck_reduced(title, cycles, saves, control, step_ns=COARSE_STEP_NS):
     lines = header(title, REDUCED_BLOCKS) + supplies()
     clock, stop = clock_and_reset(len(cycles))
     lines += clock + driven_inputs(cycles) + trim_inputs(cycles) + reduced_instance()
-    lines += storage_states("", [CRITICAL_COLUMN])
+    lines += storage_states("", [CRITICAL_COLUMN]) + step_guide(cycles)
     lines += [".save " + " ".join(saves)] + tran(stop, step_ns)
     lines += [".control", "run", "meas tran vddnow find v(vdd) at=2n", "let half = 0.5*vddnow"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -301,9 +329,9 @@ def read():
         ]
     control += ["let access_ns = access_s*1e9", "print access_ns"]
 
-    # sense enable against the far wordline
+    # wordline close against the far wordline
     control += [
-        f"meas tran tsae when v(xdut.sae)=$&half rise=1 from={t_access:.3f}n",
+        f"meas tran tsae when v(xdut.sae_wl)=$&half rise=1 from={t_access:.3f}n",
         f"meas tran twl_rise when v({far})=$&half rise=1 from={t_access:.3f}n",
         f"meas tran twl_fall when v({far})=$&half fall=1 from={t_access:.3f}n",
         "let sae_to_wl_ps = (twl_fall - tsae)*1e12",
@@ -353,7 +381,7 @@ def read():
     # waveforms for the split measurement
     control += [f"write read.raw v(xdut.bl{c}) v(xdut.blb{c}) v(xdut.sae)"]
     saves = [f"v(q{b})" for b in range(16)] + [
-        "v(vdd)", "v(clk)", "vdd#branch", "v(xdut.sae)", "v(xdut.wl0)", "v(xdut.wl15)",
+        "v(vdd)", "v(clk)", "vdd#branch", "v(xdut.sae)", "v(xdut.sae_wl)", "v(xdut.wl0)", "v(xdut.wl15)",
         f"v(xdut.bl{c})", f"v(xdut.blb{c})",
     ]
     return deck_full("read bench (written by benches/make_decks.py)", cycles, saves, control)
@@ -398,9 +426,6 @@ def trim_step():
         index = 2 + code
         control += [
             f"meas tran tsae{code} when v(sae)=$&half rise=1 from={edge(index):.3f}n",
-            f"meas tran twl{code} when v(wl15)=$&half rise=1 from={edge(index):.3f}n",
-            f"let window{code}_ps = (tsae{code} - twl{code})*1e12",
-            f"print window{code}_ps",
             f"meas tran bl{code} find v(bl{c}) at=$&tsae{code}",
             f"meas tran blb{code} find v(blb{c}) at=$&tsae{code}",
             f"let split{code} = (blb{code} - bl{code})*1e3",
@@ -418,7 +443,7 @@ def trim_step():
             "end",
         ]
     control += ["print min_step_mv max_step_mv"]
-    saves = [f"v(bl{c})", f"v(blb{c})", "v(sae)", "v(vdd)", "v(wl15)", "v(xsg.rbl)", "v(xsg.dwl)", "v(pre_n)", "v(rd)", "v(xsg.trim0_n)"]
+    saves = [f"v(bl{c})", f"v(blb{c})", "v(sae)", "v(vdd)"]
     return deck_reduced("trim_step bench (written by benches/make_decks.py)", cycles, saves, control)
 
 
@@ -475,7 +500,8 @@ def lowcm():
         "XBRD rd rd_src vddio 0 sg13g2_buf_1",
         f"VPRE pre_src 0 pwl(0 {{vdd}} 10n {{vdd}} {10 + EDGE_NS}n 0)",
         "XBPRE pre_n pre_src vdd 0 sg13g2_buf_8",
-        "XSG rd pre_n 0 0 0 sae sae_n vdd 0 sae_gen",
+        "XSG rd pre_n 0 0 0 sae_wl sae sae_n vdd 0 sae_gen",
+        "XCLSAE_WL sae_wl 0 cparasitic c=80f",
         "",
         "* slices and replica, set at the start with the precharge off",
     ]

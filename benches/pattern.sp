@@ -380,10 +380,42 @@ CLQ15 q15 0 10f
 .ic v(xdut.xcol15.xcell14.q)={1*vdd} v(xdut.xcol15.xcell14.qb)={0*vdd}
 .ic v(xdut.xcol15.xcell15.q)={0*vdd} v(xdut.xcol15.xcell15.qb)={1*vdd}
 .ic v(xdut.xcol15.xsa.ql)=0 v(xdut.xcol15.xsa.qb)={vdd}
+* replica bitlines precharged, so no sense enable fires at the start
+.ic v(xdut.xsg.rbl)={vdd} v(xdut.xsg.dbl)={vdd}
+
+* time-step guide, not connected to the circuit
+VGUIDE guide 0 pwl(
++ 0 0 130.200n 1m 130.225n 0m 130.250n 1m 130.275n 0m 130.300n 1m 130.325n 0m 130.350n 1m
++ 130.375n 0m 130.400n 1m 130.425n 0m 130.450n 1m 130.475n 0m 130.500n 1m 130.525n 0m 130.550n 1m
++ 130.575n 0m 130.600n 1m 130.625n 0m 130.650n 1m 130.675n 0m 130.700n 1m 130.725n 0m 130.750n 1m
++ 130.775n 0m 130.800n 1m 130.825n 0m 130.850n 1m 130.875n 0m 130.900n 1m 130.925n 0m 130.950n 1m
++ 130.975n 0m 131.000n 1m 131.025n 0m 131.050n 1m 131.075n 0m 131.100n 1m 131.125n 0m 131.150n 1m
++ 131.175n 0m 131.200n 1m 131.225n 0m 131.250n 1m 131.275n 0m 131.300n 1m 131.325n 0m 131.350n 1m
++ 131.375n 0m 131.400n 1m 131.425n 0m 131.450n 1m 131.475n 0m 131.500n 1m 131.525n 0m 131.550n 1m
++ 131.575n 0m 131.600n 1m 131.625n 0m 131.650n 1m 131.675n 0m 131.700n 1m 131.725n 0m 131.750n 1m
++ 131.775n 0m 131.800n 1m 131.825n 0m 131.850n 1m 131.875n 0m 131.900n 1m 131.925n 0m 131.950n 1m
++ 131.975n 0m 132.000n 1m 132.025n 0m 132.050n 1m 132.075n 0m 132.100n 1m 132.125n 0m 132.150n 1m
++ 132.175n 0m 132.200n 1m 132.225n 0m 132.250n 1m 132.275n 0m 132.300n 1m 132.325n 0m 132.350n 1m
++ 132.375n 0m 132.400n 1m 132.425n 0m 132.450n 1m 132.475n 0m 132.500n 1m 132.525n 0m 132.550n 1m
++ 132.575n 0m 170.200n 1m 170.225n 0m 170.250n 1m 170.275n 0m 170.300n 1m 170.325n 0m 170.350n 1m
++ 170.375n 0m 170.400n 1m 170.425n 0m 170.450n 1m 170.475n 0m 170.500n 1m 170.525n 0m 170.550n 1m
++ 170.575n 0m 170.600n 1m 170.625n 0m 170.650n 1m 170.675n 0m 170.700n 1m 170.725n 0m 170.750n 1m
++ 170.775n 0m 170.800n 1m 170.825n 0m 170.850n 1m 170.875n 0m 170.900n 1m 170.925n 0m 170.950n 1m
++ 170.975n 0m 171.000n 1m 171.025n 0m 171.050n 1m 171.075n 0m 171.100n 1m 171.125n 0m 171.150n 1m
++ 171.175n 0m 171.200n 1m 171.225n 0m 171.250n 1m 171.275n 0m 171.300n 1m 171.325n 0m 171.350n 1m
++ 171.375n 0m 171.400n 1m 171.425n 0m 171.450n 1m 171.475n 0m 171.500n 1m 171.525n 0m 171.550n 1m
++ 171.575n 0m 171.600n 1m 171.625n 0m 171.650n 1m 171.675n 0m 171.700n 1m 171.725n 0m 171.750n 1m
++ 171.775n 0m 171.800n 1m 171.825n 0m 171.850n 1m 171.875n 0m 171.900n 1m 171.925n 0m 171.950n 1m
++ 171.975n 0m 172.000n 1m 172.025n 0m 172.050n 1m 172.075n 0m 172.100n 1m 172.125n 0m 172.150n 1m
++ 172.175n 0m 172.200n 1m 172.225n 0m 172.250n 1m 172.275n 0m 172.300n 1m 172.325n 0m 172.350n 1m
++ 172.375n 0m 172.400n 1m 172.425n 0m 172.450n 1m 172.475n 0m 172.500n 1m 172.525n 0m 172.550n 1m
++ 172.575n 0m
++ )
+RGUIDE guide 0 1meg
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd)
 .option method=gear reltol=1e-3
-.tran 0.03n 191.0n uic
+.tran 0.2n 191.0n uic
 
 .control
 run

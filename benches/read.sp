@@ -380,10 +380,66 @@ CLQ15 q15 0 10f
 .ic v(xdut.xcol15.xcell14.q)={1*vdd} v(xdut.xcol15.xcell14.qb)={0*vdd}
 .ic v(xdut.xcol15.xcell15.q)={0*vdd} v(xdut.xcol15.xcell15.qb)={1*vdd}
 .ic v(xdut.xcol15.xsa.ql)=0 v(xdut.xcol15.xsa.qb)={vdd}
+* replica bitlines precharged, so no sense enable fires at the start
+.ic v(xdut.xsg.rbl)={vdd} v(xdut.xsg.dbl)={vdd}
 
-.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd) v(clk) vdd#branch v(xdut.sae) v(xdut.wl0) v(xdut.wl15) v(xdut.bl15) v(xdut.blb15)
+* time-step guide, not connected to the circuit
+VGUIDE guide 0 pwl(
++ 0 0 50.200n 1m 50.225n 0m 50.250n 1m 50.275n 0m 50.300n 1m 50.325n 0m 50.350n 1m
++ 50.375n 0m 50.400n 1m 50.425n 0m 50.450n 1m 50.475n 0m 50.500n 1m 50.525n 0m 50.550n 1m
++ 50.575n 0m 50.600n 1m 50.625n 0m 50.650n 1m 50.675n 0m 50.700n 1m 50.725n 0m 50.750n 1m
++ 50.775n 0m 50.800n 1m 50.825n 0m 50.850n 1m 50.875n 0m 50.900n 1m 50.925n 0m 50.950n 1m
++ 50.975n 0m 51.000n 1m 51.025n 0m 51.050n 1m 51.075n 0m 51.100n 1m 51.125n 0m 51.150n 1m
++ 51.175n 0m 51.200n 1m 51.225n 0m 51.250n 1m 51.275n 0m 51.300n 1m 51.325n 0m 51.350n 1m
++ 51.375n 0m 51.400n 1m 51.425n 0m 51.450n 1m 51.475n 0m 51.500n 1m 51.525n 0m 51.550n 1m
++ 51.575n 0m 51.600n 1m 51.625n 0m 51.650n 1m 51.675n 0m 51.700n 1m 51.725n 0m 51.750n 1m
++ 51.775n 0m 51.800n 1m 51.825n 0m 51.850n 1m 51.875n 0m 51.900n 1m 51.925n 0m 51.950n 1m
++ 51.975n 0m 52.000n 1m 52.025n 0m 52.050n 1m 52.075n 0m 52.100n 1m 52.125n 0m 52.150n 1m
++ 52.175n 0m 52.200n 1m 52.225n 0m 52.250n 1m 52.275n 0m 52.300n 1m 52.325n 0m 52.350n 1m
++ 52.375n 0m 52.400n 1m 52.425n 0m 52.450n 1m 52.475n 0m 52.500n 1m 52.525n 0m 52.550n 1m
++ 52.575n 0m 52.600n 1m 70.200n 0m 70.225n 1m 70.250n 0m 70.275n 1m 70.300n 0m 70.325n 1m
++ 70.350n 0m 70.375n 1m 70.400n 0m 70.425n 1m 70.450n 0m 70.475n 1m 70.500n 0m 70.525n 1m
++ 70.550n 0m 70.575n 1m 70.600n 0m 70.625n 1m 70.650n 0m 70.675n 1m 70.700n 0m 70.725n 1m
++ 70.750n 0m 70.775n 1m 70.800n 0m 70.825n 1m 70.850n 0m 70.875n 1m 70.900n 0m 70.925n 1m
++ 70.950n 0m 70.975n 1m 71.000n 0m 71.025n 1m 71.050n 0m 71.075n 1m 71.100n 0m 71.125n 1m
++ 71.150n 0m 71.175n 1m 71.200n 0m 71.225n 1m 71.250n 0m 71.275n 1m 71.300n 0m 71.325n 1m
++ 71.350n 0m 71.375n 1m 71.400n 0m 71.425n 1m 71.450n 0m 71.475n 1m 71.500n 0m 71.525n 1m
++ 71.550n 0m 71.575n 1m 71.600n 0m 71.625n 1m 71.650n 0m 71.675n 1m 71.700n 0m 71.725n 1m
++ 71.750n 0m 71.775n 1m 71.800n 0m 71.825n 1m 71.850n 0m 71.875n 1m 71.900n 0m 71.925n 1m
++ 71.950n 0m 71.975n 1m 72.000n 0m 72.025n 1m 72.050n 0m 72.075n 1m 72.100n 0m 72.125n 1m
++ 72.150n 0m 72.175n 1m 72.200n 0m 72.225n 1m 72.250n 0m 72.275n 1m 72.300n 0m 72.325n 1m
++ 72.350n 0m 72.375n 1m 72.400n 0m 72.425n 1m 72.450n 0m 72.475n 1m 72.500n 0m 72.525n 1m
++ 72.550n 0m 72.575n 1m 90.200n 0m 90.225n 1m 90.250n 0m 90.275n 1m 90.300n 0m 90.325n 1m
++ 90.350n 0m 90.375n 1m 90.400n 0m 90.425n 1m 90.450n 0m 90.475n 1m 90.500n 0m 90.525n 1m
++ 90.550n 0m 90.575n 1m 90.600n 0m 90.625n 1m 90.650n 0m 90.675n 1m 90.700n 0m 90.725n 1m
++ 90.750n 0m 90.775n 1m 90.800n 0m 90.825n 1m 90.850n 0m 90.875n 1m 90.900n 0m 90.925n 1m
++ 90.950n 0m 90.975n 1m 91.000n 0m 91.025n 1m 91.050n 0m 91.075n 1m 91.100n 0m 91.125n 1m
++ 91.150n 0m 91.175n 1m 91.200n 0m 91.225n 1m 91.250n 0m 91.275n 1m 91.300n 0m 91.325n 1m
++ 91.350n 0m 91.375n 1m 91.400n 0m 91.425n 1m 91.450n 0m 91.475n 1m 91.500n 0m 91.525n 1m
++ 91.550n 0m 91.575n 1m 91.600n 0m 91.625n 1m 91.650n 0m 91.675n 1m 91.700n 0m 91.725n 1m
++ 91.750n 0m 91.775n 1m 91.800n 0m 91.825n 1m 91.850n 0m 91.875n 1m 91.900n 0m 91.925n 1m
++ 91.950n 0m 91.975n 1m 92.000n 0m 92.025n 1m 92.050n 0m 92.075n 1m 92.100n 0m 92.125n 1m
++ 92.150n 0m 92.175n 1m 92.200n 0m 92.225n 1m 92.250n 0m 92.275n 1m 92.300n 0m 92.325n 1m
++ 92.350n 0m 92.375n 1m 92.400n 0m 92.425n 1m 92.450n 0m 92.475n 1m 92.500n 0m 92.525n 1m
++ 92.550n 0m 92.575n 1m 110.200n 0m 110.225n 1m 110.250n 0m 110.275n 1m 110.300n 0m 110.325n 1m
++ 110.350n 0m 110.375n 1m 110.400n 0m 110.425n 1m 110.450n 0m 110.475n 1m 110.500n 0m 110.525n 1m
++ 110.550n 0m 110.575n 1m 110.600n 0m 110.625n 1m 110.650n 0m 110.675n 1m 110.700n 0m 110.725n 1m
++ 110.750n 0m 110.775n 1m 110.800n 0m 110.825n 1m 110.850n 0m 110.875n 1m 110.900n 0m 110.925n 1m
++ 110.950n 0m 110.975n 1m 111.000n 0m 111.025n 1m 111.050n 0m 111.075n 1m 111.100n 0m 111.125n 1m
++ 111.150n 0m 111.175n 1m 111.200n 0m 111.225n 1m 111.250n 0m 111.275n 1m 111.300n 0m 111.325n 1m
++ 111.350n 0m 111.375n 1m 111.400n 0m 111.425n 1m 111.450n 0m 111.475n 1m 111.500n 0m 111.525n 1m
++ 111.550n 0m 111.575n 1m 111.600n 0m 111.625n 1m 111.650n 0m 111.675n 1m 111.700n 0m 111.725n 1m
++ 111.750n 0m 111.775n 1m 111.800n 0m 111.825n 1m 111.850n 0m 111.875n 1m 111.900n 0m 111.925n 1m
++ 111.950n 0m 111.975n 1m 112.000n 0m 112.025n 1m 112.050n 0m 112.075n 1m 112.100n 0m 112.125n 1m
++ 112.150n 0m 112.175n 1m 112.200n 0m 112.225n 1m 112.250n 0m 112.275n 1m 112.300n 0m 112.325n 1m
++ 112.350n 0m 112.375n 1m 112.400n 0m 112.425n 1m 112.450n 0m 112.475n 1m 112.500n 0m 112.525n 1m
++ 112.550n 0m 112.575n 1m
++ )
+RGUIDE guide 0 1meg
+
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd) v(clk) vdd#branch v(xdut.sae) v(xdut.sae_wl) v(xdut.wl0) v(xdut.wl15) v(xdut.bl15) v(xdut.blb15)
 .option method=gear reltol=1e-3
-.tran 0.03n 131.0n uic
+.tran 0.2n 131.0n uic
 
 .control
 run
@@ -715,7 +771,7 @@ if tq15 - tclk > access_s
 end
 let access_ns = access_s*1e9
 print access_ns
-meas tran tsae when v(xdut.sae)=$&half rise=1 from=70.000n
+meas tran tsae when v(xdut.sae_wl)=$&half rise=1 from=70.000n
 meas tran twl_rise when v(xdut.wl15)=$&half rise=1 from=70.000n
 meas tran twl_fall when v(xdut.wl15)=$&half fall=1 from=70.000n
 let sae_to_wl_ps = (twl_fall - tsae)*1e12

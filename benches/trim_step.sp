@@ -71,8 +71,8 @@ XBTRIM2 trim2 trim2_src vddio 0 sg13g2_buf_1
 
 * critical column and the shared periphery as transistors
 XSEQ clk rst_n en we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sae pre_n wl_en rd wen xdut_a_q3 xdut_a_q2 xdut_a_q1 xdut_a_q0 xdut_d_q15 xdut_d_q14 xdut_d_q13 xdut_d_q12 xdut_d_q11 xdut_d_q10 xdut_d_q9 xdut_d_q8 xdut_d_q7 xdut_d_q6 xdut_d_q5 xdut_d_q4 xdut_d_q3 xdut_d_q2 xdut_d_q1 xdut_d_q0 vdd 0 sequencer
-XDEC xdut_a_q3 xdut_a_q2 xdut_a_q1 xdut_a_q0 wl_en sae wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
-XSG rd pre_n trim2 trim1 trim0 sae sae_n vdd 0 sae_gen
+XDEC xdut_a_q3 xdut_a_q2 xdut_a_q1 xdut_a_q0 wl_en sae_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
+XSG rd pre_n trim2 trim1 trim0 sae_wl sae sae_n vdd 0 sae_gen
 XCOL15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen xdut_d_q15 sae sae_n q15 bl15 blb15 vdd 0 colslice
 
 * the other 15 columns as loads
@@ -119,75 +119,155 @@ CLQ15 q15 0 10f
 .ic v(xcol15.xcell14.q)={1*vdd} v(xcol15.xcell14.qb)={0*vdd}
 .ic v(xcol15.xcell15.q)={0*vdd} v(xcol15.xcell15.qb)={1*vdd}
 .ic v(xcol15.xsa.ql)=0 v(xcol15.xsa.qb)={vdd}
+* replica bitlines precharged, so no sense enable fires at the start
+.ic v(xsg.rbl)={vdd} v(xsg.dbl)={vdd}
 
-.save v(bl15) v(blb15) v(sae) v(vdd) v(wl15) v(xsg.rbl) v(xsg.dwl) v(pre_n) v(rd) v(xsg.trim0_n)
+* time-step guide, not connected to the circuit
+VGUIDE guide 0 pwl(
++ 0 0 50.200n 1m 50.225n 0m 50.250n 1m 50.275n 0m 50.300n 1m 50.325n 0m 50.350n 1m
++ 50.375n 0m 50.400n 1m 50.425n 0m 50.450n 1m 50.475n 0m 50.500n 1m 50.525n 0m 50.550n 1m
++ 50.575n 0m 50.600n 1m 50.625n 0m 50.650n 1m 50.675n 0m 50.700n 1m 50.725n 0m 50.750n 1m
++ 50.775n 0m 50.800n 1m 50.825n 0m 50.850n 1m 50.875n 0m 50.900n 1m 50.925n 0m 50.950n 1m
++ 50.975n 0m 51.000n 1m 51.025n 0m 51.050n 1m 51.075n 0m 51.100n 1m 51.125n 0m 51.150n 1m
++ 51.175n 0m 51.200n 1m 51.225n 0m 51.250n 1m 51.275n 0m 51.300n 1m 51.325n 0m 51.350n 1m
++ 51.375n 0m 51.400n 1m 51.425n 0m 51.450n 1m 51.475n 0m 51.500n 1m 51.525n 0m 51.550n 1m
++ 51.575n 0m 51.600n 1m 51.625n 0m 51.650n 1m 51.675n 0m 51.700n 1m 51.725n 0m 51.750n 1m
++ 51.775n 0m 51.800n 1m 51.825n 0m 51.850n 1m 51.875n 0m 51.900n 1m 51.925n 0m 51.950n 1m
++ 51.975n 0m 52.000n 1m 52.025n 0m 52.050n 1m 52.075n 0m 52.100n 1m 52.125n 0m 52.150n 1m
++ 52.175n 0m 52.200n 1m 52.225n 0m 52.250n 1m 52.275n 0m 52.300n 1m 52.325n 0m 52.350n 1m
++ 52.375n 0m 52.400n 1m 52.425n 0m 52.450n 1m 52.475n 0m 52.500n 1m 52.525n 0m 52.550n 1m
++ 52.575n 0m 52.600n 1m 70.200n 0m 70.225n 1m 70.250n 0m 70.275n 1m 70.300n 0m 70.325n 1m
++ 70.350n 0m 70.375n 1m 70.400n 0m 70.425n 1m 70.450n 0m 70.475n 1m 70.500n 0m 70.525n 1m
++ 70.550n 0m 70.575n 1m 70.600n 0m 70.625n 1m 70.650n 0m 70.675n 1m 70.700n 0m 70.725n 1m
++ 70.750n 0m 70.775n 1m 70.800n 0m 70.825n 1m 70.850n 0m 70.875n 1m 70.900n 0m 70.925n 1m
++ 70.950n 0m 70.975n 1m 71.000n 0m 71.025n 1m 71.050n 0m 71.075n 1m 71.100n 0m 71.125n 1m
++ 71.150n 0m 71.175n 1m 71.200n 0m 71.225n 1m 71.250n 0m 71.275n 1m 71.300n 0m 71.325n 1m
++ 71.350n 0m 71.375n 1m 71.400n 0m 71.425n 1m 71.450n 0m 71.475n 1m 71.500n 0m 71.525n 1m
++ 71.550n 0m 71.575n 1m 71.600n 0m 71.625n 1m 71.650n 0m 71.675n 1m 71.700n 0m 71.725n 1m
++ 71.750n 0m 71.775n 1m 71.800n 0m 71.825n 1m 71.850n 0m 71.875n 1m 71.900n 0m 71.925n 1m
++ 71.950n 0m 71.975n 1m 72.000n 0m 72.025n 1m 72.050n 0m 72.075n 1m 72.100n 0m 72.125n 1m
++ 72.150n 0m 72.175n 1m 72.200n 0m 72.225n 1m 72.250n 0m 72.275n 1m 72.300n 0m 72.325n 1m
++ 72.350n 0m 72.375n 1m 72.400n 0m 72.425n 1m 72.450n 0m 72.475n 1m 72.500n 0m 72.525n 1m
++ 72.550n 0m 72.575n 1m 90.200n 0m 90.225n 1m 90.250n 0m 90.275n 1m 90.300n 0m 90.325n 1m
++ 90.350n 0m 90.375n 1m 90.400n 0m 90.425n 1m 90.450n 0m 90.475n 1m 90.500n 0m 90.525n 1m
++ 90.550n 0m 90.575n 1m 90.600n 0m 90.625n 1m 90.650n 0m 90.675n 1m 90.700n 0m 90.725n 1m
++ 90.750n 0m 90.775n 1m 90.800n 0m 90.825n 1m 90.850n 0m 90.875n 1m 90.900n 0m 90.925n 1m
++ 90.950n 0m 90.975n 1m 91.000n 0m 91.025n 1m 91.050n 0m 91.075n 1m 91.100n 0m 91.125n 1m
++ 91.150n 0m 91.175n 1m 91.200n 0m 91.225n 1m 91.250n 0m 91.275n 1m 91.300n 0m 91.325n 1m
++ 91.350n 0m 91.375n 1m 91.400n 0m 91.425n 1m 91.450n 0m 91.475n 1m 91.500n 0m 91.525n 1m
++ 91.550n 0m 91.575n 1m 91.600n 0m 91.625n 1m 91.650n 0m 91.675n 1m 91.700n 0m 91.725n 1m
++ 91.750n 0m 91.775n 1m 91.800n 0m 91.825n 1m 91.850n 0m 91.875n 1m 91.900n 0m 91.925n 1m
++ 91.950n 0m 91.975n 1m 92.000n 0m 92.025n 1m 92.050n 0m 92.075n 1m 92.100n 0m 92.125n 1m
++ 92.150n 0m 92.175n 1m 92.200n 0m 92.225n 1m 92.250n 0m 92.275n 1m 92.300n 0m 92.325n 1m
++ 92.350n 0m 92.375n 1m 92.400n 0m 92.425n 1m 92.450n 0m 92.475n 1m 92.500n 0m 92.525n 1m
++ 92.550n 0m 92.575n 1m 110.200n 0m 110.225n 1m 110.250n 0m 110.275n 1m 110.300n 0m 110.325n 1m
++ 110.350n 0m 110.375n 1m 110.400n 0m 110.425n 1m 110.450n 0m 110.475n 1m 110.500n 0m 110.525n 1m
++ 110.550n 0m 110.575n 1m 110.600n 0m 110.625n 1m 110.650n 0m 110.675n 1m 110.700n 0m 110.725n 1m
++ 110.750n 0m 110.775n 1m 110.800n 0m 110.825n 1m 110.850n 0m 110.875n 1m 110.900n 0m 110.925n 1m
++ 110.950n 0m 110.975n 1m 111.000n 0m 111.025n 1m 111.050n 0m 111.075n 1m 111.100n 0m 111.125n 1m
++ 111.150n 0m 111.175n 1m 111.200n 0m 111.225n 1m 111.250n 0m 111.275n 1m 111.300n 0m 111.325n 1m
++ 111.350n 0m 111.375n 1m 111.400n 0m 111.425n 1m 111.450n 0m 111.475n 1m 111.500n 0m 111.525n 1m
++ 111.550n 0m 111.575n 1m 111.600n 0m 111.625n 1m 111.650n 0m 111.675n 1m 111.700n 0m 111.725n 1m
++ 111.750n 0m 111.775n 1m 111.800n 0m 111.825n 1m 111.850n 0m 111.875n 1m 111.900n 0m 111.925n 1m
++ 111.950n 0m 111.975n 1m 112.000n 0m 112.025n 1m 112.050n 0m 112.075n 1m 112.100n 0m 112.125n 1m
++ 112.150n 0m 112.175n 1m 112.200n 0m 112.225n 1m 112.250n 0m 112.275n 1m 112.300n 0m 112.325n 1m
++ 112.350n 0m 112.375n 1m 112.400n 0m 112.425n 1m 112.450n 0m 112.475n 1m 112.500n 0m 112.525n 1m
++ 112.550n 0m 112.575n 1m 130.200n 0m 130.225n 1m 130.250n 0m 130.275n 1m 130.300n 0m 130.325n 1m
++ 130.350n 0m 130.375n 1m 130.400n 0m 130.425n 1m 130.450n 0m 130.475n 1m 130.500n 0m 130.525n 1m
++ 130.550n 0m 130.575n 1m 130.600n 0m 130.625n 1m 130.650n 0m 130.675n 1m 130.700n 0m 130.725n 1m
++ 130.750n 0m 130.775n 1m 130.800n 0m 130.825n 1m 130.850n 0m 130.875n 1m 130.900n 0m 130.925n 1m
++ 130.950n 0m 130.975n 1m 131.000n 0m 131.025n 1m 131.050n 0m 131.075n 1m 131.100n 0m 131.125n 1m
++ 131.150n 0m 131.175n 1m 131.200n 0m 131.225n 1m 131.250n 0m 131.275n 1m 131.300n 0m 131.325n 1m
++ 131.350n 0m 131.375n 1m 131.400n 0m 131.425n 1m 131.450n 0m 131.475n 1m 131.500n 0m 131.525n 1m
++ 131.550n 0m 131.575n 1m 131.600n 0m 131.625n 1m 131.650n 0m 131.675n 1m 131.700n 0m 131.725n 1m
++ 131.750n 0m 131.775n 1m 131.800n 0m 131.825n 1m 131.850n 0m 131.875n 1m 131.900n 0m 131.925n 1m
++ 131.950n 0m 131.975n 1m 132.000n 0m 132.025n 1m 132.050n 0m 132.075n 1m 132.100n 0m 132.125n 1m
++ 132.150n 0m 132.175n 1m 132.200n 0m 132.225n 1m 132.250n 0m 132.275n 1m 132.300n 0m 132.325n 1m
++ 132.350n 0m 132.375n 1m 132.400n 0m 132.425n 1m 132.450n 0m 132.475n 1m 132.500n 0m 132.525n 1m
++ 132.550n 0m 132.575n 1m 150.200n 0m 150.225n 1m 150.250n 0m 150.275n 1m 150.300n 0m 150.325n 1m
++ 150.350n 0m 150.375n 1m 150.400n 0m 150.425n 1m 150.450n 0m 150.475n 1m 150.500n 0m 150.525n 1m
++ 150.550n 0m 150.575n 1m 150.600n 0m 150.625n 1m 150.650n 0m 150.675n 1m 150.700n 0m 150.725n 1m
++ 150.750n 0m 150.775n 1m 150.800n 0m 150.825n 1m 150.850n 0m 150.875n 1m 150.900n 0m 150.925n 1m
++ 150.950n 0m 150.975n 1m 151.000n 0m 151.025n 1m 151.050n 0m 151.075n 1m 151.100n 0m 151.125n 1m
++ 151.150n 0m 151.175n 1m 151.200n 0m 151.225n 1m 151.250n 0m 151.275n 1m 151.300n 0m 151.325n 1m
++ 151.350n 0m 151.375n 1m 151.400n 0m 151.425n 1m 151.450n 0m 151.475n 1m 151.500n 0m 151.525n 1m
++ 151.550n 0m 151.575n 1m 151.600n 0m 151.625n 1m 151.650n 0m 151.675n 1m 151.700n 0m 151.725n 1m
++ 151.750n 0m 151.775n 1m 151.800n 0m 151.825n 1m 151.850n 0m 151.875n 1m 151.900n 0m 151.925n 1m
++ 151.950n 0m 151.975n 1m 152.000n 0m 152.025n 1m 152.050n 0m 152.075n 1m 152.100n 0m 152.125n 1m
++ 152.150n 0m 152.175n 1m 152.200n 0m 152.225n 1m 152.250n 0m 152.275n 1m 152.300n 0m 152.325n 1m
++ 152.350n 0m 152.375n 1m 152.400n 0m 152.425n 1m 152.450n 0m 152.475n 1m 152.500n 0m 152.525n 1m
++ 152.550n 0m 152.575n 1m 170.200n 0m 170.225n 1m 170.250n 0m 170.275n 1m 170.300n 0m 170.325n 1m
++ 170.350n 0m 170.375n 1m 170.400n 0m 170.425n 1m 170.450n 0m 170.475n 1m 170.500n 0m 170.525n 1m
++ 170.550n 0m 170.575n 1m 170.600n 0m 170.625n 1m 170.650n 0m 170.675n 1m 170.700n 0m 170.725n 1m
++ 170.750n 0m 170.775n 1m 170.800n 0m 170.825n 1m 170.850n 0m 170.875n 1m 170.900n 0m 170.925n 1m
++ 170.950n 0m 170.975n 1m 171.000n 0m 171.025n 1m 171.050n 0m 171.075n 1m 171.100n 0m 171.125n 1m
++ 171.150n 0m 171.175n 1m 171.200n 0m 171.225n 1m 171.250n 0m 171.275n 1m 171.300n 0m 171.325n 1m
++ 171.350n 0m 171.375n 1m 171.400n 0m 171.425n 1m 171.450n 0m 171.475n 1m 171.500n 0m 171.525n 1m
++ 171.550n 0m 171.575n 1m 171.600n 0m 171.625n 1m 171.650n 0m 171.675n 1m 171.700n 0m 171.725n 1m
++ 171.750n 0m 171.775n 1m 171.800n 0m 171.825n 1m 171.850n 0m 171.875n 1m 171.900n 0m 171.925n 1m
++ 171.950n 0m 171.975n 1m 172.000n 0m 172.025n 1m 172.050n 0m 172.075n 1m 172.100n 0m 172.125n 1m
++ 172.150n 0m 172.175n 1m 172.200n 0m 172.225n 1m 172.250n 0m 172.275n 1m 172.300n 0m 172.325n 1m
++ 172.350n 0m 172.375n 1m 172.400n 0m 172.425n 1m 172.450n 0m 172.475n 1m 172.500n 0m 172.525n 1m
++ 172.550n 0m 172.575n 1m 190.200n 0m 190.225n 1m 190.250n 0m 190.275n 1m 190.300n 0m 190.325n 1m
++ 190.350n 0m 190.375n 1m 190.400n 0m 190.425n 1m 190.450n 0m 190.475n 1m 190.500n 0m 190.525n 1m
++ 190.550n 0m 190.575n 1m 190.600n 0m 190.625n 1m 190.650n 0m 190.675n 1m 190.700n 0m 190.725n 1m
++ 190.750n 0m 190.775n 1m 190.800n 0m 190.825n 1m 190.850n 0m 190.875n 1m 190.900n 0m 190.925n 1m
++ 190.950n 0m 190.975n 1m 191.000n 0m 191.025n 1m 191.050n 0m 191.075n 1m 191.100n 0m 191.125n 1m
++ 191.150n 0m 191.175n 1m 191.200n 0m 191.225n 1m 191.250n 0m 191.275n 1m 191.300n 0m 191.325n 1m
++ 191.350n 0m 191.375n 1m 191.400n 0m 191.425n 1m 191.450n 0m 191.475n 1m 191.500n 0m 191.525n 1m
++ 191.550n 0m 191.575n 1m 191.600n 0m 191.625n 1m 191.650n 0m 191.675n 1m 191.700n 0m 191.725n 1m
++ 191.750n 0m 191.775n 1m 191.800n 0m 191.825n 1m 191.850n 0m 191.875n 1m 191.900n 0m 191.925n 1m
++ 191.950n 0m 191.975n 1m 192.000n 0m 192.025n 1m 192.050n 0m 192.075n 1m 192.100n 0m 192.125n 1m
++ 192.150n 0m 192.175n 1m 192.200n 0m 192.225n 1m 192.250n 0m 192.275n 1m 192.300n 0m 192.325n 1m
++ 192.350n 0m 192.375n 1m 192.400n 0m 192.425n 1m 192.450n 0m 192.475n 1m 192.500n 0m 192.525n 1m
++ 192.550n 0m 192.575n 1m
++ )
+RGUIDE guide 0 1meg
+
+.save v(bl15) v(blb15) v(sae) v(vdd)
 .option method=gear reltol=1e-3
-.tran 0.03n 211.0n uic
+.tran 0.2n 211.0n uic
 
 .control
 run
 meas tran vddnow find v(vdd) at=2n
 let half = 0.5*vddnow
 meas tran tsae0 when v(sae)=$&half rise=1 from=50.000n
-meas tran twl0 when v(wl15)=$&half rise=1 from=50.000n
-let window0_ps = (tsae0 - twl0)*1e12
-print window0_ps
 meas tran bl0 find v(bl15) at=$&tsae0
 meas tran blb0 find v(blb15) at=$&tsae0
 let split0 = (blb0 - bl0)*1e3
 print split0
 meas tran tsae1 when v(sae)=$&half rise=1 from=70.000n
-meas tran twl1 when v(wl15)=$&half rise=1 from=70.000n
-let window1_ps = (tsae1 - twl1)*1e12
-print window1_ps
 meas tran bl1 find v(bl15) at=$&tsae1
 meas tran blb1 find v(blb15) at=$&tsae1
 let split1 = (blb1 - bl1)*1e3
 print split1
 meas tran tsae2 when v(sae)=$&half rise=1 from=90.000n
-meas tran twl2 when v(wl15)=$&half rise=1 from=90.000n
-let window2_ps = (tsae2 - twl2)*1e12
-print window2_ps
 meas tran bl2 find v(bl15) at=$&tsae2
 meas tran blb2 find v(blb15) at=$&tsae2
 let split2 = (blb2 - bl2)*1e3
 print split2
 meas tran tsae3 when v(sae)=$&half rise=1 from=110.000n
-meas tran twl3 when v(wl15)=$&half rise=1 from=110.000n
-let window3_ps = (tsae3 - twl3)*1e12
-print window3_ps
 meas tran bl3 find v(bl15) at=$&tsae3
 meas tran blb3 find v(blb15) at=$&tsae3
 let split3 = (blb3 - bl3)*1e3
 print split3
 meas tran tsae4 when v(sae)=$&half rise=1 from=130.000n
-meas tran twl4 when v(wl15)=$&half rise=1 from=130.000n
-let window4_ps = (tsae4 - twl4)*1e12
-print window4_ps
 meas tran bl4 find v(bl15) at=$&tsae4
 meas tran blb4 find v(blb15) at=$&tsae4
 let split4 = (blb4 - bl4)*1e3
 print split4
 meas tran tsae5 when v(sae)=$&half rise=1 from=150.000n
-meas tran twl5 when v(wl15)=$&half rise=1 from=150.000n
-let window5_ps = (tsae5 - twl5)*1e12
-print window5_ps
 meas tran bl5 find v(bl15) at=$&tsae5
 meas tran blb5 find v(blb15) at=$&tsae5
 let split5 = (blb5 - bl5)*1e3
 print split5
 meas tran tsae6 when v(sae)=$&half rise=1 from=170.000n
-meas tran twl6 when v(wl15)=$&half rise=1 from=170.000n
-let window6_ps = (tsae6 - twl6)*1e12
-print window6_ps
 meas tran bl6 find v(bl15) at=$&tsae6
 meas tran blb6 find v(blb15) at=$&tsae6
 let split6 = (blb6 - bl6)*1e3
 print split6
 meas tran tsae7 when v(sae)=$&half rise=1 from=190.000n
-meas tran twl7 when v(wl15)=$&half rise=1 from=190.000n
-let window7_ps = (tsae7 - twl7)*1e12
-print window7_ps
 meas tran bl7 find v(bl15) at=$&tsae7
 meas tran blb7 find v(blb15) at=$&tsae7
 let split7 = (blb7 - bl7)*1e3

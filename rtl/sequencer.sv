@@ -35,11 +35,12 @@ module sequencer (
             A_Q <= A;
     end
 
-    // Register the write data
+    // Register the write data at every edge. The write drivers see D_Q only
+    // while WEN is high, so a hold multiplexer would cost 16 cells for nothing.
     always_ff @(posedge data_clock or negedge RST_N) begin
         if (!RST_N)
             D_Q <= '0;
-        else if (EN & WE)
+        else
             D_Q <= D;
     end
 
@@ -84,10 +85,12 @@ module sequencer (
     (* keep *) sg13g2_xor2_1 write_phase_gate (.A(write_toggle), .B(write_toggle_copy), .X(write_active));
     (* keep *) sg13g2_xor2_1 read_phase_gate (.A(read_toggle), .B(read_toggle_copy), .X(read_phase));
 
-    // Hold the precharge off past the end of a write
+    // Hold the precharge off past the end of a write. In a read, read_q turns
+    // the precharge off ahead of the phase XOR, whose delay depends on the
+    // toggle's direction and would move the replica's start from cycle to cycle.
     (* keep *) sg13g2_dlygate4sd3_1 precharge_delay (.A(write_active), .X(write_active_delayed));
-    (* keep *) sg13g2_nor3_2 precharge_gate (
-        .A(write_active), .B(read_phase), .C(write_active_delayed), .Y(precharge_on)
+    (* keep *) sg13g2_nor4_2 precharge_gate (
+        .A(read_q), .B(write_active), .C(read_phase), .D(write_active_delayed), .Y(precharge_on)
     );
     (* keep *) sg13g2_inv_8 precharge_driver (.A(precharge_on), .Y(PRE_N));
 

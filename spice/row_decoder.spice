@@ -45,14 +45,8 @@ XE12 EN11 EN12 VDD VSS dec_inv
 XE13 EN12 EN13 VDD VSS dec_inv
 XE14 EN13 EN14 VDD VSS dec_inv
 XE15 EN14 EN15 VDD VSS dec_inv
-XE16 EN15 EN16 VDD VSS dec_inv
-XE17 EN16 EN17 VDD VSS dec_inv
-XE18 EN17 EN18 VDD VSS dec_inv
-XE19 EN18 EN19 VDD VSS dec_inv
-XE20 EN19 EN20 VDD VSS dec_inv
-XE21 EN20 EN21 VDD VSS dec_inv
-XE22 EN21 EN22 VDD VSS mid_inv
-XE23 EN22 EN_N VDD VSS drv_inv
+XE16 EN15 EN16 VDD VSS mid_inv
+XE17 EN16 EN_N VDD VSS drv_inv
 
 * row select and wordline drivers
 XR0 PL0 PH0 SEL_N0 VDD VSS dec_nand2

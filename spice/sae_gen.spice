@@ -1,11 +1,11 @@
 * Sense-enable generator
-.subckt sae_gen RD PRE_N TRIM2 TRIM1 TRIM0 SAE SAE_N VDD VSS
+.subckt sae_gen RD PRE_N TRIM2 TRIM1 TRIM0 SAE_WL SAE SAE_N VDD VSS
 
 * Dummy wordline. It rises only in a read (RD) and once the precharge is off,
 * so neither a write nor the precharge acts on the replica.
 XIRD RD RD_N VDD VSS dec_inv
 XIPR PRE_N PRE_OFF_N VDD VSS dec_inv
-XDWD RD_N PRE_OFF_N SAE DWL VDD VSS wl_driver
+XDWD RD_N PRE_OFF_N SAE_WL DWL VDD VSS wl_driver
 XCDWL DWL VSS cparasitic c=11f
 
 * replica column, 4 cells discharge RBL and the rest load it
@@ -63,10 +63,17 @@ XDL4 DL3 DL4 VDD VSS delay_inv
 XDL5 DL4 DET_DLY_N VDD VSS delay_inv
 XPG DET DET_DLY_N PULSE_N VDD VSS dec_nand2
 
-* SAE and SAE_N drivers
+* SAE drivers. SAE_WL closes the wordlines, and SAE and SAE_N reach the sense
+* amplifiers two stages later, because the NAND3 inputs kick the bitlines by up
+* to 300 mV as they resolve and would write that back into an open row.
 XS1 PULSE_N S1 VDD VSS dec_inv
 XS2 S1 S2 VDD VSS mid_inv
-XS3 S2 SAE VDD VSS drv_inv
+XS3 S2 SAE_WL VDD VSS drv_inv
+XS4 S2 S4 VDD VSS dec_inv
+XS5 S4 S5 VDD VSS mid_inv
+XS6 S5 SAE VDD VSS drv_inv
 XSN1 PULSE_N SN1 VDD VSS mid_inv
-XSN2 SN1 SAE_N VDD VSS drv_inv
+XSN2 SN1 SN2 VDD VSS dec_inv
+XSN3 SN2 SN3 VDD VSS mid_inv
+XSN4 SN3 SAE_N VDD VSS drv_inv
 .ends sae_gen

@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {Wordline driver} -460 -300 0 0 0.5 0.5 {}
-T {three in series raise 25 fF
-of wordline in 60 ps} 170 -20 0 0 0.2 0.2 {}
+T {three in series, wide for a
+sharp wordline edge, so the
+split grows evenly with the code} 170 -20 0 0 0.2 0.2 {}
 T {enable, same width
 as the other two} 170 120 0 0 0.2 0.2 {}
 T {SAE device
@@ -45,9 +46,9 @@ C {ipin.sym} -380 -180 0 0 {name=p3 lab=SAE}
 C {opin.sym} -380 -150 0 0 {name=p4 lab=WL}
 C {iopin.sym} -380 -120 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -380 -90 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=PS l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 140 0 0 {name=PE l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=PA l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=PS l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 140 0 0 {name=PE l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=PA l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -60 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 70 0 0 {name=l2 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 100 140 2 0 {name=l3 sig_type=std_logic lab=VDD}
