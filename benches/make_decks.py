@@ -291,7 +291,20 @@ def pattern():
     hold_index = 7
     hold_checks = [(edge(hold_index) + PERIOD_NS - 1.0, b, (data >> b) & 1) for b in range(16)]
     control += bit_checks(hold_checks, "q_kept_bits") + ["print q_kept_bits"]
-    saves = [f"v(q{b})" for b in range(16)] + ["v(vdd)"]
+
+    # the precharge returns only after the wordline and WEN of the first write are low
+    fall = edge(0) + PERIOD_NS / 2
+    control += [
+        f"meas tran twl_off when v(xdut.wl0)=$&half fall=1 from={fall - 1:.3f}n",
+        f"meas tran twen_off when v(xdut.wen)=$&half fall=1 from={fall - 1:.3f}n",
+        f"meas tran tpre_on when v(xdut.pre_n)=$&half fall=1 from={fall - 1:.3f}n",
+        "let precharge_gap_ps = (tpre_on - twl_off)*1e12",
+        "if twen_off > twl_off",
+        "  let precharge_gap_ps = (tpre_on - twen_off)*1e12",
+        "end",
+        "print precharge_gap_ps",
+    ]
+    saves = [f"v(q{b})" for b in range(16)] + ["v(vdd)", "v(xdut.wl0)", "v(xdut.wen)", "v(xdut.pre_n)"]
     return deck_full("pattern bench (written by benches/make_decks.py)", cycles, saves, control)
 
 

@@ -413,7 +413,7 @@ VGUIDE guide 0 pwl(
 + )
 RGUIDE guide 0 1meg
 
-.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd) v(xdut.wl0) v(xdut.wen) v(xdut.pre_n)
 .option method=gear reltol=1e-3
 .tran 0.2n 191.0n uic
 
@@ -617,5 +617,13 @@ if qs15 > 0.8*vddnow
   let q_kept_bits = q_kept_bits + 1
 end
 print q_kept_bits
+meas tran twl_off when v(xdut.wl0)=$&half fall=1 from=19.000n
+meas tran twen_off when v(xdut.wen)=$&half fall=1 from=19.000n
+meas tran tpre_on when v(xdut.pre_n)=$&half fall=1 from=19.000n
+let precharge_gap_ps = (tpre_on - twl_off)*1e12
+if twen_off > twl_off
+  let precharge_gap_ps = (tpre_on - twen_off)*1e12
+end
+print precharge_gap_ps
 .endc
 .end

@@ -17,7 +17,7 @@ module sequencer (
 );
 
     logic control_clock, data_clock;
-    logic write_toggle, write_toggle_copy, write_active, write_active_delayed;
+    logic write_toggle, write_toggle_copy, write_active, write_active_half, write_active_delayed;
     logic read_toggle, read_toggle_copy, read_phase;
     logic read_q, read_clear_n;
     logic precharge_on, write_enable;
@@ -88,7 +88,10 @@ module sequencer (
     // Hold the precharge off past the end of a write. In a read, read_q turns
     // the precharge off ahead of the phase XOR, whose delay depends on the
     // toggle's direction and would move the replica's start from cycle to cycle.
-    (* keep *) sg13g2_dlygate4sd3_1 precharge_delay (.A(write_active), .X(write_active_delayed));
+    // Two delay cells, because the wordlines fall about 0.5 ns after WL_EN
+    // through the enable path of the row decoder.
+    (* keep *) sg13g2_dlygate4sd3_1 precharge_delay_first (.A(write_active), .X(write_active_half));
+    (* keep *) sg13g2_dlygate4sd3_1 precharge_delay_second (.A(write_active_half), .X(write_active_delayed));
     (* keep *) sg13g2_nor4_2 precharge_gate (
         .A(read_q), .B(write_active), .C(read_phase), .D(write_active_delayed), .Y(precharge_on)
     );
