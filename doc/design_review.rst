@@ -57,9 +57,11 @@ First review
      - Write recovery had no time window, and a bench that reads back the word it just
        wrote could pass a failed write.
      - high
-     - WEN and WL_EN fall with the clock, and the precharge returns after a kit delay
-       cell. ``cycles`` writes A, writes B with opposite data, then reads A and B.
-     - ``cycles`` at every corner. The run at the least clock-low time is pending.
+     - WEN and WL_EN fall with the clock, and the precharge returns after two kit delay
+       cells. ``cycles`` writes A, writes B with opposite data, then reads A and B.
+     - ``cycles`` at every corner. ``pattern`` measures the precharge's return against
+       the wordline and WEN of a write (row ``precharge_after_write``). The run at the
+       least clock-low time is pending.
    * - 6
      - The drawn slice was never held to DRC and LVS.
      - high
@@ -99,7 +101,9 @@ First review
    * - 12
      - Set and reset fired together on the NAND3 stage's common-mode dip.
      - medium
-     - Each set or reset of the latch is qualified by the other output of its stage.
+     - Each set or reset of the latch is qualified by the other output of its stage. The
+       wordlines close on an earlier tap of SAE than the sense amplifiers see, so the
+       comparator's kick on the bitlines cannot write an open row.
      - ``read`` reads one word twice and counts Q bits that cross mid-rail (row
        ``same_data_read``). The offset bisection checks the output's polarity at both
        ends of its range.

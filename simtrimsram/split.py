@@ -28,16 +28,17 @@ def rising_crossings(time, signal, threshold):
     return time[starts] + fraction * (time[starts + 1] - time[starts])
 
 
-def splits_at(time, bitline, bitline_bar, sense_enable, threshold):
-    """Return the crossing times of sense enable and |BL - BLB| at each, in volts."""
+def splits_at(time, bitline, bitline_bar, sense_enable, threshold, start=0.0):
+    """Return the crossing times of sense enable from start on, and |BL - BLB| at each, in volts."""
     crossings = rising_crossings(time, sense_enable, threshold)
+    crossings = crossings[crossings >= start]
     if crossings.size == 0:
-        raise SplitError(f"sense enable never rises through {threshold:.3f} V")
+        raise SplitError(f"sense enable never rises through {threshold:.3f} V after {start * 1e9:.3f} ns")
     difference = np.asarray(bitline, dtype=float) - np.asarray(bitline_bar, dtype=float)
     return crossings, np.abs(np.interp(crossings, time, difference))
 
 
-def measure(path, bitline="v(bl)", bitline_bar="v(blb)", sense_enable="v(sae)", vdd=None):
+def measure(path, bitline="v(bl)", bitline_bar="v(blb)", sense_enable="v(sae)", vdd=None, start=0.0):
     """Return the worst split in volts and the crossing times, from a raw file."""
     if vdd is None or not vdd > 0:
         raise SplitError(f"supply must be a positive voltage, not {vdd}")
@@ -48,6 +49,7 @@ def measure(path, bitline="v(bl)", bitline_bar="v(blb)", sense_enable="v(sae)", 
         waves.trace(bitline_bar),
         waves.trace(sense_enable),
         vdd / 2,
+        start,
     )
     return float(np.min(splits)), crossings, splits
 
@@ -62,6 +64,8 @@ def main(argv=None):
     parser.add_argument("--blb", default="v(blb)", help="complementary bitline trace (default v(blb))")
     parser.add_argument("--sae", default="v(sae)", help="sense enable trace (default v(sae))")
     parser.add_argument("--vdd", type=float, help="supply in volts (default $SIGNOFF_VDD)")
+    parser.add_argument("--start-ns", type=float, default=0.0,
+                        help="ignore crossings before this time, such as the power-up settling (default 0)")
     arguments = parser.parse_args(argv)
 
     # Take the supply from signoff when it is not given
@@ -76,7 +80,8 @@ def main(argv=None):
 
     # Measure and report
     try:
-        worst, crossings, splits = measure(arguments.rawfile, arguments.bl, arguments.blb, arguments.sae, vdd)
+        worst, crossings, splits = measure(arguments.rawfile, arguments.bl, arguments.blb, arguments.sae, vdd,
+                                           arguments.start_ns * 1e-9)
     except (rawfile.RawFileError, SplitError) as error:
         print(f"split: {error}", file=sys.stderr)
         return 1

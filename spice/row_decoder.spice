@@ -29,7 +29,8 @@ XIH3 PHN3 PH3 VDD VSS dec_inv
 
 * Enable path. Four inverters match the predecoder, and the rest give the
 * replica its lead over the far wordline, because the dummy wordline waits for
-* the precharge to turn off and the detector and SAE driver follow it.
+* the precharge to turn off and the detector and SAE driver follow it. The MIM
+* load on EN12 trims the lead by about 35 ps, finer than an inverter pair.
 XE1 WL_EN EN1 VDD VSS dec_inv
 XE2 EN1 EN2 VDD VSS dec_inv
 XE3 EN2 EN3 VDD VSS dec_inv
@@ -42,6 +43,7 @@ XE9 EN8 EN9 VDD VSS dec_inv
 XE10 EN9 EN10 VDD VSS dec_inv
 XE11 EN10 EN11 VDD VSS dec_inv
 XE12 EN11 EN12 VDD VSS dec_inv
+XCLEAD EN12 VSS cap_cmim w=1.6u l=1.6u
 XE13 EN12 EN13 VDD VSS dec_inv
 XE14 EN13 EN14 VDD VSS dec_inv
 XE15 EN14 EN15 VDD VSS dec_inv

@@ -141,3 +141,29 @@ def test_missing_supply_fails():
     result = run_split(CASES / "split_bl_first.raw")
     assert result.returncode != 0
     assert "--vdd" in result.stderr
+
+
+def test_crossings_before_start_are_left_out():
+    # a power-up pulse at 1 ns with 10 mV, then reads at 11 ns (80 mV) and 21 ns (120 mV)
+    time = np.linspace(0, 30e-9, 30001)
+    sense_enable = np.zeros_like(time)
+    for rise in (1e-9, 11e-9, 21e-9):
+        sense_enable[(time >= rise) & (time < rise + 1e-9)] = 1.2
+    bitline = np.full_like(time, 1.2)
+    bitline_bar = np.full_like(time, 1.2)
+    for rise, split_v in ((1e-9, 0.010), (11e-9, 0.080), (21e-9, 0.120)):
+        window = (time >= rise - 0.5e-9) & (time < rise + 1e-9)
+        bitline_bar[window] = 1.2 - split_v
+    crossings, splits = split.splits_at(time, bitline, bitline_bar, sense_enable, 0.6, start=10e-9)
+    assert crossings.size == 2
+    assert np.min(splits) == pytest.approx(0.080, abs=1e-4)
+    crossings, splits = split.splits_at(time, bitline, bitline_bar, sense_enable, 0.6)
+    assert np.min(splits) == pytest.approx(0.010, abs=1e-4)
+
+
+def test_no_crossing_after_start_fails():
+    time = np.linspace(0, 10e-9, 1001)
+    sense_enable = np.where((time > 1e-9) & (time < 2e-9), 1.2, 0.0)
+    flat = np.full_like(time, 1.2)
+    with pytest.raises(SplitError):
+        split.splits_at(time, flat, flat, sense_enable, 0.6, start=5e-9)

@@ -13,28 +13,28 @@ T {cross-coupled pull-up
 restores the losing output} 330 40 0 0 0.2 0.2 {}
 T {precharges the output
 while SAE is low} 630 40 0 0 0.2 0.2 {}
-T {input next to the output, 1.2 um2
-for about 6 mV offset sigma, saturated
-at first, so the split sets the current} 160 175 0 0 0.2 0.2 {}
-T {cross-coupled, regeneration} 160 315 0 0 0.2 0.2 {}
-T {clock device at ground} 160 455 0 0 0.2 0.2 {}
-T {holds the node under the input
-at VDD while SAE is low, so no
-bitline history is stored} 640 215 0 0 0.2 0.2 {}
+T {cross-coupled, regeneration. Next to
+the output, so it waits until the input
+below has set the split} 160 175 0 0 0.2 0.2 {}
+T {input, 1.2 um2 for about 6 mV
+offset sigma} 160 315 0 0 0.2 0.2 {}
+T {holds the node above the input at VDD
+while SAE is low, so no charge from the
+last decision is left on it} 640 215 0 0 0.2 0.2 {}
 T {opposing input, small and long
 to limit offset at the handover} 1030 40 0 0 0.2 0.2 {}
 T {cross-coupled pull-up
 restores the losing output} 1330 40 0 0 0.2 0.2 {}
 T {precharges the output
 while SAE is low} 1630 40 0 0 0.2 0.2 {}
-T {input next to the output, 1.2 um2
-for about 6 mV offset sigma, saturated
-at first, so the split sets the current} 1160 175 0 0 0.2 0.2 {}
-T {cross-coupled, regeneration} 1160 315 0 0 0.2 0.2 {}
-T {clock device at ground} 1160 455 0 0 0.2 0.2 {}
-T {holds the node under the input
-at VDD while SAE is low, so no
-bitline history is stored} 1640 215 0 0 0.2 0.2 {}
+T {cross-coupled, regeneration. Next to
+the output, so it waits until the input
+below has set the split} 1160 175 0 0 0.2 0.2 {}
+T {input, 1.2 um2 for about 6 mV
+offset sigma} 1160 315 0 0 0.2 0.2 {}
+T {holds the node above the input at VDD
+while SAE is low, so no charge from the
+last decision is left on it} 1640 215 0 0 0.2 0.2 {}
 T {clock device at VDD} 160 735 0 0 0.2 0.2 {}
 T {cross-coupled, regeneration} 160 875 0 0 0.2 0.2 {}
 T {input next to the output,
@@ -62,8 +62,8 @@ restores the losing output} 1330 1265 0 0 0.2 0.2 {}
 T {holds the output low
 while SAE_N is high} 1630 1265 0 0 0.2 0.2 {}
 T {Stage output inverters} -80 1360 0 0 0.5 0.5 {}
-T {SR latch} -80 1830 0 0 0.5 0.5 {}
-T {Q buffer} 1920 2060 0 0 0.5 0.5 {}
+T {SR latch} -80 2270 0 0 0.5 0.5 {}
+T {Q buffer} 1920 2500 0 0 0.5 0.5 {}
 T {stage output inverter,
 minimum load on the stage} 110 1480 0 0 0.2 0.2 {}
 T {stage output inverter,
@@ -81,47 +81,71 @@ minimum load on the stage} 1610 1480 0 0 0.2 0.2 {}
 T {stage output inverter,
 minimum load on the stage} 1610 1640 0 0 0.2 0.2 {}
 T {three PMOS in series,
-twice the NMOS width} 30 2040 0 0 0.2 0.2 {}
+twice the NMOS width} 30 2480 0 0 0.2 0.2 {}
 T {three PMOS in series,
-twice the NMOS width} 330 2040 0 0 0.2 0.2 {}
+twice the NMOS width} 330 2480 0 0 0.2 0.2 {}
 T {three PMOS in series,
-twice the NMOS width} 30 2240 0 0 0.2 0.2 {}
+twice the NMOS width} 30 2680 0 0 0.2 0.2 {}
 T {three PMOS in series,
-twice the NMOS width} 330 2240 0 0 0.2 0.2 {}
+twice the NMOS width} 330 2680 0 0 0.2 0.2 {}
 T {three PMOS in series,
-twice the NMOS width} 30 2440 0 0 0.2 0.2 {}
+twice the NMOS width} 30 2880 0 0 0.2 0.2 {}
 T {set or reset counts only while
-the stage's other output is high} 30 2630 0 0 0.2 0.2 {}
+the stage's other output is high} 30 3070 0 0 0.2 0.2 {}
 T {set or reset counts only while
-the stage's other output is high} 30 2770 0 0 0.2 0.2 {}
+the stage's other output is high} 30 3210 0 0 0.2 0.2 {}
 T {set or reset counts only while
-the stage's other output is high} 330 2630 0 0 0.2 0.2 {}
+the stage's other output is high} 330 3070 0 0 0.2 0.2 {}
 T {set or reset counts only while
-the stage's other output is high} 330 2770 0 0 0.2 0.2 {}
-T {weak latch feedback} 630 2630 0 0 0.2 0.2 {}
+the stage's other output is high} 330 3210 0 0 0.2 0.2 {}
+T {weak latch feedback} 630 3070 0 0 0.2 0.2 {}
 T {three PMOS in series,
-twice the NMOS width} 1030 2040 0 0 0.2 0.2 {}
+twice the NMOS width} 1030 2480 0 0 0.2 0.2 {}
 T {three PMOS in series,
-twice the NMOS width} 1330 2040 0 0 0.2 0.2 {}
+twice the NMOS width} 1330 2480 0 0 0.2 0.2 {}
 T {three PMOS in series,
-twice the NMOS width} 1030 2240 0 0 0.2 0.2 {}
+twice the NMOS width} 1030 2680 0 0 0.2 0.2 {}
 T {three PMOS in series,
-twice the NMOS width} 1330 2240 0 0 0.2 0.2 {}
+twice the NMOS width} 1330 2680 0 0 0.2 0.2 {}
 T {three PMOS in series,
-twice the NMOS width} 1030 2440 0 0 0.2 0.2 {}
+twice the NMOS width} 1030 2880 0 0 0.2 0.2 {}
 T {set or reset counts only while
-the stage's other output is high} 1030 2630 0 0 0.2 0.2 {}
+the stage's other output is high} 1030 3070 0 0 0.2 0.2 {}
 T {set or reset counts only while
-the stage's other output is high} 1030 2770 0 0 0.2 0.2 {}
+the stage's other output is high} 1030 3210 0 0 0.2 0.2 {}
 T {set or reset counts only while
-the stage's other output is high} 1330 2630 0 0 0.2 0.2 {}
+the stage's other output is high} 1330 3070 0 0 0.2 0.2 {}
 T {set or reset counts only while
-the stage's other output is high} 1330 2770 0 0 0.2 0.2 {}
-T {weak latch feedback} 1630 2630 0 0 0.2 0.2 {}
+the stage's other output is high} 1330 3210 0 0 0.2 0.2 {}
+T {weak latch feedback} 1630 3070 0 0 0.2 0.2 {}
 T {Q buffer, drives a kit
-buffer input and 10 fF} 2110 2180 0 0 0.2 0.2 {}
+buffer input and 10 fF} 2110 2620 0 0 0.2 0.2 {}
 T {Q buffer, drives a kit
-buffer input and 10 fF} 2110 2340 0 0 0.2 0.2 {}
+buffer input and 10 fF} 2110 2780 0 0 0.2 0.2 {}
+T {clock device at ground} 160 455 0 0 0.2 0.2 {}
+T {clock device at ground} 1160 455 0 0 0.2 0.2 {}
+T {holds the tail at VDD while SAE
+is low, so no bitline history
+is stored} 640 375 0 0 0.2 0.2 {}
+T {holds the tail at VDD while SAE
+is low, so no bitline history
+is stored} 1640 375 0 0 0.2 0.2 {}
+T {true polarity for the latch, so
+no latch gate loads a stage output} 110 1880 0 0 0.2 0.2 {}
+T {same size as the stage output
+inverter, drives two latch gates} 110 2040 0 0 0.2 0.2 {}
+T {true polarity for the latch, so
+no latch gate loads a stage output} 610 1880 0 0 0.2 0.2 {}
+T {same size as the stage output
+inverter, drives two latch gates} 610 2040 0 0 0.2 0.2 {}
+T {true polarity for the latch, so
+no latch gate loads a stage output} 1110 1880 0 0 0.2 0.2 {}
+T {same size as the stage output
+inverter, drives two latch gates} 1110 2040 0 0 0.2 0.2 {}
+T {true polarity for the latch, so
+no latch gate loads a stage output} 1610 1880 0 0 0.2 0.2 {}
+T {same size as the stage output
+inverter, drives two latch gates} 1610 2040 0 0 0.2 0.2 {}
 N 20 -70 20 0 {}
 N 20 30 20 90 {}
 N -40 0 -20 0 {}
@@ -142,10 +166,7 @@ N -40 190 -20 190 {}
 N 20 220 20 300 {}
 N 20 330 100 330 {}
 N -40 330 -20 330 {}
-N 20 360 20 440 {}
-N 20 470 100 470 {}
-N -40 470 -20 470 {}
-N 20 500 20 530 {}
+N 20 360 20 400 {}
 N 520 160 520 230 {}
 N 460 230 480 230 {}
 N 20 260 520 260 {}
@@ -169,10 +190,7 @@ N 960 190 980 190 {}
 N 1020 220 1020 300 {}
 N 1020 330 1100 330 {}
 N 960 330 980 330 {}
-N 1020 360 1020 440 {}
-N 1020 470 1100 470 {}
-N 960 470 980 470 {}
-N 1020 500 1020 530 {}
+N 1020 360 1020 400 {}
 N 1520 160 1520 230 {}
 N 1460 230 1480 230 {}
 N 1020 260 1520 260 {}
@@ -270,102 +288,156 @@ N 1460 1500 1460 1580 {}
 N 1460 1580 1460 1660 {}
 N 1460 1660 1480 1660 {}
 N 1440 1580 1460 1580 {}
-N 20 1930 20 2000 {}
-N 320 1930 320 2000 {}
-N 20 1930 320 1930 {}
-N 20 2030 20 2090 {}
-N 320 2030 320 2090 {}
-N 20 2090 320 2090 {}
-N 320 2090 380 2090 {}
-N 20 2090 20 2170 {}
-N 320 2090 320 2170 {}
-N 20 2200 100 2200 {}
-N 320 2200 400 2200 {}
-N 20 2230 20 2290 {}
-N 320 2230 320 2290 {}
-N 20 2290 320 2290 {}
-N 320 2290 380 2290 {}
-N 20 2290 20 2370 {}
-N 20 2400 100 2400 {}
-N 20 2430 20 2490 {}
-N 20 2490 320 2490 {}
-N 320 2490 620 2490 {}
-N 620 2490 700 2490 {}
-N 20 2490 20 2560 {}
-N 320 2490 320 2560 {}
-N 620 2490 620 2560 {}
-N 20 2590 100 2590 {}
-N 20 2620 20 2700 {}
-N 20 2730 20 2830 {}
-N 320 2590 400 2590 {}
-N 320 2620 320 2700 {}
-N 320 2730 320 2830 {}
-N 620 2590 620 2830 {}
-N 20 2830 320 2830 {}
-N 320 2830 620 2830 {}
-N -40 2000 -20 2000 {}
-N 260 2000 280 2000 {}
-N -40 2200 -20 2200 {}
-N 260 2200 280 2200 {}
-N -40 2400 -20 2400 {}
-N -40 2590 -20 2590 {}
-N -40 2730 -20 2730 {}
-N 260 2590 280 2590 {}
-N 260 2730 280 2730 {}
-N 560 2590 580 2590 {}
-N 1020 1930 1020 2000 {}
-N 1320 1930 1320 2000 {}
-N 1020 1930 1320 1930 {}
-N 1020 2030 1020 2090 {}
-N 1320 2030 1320 2090 {}
-N 1020 2090 1320 2090 {}
-N 1320 2090 1380 2090 {}
-N 1020 2090 1020 2170 {}
-N 1320 2090 1320 2170 {}
-N 1020 2200 1100 2200 {}
-N 1320 2200 1400 2200 {}
-N 1020 2230 1020 2290 {}
-N 1320 2230 1320 2290 {}
-N 1020 2290 1320 2290 {}
-N 1320 2290 1380 2290 {}
-N 1020 2290 1020 2370 {}
-N 1020 2400 1100 2400 {}
-N 1020 2430 1020 2490 {}
-N 1020 2490 1320 2490 {}
-N 1320 2490 1620 2490 {}
-N 1620 2490 1700 2490 {}
-N 1020 2490 1020 2560 {}
-N 1320 2490 1320 2560 {}
-N 1620 2490 1620 2560 {}
-N 1020 2590 1100 2590 {}
-N 1020 2620 1020 2700 {}
-N 1020 2730 1020 2830 {}
-N 1320 2590 1400 2590 {}
-N 1320 2620 1320 2700 {}
-N 1320 2730 1320 2830 {}
-N 1620 2590 1620 2830 {}
-N 1020 2830 1320 2830 {}
-N 1320 2830 1620 2830 {}
-N 960 2000 980 2000 {}
-N 1260 2000 1280 2000 {}
-N 960 2200 980 2200 {}
-N 1260 2200 1280 2200 {}
-N 960 2400 980 2400 {}
-N 960 2590 980 2590 {}
-N 960 2730 980 2730 {}
-N 1260 2590 1280 2590 {}
-N 1260 2730 1280 2730 {}
-N 1560 2590 1580 2590 {}
-N 2020 2140 2020 2200 {}
-N 2020 2360 2020 2420 {}
-N 2020 2230 2020 2280 {}
-N 2020 2280 2020 2330 {}
-N 2020 2280 2080 2280 {}
-N 1960 2200 1980 2200 {}
-N 1960 2200 1960 2280 {}
-N 1960 2280 1960 2360 {}
-N 1960 2360 1980 2360 {}
-N 1940 2280 1960 2280 {}
+N 20 2370 20 2440 {}
+N 320 2370 320 2440 {}
+N 20 2370 320 2370 {}
+N 20 2470 20 2530 {}
+N 320 2470 320 2530 {}
+N 20 2530 320 2530 {}
+N 320 2530 380 2530 {}
+N 20 2530 20 2610 {}
+N 320 2530 320 2610 {}
+N 20 2640 100 2640 {}
+N 320 2640 400 2640 {}
+N 20 2670 20 2730 {}
+N 320 2670 320 2730 {}
+N 20 2730 320 2730 {}
+N 320 2730 380 2730 {}
+N 20 2730 20 2810 {}
+N 20 2840 100 2840 {}
+N 20 2870 20 2930 {}
+N 20 2930 320 2930 {}
+N 320 2930 620 2930 {}
+N 620 2930 700 2930 {}
+N 20 2930 20 3000 {}
+N 320 2930 320 3000 {}
+N 620 2930 620 3000 {}
+N 20 3030 100 3030 {}
+N 20 3060 20 3140 {}
+N 20 3170 20 3270 {}
+N 320 3030 400 3030 {}
+N 320 3060 320 3140 {}
+N 320 3170 320 3270 {}
+N 620 3030 620 3270 {}
+N 20 3270 320 3270 {}
+N 320 3270 620 3270 {}
+N -40 2440 -20 2440 {}
+N 260 2440 280 2440 {}
+N -40 2640 -20 2640 {}
+N 260 2640 280 2640 {}
+N -40 2840 -20 2840 {}
+N -40 3030 -20 3030 {}
+N -40 3170 -20 3170 {}
+N 260 3030 280 3030 {}
+N 260 3170 280 3170 {}
+N 560 3030 580 3030 {}
+N 1020 2370 1020 2440 {}
+N 1320 2370 1320 2440 {}
+N 1020 2370 1320 2370 {}
+N 1020 2470 1020 2530 {}
+N 1320 2470 1320 2530 {}
+N 1020 2530 1320 2530 {}
+N 1320 2530 1380 2530 {}
+N 1020 2530 1020 2610 {}
+N 1320 2530 1320 2610 {}
+N 1020 2640 1100 2640 {}
+N 1320 2640 1400 2640 {}
+N 1020 2670 1020 2730 {}
+N 1320 2670 1320 2730 {}
+N 1020 2730 1320 2730 {}
+N 1320 2730 1380 2730 {}
+N 1020 2730 1020 2810 {}
+N 1020 2840 1100 2840 {}
+N 1020 2870 1020 2930 {}
+N 1020 2930 1320 2930 {}
+N 1320 2930 1620 2930 {}
+N 1620 2930 1700 2930 {}
+N 1020 2930 1020 3000 {}
+N 1320 2930 1320 3000 {}
+N 1620 2930 1620 3000 {}
+N 1020 3030 1100 3030 {}
+N 1020 3060 1020 3140 {}
+N 1020 3170 1020 3270 {}
+N 1320 3030 1400 3030 {}
+N 1320 3060 1320 3140 {}
+N 1320 3170 1320 3270 {}
+N 1620 3030 1620 3270 {}
+N 1020 3270 1320 3270 {}
+N 1320 3270 1620 3270 {}
+N 960 2440 980 2440 {}
+N 1260 2440 1280 2440 {}
+N 960 2640 980 2640 {}
+N 1260 2640 1280 2640 {}
+N 960 2840 980 2840 {}
+N 960 3030 980 3030 {}
+N 960 3170 980 3170 {}
+N 1260 3030 1280 3030 {}
+N 1260 3170 1280 3170 {}
+N 1560 3030 1580 3030 {}
+N 2020 2580 2020 2640 {}
+N 2020 2800 2020 2860 {}
+N 2020 2670 2020 2720 {}
+N 2020 2720 2020 2770 {}
+N 2020 2720 2080 2720 {}
+N 1960 2640 1980 2640 {}
+N 1960 2640 1960 2720 {}
+N 1960 2720 1960 2800 {}
+N 1960 2800 1980 2800 {}
+N 1940 2720 1960 2720 {}
+N 20 1840 20 1900 {}
+N 20 2060 20 2120 {}
+N 20 1930 20 1980 {}
+N 20 1980 20 2030 {}
+N 20 1980 80 1980 {}
+N -40 1900 -20 1900 {}
+N -40 1900 -40 1980 {}
+N -40 1980 -40 2060 {}
+N -40 2060 -20 2060 {}
+N -60 1980 -40 1980 {}
+N 520 1840 520 1900 {}
+N 520 2060 520 2120 {}
+N 520 1930 520 1980 {}
+N 520 1980 520 2030 {}
+N 520 1980 580 1980 {}
+N 460 1900 480 1900 {}
+N 460 1900 460 1980 {}
+N 460 1980 460 2060 {}
+N 460 2060 480 2060 {}
+N 440 1980 460 1980 {}
+N 1020 1840 1020 1900 {}
+N 1020 2060 1020 2120 {}
+N 1020 1930 1020 1980 {}
+N 1020 1980 1020 2030 {}
+N 1020 1980 1080 1980 {}
+N 960 1900 980 1900 {}
+N 960 1900 960 1980 {}
+N 960 1980 960 2060 {}
+N 960 2060 980 2060 {}
+N 940 1980 960 1980 {}
+N 1520 1840 1520 1900 {}
+N 1520 2060 1520 2120 {}
+N 1520 1930 1520 1980 {}
+N 1520 1980 1520 2030 {}
+N 1520 1980 1580 1980 {}
+N 1460 1900 1480 1900 {}
+N 1460 1900 1460 1980 {}
+N 1460 1980 1460 2060 {}
+N 1460 2060 1480 2060 {}
+N 1440 1980 1460 1980 {}
+N 20 400 20 440 {}
+N 20 470 100 470 {}
+N -40 470 -20 470 {}
+N 20 500 20 530 {}
+N 20 400 520 400 {}
+N 520 300 520 370 {}
+N 460 370 480 370 {}
+N 1020 400 1020 440 {}
+N 1020 470 1100 470 {}
+N 960 470 980 470 {}
+N 1020 500 1020 530 {}
+N 1020 400 1520 400 {}
+N 1520 300 1520 370 {}
+N 1460 370 1480 370 {}
 C {ipin.sym} -380 -200 0 0 {name=p1 lab=BL}
 C {ipin.sym} -380 -170 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -380 -140 0 0 {name=p3 lab=SAE}
@@ -381,18 +453,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=PC1 l=0.13u w=1u ng=1 m=1 model=s
 C {lab_pin.sym} 560 0 0 0 {name=l3 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 20 -70 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 90 2 0 {name=l5 sig_type=std_logic lab=N1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 190 0 0 {name=A1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 190 0 0 {name=B1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 190 2 0 {name=l6 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -40 190 0 0 {name=l7 sig_type=std_logic lab=BL}
-C {lab_pin.sym} 20 260 0 0 {name=l8 sig_type=std_logic lab=A1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 330 0 0 {name=B1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -40 190 0 0 {name=l7 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 20 260 0 0 {name=l8 sig_type=std_logic lab=B1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 330 0 0 {name=A1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 330 2 0 {name=l9 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -40 330 0 0 {name=l10 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 20 400 0 0 {name=l11 sig_type=std_logic lab=B1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 470 0 0 {name=C1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 470 2 0 {name=l12 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -40 470 0 0 {name=l13 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} 20 530 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -40 330 0 0 {name=l10 sig_type=std_logic lab=BL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 230 0 0 {name=PR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 160 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 230 0 0 {name=l16 sig_type=std_logic lab=SAE}
@@ -404,18 +471,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=PC2 l=0.13u w=1u ng=1 m=1 model=
 C {lab_pin.sym} 1560 0 0 0 {name=l19 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 1020 -70 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 90 2 0 {name=l21 sig_type=std_logic lab=N2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 190 0 0 {name=A2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 190 0 0 {name=B2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 190 2 0 {name=l22 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 960 190 0 0 {name=l23 sig_type=std_logic lab=BLB}
-C {lab_pin.sym} 1020 260 0 0 {name=l24 sig_type=std_logic lab=A2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 330 0 0 {name=B2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 190 0 0 {name=l23 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1020 260 0 0 {name=l24 sig_type=std_logic lab=B2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 330 0 0 {name=A2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 330 2 0 {name=l25 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 960 330 0 0 {name=l26 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 1020 400 0 0 {name=l27 sig_type=std_logic lab=B2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 470 0 0 {name=C2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 470 2 0 {name=l28 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 960 470 0 0 {name=l29 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} 1020 530 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 960 330 0 0 {name=l26 sig_type=std_logic lab=BLB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 230 0 0 {name=PR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 160 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1460 230 0 0 {name=l32 sig_type=std_logic lab=SAE}
@@ -489,73 +551,113 @@ C {lab_pin.sym} 1520 1440 0 0 {name=l77 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 1720 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 1580 2 0 {name=l79 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 1440 1580 0 0 {name=l80 sig_type=std_logic lab=P2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=T1A l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2000 0 0 {name=T1B l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=T2A l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2200 0 0 {name=T2B l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=TQ l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2590 0 0 {name=S1A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2730 0 0 {name=S1B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2590 0 0 {name=S2A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2730 0 0 {name=S2B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2590 0 0 {name=SQ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1930 0 0 {name=l81 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 2090 2 0 {name=l82 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 100 2200 2 0 {name=l83 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 400 2200 2 0 {name=l84 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 2290 2 0 {name=l85 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 100 2400 2 0 {name=l86 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 700 2490 2 0 {name=l87 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 100 2590 2 0 {name=l88 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 2660 0 0 {name=l89 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 400 2590 2 0 {name=l90 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 2660 0 0 {name=l91 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 20 2830 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -40 2000 0 0 {name=l93 sig_type=std_logic lab=N1B}
-C {lab_pin.sym} 260 2000 0 0 {name=l94 sig_type=std_logic lab=N2}
-C {lab_pin.sym} -40 2200 0 0 {name=l95 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 260 2200 0 0 {name=l96 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} -40 2400 0 0 {name=l97 sig_type=std_logic lab=QL}
-C {lab_pin.sym} -40 2590 0 0 {name=l98 sig_type=std_logic lab=N1B}
-C {lab_pin.sym} -40 2730 0 0 {name=l99 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 260 2590 0 0 {name=l100 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 260 2730 0 0 {name=l101 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 560 2590 0 0 {name=l102 sig_type=std_logic lab=QL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2000 0 0 {name=U1A l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2000 0 0 {name=U1B l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2200 0 0 {name=U2A l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2200 0 0 {name=U2B l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2400 0 0 {name=UQ l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2590 0 0 {name=R1A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2730 0 0 {name=R1B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2590 0 0 {name=R2A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2730 0 0 {name=R2B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2590 0 0 {name=RQ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1930 0 0 {name=l103 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1380 2090 2 0 {name=l104 sig_type=std_logic lab=U1}
-C {lab_pin.sym} 1100 2200 2 0 {name=l105 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1400 2200 2 0 {name=l106 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1380 2290 2 0 {name=l107 sig_type=std_logic lab=U2}
-C {lab_pin.sym} 1100 2400 2 0 {name=l108 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1700 2490 2 0 {name=l109 sig_type=std_logic lab=QL}
-C {lab_pin.sym} 1100 2590 2 0 {name=l110 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 2660 0 0 {name=l111 sig_type=std_logic lab=R1}
-C {lab_pin.sym} 1400 2590 2 0 {name=l112 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 2660 0 0 {name=l113 sig_type=std_logic lab=R2}
-C {lab_pin.sym} 1020 2830 0 0 {name=l114 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 960 2000 0 0 {name=l115 sig_type=std_logic lab=N2B}
-C {lab_pin.sym} 1260 2000 0 0 {name=l116 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 960 2200 0 0 {name=l117 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 1260 2200 0 0 {name=l118 sig_type=std_logic lab=P2B}
-C {lab_pin.sym} 960 2400 0 0 {name=l119 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 960 2590 0 0 {name=l120 sig_type=std_logic lab=N2B}
-C {lab_pin.sym} 960 2730 0 0 {name=l121 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 1260 2590 0 0 {name=l122 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 1260 2730 0 0 {name=l123 sig_type=std_logic lab=P2B}
-C {lab_pin.sym} 1560 2590 0 0 {name=l124 sig_type=std_logic lab=QB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2200 0 0 {name=OP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2360 0 0 {name=ON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 2140 0 0 {name=l125 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2020 2420 0 0 {name=l126 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2080 2280 2 0 {name=l127 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1940 2280 0 0 {name=l128 sig_type=std_logic lab=QB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2440 0 0 {name=T1A l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2440 0 0 {name=T1B l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=T2A l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2640 0 0 {name=T2B l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2840 0 0 {name=TQ l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3030 0 0 {name=S1A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3170 0 0 {name=S1B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3030 0 0 {name=S2A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3170 0 0 {name=S2B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3030 0 0 {name=SQ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 0 {name=l81 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 2530 2 0 {name=l82 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 100 2640 2 0 {name=l83 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 2640 2 0 {name=l84 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 2730 2 0 {name=l85 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 100 2840 2 0 {name=l86 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 700 2930 2 0 {name=l87 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 100 3030 2 0 {name=l88 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 3100 0 0 {name=l89 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 400 3030 2 0 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 3100 0 0 {name=l91 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 20 3270 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -40 2440 0 0 {name=l93 sig_type=std_logic lab=N1B}
+C {lab_pin.sym} 260 2440 0 0 {name=l94 sig_type=std_logic lab=N2T}
+C {lab_pin.sym} -40 2640 0 0 {name=l95 sig_type=std_logic lab=P2T}
+C {lab_pin.sym} 260 2640 0 0 {name=l96 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} -40 2840 0 0 {name=l97 sig_type=std_logic lab=QL}
+C {lab_pin.sym} -40 3030 0 0 {name=l98 sig_type=std_logic lab=N1B}
+C {lab_pin.sym} -40 3170 0 0 {name=l99 sig_type=std_logic lab=N2T}
+C {lab_pin.sym} 260 3030 0 0 {name=l100 sig_type=std_logic lab=P2T}
+C {lab_pin.sym} 260 3170 0 0 {name=l101 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 560 3030 0 0 {name=l102 sig_type=std_logic lab=QL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2440 0 0 {name=U1A l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2440 0 0 {name=U1B l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2640 0 0 {name=U2A l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2640 0 0 {name=U2B l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2840 0 0 {name=UQ l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3030 0 0 {name=R1A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3170 0 0 {name=R1B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3030 0 0 {name=R2A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3170 0 0 {name=R2B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3030 0 0 {name=RQ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2370 0 0 {name=l103 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 2530 2 0 {name=l104 sig_type=std_logic lab=U1}
+C {lab_pin.sym} 1100 2640 2 0 {name=l105 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 2640 2 0 {name=l106 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 2730 2 0 {name=l107 sig_type=std_logic lab=U2}
+C {lab_pin.sym} 1100 2840 2 0 {name=l108 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700 2930 2 0 {name=l109 sig_type=std_logic lab=QL}
+C {lab_pin.sym} 1100 3030 2 0 {name=l110 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 3100 0 0 {name=l111 sig_type=std_logic lab=R1}
+C {lab_pin.sym} 1400 3030 2 0 {name=l112 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 3100 0 0 {name=l113 sig_type=std_logic lab=R2}
+C {lab_pin.sym} 1020 3270 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 960 2440 0 0 {name=l115 sig_type=std_logic lab=N2B}
+C {lab_pin.sym} 1260 2440 0 0 {name=l116 sig_type=std_logic lab=N1T}
+C {lab_pin.sym} 960 2640 0 0 {name=l117 sig_type=std_logic lab=P1T}
+C {lab_pin.sym} 1260 2640 0 0 {name=l118 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 960 2840 0 0 {name=l119 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 960 3030 0 0 {name=l120 sig_type=std_logic lab=N2B}
+C {lab_pin.sym} 960 3170 0 0 {name=l121 sig_type=std_logic lab=N1T}
+C {lab_pin.sym} 1260 3030 0 0 {name=l122 sig_type=std_logic lab=P1T}
+C {lab_pin.sym} 1260 3170 0 0 {name=l123 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 1560 3030 0 0 {name=l124 sig_type=std_logic lab=QB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2640 0 0 {name=OP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2800 0 0 {name=ON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2580 0 0 {name=l125 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 2860 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2080 2720 2 0 {name=l127 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1940 2720 0 0 {name=l128 sig_type=std_logic lab=QB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=IN1TP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2060 0 0 {name=IN1TN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1840 0 0 {name=l134 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2120 0 0 {name=l135 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 1980 2 0 {name=l136 sig_type=std_logic lab=N1T}
+C {lab_pin.sym} -60 1980 0 0 {name=l137 sig_type=std_logic lab=N1B}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1900 0 0 {name=IN2TP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2060 0 0 {name=IN2TN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1840 0 0 {name=l138 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 2120 0 0 {name=l139 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 1980 2 0 {name=l140 sig_type=std_logic lab=N2T}
+C {lab_pin.sym} 440 1980 0 0 {name=l141 sig_type=std_logic lab=N2B}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1900 0 0 {name=IP1TP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2060 0 0 {name=IP1TN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1840 0 0 {name=l142 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 2120 0 0 {name=l143 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1080 1980 2 0 {name=l144 sig_type=std_logic lab=P1T}
+C {lab_pin.sym} 940 1980 0 0 {name=l145 sig_type=std_logic lab=P1B}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1900 0 0 {name=IP2TP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2060 0 0 {name=IP2TN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1840 0 0 {name=l146 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 2120 0 0 {name=l147 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 1980 2 0 {name=l148 sig_type=std_logic lab=P2T}
+C {lab_pin.sym} 1440 1980 0 0 {name=l149 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 20 400 0 0 {name=l151 sig_type=std_logic lab=TAIL1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 470 0 0 {name=C1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 100 470 2 0 {name=l152 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -40 470 0 0 {name=l153 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 20 530 0 0 {name=l154 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 370 0 0 {name=PRT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 300 0 0 {name=l155 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 370 0 0 {name=l156 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 1020 400 0 0 {name=l157 sig_type=std_logic lab=TAIL2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 470 0 0 {name=C2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 470 2 0 {name=l158 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 960 470 0 0 {name=l159 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 1020 530 0 0 {name=l160 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 370 0 0 {name=PRT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 300 0 0 {name=l161 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1460 370 0 0 {name=l162 sig_type=std_logic lab=SAE}
