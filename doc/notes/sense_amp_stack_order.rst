@@ -1,22 +1,31 @@
 NAND3 stack order
 =================
 
-The first sense amplifier had the NAND3 input device next to the output, the
-cross-coupled device below it and the clock device at ground, with nothing else on the
-internal nodes. In a standalone run at tt with 20 mV of input, it read the wrong value at
-1.1 and 1.2 V common mode and the right one from 0.3 to 0.9 V.
+The NAND3 stage went through four stack orders before it read correctly in the macro. The
+NOR3 stage followed the first two changes in its dual form.
 
-Cause: while SAE is low, the node under the input device charges to BL less a threshold,
-so the side with the higher bitline holds more charge and discharges later.
+1. Input next to the output, cross-coupled device below it, clock device at ground, and
+   nothing on the internal nodes. Alone at tt with 20 mV of input it read the wrong value
+   at 1.1 and 1.2 V common mode. While SAE is low, the node under the input charges to BL
+   less a threshold, so the side with the higher bitline holds more charge and
+   discharges later.
+2. Clock device on top, input at the bottom. It read correctly alone, but in the macro the
+   input devices sat in triode under the other two, both outputs hung near 0.56 V for
+   about 200 ps, and with time steps of 30 ps or more ngspice settled it on the wrong
+   side (see the note on the time step).
+3. Input next to the output, with a PMOS holding the node under it at VDD while SAE is
+   low. The macro read correctly, but at 1.2 V common mode the input device only moved
+   charge between the output and that node, the split was lost, and the trip point
+   followed the previous state of the latch (-36.6 mV from one state, +33.7 mV from the
+   other, without mismatch). The latch's gates on the stage outputs steered the result.
+4. Cross-coupled device next to the output, the input below it and the clock device at
+   ground, each NAND3 with its own tail, and PMOS devices holding the node under the
+   cross-coupled device and the tail at VDD while SAE is low. Each stage output now drives
+   one inverter only, and the latch takes the true polarity from a second inverter. The
+   trip point no longer depends on the latch state at 0.3 to 0.9 V (within the 0.5 mV
+   resolution of the bench) and is -12 mV at 1.2 V without mismatch.
 
-The clock device was then moved to the top of the stack and the input to the bottom. That
-cell read correctly alone, but in the macro its input devices sat in triode under the
-other two, the outputs dipped together to 0.56 V and the decision was weak. With time
-steps of 30 ps or more, ngspice settled it on the wrong side (see the note on the time
-step).
-
-Fix: the input device is back next to the output, and a small PMOS holds the node under it
-at VDD while SAE is low (``XPR1``, ``XPR2``). The NOR3 stage got the dual change
-(``XNR1``, ``XNR2``). The stored charge no longer depends on the bitlines, and the macro
-reads correctly with a 30 ps step. The offset at 0.9 and 1.2 V common mode is still far
-above the specification's limit, so the stage sizing stays open on the pending list.
+With mismatch at 1.2 V the present cell still fails to resolve 250 mV on some samples, so
+the offset row stays open on the pending list. A shared tail for the two NAND3 input
+devices gave a 34 mV sigma over five samples at 1.2 V, but it turns the stage into a
+differential pair rather than two NAND3 gates, so it was not kept.
