@@ -52,7 +52,8 @@ First review
      - SAE is a pulse of about 1.5 ns from the timer in ``sae_gen`` and falls long before
        the precharge returns at the falling clock edge.
      - ``lowcm`` (row ``low_common_mode_read``) at tt and ss, both signs, 0.3, 0.45 and
-       0.6 V. The 30-sample run and the cold slow run are pending.
+       0.6 V. A run at ff outside CI read 4 of 6, and it stands on the pending list with
+       the 30-sample run and the cold slow run.
    * - 5
      - Write recovery had no time window, and a bench that reads back the word it just
        wrote could pass a failed write.

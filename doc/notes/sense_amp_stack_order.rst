@@ -23,9 +23,15 @@ NOR3 stage followed the first two changes in its dual form.
    cross-coupled device and the tail at VDD while SAE is low. Each stage output now drives
    one inverter only, and the latch takes the true polarity from a second inverter. The
    trip point no longer depends on the latch state at 0.3 to 0.9 V (within the 0.5 mV
-   resolution of the bench) and is -12 mV at 1.2 V without mismatch.
+   resolution of the bench). At 1.2 V it is +9.3 mV from one state and -12.2 mV from the
+   other without mismatch.
 
-With mismatch at 1.2 V the present cell still fails to resolve 250 mV on some samples, so
-the offset row stays open on the pending list. A shared tail for the two NAND3 input
-devices gave a 34 mV sigma over five samples at 1.2 V, but it turns the stage into a
-differential pair rather than two NAND3 gates, so it was not kept.
+At 1.2 V the two NAND3 outputs still stall together near 0.55 V, the trip point of the
+inverters after them, and the latch gates that remain on N1B, N2B, P1B and P2B then steer
+the result. With mismatch 29 of 30 samples at 1.2 V do not resolve 250 mV, so the offset
+row stays open on the pending list. Two ways out were tried outside CI, five samples each
+at 1.2 V. A shared tail for the two input devices gave a 34 mV sigma, but it turns the
+stage into a differential pair rather than two NAND3 gates, so it was not kept. Input
+devices of 1.4 um by 0.86 um (same area) removed the state dependence at tt but gave a
+57 mV sigma and slowed SAE to Q at 0.6 V from 320 to 543 ps. The next attempt is to buffer
+the remaining latch gates and to size the cross-coupled devices against the offset budget.

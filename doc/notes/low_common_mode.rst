@@ -1,0 +1,15 @@
+Low common mode at the extreme corners
+======================================
+
+The low common-mode bench reads six slices at 0.3, 0.45 and 0.6 V with a 75 mV split of
+either sign. With the sense amplifier of the third stack order (see the note on the NAND3
+stack order), the slice at 0.6 V with BL below BLB still held the preset Q at the 4 ns
+strobe at ss (1.08 V, 85 C) and changed only after the precharge returned, so the row read
+5 of 6 there.
+
+Cause: at 1.08 V, 0.6 V lies where the NAND3 and NOR3 stages hand over, and neither stage
+resolved 75 mV within the strobe.
+
+The present stack order reads 6 of 6 at tt and ss. A run at ff (1.32 V, 85 C) outside CI
+reads 4 of 6, so the handover at the fast corner is open on the pending list. The sizing
+of the opposing input devices, which set the handover, is the place to work.

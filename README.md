@@ -45,7 +45,41 @@ listed in `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the sign-off run of commit c895d0c by `.ci/run` on a clean
+clone (tt 1.2 V 27 C, ss 1.08 V 85 C, ff 1.32 V 85 C, sf 1.08 V 0 C, fs 1.08 V 85 C), on
+the schematic netlists with estimated wire loads. No figure comes from an extracted layout
+or from the model yet. The read rows use the hand-set trim code 3, not a trimmed code.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Whole macro, 256 bits written and read at tt (`function_typical`) | 256 | 256 | met |
+| Short pattern at every corner (`function_corners`) | 32 | 32 at every corner | met |
+| Read access, clock to the last Q bit (`read_access`) | 4.0 ns | 1.19 (ff) to 2.75 ns (ss) | met on the schematic, open for the trimmed code and the extracted slice |
+| Read access, stretch | 3.0 ns | 2.75 ns (ss) | met on the schematic |
+| Bitline split at sense enable (`bitline_split`) | 75 mV | 115 (ff) to 193 mV (sf) | met on the schematic, open for the trimmed code and the extracted slice |
+| Sense amplifier offset sigma, 30 samples at tt (`sense_offset`) | 15 mV | 19.5 (0.3 V), 5.6 (0.45 V, 27 of 30 samples), 8.4 (0.6 V), 45 mV (0.9 V); at 1.2 V 29 of 30 samples do not resolve 250 mV | missed, pending |
+| Read SNM (`read_snm`) | 150 mV | 183 (fs) to 257 mV (sf) | met |
+| Twenty write and read cycles on the critical row and column (`write_read_cycles`) | 20 | 20 at every corner | met |
+| Standby current at ff (`standby_current`) | 1 uA | 0.56 uA | met |
+| Read energy at tt (`read_energy`) | 6 pJ | 5.84 pJ | met |
+| Trim step, least and largest (`trim_step_min`, `trim_step_max`) | 40 to 60 mV | 15.4 and 65.6 mV | missed, pending |
+| Model agreement, logic bench, flow | | not built | pending |
+
+Rows of the design review (table in `doc/design_review.rst`), every corner unless named:
+
+| Row | Bound | Figure |
+|---|---|---|
+| Q kept through a write (`write_keeps_q`) | 16 bits | 16 |
+| Precharge returns after the wordline and WEN of a write (`precharge_after_write`) | 0 ps or more | 34 (sf) to 195 ps (fs) |
+| Far wordline falls after SAE_WL (`sae_closes_wordline`) | 150 ps | 50 (ff) to 122 ps (ss) |
+| Lowest bitline in a read (`bitline_floor`) | 0.6 V | 0.62 (sf) to 0.75 V (ff) |
+| Deselected wordline peak, 0000 and 1111 alternating (`deselected_wordline`) | 0.2 V | 0.031 to 0.042 V |
+| Q bits crossing mid-rail when one word is read twice (`same_data_read`) | 0 | 0 |
+| Slice reads at 0.3, 0.45 and 0.6 V common mode, tt and ss (`low_common_mode_read`) | 6 | 6 at both |
+
+The trim step bench (tt) gives a split of 46, 61, 120, 171, 237, 279, 333 and 372 mV at
+codes 0 to 7. The sign-off took 38.5 minutes on 8 cores and 250 CPU-minutes by the run times of its
+benches, over the plan's budget of 150 (`doc/cpu_time.rst`).
 
 ## Using it
 
