@@ -44,28 +44,22 @@ def ngspice_files(tmp_path_factory):
 
 
 @pytest.fixture()
-def ascii_case(tmp_path):
+def ascii_case(tmp_path, raw_cases):
     path = tmp_path / "ascii.raw"
-    shutil.copy(CASES / "split_bl_first.raw", path)
+    shutil.copy(raw_cases / "split_bl_first.raw", path)
     return path
 
 
 @pytest.fixture()
-def binary_case(tmp_path):
+def binary_case(tmp_path, raw_cases):
     path = tmp_path / "binary.raw"
-    shutil.copy(CASES / "split_blb_first.raw", path)
+    shutil.copy(raw_cases / "split_blb_first.raw", path)
     return path
 
 
-def test_committed_cases_match_generator(tmp_path):
-    make_cases.write_cases(tmp_path)
-    for name in make_cases.CASES:
-        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), f"{name} is stale"
-
-
-def test_reads_ascii_and_binary_cases():
-    ascii_waves = rawfile.read(CASES / "split_bl_first.raw")
-    binary_waves = rawfile.read(CASES / "split_blb_first.raw")
+def test_reads_ascii_and_binary_cases(raw_cases):
+    ascii_waves = rawfile.read(raw_cases / "split_bl_first.raw")
+    binary_waves = rawfile.read(raw_cases / "split_blb_first.raw")
     for waves in (ascii_waves, binary_waves):
         assert list(waves.traces) == ["v(bl)", "v(blb)", "v(sae)"]
         assert waves.time.size == 401
@@ -168,8 +162,8 @@ def test_garbled_value_line_fails(ascii_case):
         rawfile.read(ascii_case)
 
 
-def test_missing_trace_fails():
-    waves = rawfile.read(CASES / "split_bl_first.raw")
+def test_missing_trace_fails(raw_cases):
+    waves = rawfile.read(raw_cases / "split_bl_first.raw")
     with pytest.raises(RawFileError, match=r"no trace v\(q\)"):
         waves.trace("v(q)")
 

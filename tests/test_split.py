@@ -61,8 +61,8 @@ def test_start_above_threshold_is_no_crossing():
     "name, first, second",
     [("split_bl_first.raw", 90.0, 120.0), ("split_blb_first.raw", 120.0, 90.0)],
 )
-def test_worst_split_from_case(name, first, second):
-    worst, crossings, splits = split.measure(CASES / name, vdd=1.2)
+def test_worst_split_from_case(raw_cases, name, first, second):
+    worst, crossings, splits = split.measure(raw_cases / name, vdd=1.2)
     assert crossings * 1e9 == pytest.approx([2.05, 6.05], abs=1e-6)
     assert splits * 1e3 == pytest.approx([first, second], abs=1e-6)
     assert worst * 1e3 == pytest.approx(90.0, abs=1e-6)
@@ -78,16 +78,16 @@ def test_worst_is_least_in_either_order(tmp_path, order):
     assert worst * 1e3 == pytest.approx(30.0, abs=1e-6)
 
 
-def test_command_prints_worst_and_count():
-    result = run_split(CASES / "split_bl_first.raw", "--vdd", "1.2")
+def test_command_prints_worst_and_count(raw_cases):
+    result = run_split(raw_cases / "split_bl_first.raw", "--vdd", "1.2")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["split_mv"] == pytest.approx(90.0, abs=1e-3)
     assert values["split_crossings"] == 2
 
 
-def test_command_takes_supply_from_signoff():
-    result = run_split(CASES / "split_blb_first.raw", vdd_env="1.2")
+def test_command_takes_supply_from_signoff(raw_cases):
+    result = run_split(raw_cases / "split_blb_first.raw", vdd_env="1.2")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["split_mv"] == pytest.approx(90.0, abs=1e-3)
 
@@ -112,13 +112,13 @@ def test_no_sae_crossing_fails(tmp_path):
     assert "split_mv" not in result.stdout
 
 
-def test_sae_below_half_supply_fails():
+def test_sae_below_half_supply_fails(raw_cases):
     with pytest.raises(SplitError, match="never rises"):
-        split.measure(CASES / "split_bl_first.raw", vdd=2.5)
+        split.measure(raw_cases / "split_bl_first.raw", vdd=2.5)
 
 
-def test_missing_node_fails():
-    result = run_split(CASES / "split_bl_first.raw", "--vdd", "1.2", "--sae", "v(sense)")
+def test_missing_node_fails(raw_cases):
+    result = run_split(raw_cases / "split_bl_first.raw", "--vdd", "1.2", "--sae", "v(sense)")
     assert result.returncode != 0
     assert "no trace v(sense)" in result.stderr
 
@@ -129,16 +129,16 @@ def test_missing_file_fails(tmp_path):
     assert "no such raw file" in result.stderr
 
 
-def test_truncated_file_fails(tmp_path):
+def test_truncated_file_fails(raw_cases, tmp_path):
     path = tmp_path / "cut.raw"
-    path.write_bytes((CASES / "split_blb_first.raw").read_bytes()[:5000])
+    path.write_bytes((raw_cases / "split_blb_first.raw").read_bytes()[:5000])
     result = run_split(path, "--vdd", "1.2")
     assert result.returncode != 0
     assert "truncated" in result.stderr
 
 
-def test_missing_supply_fails():
-    result = run_split(CASES / "split_bl_first.raw")
+def test_missing_supply_fails(raw_cases):
+    result = run_split(raw_cases / "split_bl_first.raw")
     assert result.returncode != 0
     assert "--vdd" in result.stderr
 
