@@ -65,7 +65,7 @@ XPG DET DET_DLY_N PULSE_N VDD VSS dec_nand2
 
 * SAE drivers. SAE_WL closes the wordlines, and SAE and SAE_N reach the sense
 * amplifiers two stages later, because the NAND3 inputs kick the bitlines by up
-* to 300 mV as they resolve and would write that back into an open row.
+* to 400 mV as they resolve and would write that back into an open row.
 XS1 PULSE_N S1 VDD VSS dec_inv
 XS2 S1 S2 VDD VSS mid_inv
 XS3 S2 SAE_WL VDD VSS drv_inv
