@@ -1,0 +1,18 @@
+Design notes
+============
+
+Each note records one failure met while the first cut of the macro was built, with its
+cause and its fix. The figures in the notes come from single runs of one bench at the
+corner they name (``signoff sim`` or a plain ngspice deck while designing), not from the CI
+sign-off run, unless a note names that run. The CI figures are in the README.
+
+.. toctree::
+
+   sense_amp_stack_order
+   time_step
+   read_disturb
+   trim_switch
+   wordline_lead
+   replica_start
+   start_states
+   low_common_mode
