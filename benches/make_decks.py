@@ -88,14 +88,17 @@ def supplies():
     ]
 
 
+def checkerboard(cell, row, column):
+    high = (row + column) % 2
+    return f".ic v({cell}.q)={{{high}*vdd}} v({cell}.qb)={{{1 - high}*vdd}}"
+
+
 def storage_states(prefix, columns):
     """A transient from rest leaves symmetric latches balanced, so set every cell and Q latch."""
     lines = ["* storage nodes start as a checkerboard, Q latches low"]
     for column in columns:
         for row in range(16):
-            high = (row + column) % 2
-            cell = f"{prefix}xcol{column}.xcell{row}"
-            lines.append(f".ic v({cell}.q)={{{high}*vdd}} v({cell}.qb)={{{1 - high}*vdd}}")
+            lines.append(checkerboard(f"{prefix}xcol{column}.xcell{row}", row, column))
         lines.append(f".ic v({prefix}xcol{column}.xsa.ql)=0 v({prefix}xcol{column}.xsa.qb)={{vdd}}")
     lines.append("* replica bitlines precharged, so no sense enable fires at the start")
     lines.append(f".ic v({prefix}xsg.rbl)={{vdd}} v({prefix}xsg.dbl)={{vdd}}")
@@ -135,16 +138,14 @@ def driven_inputs(cycles):
 
 def trim_inputs(cycles):
     lines = ["* trim pins, from the committed table unless a cycle sets its own code"]
+    codes = []
+    for cycle in cycles:
+        codes.append(cycle.trim if cycle.trim is not None else (codes[-1] if codes else 0))
     for bit in range(3):
         if all(c.trim is None for c in cycles):
             lines.append(f"VTRIM{bit} trim{bit}_src 0 {{trim_bit{bit}*vdd}}")
         else:
-            code = 0
-            levels = []
-            for index, cycle in enumerate(cycles):
-                if cycle.trim is not None:
-                    code = cycle.trim
-                levels.append((max(edge(index) - PERIOD_NS / 2, 1.0), "vdd" if (code >> bit) & 1 else "0"))
+            levels = input_levels(range(len(cycles)), lambda index, b=bit: (codes[index] >> b) & 1)
             lines.append(f"VTRIM{bit} trim{bit}_src 0 {pwl(levels)}")
         lines.append(f"XBTRIM{bit} trim{bit} trim{bit}_src vddio 0 sg13g2_buf_1")
     lines.append("")
@@ -170,8 +171,8 @@ def reduced_instance():
     """Critical row and column as transistors, the other 15 columns as loads."""
     address = " ".join(f"a{b}" for b in range(3, -1, -1))
     data = " ".join(f"d{b}" for b in range(15, -1, -1))
-    a_q = " ".join(f"xdut_a_q{b}" for b in range(3, -1, -1))
-    d_q = " ".join(f"xdut_d_q{b}" for b in range(15, -1, -1))
+    a_q = " ".join(f"a_q{b}" for b in range(3, -1, -1))
+    d_q = " ".join(f"d_q{b}" for b in range(15, -1, -1))
     wordlines = " ".join(f"wl{r}" for r in range(16))
     c = CRITICAL_COLUMN
     lines = [
@@ -179,7 +180,7 @@ def reduced_instance():
         f"XSEQ clk rst_n en we {address} {data} sae pre_n wl_en rd wen {a_q} {d_q} vdd 0 sequencer",
         f"XDEC {a_q} wl_en sae_wl {wordlines} vdd 0 row_decoder",
         "XSG rd pre_n trim2 trim1 trim0 sae_wl sae sae_n vdd 0 sae_gen",
-        f"XCOL{c} {wordlines} pre_n wen xdut_d_q{c} sae sae_n q{c} bl{c} blb{c} vdd 0 colslice",
+        f"XCOL{c} {wordlines} pre_n wen d_q{c} sae sae_n q{c} bl{c} blb{c} vdd 0 colslice",
         "",
         "* the other 15 columns as loads",
     ]
@@ -192,11 +193,11 @@ def reduced_instance():
     return lines
 
 
-def bit_checks(checks, vector):
+def bit_checks(checks, vector, tag="qs"):
     """Each check is (time_ns, bit, expected); counts bits right at their strobe."""
     lines = [f"let {vector} = 0"]
     for index, (time_ns, bit, expected) in enumerate(checks):
-        name = f"qs{index}"
+        name = f"{tag}{index}"
         lines.append(f"meas tran {name} find v(q{bit}) at={time_ns:.3f}n")
         if expected:
             lines.append(f"if {name} > 0.8*vddnow")
@@ -242,22 +243,14 @@ def step_guide(cycles):
     return lines
 
 
-def deck_full(title, cycles, saves, control, step_ns=COARSE_STEP_NS):
-    lines = header(title, BLOCKS) + supplies()
+def deck(title, cycles, saves, control, reduced=False):
+    blocks, instance = (REDUCED_BLOCKS, reduced_instance()) if reduced else (BLOCKS, macro_instance())
+    prefix, columns = ("", [CRITICAL_COLUMN]) if reduced else ("xdut.", range(16))
+    lines = header(title, blocks) + supplies()
     clock, stop = clock_and_reset(len(cycles))
-    lines += clock + driven_inputs(cycles) + trim_inputs(cycles) + macro_instance()
-    lines += storage_states("xdut.", range(16)) + step_guide(cycles)
-    lines += [".save " + " ".join(saves)] + tran(stop, step_ns)
-    lines += [".control", "run", "meas tran vddnow find v(vdd) at=2n", "let half = 0.5*vddnow"] + control + [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def deck_reduced(title, cycles, saves, control, step_ns=COARSE_STEP_NS):
-    lines = header(title, REDUCED_BLOCKS) + supplies()
-    clock, stop = clock_and_reset(len(cycles))
-    lines += clock + driven_inputs(cycles) + trim_inputs(cycles) + reduced_instance()
-    lines += storage_states("", [CRITICAL_COLUMN]) + step_guide(cycles)
-    lines += [".save " + " ".join(saves)] + tran(stop, step_ns)
+    lines += clock + driven_inputs(cycles) + trim_inputs(cycles) + instance
+    lines += storage_states(prefix, columns) + step_guide(cycles)
+    lines += [".save " + " ".join(saves)] + tran(stop, COARSE_STEP_NS)
     lines += [".control", "run", "meas tran vddnow find v(vdd) at=2n", "let half = 0.5*vddnow"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -273,7 +266,7 @@ def pattern_full():
     cycles += [Cycle("read", w, word_code(w)) for w in range(16)]
     control = bit_checks(read_checks(cycles), "bits_correct") + ["print bits_correct"]
     saves = [f"v(q{b})" for b in range(16)] + ["v(vdd)"]
-    return deck_full("pattern_full bench (written by benches/make_decks.py)", cycles, saves, control)
+    return deck("pattern_full bench (written by benches/make_decks.py)", cycles, saves, control)
 
 
 PATTERN_WORD = 0xA5C3
@@ -290,7 +283,7 @@ def pattern():
     # Q must still hold word 0 at the end of the write that follows its read
     hold_index = 7
     hold_checks = [(edge(hold_index) + PERIOD_NS - 1.0, b, (data >> b) & 1) for b in range(16)]
-    control += bit_checks(hold_checks, "q_kept_bits") + ["print q_kept_bits"]
+    control += bit_checks(hold_checks, "q_kept_bits", tag="qh") + ["print q_kept_bits"]
 
     # the precharge returns only after the wordline and WEN of the first write are low
     fall = edge(0) + PERIOD_NS / 2
@@ -305,7 +298,7 @@ def pattern():
         "print precharge_gap_ps",
     ]
     saves = [f"v(q{b})" for b in range(16)] + ["v(vdd)", "v(xdut.wl0)", "v(xdut.wen)", "v(xdut.pre_n)"]
-    return deck_full("pattern bench (written by benches/make_decks.py)", cycles, saves, control)
+    return deck("pattern bench (written by benches/make_decks.py)", cycles, saves, control)
 
 
 READ_WORD = 0x5AC3
@@ -397,7 +390,7 @@ def read():
         "v(vdd)", "v(clk)", "vdd#branch", "v(xdut.sae)", "v(xdut.sae_wl)", "v(xdut.wl0)", "v(xdut.wl15)",
         f"v(xdut.bl{c})", f"v(xdut.blb{c})",
     ]
-    return deck_full("read bench (written by benches/make_decks.py)", cycles, saves, control)
+    return deck("read bench (written by benches/make_decks.py)", cycles, saves, control)
 
 
 def cycles_bench():
@@ -425,7 +418,7 @@ def cycles_bench():
         control += [f"if ({both[0]}) & ({both[1]})", "  let reads_correct = reads_correct + 1", "end"]
     control += ["print reads_correct"]
     saves = [f"v(q{c})", "v(vdd)"]
-    return deck_reduced("cycles bench (written by benches/make_decks.py)", cycles, saves, control)
+    return deck("cycles bench (written by benches/make_decks.py)", cycles, saves, control, reduced=True)
 
 
 def trim_step():
@@ -457,7 +450,7 @@ def trim_step():
         ]
     control += ["print min_step_mv max_step_mv"]
     saves = [f"v(bl{c})", f"v(blb{c})", "v(sae)", "v(vdd)"]
-    return deck_reduced("trim_step bench (written by benches/make_decks.py)", cycles, saves, control)
+    return deck("trim_step bench (written by benches/make_decks.py)", cycles, saves, control, reduced=True)
 
 
 def standby():
@@ -474,9 +467,7 @@ def standby():
     lines.append("* storage nodes start as a checkerboard")
     for column in range(16):
         for row in range(16):
-            high = (row + column) % 2
-            cell = f"xcell{row}_{column}"
-            lines.append(f".ic v({cell}.q)={{{high}*vdd}} v({cell}.qb)={{{1 - high}*vdd}}")
+            lines.append(checkerboard(f"xcell{row}_{column}", row, column))
     lines += [
         "",
         "* Take the idle current from a transient, after the start has settled.",

@@ -552,68 +552,68 @@ if qs31 < 0.2*vddnow
 end
 print bits_correct
 let q_kept_bits = 0
-meas tran qs0 find v(q0) at=169.000n
-if qs0 > 0.8*vddnow
+meas tran qh0 find v(q0) at=169.000n
+if qh0 > 0.8*vddnow
   let q_kept_bits = q_kept_bits + 1
 end
-meas tran qs1 find v(q1) at=169.000n
-if qs1 > 0.8*vddnow
+meas tran qh1 find v(q1) at=169.000n
+if qh1 > 0.8*vddnow
   let q_kept_bits = q_kept_bits + 1
 end
-meas tran qs2 find v(q2) at=169.000n
-if qs2 < 0.2*vddnow
+meas tran qh2 find v(q2) at=169.000n
+if qh2 < 0.2*vddnow
   let q_kept_bits = q_kept_bits + 1
 end
-meas tran qs3 find v(q3) at=169.000n
-if qs3 < 0.2*vddnow
+meas tran qh3 find v(q3) at=169.000n
+if qh3 < 0.2*vddnow
   let q_kept_bits = q_kept_bits + 1
 end
-meas tran qs4 find v(q4) at=169.000n
-if qs4 < 0.2*vddnow
+meas tran qh4 find v(q4) at=169.000n
+if qh4 < 0.2*vddnow
   let q_kept_bits = q_kept_bits + 1
 end
-meas tran qs5 find v(q5) at=169.000n
-if qs5 < 0.2*vddnow
+meas tran qh5 find v(q5) at=169.000n
+if qh5 < 0.2*vddnow
   let q_kept_bits = q_kept_bits + 1
 end
-meas tran qs6 find v(q6) at=169.000n
-if qs6 > 0.8*vddnow
+meas tran qh6 find v(q6) at=169.000n
+if qh6 > 0.8*vddnow
   let q_kept_bits = q_kept_bits + 1
 end
-meas tran qs7 find v(q7) at=169.000n
-if qs7 > 0.8*vddnow
+meas tran qh7 find v(q7) at=169.000n
+if qh7 > 0.8*vddnow
   let q_kept_bits = q_kept_bits + 1
 end
-meas tran qs8 find v(q8) at=169.000n
-if qs8 > 0.8*vddnow
+meas tran qh8 find v(q8) at=169.000n
+if qh8 > 0.8*vddnow
   let q_kept_bits = q_kept_bits + 1
 end
-meas tran qs9 find v(q9) at=169.000n
-if qs9 < 0.2*vddnow
+meas tran qh9 find v(q9) at=169.000n
+if qh9 < 0.2*vddnow
   let q_kept_bits = q_kept_bits + 1
 end
-meas tran qs10 find v(q10) at=169.000n
-if qs10 > 0.8*vddnow
+meas tran qh10 find v(q10) at=169.000n
+if qh10 > 0.8*vddnow
   let q_kept_bits = q_kept_bits + 1
 end
-meas tran qs11 find v(q11) at=169.000n
-if qs11 < 0.2*vddnow
+meas tran qh11 find v(q11) at=169.000n
+if qh11 < 0.2*vddnow
   let q_kept_bits = q_kept_bits + 1
 end
-meas tran qs12 find v(q12) at=169.000n
-if qs12 < 0.2*vddnow
+meas tran qh12 find v(q12) at=169.000n
+if qh12 < 0.2*vddnow
   let q_kept_bits = q_kept_bits + 1
 end
-meas tran qs13 find v(q13) at=169.000n
-if qs13 > 0.8*vddnow
+meas tran qh13 find v(q13) at=169.000n
+if qh13 > 0.8*vddnow
   let q_kept_bits = q_kept_bits + 1
 end
-meas tran qs14 find v(q14) at=169.000n
-if qs14 < 0.2*vddnow
+meas tran qh14 find v(q14) at=169.000n
+if qh14 < 0.2*vddnow
   let q_kept_bits = q_kept_bits + 1
 end
-meas tran qs15 find v(q15) at=169.000n
-if qs15 > 0.8*vddnow
+meas tran qh15 find v(q15) at=169.000n
+if qh15 > 0.8*vddnow
   let q_kept_bits = q_kept_bits + 1
 end
 print q_kept_bits

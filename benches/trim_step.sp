@@ -70,10 +70,10 @@ VTRIM2 trim2_src 0 pwl(0 0 120.000n {0} 120.100n {vdd})
 XBTRIM2 trim2 trim2_src vddio 0 sg13g2_buf_1
 
 * critical column and the shared periphery as transistors
-XSEQ clk rst_n en we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sae pre_n wl_en rd wen xdut_a_q3 xdut_a_q2 xdut_a_q1 xdut_a_q0 xdut_d_q15 xdut_d_q14 xdut_d_q13 xdut_d_q12 xdut_d_q11 xdut_d_q10 xdut_d_q9 xdut_d_q8 xdut_d_q7 xdut_d_q6 xdut_d_q5 xdut_d_q4 xdut_d_q3 xdut_d_q2 xdut_d_q1 xdut_d_q0 vdd 0 sequencer
-XDEC xdut_a_q3 xdut_a_q2 xdut_a_q1 xdut_a_q0 wl_en sae_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
+XSEQ clk rst_n en we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sae pre_n wl_en rd wen a_q3 a_q2 a_q1 a_q0 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 vdd 0 sequencer
+XDEC a_q3 a_q2 a_q1 a_q0 wl_en sae_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 XSG rd pre_n trim2 trim1 trim0 sae_wl sae sae_n vdd 0 sae_gen
-XCOL15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen xdut_d_q15 sae sae_n q15 bl15 blb15 vdd 0 colslice
+XCOL15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen d_q15 sae sae_n q15 bl15 blb15 vdd 0 colslice
 
 * the other 15 columns as loads
 XCLWL0 wl0 0 cparasitic c=22.50f

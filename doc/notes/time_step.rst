@@ -9,6 +9,8 @@ Cause: the sense amplifier of that time (clock device on top) held both NAND3 ou
 pick the side.
 
 Fix: the sense amplifier was changed so that it decides early (see the note on the NAND3
-stack order), and every deck that reads holds the step to 30 ps (``READ_STEP_NS`` in the
-deck generator). The offset bisection holds it to 5 ps, since its result moved by 3 mV
-between 20 ps and 5 ps.
+stack order). Every deck that reads also carries a time-step guide, a source that is not
+connected to the circuit and whose corners fall every 25 ps from 0.2 to 2.6 ns after each
+read's clock edge, so ngspice takes short steps while the read resolves and up to 200 ps
+elsewhere (``step_guide`` in the deck generator). The offset bisection holds the step to
+5 ps, since its result moved by 3 mV between 20 ps and 5 ps.
