@@ -92,10 +92,11 @@ Set up and run a typical write and read of the whole macro (the `pattern` bench 
 
     make typical
 
-Run the tests, which is what CI runs (build from source, pytest, then `signoff run` on
-every configuration in `signoff/`):
+Run the tests (build from source, pytest, then `signoff run` on every configuration in
+`signoff/`, and print the open items). CI calls this through `.ci/run`, which first checks
+the tools and installs the Python packages of `requirements.txt` in `build/venv`:
 
-    .ci/run
+    make check
 
 ## Layout of the sources
 
