@@ -45,7 +45,7 @@ listed in `signoff/pending`.
 
 ## Results
 
-All figures below come from the sign-off run of commit c895d0c by `.ci/run` on a clean
+All figures below come from the sign-off run of commit f555497 by `.ci/run` on a clean
 clone (tt 1.2 V 27 C, ss 1.08 V 85 C, ff 1.32 V 85 C, sf 1.08 V 0 C, fs 1.08 V 85 C), on
 the schematic netlists with estimated wire loads. No figure comes from an extracted layout
 or from the model yet. The read rows use the hand-set trim code 3, not a trimmed code.
@@ -78,7 +78,7 @@ Rows of the design review (table in `doc/design_review.rst`), every corner unles
 | Slice reads at 0.3, 0.45 and 0.6 V common mode, tt and ss (`low_common_mode_read`) | 6 | 6 at both |
 
 The trim step bench (tt) gives a split of 46, 61, 120, 171, 237, 279, 333 and 372 mV at
-codes 0 to 7. The sign-off took 38.5 minutes on 8 cores and 250 CPU-minutes by the run times of its
+codes 0 to 7. The sign-off took 29.9 minutes on 8 cores and 193 CPU-minutes by the run times of its
 benches, over the plan's budget of 150 (`doc/cpu_time.rst`).
 
 ## Using it
