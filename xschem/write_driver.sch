@@ -15,18 +15,18 @@ T {keeper enable, off during reads
 so the pair cannot amplify} 30 -280 0 0 0.2 0.2 {}
 T {cross-coupled keeper holds
 the high bitline in a write} 30 -140 0 0 0.2 0.2 {}
-T {pulls BL below 0.1 VDD
-within 0.3 ns at sf} 30 40 0 0 0.2 0.2 {}
-T {enable in series, same
-width as the data device} 30 180 0 0 0.2 0.2 {}
+T {enable next to the bitline, so no
+data-gated node reaches BL in a read} 30 40 0 0 0.2 0.2 {}
+T {data device, pulls BL below
+0.1 VDD within 0.3 ns at sf} 30 180 0 0 0.2 0.2 {}
 T {keeper enable, off during reads
 so the pair cannot amplify} 430 -280 0 1 0.2 0.2 {}
 T {cross-coupled keeper holds
 the high bitline in a write} 430 -140 0 1 0.2 0.2 {}
-T {pulls BLB below 0.1 VDD
-within 0.3 ns at sf} 430 40 0 1 0.2 0.2 {}
-T {enable in series, same
-width as the data device} 430 180 0 1 0.2 0.2 {}
+T {enable next to the bitline, so no
+data-gated node reaches BLB in a read} 430 40 0 1 0.2 0.2 {}
+T {data device, pulls BLB below
+0.1 VDD within 0.3 ns at sf} 430 180 0 1 0.2 0.2 {}
 N -680 -140 -680 -80 {}
 N -680 80 -680 140 {}
 N -680 -50 -680 0 {}
@@ -87,10 +87,10 @@ C {lab_pin.sym} -380 -140 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -380 140 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -320 0 2 0 {name=l7 sig_type=std_logic lab=WENB}
 C {lab_pin.sym} -460 0 0 0 {name=l8 sig_type=std_logic lab=WEN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=NL l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=NLE l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 1 {name=NR l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 140 0 1 {name=NRE l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=NLE l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=NL l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 1 {name=NRE l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 140 0 1 {name=NR l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=PEL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -180 0 0 {name=PXL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -320 0 1 {name=PER l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -104,8 +104,8 @@ C {lab_pin.sym} 20 70 0 0 {name=l14 sig_type=std_logic lab=NL}
 C {lab_pin.sym} 20 200 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 -320 0 0 {name=l16 sig_type=std_logic lab=WENB}
 C {lab_pin.sym} -40 -180 0 0 {name=l17 sig_type=std_logic lab=BLB}
-C {lab_pin.sym} -40 0 0 0 {name=l18 sig_type=std_logic lab=DB}
-C {lab_pin.sym} -40 140 0 0 {name=l19 sig_type=std_logic lab=WEN}
+C {lab_pin.sym} -40 0 0 0 {name=l18 sig_type=std_logic lab=WEN}
+C {lab_pin.sym} -40 140 0 0 {name=l19 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 440 -380 2 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440 -250 2 0 {name=l21 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 360 -180 0 0 {name=l22 sig_type=std_logic lab=VDD}
@@ -115,5 +115,5 @@ C {lab_pin.sym} 440 70 2 0 {name=l25 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 440 200 2 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 -320 2 0 {name=l27 sig_type=std_logic lab=WENB}
 C {lab_pin.sym} 500 -180 2 0 {name=l28 sig_type=std_logic lab=BL}
-C {lab_pin.sym} 500 0 2 0 {name=l29 sig_type=std_logic lab=D}
-C {lab_pin.sym} 500 140 2 0 {name=l30 sig_type=std_logic lab=WEN}
+C {lab_pin.sym} 500 0 2 0 {name=l29 sig_type=std_logic lab=WEN}
+C {lab_pin.sym} 500 140 2 0 {name=l30 sig_type=std_logic lab=D}
