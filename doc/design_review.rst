@@ -141,3 +141,134 @@ Second review
      - high
      - An iteration counts only when both of its reads are right, so 20 is the most.
      - ``cycles`` (row ``write_read_cycles``).
+
+Review of the first cut
+-----------------------
+
+The landed first cut was run with mismatch and read by a reviewer with no part in it.
+Each case below was shown by a simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The macro does not read with mismatch: four of six samples of the read bench at tt
+       read 1 to 6 bits wrong, and one stops on its time step.
+     - high
+     - The sense amplifier is sized from an offset budget at the read's common mode
+       (case 2), and the benches start from a computed operating point (case 7).
+     - Row ``read_mismatch`` (3 samples at tt and ss, whole macro, words of both data),
+       and ``same_data_read_mismatch`` on the same runs.
+   * - 2
+     - The NAND3 stage is not steered by its inputs at high common mode: at 1.2 V the
+       clock and cross-coupled devices set the current and their mismatch decides.
+     - high
+     - The NAND3 inner nodes are no longer held at VDD, and both NAND3 gates share one
+       clock device, so the inputs steer one tail current (note on the sense amplifier
+       offset, with its budget and four attempts).
+     - Row ``sense_offset`` at 0.3, 0.45, 0.6, 0.9 and 1.2 V over 30 samples at tt, and
+       ``make offset-budget``.
+   * - 3
+     - The offset bench drives the bitlines from ideal sources, so the kickback that moves
+       the common mode while the amplifier decides never appears.
+     - high
+     - The bench loads the amplifier with the precharge, the write driver and the cells'
+       and wire's capacitance, sets the bitlines through 100 ohm and a kit switch, and
+       releases them 0.2 ns before SAE.
+     - Row ``sense_offset`` on that bench; its tests in ``tests/test_offset_ngspice.py``.
+   * - 4
+     - The bitlines sit above VDD at SAE (1.238 and 1.256 V at tt, code 0), and SAE_N
+       moves while the row is still open.
+     - medium
+     - SAE and SAE_N wait in ``sae_gen`` until the dummy wordline has fallen. The offset
+       row's 1.2 V point leaves the bitlines at about 1.26 V as SAE starts.
+     - Row ``sense_after_close`` (wordline bench, every corner). The read bench prints the
+       common mode at SAE at every corner.
+   * - 5
+     - D reaches the bitlines at the start of a read through the write driver's data
+       devices, and every bench drives D with the expected word.
+     - high
+     - The write driver's enable devices sit on the bitline side. Every bench drives D
+       with the complement of the word being read.
+     - Row ``read_after_write`` (a word read in the cycle after its write, D at its
+       complement), and the pattern and read rows.
+   * - 6
+     - SAE_WL cuts the selected wordline while it is still rising (peak 0.686 V at ff,
+       1.32 V, 0 C, code 0).
+     - medium
+     - The dummy wordline starts from the rows' own enable path, with a fixed lead.
+     - Rows ``wordline_peak`` and ``wordline_settled`` at the five corners, and one run at
+       ff, 1.32 V, 0 C outside CI (note on the wordline settle).
+   * - 7
+     - A macro bench stops on "timestep too small" after the reset, because every node
+       starts at zero with ``uic``.
+     - medium
+     - The macro benches start from a computed operating point with the cells and
+       latches set (note on the operating point start).
+     - The read bench on six mismatch samples at tt, recorded in that note.
+
+Review of the sense amplifier change
+------------------------------------
+
+The shared clock device and the removal of the NAND3 inner precharge (attempt 3 in the
+note on the sense amplifier offset) were reviewed by a reviewer with no part in the
+change, who ran each case below on that netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At ff (1.32 V, 0 C) and a source level of 1.32 V, ten samples gave an offset sigma
+       of 16.7 mV, 1.2 to 1.45 times each sample's figure at tt.
+     - medium
+     - None yet. The row is specified at typical, and the model that uses each corner's
+       sigma is not built.
+     - On the pending list (``offset_fast``).
+   * - 2
+     - At tt and 1.2 V, 30 samples gave 13.0 mV: the 15 mV row is met with little margin,
+       and the 10 mV budget target is not.
+     - medium
+     - None in this attempt. The stretch row (8 mV) is printed.
+     - Row ``sense_offset``.
+   * - 3
+     - The amplifiers drew 2.87 pJ a word at tt, against 2.04 pJ for the first cut, which
+       puts the 6 pJ read energy at risk.
+     - medium
+     - Attempt 4 halves the NOR3 clock and cross-coupled PMOS and shrinks the NAND3
+       cross-coupled NMOS (2.32 pJ a word).
+     - Row ``read_energy``.
+   * - 4
+     - SAE to Q is 0.69 to 0.83 ns at ss at the read's common mode, and up to 1.2 ns at
+       0.45 V, close to the end of the SAE pulse.
+     - low
+     - None needed for the 4 ns strobe.
+     - Rows ``read_access`` at every corner and ``low_common_mode_read`` at ss.
+   * - 5
+     - With the small output precharge, the last winner's output is still at 0.39 V 1 ns
+       after SAE falls at ss, and the outputs differ by 8 mV after 3 ns, so a shorter gap
+       between reads biases the next one toward the last data.
+     - low
+     - The datasheet's least clock-low time must leave 3 ns after SAE.
+     - The least clock-low run at ss and sf (pending, ``clock_low_time``).
+   * - 6
+     - Kickback on floating bitlines at 0.4 to 1.26 V with 30 and 75 mV inputs.
+     - none shown
+     -
+     - Row ``sense_offset`` on the floating-bitline bench.
+   * - 7
+     - A late stage flipping the latch where both stages fire (0.45 to 0.6 V, tt and ff).
+     - none shown
+     -
+     - Rows ``low_common_mode_read`` and ``same_data_read``.

@@ -9,18 +9,35 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Q follows the decision while SAE is high and holds it while SAE is low. The held node keeps
-# the state from before SAE, and shift moves the trip point while that state is 1. The state
-# is stored only below 0.3 V on SAE, so that it never follows a decision in progress.
+# A behavioural comparator with 20 fF on each input and one kit device whose mismatch draw
+# the bench watches. QL follows the decision while SAE is high and holds it while SAE is low,
+# and Q follows QL. The held node keeps the state from before SAE, and shift moves the trip
+# point while that state is 1. The state is stored only below 0.3 V on SAE, so that it never
+# follows a decision in progress.
 COMPARATOR = """.subckt sense_amp BL BLB SAE SAE_N Q VDD VSS
 Bdecide decision VSS V = v(VDD) * 0.5 * (1 + tanh(({plus} - {minus} - {trip} - {shift} * u(v(held) - 0.6)) * 1e6))
-Strack decision Q {control} VSS track
-Chold Q VSS 20f
-Ecopy copy VSS Q VSS 1
+Strack decision QL {control} VSS track
+CQL QL VSS 20f
+Ebuffer Q VSS QL VSS 1
+Ecopy copy VSS QL VSS 1
 Sstate copy held VSS SAE store
 Cstate held VSS 20f
 .model track sw vt=0.6 vh=0.05 ron=1k roff=1e15
 .model store sw vt=-0.3 vh=0.05 ron=1k roff=1e15
+CBL BL VSS 20f
+CBLB BLB VSS 20f
+XPROBE VSS VSS VSS VSS sg13_lv_nmos w=1u l=1u
+.ends
+"""
+
+# Column load: a precharge and a write driver that are off
+COLUMN = """.subckt precharge BL BLB PRE_N VDD
+XPL BL PRE_N VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPR BLB PRE_N VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends
+.subckt write_driver BL BLB WEN D VDD VSS
+XNL BL WEN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XNR BLB WEN VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends
 """
 
@@ -33,13 +50,17 @@ def comparator(trip, swapped=False, control="SAE", shift=0.0):
 def run_bench(tmp_path, netlist, vcm="0.6", extra=()):
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set"
-    models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    folder = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models, capacitors = folder / "cornerMOSlv.lib", folder / "cornerCAP.lib"
     assert models.is_file(), f"{models} is missing"
+    assert capacitors.is_file(), f"{capacitors} is missing"
 
     header = tmp_path / "header.spice"
-    header.write_text(f"* tt\n.lib {models} mos_tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n")
+    header.write_text(f"* tt\n.lib {models} mos_tt\n.lib {capacitors} cap_typ\n.option seed=1\n.temp 27\n.param vdd=1.2\n")
     cells = tmp_path / "cells.spice"
     cells.write_text(netlist)
+    column = tmp_path / "column.spice"
+    column.write_text(COLUMN)
 
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     environment.pop("SPICE_USERINIT_DIR", None)
@@ -52,7 +73,7 @@ def run_bench(tmp_path, netlist, vcm="0.6", extra=()):
         SIGNOFF_SEED="",
     )
     result = subprocess.run(
-        [sys.executable, "-m", "simtrimsram.offset", *extra],
+        [sys.executable, "-m", "simtrimsram.offset", "--column", str(column), *extra],
         cwd=ROOT,
         capture_output=True,
         text=True,
@@ -73,8 +94,10 @@ def offset_mv(result):
 def test_bench_finds_known_offset(tmp_path, trip_mv, vcm):
     result = run_bench(tmp_path, comparator(trip_mv * 1e-3), vcm)
     assert result.returncode == 0, result.stderr
-    assert offset_mv(result) == pytest.approx(trip_mv, abs=100 / 2**10)
+    # The release switches give the bitlines up to 30% more or less than the sources
+    assert offset_mv(result) == pytest.approx(trip_mv, abs=1.3 * 100 / 2**10)
     assert "14 transients" in result.stderr
+    assert "at the bitlines (gain" in result.stderr
     deck = (tmp_path / "offset.sp").read_text()
     assert f".param bl_cm={float(vcm)!r} " in deck
 
@@ -82,7 +105,8 @@ def test_bench_finds_known_offset(tmp_path, trip_mv, vcm):
 def test_bench_step_count_sets_resolution(tmp_path):
     result = run_bench(tmp_path, comparator(0.0071), extra=["--steps", "4"])
     assert result.returncode == 0, result.stderr
-    assert offset_mv(result) == pytest.approx(6.25, abs=1e-6)
+    assert offset_mv(result) == pytest.approx(7.1, abs=1.3 * 100 / 2**4 / 2)
+    assert offset_mv(result) != pytest.approx(7.1, abs=1.3 * 100 / 2**10)
     assert "8 transients" in result.stderr
 
 
@@ -91,7 +115,7 @@ def test_bench_searches_each_stored_state(tmp_path):
     result = run_bench(tmp_path, comparator(-0.0029, shift=0.0039), "0.3")
     assert result.returncode == 0, result.stderr
     assert "each state is searched" in result.stderr
-    assert offset_mv(result) == pytest.approx(-2.9, abs=100 / 2**10)
+    assert offset_mv(result) == pytest.approx(-2.9, abs=1.3 * 100 / 2**10)
 
 
 def test_swapped_comparator_fails(tmp_path):
@@ -109,7 +133,7 @@ def test_comparator_that_never_decides_fails(tmp_path):
 
 
 def test_ngspice_error_fails(tmp_path):
-    result = run_bench(tmp_path, comparator(0.005).replace("Chold Q VSS 20f", "Chold Q VSS twenty"))
+    result = run_bench(tmp_path, comparator(0.005).replace("CQL QL VSS 20f", "CQL QL VSS twenty"))
     assert result.returncode != 0
     assert "ngspice failed" in result.stderr
     assert "offset_mv" not in result.stdout
@@ -119,3 +143,9 @@ def test_missing_common_mode_fails(tmp_path):
     result = run_bench(tmp_path, comparator(0.005), vcm="")
     assert result.returncode != 0
     assert "SIGNOFF_VCM" in result.stderr
+
+
+def test_missing_column_fails(tmp_path):
+    result = run_bench(tmp_path, comparator(0.005), extra=["--column", str(tmp_path / "nothing.spice")])
+    assert result.returncode != 0
+    assert "nothing.spice is missing" in result.stderr

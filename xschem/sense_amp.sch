@@ -9,56 +9,66 @@ T {NAND3 pair} -80 -200 0 0 0.5 0.5 {}
 T {NOR3 pair} -80 600 0 0 0.5 0.5 {}
 T {opposing input, small and long
 to limit offset at the handover} 30 40 0 0 0.2 0.2 {}
-T {cross-coupled pull-up
-restores the losing output} 330 40 0 0 0.2 0.2 {}
-T {precharges the output
-while SAE is low} 630 40 0 0 0.2 0.2 {}
+T {cross-coupled pull-up, 2.8/0.2,
+restores the loser fast; 0.56 um2
+keeps its share near 3 mV} 330 40 0 0 0.2 0.2 {}
+T {precharges the output, small,
+so SAE kicks little charge onto
+the output as it rises} 630 40 0 0 0.2 0.2 {}
 T {cross-coupled, regeneration. Next to
 the output, so it waits until the input
-below has set the split} 160 175 0 0 0.2 0.2 {}
-T {input, 1.2 um2 for about 6 mV
-offset sigma} 160 315 0 0 0.2 0.2 {}
-T {holds the node above the input at VDD
-while SAE is low, so no charge from the
-last decision is left on it} 640 215 0 0 0.2 0.2 {}
+below has set the split; 0.9 um2, since
+its mismatch leads at high common mode} 160 175 0 0 0.2 0.2 {}
+T {input, 1.2 um2, long enough to stay
+in saturation while the tail current
+splits between the two sides} 160 315 0 0 0.2 0.2 {}
+T {no precharge of the inner nodes. They
+recharge through the stack while SAE is
+low, so the clock and cross-coupled
+devices never race the input at SAE} 640 215 0 0 0.2 0.2 {}
 T {opposing input, small and long
 to limit offset at the handover} 1030 40 0 0 0.2 0.2 {}
-T {cross-coupled pull-up
-restores the losing output} 1330 40 0 0 0.2 0.2 {}
-T {precharges the output
-while SAE is low} 1630 40 0 0 0.2 0.2 {}
+T {cross-coupled pull-up, 2.8/0.2,
+restores the loser fast; 0.56 um2
+keeps its share near 3 mV} 1330 40 0 0 0.2 0.2 {}
+T {precharges the output, small,
+so SAE kicks little charge onto
+the output as it rises} 1630 40 0 0 0.2 0.2 {}
 T {cross-coupled, regeneration. Next to
 the output, so it waits until the input
-below has set the split} 1160 175 0 0 0.2 0.2 {}
-T {input, 1.2 um2 for about 6 mV
-offset sigma} 1160 315 0 0 0.2 0.2 {}
-T {holds the node above the input at VDD
-while SAE is low, so no charge from the
-last decision is left on it} 1640 215 0 0 0.2 0.2 {}
+below has set the split; 0.9 um2, since
+its mismatch leads at high common mode} 1160 175 0 0 0.2 0.2 {}
+T {input, 1.2 um2, long enough to stay
+in saturation while the tail current
+splits between the two sides} 1160 315 0 0 0.2 0.2 {}
+T {no precharge of the inner nodes. They
+recharge through the stack while SAE is
+low, so the clock and cross-coupled
+devices never race the input at SAE} 1640 215 0 0 0.2 0.2 {}
 T {clock device at VDD} 160 735 0 0 0.2 0.2 {}
 T {cross-coupled, regeneration} 160 875 0 0 0.2 0.2 {}
 T {input next to the output,
-0.4 um2 for about 5.5 mV
-offset sigma} 160 1015 0 0 0.2 0.2 {}
+1 um2 for 2.2 mV a device} 160 1015 0 0 0.2 0.2 {}
 T {holds the node under the input
 at ground while SAE_N is high} 640 975 0 0 0.2 0.2 {}
 T {opposing input, small and long
 to limit offset at the handover} 30 1265 0 0 0.2 0.2 {}
-T {cross-coupled pull-down
-restores the losing output} 330 1265 0 0 0.2 0.2 {}
+T {cross-coupled pull-down, weak and
+long, so its threshold hardly sets
+when regeneration starts} 330 1265 0 0 0.2 0.2 {}
 T {holds the output low
 while SAE_N is high} 630 1265 0 0 0.2 0.2 {}
 T {clock device at VDD} 1160 735 0 0 0.2 0.2 {}
 T {cross-coupled, regeneration} 1160 875 0 0 0.2 0.2 {}
 T {input next to the output,
-0.4 um2 for about 5.5 mV
-offset sigma} 1160 1015 0 0 0.2 0.2 {}
+1 um2 for 2.2 mV a device} 1160 1015 0 0 0.2 0.2 {}
 T {holds the node under the input
 at ground while SAE_N is high} 1640 975 0 0 0.2 0.2 {}
 T {opposing input, small and long
 to limit offset at the handover} 1030 1265 0 0 0.2 0.2 {}
-T {cross-coupled pull-down
-restores the losing output} 1330 1265 0 0 0.2 0.2 {}
+T {cross-coupled pull-down, weak and
+long, so its threshold hardly sets
+when regeneration starts} 1330 1265 0 0 0.2 0.2 {}
 T {holds the output low
 while SAE_N is high} 1630 1265 0 0 0.2 0.2 {}
 T {Stage output inverters} -80 1360 0 0 0.5 0.5 {}
@@ -122,14 +132,9 @@ T {Q buffer, drives a kit
 buffer input and 10 fF} 2110 2620 0 0 0.2 0.2 {}
 T {Q buffer, drives a kit
 buffer input and 10 fF} 2110 2780 0 0 0.2 0.2 {}
-T {clock device at ground} 160 455 0 0 0.2 0.2 {}
-T {clock device at ground} 1160 455 0 0 0.2 0.2 {}
-T {holds the tail at VDD while SAE
-is low, so no bitline history
-is stored} 640 375 0 0 0.2 0.2 {}
-T {holds the tail at VDD while SAE
-is low, so no bitline history
-is stored} 1640 375 0 0 0.2 0.2 {}
+T {clock device at ground, shared by both
+NAND3 gates, so its threshold is common
+and the inputs steer one tail current} 160 455 0 0 0.2 0.2 {}
 T {true polarity for the latch, so
 no latch gate loads a stage output} 110 1880 0 0 0.2 0.2 {}
 T {same size as the stage output
@@ -445,40 +450,38 @@ C {ipin.sym} -380 -110 0 0 {name=p4 lab=SAE_N}
 C {opin.sym} -380 -80 0 0 {name=p5 lab=Q}
 C {iopin.sym} -380 -50 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -380 -20 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=PA1 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=PA1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=BL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=PB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=PB1 l=0.2u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 0 0 0 {name=l2 sig_type=std_logic lab=N2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=PC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=PC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 0 0 0 {name=l3 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 20 -70 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 90 2 0 {name=l5 sig_type=std_logic lab=N1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 190 0 0 {name=B1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 190 0 0 {name=B1 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 190 2 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 190 0 0 {name=l7 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 20 260 0 0 {name=l8 sig_type=std_logic lab=B1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 330 0 0 {name=A1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 330 0 0 {name=A1 l=0.6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 330 2 0 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 330 0 0 {name=l10 sig_type=std_logic lab=BL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 230 0 0 {name=PR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 160 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 230 0 0 {name=l16 sig_type=std_logic lab=SAE}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=PA2 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=PA2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 0 0 0 {name=l17 sig_type=std_logic lab=BLB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=PB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=PB2 l=0.2u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 sig_type=std_logic lab=N1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=PC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=PC2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 0 0 0 {name=l19 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 1020 -70 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 90 2 0 {name=l21 sig_type=std_logic lab=N2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 190 0 0 {name=B2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 190 0 0 {name=B2 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 190 2 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 960 190 0 0 {name=l23 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1020 260 0 0 {name=l24 sig_type=std_logic lab=B2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 330 0 0 {name=A2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 330 0 0 {name=A2 l=0.6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 330 2 0 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 960 330 0 0 {name=l26 sig_type=std_logic lab=BLB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 230 0 0 {name=PR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 160 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1460 230 0 0 {name=l32 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 20 690 0 0 {name=l33 sig_type=std_logic lab=VDD}
@@ -490,18 +493,18 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 890 0 0 {name=QB1 l=0.13u w=2u ng=1 m=1 model=s
 C {lab_pin.sym} 100 890 2 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -40 890 0 0 {name=l38 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 20 960 0 0 {name=l39 sig_type=std_logic lab=E1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1030 0 0 {name=QA1 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1030 0 0 {name=QA1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 1030 2 0 {name=l40 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -40 1030 0 0 {name=l41 sig_type=std_logic lab=BL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 990 0 0 {name=NR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1060 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 990 0 0 {name=l43 sig_type=std_logic lab=SAE_N}
 C {lab_pin.sym} 700 1120 2 0 {name=l44 sig_type=std_logic lab=P1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1220 0 0 {name=MA1 l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1220 0 0 {name=MA1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 1220 0 0 {name=l45 sig_type=std_logic lab=BL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1220 0 0 {name=MB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1220 0 0 {name=MB1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 1220 0 0 {name=l46 sig_type=std_logic lab=P2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1220 0 0 {name=MC1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1220 0 0 {name=MC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 1220 0 0 {name=l47 sig_type=std_logic lab=SAE_N}
 C {lab_pin.sym} 20 1330 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 690 0 0 {name=l49 sig_type=std_logic lab=VDD}
@@ -513,18 +516,18 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1000 890 0 0 {name=QB2 l=0.13u w=2u ng=1 m=1 mode
 C {lab_pin.sym} 1100 890 2 0 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 960 890 0 0 {name=l54 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 1020 960 0 0 {name=l55 sig_type=std_logic lab=E2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1030 0 0 {name=QA2 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1030 0 0 {name=QA2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 1030 2 0 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 960 1030 0 0 {name=l57 sig_type=std_logic lab=BLB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 990 0 0 {name=NR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1060 0 0 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 990 0 0 {name=l59 sig_type=std_logic lab=SAE_N}
 C {lab_pin.sym} 1700 1120 2 0 {name=l60 sig_type=std_logic lab=P2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1220 0 0 {name=MA2 l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1220 0 0 {name=MA2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 1220 0 0 {name=l61 sig_type=std_logic lab=BLB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1220 0 0 {name=MB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1220 0 0 {name=MB2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 1220 0 0 {name=l62 sig_type=std_logic lab=P1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1220 0 0 {name=MC2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1220 0 0 {name=MC2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 1220 0 0 {name=l63 sig_type=std_logic lab=SAE_N}
 C {lab_pin.sym} 1020 1330 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=IN1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -645,19 +648,16 @@ C {lab_pin.sym} 1520 1840 0 0 {name=l146 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 2120 0 0 {name=l147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 1980 2 0 {name=l148 sig_type=std_logic lab=P2T}
 C {lab_pin.sym} 1440 1980 0 0 {name=l149 sig_type=std_logic lab=P2B}
-C {lab_pin.sym} 20 400 0 0 {name=l151 sig_type=std_logic lab=TAIL1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 470 0 0 {name=C1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 400 0 0 {name=l151 sig_type=std_logic lab=TAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 470 0 0 {name=C1 l=0.24u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 470 2 0 {name=l152 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 470 0 0 {name=l153 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 20 530 0 0 {name=l154 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 370 0 0 {name=PRT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 300 0 0 {name=l155 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 370 0 0 {name=l156 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} 1020 400 0 0 {name=l157 sig_type=std_logic lab=TAIL2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 470 0 0 {name=C2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 400 0 0 {name=l157 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1100 470 2 0 {name=l158 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 960 470 0 0 {name=l159 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 1020 530 0 0 {name=l160 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 370 0 0 {name=PRT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 300 0 0 {name=l161 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1460 370 0 0 {name=l162 sig_type=std_logic lab=SAE}

@@ -1,0 +1,116 @@
+Sense amplifier offset at the read's common mode
+================================================
+
+With mismatch, the first cut did not read. Every read senses with both bitlines near VDD,
+and there the NAND3 stage was hardly steered by its inputs: the input devices sat in the
+middle of the stack with more than 1 V of gate drive, and the clock and cross-coupled
+devices set each side's current. The offset bench hid part of this, because it drove the
+bitlines from ideal sources.
+
+The bench
+---------
+
+The offset bench (``simtrimsram.offset``) now loads the amplifier with its column: the
+precharge and the write driver (both off) and 14.2 fF on each bitline for the sixteen cells
+(4.2 fF at 1.15 V, from a transient of the bitcell schematic) and the estimated wire. The
+bitlines are set from the sources through 100 ohm and a kit transmission gate, and are
+released 0.2 ns before SAE, so the amplifier kicks floating bitlines as it does in a read
+(both drop by about 300 mV within 100 ps at 1.2 V). SAE and SAE_N come from a kit buf_16
+and inv_16 into the other 15 columns' load. Each trial starts from a computed operating
+point with the latch set to the start state, which is the state of a column after the
+macro's precharge. The release switches inject charge that grows with the bitline level,
+so every trial records BL - BLB as SAE starts, and the trip point is reported at the
+bitlines through a straight-line fit over the trials. At a source level of 1.2 V the
+bitlines sit about 60 mV higher as SAE starts, so the 1.2 V point of the row covers the
+highest common mode that a read shows (1.26 V at tt).
+
+The sense amplifier is simulated as its schematic in this bench. The drawn amplifier
+exists only inside the drawn slice, whose sixteen cells would make the 150 bisections of
+the row cost more than 100 CPU-minutes, so the extracted figure is open on the pending
+list.
+
+Offset budget
+-------------
+
+The budget multiplies each device's offset sensitivity by the kit's mismatch sigma for its
+area (threshold 3.9 mV um for NMOS and 2.2 mV um for PMOS, current factor 0.5% um and
+0.33% um, over the square root of the gate area). The sensitivity is the shift of the trip
+point when that device alone is moved by three sigma, bisected in the bench above at tt
+without mismatch. A mirrored pair counts as the square root of 2 times one device. The
+table comes from ``make offset-budget`` (``scripts/offset_budget.py``), which writes
+``build/offset_budget.rst``.
+
+.. include:: sense_amp_offset_budget.rst
+
+The budget leaves out the width and length terms and every interaction between devices.
+The 30-sample row is the figure that counts.
+
+Attempts
+--------
+
+Each attempt was run with ``signoff sim signoff/sram16x16.toml offset --corner tt
+--schematic`` (30 fixed-seed samples at each common mode, sigma in mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - 0.3 V
+     - 0.45 V
+     - 0.6 V
+     - 0.9 V
+     - 1.2 V
+   * - 1 (first cut)
+     - inner nodes of the NAND3 held at VDD, clock device on each side, ideal sources
+     - 19.5
+     - 5.6 (27 of 30)
+     - 8.4
+     - 45
+     - 1 of 30 resolved 250 mV
+   * - 2
+     - no inner precharge, weak long input (1/1.2 um), column load, floating bitlines
+     - 8.95
+     - 8.21
+     - 11.3
+     - 12.6
+     - 25.3
+   * - 3
+     - one clock device shared by the two NAND3 gates, input 2/0.6 um, cross-coupled
+       NMOS 4/0.4 um
+     - 8.87
+     - 5.98
+     - 6.45
+     - 8.63
+     - 13.0
+   * - 4
+     - attempt 3 with the NOR3 clock and cross-coupled PMOS at 2 um and the NAND3
+       cross-coupled NMOS at 3/0.3 um, for the read energy
+     - ATTEMPT4_03
+     - ATTEMPT4_045
+     - ATTEMPT4_06
+     - ATTEMPT4_09
+     - ATTEMPT4_12
+
+Attempt 2 removed the PMOS devices that held the NAND3's inner nodes at VDD. They made the
+clock and cross-coupled devices race the input as SAE rose (a sensitivity of 2.6 and 3.3
+mV/mV at 1.2 V), and without them the inner nodes recharge through the stack. At 1.2 V
+the separate clock devices still decided. In seed 3 a clock mismatch of 15 mV gave a
+trip point of 42 mV, because each clock device sets its side's current while SAE rises
+and the input only sets its tail voltage. Attempt 3 gives both NAND3 gates one clock
+device, so its threshold is common, and the inputs steer one tail current. The input
+could then be shorter and stronger, which brought SAE to Q at 75 mV from 630 to 400 ps at
+tt.
+
+Attempt 3 drew 149.5 fC a column from the amplifier's supply in one read cycle at tt
+(2.87 pJ a word, against 2.04 pJ for the first cut), mostly in the NOR3's clock and
+cross-coupled PMOS, whose inner nodes go from ground to VDD and back in every read, and
+in the NAND3's cross-coupled gates. Attempt 4 halves the NOR3 devices and shrinks the
+NAND3 cross-coupled NMOS, which gives 121 fC (2.32 pJ a word).
+
+Review of the change
+--------------------
+
+The shared clock device and the removed inner precharge were reviewed by a reviewer with
+no part in the change, on attempt 3's netlist. Its findings are in the design review
+table (doc/design_review.rst, third review) with their rows.
