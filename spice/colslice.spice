@@ -24,28 +24,4 @@ XPRE BL BLB PRE_N VDD precharge
 XWD BL BLB WEN D VDD VSS write_driver
 XSA BL BLB SAE SAE_N Q VDD VSS sense_amp
 
-* Estimated wire loads at 0.2 fF/um: 50 um of bitline, and a 3.5 um column pitch
-* on every wire that runs across the slices. A drawn slice drops these.
-XCBL BL VSS cparasitic c=10f
-XCBLB BLB VSS cparasitic c=10f
-XCWL0 WL0 VSS cparasitic c=0.7f
-XCWL1 WL1 VSS cparasitic c=0.7f
-XCWL2 WL2 VSS cparasitic c=0.7f
-XCWL3 WL3 VSS cparasitic c=0.7f
-XCWL4 WL4 VSS cparasitic c=0.7f
-XCWL5 WL5 VSS cparasitic c=0.7f
-XCWL6 WL6 VSS cparasitic c=0.7f
-XCWL7 WL7 VSS cparasitic c=0.7f
-XCWL8 WL8 VSS cparasitic c=0.7f
-XCWL9 WL9 VSS cparasitic c=0.7f
-XCWL10 WL10 VSS cparasitic c=0.7f
-XCWL11 WL11 VSS cparasitic c=0.7f
-XCWL12 WL12 VSS cparasitic c=0.7f
-XCWL13 WL13 VSS cparasitic c=0.7f
-XCWL14 WL14 VSS cparasitic c=0.7f
-XCWL15 WL15 VSS cparasitic c=0.7f
-XCPRE_N PRE_N VSS cparasitic c=0.7f
-XCWEN WEN VSS cparasitic c=0.7f
-XCSAE SAE VSS cparasitic c=0.7f
-XCSAE_N SAE_N VSS cparasitic c=0.7f
 .ends colslice
