@@ -1,5 +1,5 @@
 * Row decoder
-.subckt row_decoder A_Q3 A_Q2 A_Q1 A_Q0 WL_EN SAE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+.subckt row_decoder A_Q3 A_Q2 A_Q1 A_Q0 WL_EN PRE_N SAE DWL_EN_N WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 
 * address complements
 XIA0 A_Q0 AN0 VDD VSS dec_inv
@@ -27,28 +27,39 @@ XIH1 PHN1 PH1 VDD VSS dec_inv
 XIH2 PHN2 PH2 VDD VSS dec_inv
 XIH3 PHN3 PH3 VDD VSS dec_inv
 
-* Enable path. Four inverters match the predecoder, and the rest give the
-* replica its lead over the far wordline, because the dummy wordline waits for
-* the precharge to turn off and the detector and SAE driver follow it. The MIM
-* load on EN12 trims the lead by about 35 ps, finer than an inverter pair.
+* Enable path. Four inverters match the predecoder, so the old row never
+* glitches. The NAND2 holds the rows until the precharge is off, because
+* PRE_N rises about 60 ps after WL_EN in a read.
 XE1 WL_EN EN1 VDD VSS dec_inv
 XE2 EN1 EN2 VDD VSS dec_inv
 XE3 EN2 EN3 VDD VSS dec_inv
 XE4 EN3 EN4 VDD VSS dec_inv
-XE5 EN4 EN5 VDD VSS dec_inv
-XE6 EN5 EN6 VDD VSS dec_inv
-XE7 EN6 EN7 VDD VSS dec_inv
-XE8 EN7 EN8 VDD VSS dec_inv
-XE9 EN8 EN9 VDD VSS dec_inv
-XE10 EN9 EN10 VDD VSS dec_inv
-XE11 EN10 EN11 VDD VSS dec_inv
-XE12 EN11 EN12 VDD VSS dec_inv
-XCLEAD EN12 VSS cap_cmim w=1.6u l=1.6u
-XE13 EN12 EN13 VDD VSS dec_inv
-XE14 EN13 EN14 VDD VSS dec_inv
-XE15 EN14 EN15 VDD VSS dec_inv
-XE16 EN15 EN16 VDD VSS mid_inv
-XE17 EN16 EN_N VDD VSS drv_inv
+XEG EN4 PRE_N EN_G VDD VSS dec_nand2
+XE5 EN_G EN5 VDD VSS dec_inv
+XE6 EN5 DWL_EN_N VDD VSS dec_inv
+
+* Replica lead. The dummy wordline in sae_gen starts from DWL_EN_N, and the
+* rows follow it by the detector and SAE driver delay, less the margin that
+* lets the far wordline reach 90% of VDD before SAE_WL at code 0. The lead is
+* plain inverters, because a long-channel or MIM-loaded stage slows less than
+* the replica cell at ff and closes the rising row there. Only the rise is
+* delayed. The NAND2 releases the rows with EN5, because a slow release would
+* reopen the row when SAE_WL falls.
+XL1 EN5 L1 VDD VSS dec_inv
+XL2 L1 L2 VDD VSS dec_inv
+XL3 L2 L3 VDD VSS dec_inv
+XL4 L3 L4 VDD VSS dec_inv
+XL5 L4 L5 VDD VSS dec_inv
+XL6 L5 L6 VDD VSS dec_inv
+XL7 L6 L7 VDD VSS dec_inv
+XL8 L7 L8 VDD VSS dec_inv
+XL9 L8 L9 VDD VSS dec_inv
+XL10 L9 L10 VDD VSS dec_inv
+XL11 L10 L11 VDD VSS dec_inv
+XL12 L11 L12 VDD VSS dec_inv
+XLG EN5 L12 EN_L VDD VSS dec_nand2
+XE7 EN_L EN7 VDD VSS mid_inv
+XE8 EN7 EN_N VDD VSS drv_inv
 
 * row select and wordline drivers
 XR0 PL0 PH0 SEL_N0 VDD VSS dec_nand2

@@ -1,18 +1,19 @@
 * Sense-enable generator
-.subckt sae_gen RD PRE_N TRIM2 TRIM1 TRIM0 SAE_WL SAE SAE_N VDD VSS
+.subckt sae_gen RD PRE_N DWL_EN_N TRIM2 TRIM1 TRIM0 SAE_WL SAE SAE_N VDD VSS
 
-* Dummy wordline. It rises only in a read (RD) and once the precharge is off,
-* so neither a write nor the precharge acts on the replica.
+* Dummy wordline. It starts from the rows' own enable path, a fixed lead ahead
+* of the rows (DWL_EN_N), and only in a read (RD).
 XIRD RD RD_N VDD VSS dec_inv
-XIPR PRE_N PRE_OFF_N VDD VSS dec_inv
-XDWD RD_N PRE_OFF_N SAE_WL DWL VDD VSS wl_driver
+XDWD RD_N DWL_EN_N SAE_WL DWL VDD VSS wl_driver
 XCDWL DWL VSS cparasitic c=11f
 
-* replica column, 4 cells discharge RBL and the rest load it
+* Replica column. One cell discharges RBL, so that a trim unit of about 3 fF
+* moves SAE by about 40 ps at tt. Sixteen cells load RBL and sixteen gates
+* load DWL, as in a real column and row.
 XRC0 RBL DWL VDD VSS replica_cell
-XRC1 RBL DWL VDD VSS replica_cell
-XRC2 RBL DWL VDD VSS replica_cell
-XRC3 RBL DWL VDD VSS replica_cell
+XRC1 DBL DWL VDD VSS replica_cell
+XRC2 DBL DWL VDD VSS replica_cell
+XRC3 DBL DWL VDD VSS replica_cell
 XRC4 DBL DWL VDD VSS replica_cell
 XRC5 DBL DWL VDD VSS replica_cell
 XRC6 DBL DWL VDD VSS replica_cell
@@ -25,6 +26,9 @@ XRC12 DBL DWL VDD VSS replica_cell
 XRC13 DBL DWL VDD VSS replica_cell
 XRC14 DBL DWL VDD VSS replica_cell
 XRC15 DBL DWL VDD VSS replica_cell
+XRO1 RBL VSS VDD VSS replica_cell
+XRO2 RBL VSS VDD VSS replica_cell
+XRO3 RBL VSS VDD VSS replica_cell
 XRO4 RBL VSS VDD VSS replica_cell
 XRO5 RBL VSS VDD VSS replica_cell
 XRO6 RBL VSS VDD VSS replica_cell
@@ -63,17 +67,18 @@ XDL4 DL3 DL4 VDD VSS delay_inv
 XDL5 DL4 DET_DLY_N VDD VSS delay_inv
 XPG DET DET_DLY_N PULSE_N VDD VSS dec_nand2
 
-* SAE drivers. SAE_WL closes the wordlines, and SAE and SAE_N reach the sense
-* amplifiers two stages later, because the NAND3 inputs kick the bitlines by up
-* to 400 mV as they resolve and would write that back into an open row.
+* SAE drivers. SAE_WL closes the wordlines. SAE and SAE_N wait for the dummy
+* wordline to fall as well, because the sense amplifier kicks its inputs by up
+* to 400 mV as it resolves, and SAE_N couples into BLB, so either one would be
+* written back into a row that is still open.
 XS1 PULSE_N S1 VDD VSS dec_inv
 XS2 S1 S2 VDD VSS mid_inv
 XS3 S2 SAE_WL VDD VSS drv_inv
-XS4 S2 S4 VDD VSS dec_inv
+XDI DWL DWL_N VDD VSS dec_inv
+XSE SAE_WL DWL_N SENSE_N VDD VSS dec_nand2
+XS4 SENSE_N S4 VDD VSS dec_inv
 XS5 S4 S5 VDD VSS mid_inv
 XS6 S5 SAE VDD VSS drv_inv
-XSN1 PULSE_N SN1 VDD VSS mid_inv
-XSN2 SN1 SN2 VDD VSS dec_inv
-XSN3 SN2 SN3 VDD VSS mid_inv
-XSN4 SN3 SAE_N VDD VSS drv_inv
+XSN1 SENSE_N SN1 VDD VSS mid_inv
+XSN2 SN1 SAE_N VDD VSS drv_inv
 .ends sae_gen

@@ -5,8 +5,8 @@
 XSEQ CLK RST_N EN WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 SAE PRE_N WL_EN RD WEN A_Q3 A_Q2 A_Q1 A_Q0 D_Q15 D_Q14 D_Q13 D_Q12 D_Q11 D_Q10 D_Q9 D_Q8 D_Q7 D_Q6 D_Q5 D_Q4 D_Q3 D_Q2 D_Q1 D_Q0 VDD VSS sequencer
 
 * row decoder and sense-enable generator
-XDEC A_Q3 A_Q2 A_Q1 A_Q0 WL_EN SAE_WL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
-XSG RD PRE_N TRIM2 TRIM1 TRIM0 SAE_WL SAE SAE_N VDD VSS sae_gen
+XDEC A_Q3 A_Q2 A_Q1 A_Q0 WL_EN PRE_N SAE_WL DWL_EN_N WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
+XSG RD PRE_N DWL_EN_N TRIM2 TRIM1 TRIM0 SAE_WL SAE SAE_N VDD VSS sae_gen
 
 * columns, column 15 at the far end of the wordlines
 XCOL0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN D_Q0 SAE SAE_N Q0 BL0 BLB0 VDD VSS colslice

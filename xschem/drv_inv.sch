@@ -23,8 +23,8 @@ C {ipin.sym} -420 -260 0 0 {name=p1 lab=A}
 C {opin.sym} -420 -230 0 0 {name=p2 lab=Y}
 C {iopin.sym} -420 -200 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -420 -170 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -80 0 0 {name=P l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 80 0 0 {name=N l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -80 0 0 {name=P l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 80 0 0 {name=N l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -140 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -180 140 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -120 0 2 0 {name=l3 sig_type=std_logic lab=Y}

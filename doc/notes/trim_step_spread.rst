@@ -1,0 +1,24 @@
+Uneven trim steps
+=================
+
+The trim_step bench at tt gave splits of 46, 61, 120, 171, 237, 279, 333 and 372 mV at
+codes 0 to 7, so the step from code 0 to 1 was 15.4 mV and the step from 3 to 4 was
+65.6 mV, against 40 to 60 mV.
+
+Cause: at codes 0 and 1 SAE_WL closed the row while it was still rising (see the note on
+the wordline cut while rising), so the first step was set by the wordline edge and not by
+the trim load. The bench also drove D with the stored word, which helped the split at
+the low codes. Four replica cells discharged
+the replica bitline so fast that a 7 fF unit moved SAE by only about 15 ps, and the
+PMOS switch's fixed capacitance made the one-unit bit weaker than half the two-unit bit.
+
+Fix: the row is open at full swing before SAE_WL at every code, one replica cell
+discharges the replica bitline, the trim unit is a 1.4 um square MIM behind its PMOS
+switch, and the trim_step bench drives D with the complement of the stored word during
+its reads. The run ``signoff sim signoff/sram16x16.toml trim_step --corner tt`` on the
+extracted slice gave steps of 44.8 to 52.8 mV.
+
+The split at code 0 is now set by the margin that the far wordline needs to reach 90% of
+VDD at every corner, about 370 mV at tt, so every die reads clean at code 0 and the
+production trim returns code 2. The committed code table holds code 2 until the trim
+procedure writes it.
