@@ -6,13 +6,14 @@ export PDK := ihp-sg13g2
 
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAF_CELLS)))
-DECKS := pattern_full pattern read cycles trim_step standby lowcm
+DECKS := pattern_full pattern read read_mismatch cycles trim_step wordline standby lowcm
 
-.PHONY: all netlists check-decks test signoff check typical clean
+.PHONY: all netlists check-decks test signoff check typical offset-budget clean
 
-all: netlists check-sequencer check-decks
+all: netlists check-sequencer check-decks layout rules
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
 
 # Netlist the leaf schematics
 netlists: $(NETLISTS)
@@ -46,6 +47,10 @@ check: all test signoff
 # Typical write and read of the whole macro
 typical: all
 	$(SIGNOFF) sim signoff/sram16x16.toml pattern --corner tt
+
+# Offset budget of the sense amplifier, for its design note
+offset-budget: netlists
+	$(PYTHON) scripts/offset_budget.py --out build/offset_budget.rst
 
 clean:
 	rm -rf build

@@ -12,7 +12,8 @@ VRD rd_src 0 pwl(0 0 1n 0 1.1n {vdd} 5n {vdd} 5.1n 0)
 XBRD rd rd_src vddio 0 sg13g2_buf_1
 VPRE pre_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 XBPRE pre_n pre_src vdd 0 sg13g2_buf_8
-XSG rd pre_n 0 0 0 sae_wl sae sae_n vdd 0 sae_gen
+XIEN rd dwl_en_n vdd 0 dec_inv
+XSG rd pre_n dwl_en_n 0 0 0 sae_wl sae sae_n vdd 0 sae_gen
 XCLSAE_WL sae_wl 0 cparasitic c=80f
 
 * slices and replica, set at the start with the precharge off
@@ -40,15 +41,21 @@ XCLPRE_N pre_n 0 cparasitic c=42.5f
 XCLSAE sae 0 cparasitic c=102.0f
 XCLSAE_N sae_n 0 cparasitic c=56.3f
 
-.ic v(bl0)=0.3375 v(blb0)=0.2625 v(xcol0.xsa.ql)={0*vdd} v(xcol0.xsa.qb)={1*vdd}
-.ic v(bl1)=0.2625 v(blb1)=0.3375 v(xcol1.xsa.ql)={1*vdd} v(xcol1.xsa.qb)={0*vdd}
-.ic v(bl2)=0.4875 v(blb2)=0.4125 v(xcol2.xsa.ql)={0*vdd} v(xcol2.xsa.qb)={1*vdd}
-.ic v(bl3)=0.4125 v(blb3)=0.4875 v(xcol3.xsa.ql)={1*vdd} v(xcol3.xsa.qb)={0*vdd}
-.ic v(bl4)=0.6375 v(blb4)=0.5625 v(xcol4.xsa.ql)={0*vdd} v(xcol4.xsa.qb)={1*vdd}
-.ic v(bl5)=0.5625 v(blb5)=0.6375 v(xcol5.xsa.ql)={1*vdd} v(xcol5.xsa.qb)={0*vdd}
+.ic v(bl0)=0.3375 v(blb0)=0.2625
+.ic v(xcol0.xsa.ql)=0 v(xcol0.xsa.qb)={vdd}
+.ic v(bl1)=0.2625 v(blb1)=0.3375
+.ic v(xcol1.xsa.ql)={vdd} v(xcol1.xsa.qb)=0
+.ic v(bl2)=0.4875 v(blb2)=0.4125
+.ic v(xcol2.xsa.ql)=0 v(xcol2.xsa.qb)={vdd}
+.ic v(bl3)=0.4125 v(blb3)=0.4875
+.ic v(xcol3.xsa.ql)={vdd} v(xcol3.xsa.qb)=0
+.ic v(bl4)=0.6375 v(blb4)=0.5625
+.ic v(xcol4.xsa.ql)=0 v(xcol4.xsa.qb)={vdd}
+.ic v(bl5)=0.5625 v(blb5)=0.6375
+.ic v(xcol5.xsa.ql)={vdd} v(xcol5.xsa.qb)=0
 .ic v(xsg.rbl)={vdd} v(xsg.dbl)={vdd}
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .tran 0.03n 16n
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(vdd)
 .control

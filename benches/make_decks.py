@@ -11,6 +11,7 @@ EDGE_NS = 0.1
 STROBE_NS = 4.0
 RESET_RELEASE_NS = 5.0
 CRITICAL_COLUMN = 15
+DRAWN_SLICE = False
 
 # Estimated column loads of the reduced circuit: charge into one column slice at tt
 # when each port swings 0 to 1.2 V (wire load included), times the 15 columns left out.
@@ -20,7 +21,9 @@ MISSING_COLUMNS = 15
 BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer", "sram16x16"]
 REDUCED_BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer"]
 
-OPTIONS = ".option method=gear reltol=1e-3"
+# KLU gives the same figures as the default Sparse solver on the read bench, in about
+# three quarters of the time, and converges the macro's operating point far sooner.
+OPTIONS = ".option method=gear reltol=1e-3 klu"
 
 # Steps above 30 ps let the NAND3 stage settle on the wrong side in the macro, so
 # every deck that reads forces a time point every 25 ps while the sense amplifiers
@@ -30,19 +33,40 @@ COARSE_STEP_NS = 0.2
 GUIDE_STEP_NS = 0.025
 GUIDE_WINDOW_NS = (0.2, 2.6)
 
+# The reset buffer takes about 0.5 ns to lift RST_N on every flip-flop of the sequencer.
+# A 170 ps step through that edge left one mismatch sample at tt with no solution at the
+# next step ('timestep too small' at 5.6 ns), so the guide covers it as well.
+RESET_GUIDE_NS = 1.5
+
 
 class Cycle:
-    def __init__(self, kind, address=0, data=0, trim=None):
+    """Data is the word written or expected; pins is the word on D, data unless given."""
+
+    def __init__(self, kind, address=0, data=0, trim=None, pins=None):
         if kind not in ("write", "read", "idle"):
             raise ValueError(f"unknown cycle kind {kind!r}")
         if not 0 <= address < 16:
             raise ValueError(f"address {address} outside 0..15")
-        if not 0 <= data < 1 << 16:
-            raise ValueError(f"data {data:#x} is not a 16-bit word")
+        pins = data if pins is None else pins
+        for word in (data, pins):
+            if not 0 <= word < 1 << 16:
+                raise ValueError(f"data {word:#x} is not a 16-bit word")
+        if kind == "write" and pins != data:
+            raise ValueError("a write drives its own data on D")
         self.kind = kind
         self.address = address
         self.data = data
         self.trim = trim
+        self.pins = pins
+
+
+def complement(word):
+    return ~word & 0xFFFF
+
+
+def read_against(address, word):
+    """A read of word with its complement on D, so the data pins can never help it."""
+    return Cycle("read", address, word, pins=complement(word))
 
 
 def edge(index):
@@ -93,13 +117,31 @@ def checkerboard(cell, row, column):
     return f".ic v({cell}.q)={{{high}*vdd}} v({cell}.qb)={{{1 - high}*vdd}}"
 
 
-def storage_states(prefix, columns):
-    """A transient from rest leaves symmetric latches balanced, so set every cell and Q latch."""
-    lines = ["* storage nodes start as a checkerboard, Q latches low"]
+def latch_state(true_node, complement_node, high):
+    true_level, complement_level = ("{vdd}", "0") if high else ("0", "{vdd}")
+    return f".ic v({true_node})={true_level} v({complement_node})={complement_level}"
+
+
+def slice_net(slice_path, net):
+    """An inner net of a column slice, as the simulated view names it.
+
+    Set DRAWN_SLICE when the extracted slice stands in for the schematic: its inner
+    nets are flat (xcell0_q), and .ic on a net that does not exist stops the run.
+    """
+    return f"{slice_path}.{net.replace('.', '_')}" if DRAWN_SLICE else f"{slice_path}.{net}"
+
+
+def storage_states(prefix, columns, q_start=0):
+    """Symmetric latches have a balanced operating point, so hold every cell and Q latch with .ic."""
+    lines = [f"* storage nodes start as a checkerboard, Q latches at {q_start:#06x}"]
     for column in columns:
+        slice_path = f"{prefix}xcol{column}"
         for row in range(16):
-            lines.append(checkerboard(f"{prefix}xcol{column}.xcell{row}", row, column))
-        lines.append(f".ic v({prefix}xcol{column}.xsa.ql)=0 v({prefix}xcol{column}.xsa.qb)={{vdd}}")
+            cell = f"xcell{row}"
+            lines.append(latch_state(slice_net(slice_path, f"{cell}.q"), slice_net(slice_path, f"{cell}.qb"),
+                                     (row + column) % 2))
+        lines.append(latch_state(slice_net(slice_path, "xsa.ql"), slice_net(slice_path, "xsa.qb"),
+                                 (q_start >> column) & 1))
     lines.append("* replica bitlines precharged, so no sense enable fires at the start")
     lines.append(f".ic v({prefix}xsg.rbl)={{vdd}} v({prefix}xsg.dbl)={{vdd}}")
     lines.append("")
@@ -131,7 +173,7 @@ def driven_inputs(cycles):
     for bit in range(4):
         add(f"a{bit}", input_levels(cycles, lambda c, b=bit: (c.address >> b) & 1))
     for bit in range(16):
-        add(f"d{bit}", input_levels(cycles, lambda c, b=bit: (c.data >> b) & 1))
+        add(f"d{bit}", input_levels(cycles, lambda c, b=bit: (c.pins >> b) & 1))
     lines.append("")
     return lines
 
@@ -178,8 +220,8 @@ def reduced_instance():
     lines = [
         "* critical column and the shared periphery as transistors",
         f"XSEQ clk rst_n en we {address} {data} sae pre_n wl_en rd wen {a_q} {d_q} vdd 0 sequencer",
-        f"XDEC {a_q} wl_en sae_wl {wordlines} vdd 0 row_decoder",
-        "XSG rd pre_n trim2 trim1 trim0 sae_wl sae sae_n vdd 0 sae_gen",
+        f"XDEC {a_q} wl_en pre_n sae_wl dwl_en_n {wordlines} vdd 0 row_decoder",
+        "XSG rd pre_n dwl_en_n trim2 trim1 trim0 sae_wl sae sae_n vdd 0 sae_gen",
         f"XCOL{c} {wordlines} pre_n wen d_q{c} sae sae_n q{c} bl{c} blb{c} vdd 0 colslice",
         "",
         "* the other 15 columns as loads",
@@ -208,9 +250,9 @@ def bit_checks(checks, vector, tag="qs"):
     return lines
 
 
-def read_checks(cycles, bits=range(16)):
+def read_checks(cycles, bits=range(16), start=0):
     checks = []
-    for index, cycle in enumerate(cycles):
+    for index, cycle in enumerate(cycles, start):
         if cycle.kind == "read":
             for bit in bits:
                 checks.append((edge(index) + STROBE_NS, bit, (cycle.data >> bit) & 1))
@@ -218,19 +260,25 @@ def read_checks(cycles, bits=range(16)):
 
 
 def tran(stop_ns, step_ns):
-    return [OPTIONS, f".tran {step_ns}n {stop_ns:.1f}n uic", ""]
+    """Start from an operating point with the .ic nodes held, in reset and with the precharge on.
+
+    A start from rest (uic) charges every node at once from zero and could stop on
+    'timestep too small' soon after the reset, and .ic reaches the pieces of an
+    extracted net only without uic.
+    """
+    return [OPTIONS, f".tran {step_ns}n {stop_ns:.1f}n", ""]
 
 
 def step_guide(cycles):
-    """A source whose corners fall every 25 ps in each read's sensing window."""
+    """A source whose corners fall every 25 ps at the reset release and in each read's sensing window."""
+    windows = [(RESET_RELEASE_NS, RESET_RELEASE_NS + RESET_GUIDE_NS)]
+    start, stop = GUIDE_WINDOW_NS
+    windows += [(edge(index) + start, edge(index) + stop) for index, cycle in enumerate(cycles) if cycle.kind == "read"]
     points = ["0 0"]
     level = 0
-    for index, cycle in enumerate(cycles):
-        if cycle.kind != "read":
-            continue
-        start, stop = GUIDE_WINDOW_NS
-        time_ns = edge(index) + start
-        while time_ns < edge(index) + stop:
+    for first, last in windows:
+        time_ns = first
+        while time_ns < last:
             level = 1 - level
             points.append(f"{time_ns:.3f}n {level}m")
             time_ns += GUIDE_STEP_NS
@@ -243,13 +291,13 @@ def step_guide(cycles):
     return lines
 
 
-def deck(title, cycles, saves, control, reduced=False):
+def deck(title, cycles, saves, control, reduced=False, q_start=0):
     blocks, instance = (REDUCED_BLOCKS, reduced_instance()) if reduced else (BLOCKS, macro_instance())
     prefix, columns = ("", [CRITICAL_COLUMN]) if reduced else ("xdut.", range(16))
     lines = header(title, blocks) + supplies()
     clock, stop = clock_and_reset(len(cycles))
     lines += clock + driven_inputs(cycles) + trim_inputs(cycles) + instance
-    lines += storage_states(prefix, columns) + step_guide(cycles)
+    lines += storage_states(prefix, columns, q_start) + step_guide(cycles)
     lines += [".save " + " ".join(saves)] + tran(stop, COARSE_STEP_NS)
     lines += [".control", "run", "meas tran vddnow find v(vdd) at=2n", "let half = 0.5*vddnow"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -263,7 +311,7 @@ def word_code(address):
 
 def pattern_full():
     cycles = [Cycle("write", w, word_code(w)) for w in range(16)]
-    cycles += [Cycle("read", w, word_code(w)) for w in range(16)]
+    cycles += [read_against(w, word_code(w)) for w in range(16)]
     control = bit_checks(read_checks(cycles), "bits_correct") + ["print bits_correct"]
     saves = [f"v(q{b})" for b in range(16)] + ["v(vdd)"]
     return deck("pattern_full bench (written by benches/make_decks.py)", cycles, saves, control)
@@ -277,8 +325,14 @@ def pattern():
     inverse = ~data & 0xFFFF
     cycles = [Cycle("write", 0, data)]
     cycles += [Cycle("write", w, inverse) for w in (1, 2, 4, 8, 15)]
-    cycles += [Cycle("read", 0, data), Cycle("write", 1, inverse), Cycle("read", 15, inverse)]
+    cycles += [read_against(0, data), Cycle("write", 1, inverse), read_against(15, inverse)]
     control = bit_checks(read_checks(cycles), "bits_correct") + ["print bits_correct"]
+
+    # rewrite word 15 and read it in the next cycle, D held at the complement
+    rewrite = len(cycles)
+    cycles += [Cycle("write", 15, data), read_against(15, data)]
+    control += bit_checks(read_checks(cycles[rewrite:], start=rewrite), "rewrite_bits_correct", tag="qw")
+    control += ["print rewrite_bits_correct"]
 
     # Q must still hold word 0 at the end of the write that follows its read
     hold_index = 7
@@ -311,10 +365,10 @@ def read():
     cycles = [
         Cycle("write", 15, data),
         Cycle("write", 0, inverse),
-        Cycle("read", 0, inverse),
-        Cycle("read", 15, data),
-        Cycle("read", 15, data),
-        Cycle("read", 0, inverse),
+        read_against(0, inverse),
+        read_against(15, data),
+        read_against(15, data),
+        read_against(0, inverse),
     ]
     access, repeat, back = 3, 4, 5
     t_access = edge(access)
@@ -351,6 +405,24 @@ def read():
         "end",
         "print min_bitline_v",
     ]
+
+    # bitlines of the critical column at SAE, the read with the highest common mode
+    control += ["let sae_cm_v = 0", "let bl_at_sae_v = 0", "let blb_at_sae_v = 0"]
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "read":
+            continue
+        control += [
+            f"meas tran tsense{index} when v(xdut.sae)=$&half rise=1 from={edge(index):.3f}n",
+            f"meas tran blsense{index} find v(xdut.bl{c}) at=$&tsense{index}",
+            f"meas tran blbsense{index} find v(xdut.blb{c}) at=$&tsense{index}",
+            f"let common_mode = (blsense{index} + blbsense{index})/2",
+            "if common_mode > sae_cm_v",
+            "  let sae_cm_v = common_mode",
+            f"  let bl_at_sae_v = blsense{index}",
+            f"  let blb_at_sae_v = blbsense{index}",
+            "end",
+        ]
+    control += ["print sae_cm_v bl_at_sae_v blb_at_sae_v"]
 
     # read energy of one cycle from the macro supply
     control += [
@@ -393,6 +465,38 @@ def read():
     return deck("read bench (written by benches/make_decks.py)", cycles, saves, control)
 
 
+def checkerboard_word(row):
+    return sum(((row + column) % 2) << column for column in range(16))
+
+
+def read_mismatch():
+    """Reads of both data from the start checkerboard, so no write cycle is simulated."""
+    first, second = checkerboard_word(15), checkerboard_word(0)
+    cycles = [read_against(15, first), read_against(15, first), read_against(0, second)]
+    repeat = 1
+
+    # Q latches start opposite to the first word, so every bit must move in the first read
+    control = bit_checks(read_checks(cycles), "bits_right")
+    control += [f"let wrong_bits = {16 * len(cycles)} - bits_right", "print wrong_bits"]
+
+    # same data read twice: no Q bit may cross mid-rail
+    control += ["let q_glitches = 0"]
+    for bit in range(16):
+        expected = (first >> bit) & 1
+        kind = "min" if expected else "max"
+        test = f"qx{bit} < 0.5*vddnow" if expected else f"qx{bit} > 0.5*vddnow"
+        control += [
+            f"meas tran qx{bit} {kind} v(q{bit}) from={edge(repeat):.3f}n to={edge(repeat) + PERIOD_NS:.3f}n",
+            f"if {test}",
+            "  let q_glitches = q_glitches + 1",
+            "end",
+        ]
+    control += ["print q_glitches"]
+    saves = [f"v(q{b})" for b in range(16)] + ["v(vdd)"]
+    return deck("read_mismatch bench (written by benches/make_decks.py)", cycles, saves, control,
+                q_start=complement(first))
+
+
 def cycles_bench():
     c = CRITICAL_COLUMN
     cycles = []
@@ -401,8 +505,8 @@ def cycles_bench():
         cycles += [
             Cycle("write", 15, value),
             Cycle("write", 14, ~value & 0xFFFF),
-            Cycle("read", 15, value),
-            Cycle("read", 14, ~value & 0xFFFF),
+            read_against(15, value),
+            read_against(14, ~value & 0xFFFF),
         ]
 
     # an iteration counts only when both of its reads are right
@@ -424,8 +528,10 @@ def cycles_bench():
 def trim_step():
     c = CRITICAL_COLUMN
     cycles = [Cycle("write", 15, 0x0000), Cycle("write", 14, 0xFFFF)]
+
+    # D holds the complement of the stored word, so it cannot help the split
     for code in range(8):
-        cycles.append(Cycle("read", 15, 0x0000, trim=code))
+        cycles.append(Cycle("read", 15, 0xFFFF, trim=code))
     cycles[0].trim = 0
     control = []
     for code in range(8):
@@ -451,6 +557,72 @@ def trim_step():
     control += ["print min_step_mv max_step_mv"]
     saves = [f"v(bl{c})", f"v(blb{c})", "v(sae)", "v(vdd)"]
     return deck("trim_step bench (written by benches/make_decks.py)", cycles, saves, control, reduced=True)
+
+
+def wordline():
+    """Code 0 and code 2 reads of the far row: wordline rise, row close and split."""
+    c = CRITICAL_COLUMN
+    cycles = [
+        Cycle("write", 15, 0x0000, trim=0),
+        Cycle("write", 14, 0xFFFF),
+        Cycle("read", 15, 0xFFFF, trim=0),
+        Cycle("read", 15, 0xFFFF, trim=2),
+    ]
+    first, second = 2, 3
+    far = f"wl{c}"
+
+    # far wordline at code 0: peak, and its 90% point against SAE_WL
+    control = [
+        f"meas tran wl_top max v({far}) from={edge(first):.3f}n to={edge(first) + PERIOD_NS / 2:.3f}n",
+        "let wl_peak_vdd = wl_top/vddnow",
+        "let high = 0.9*vddnow",
+        "let low = 0.1*vddnow",
+        f"meas tran twl90 when v({far})=$&high rise=1 from={edge(first):.3f}n to={edge(first) + PERIOD_NS / 2:.3f}n",
+        f"meas tran tclose when v(sae_wl)=$&half rise=1 from={edge(first):.3f}n",
+        "let wl_margin_ps = (tclose - twl90)*1e12",
+        "print wl_peak_vdd wl_margin_ps",
+    ]
+
+    # SAE and SAE_N start to move only after the far wordline is below 10%
+    control += ["let sense_margin_ps = 1e6"]
+    for index in (first, second):
+        control += [
+            f"meas tran twl_low{index} when v({far})=$&low fall=1 from={edge(index):.3f}n",
+            f"meas tran tsae_start{index} when v(sae)=$&low rise=1 from={edge(index):.3f}n",
+            f"meas tran tsaen_start{index} when v(sae_n)=$&high fall=1 from={edge(index):.3f}n",
+            f"let margin = (tsae_start{index} - twl_low{index})*1e12",
+            "if margin < sense_margin_ps",
+            "  let sense_margin_ps = margin",
+            "end",
+            f"let margin = (tsaen_start{index} - twl_low{index})*1e12",
+            "if margin < sense_margin_ps",
+            "  let sense_margin_ps = margin",
+            "end",
+        ]
+    control += ["print sense_margin_ps"]
+
+    # split at SAE for both codes, and the higher bitline there
+    for code, index in ((0, first), (2, second)):
+        control += [
+            f"meas tran tsae{code} when v(sae)=$&half rise=1 from={edge(index):.3f}n",
+            f"meas tran bl{code} find v(bl{c}) at=$&tsae{code}",
+            f"meas tran blb{code} find v(blb{c}) at=$&tsae{code}",
+            f"let code{code}_split_mv = (blb{code} - bl{code})*1e3",
+            f"let code{code}_top_v = blb{code}",
+            f"print code{code}_split_mv code{code}_top_v",
+        ]
+    # energy that sae_gen draws in the code 2 read, through its own supply pin
+    control += [
+        f"meas tran sae_gen_charge integ i(VSG) from={edge(second):.3f}n to={edge(second) + PERIOD_NS:.3f}n",
+        "let sae_gen_energy_pj = -sae_gen_charge*vddnow*1e12",
+        "print sae_gen_energy_pj",
+    ]
+    saves = [f"v(bl{c})", f"v(blb{c})", f"v({far})", "v(sae)", "v(sae_n)", "v(sae_wl)", "v(vdd)", "vsg#branch"]
+    text = deck("wordline bench (written by benches/make_decks.py)", cycles, saves, control, reduced=True)
+    instance = " sae_wl sae sae_n vdd 0 sae_gen\n"
+    if text.count(instance) != 1:
+        raise RuntimeError("wordline: no single sae_gen instance to give its own supply pin")
+    return text.replace(instance, " sae_wl sae sae_n vdd_sg 0 sae_gen\nVSG vdd_sg vdd 0\n")
 
 
 def standby():
@@ -504,7 +676,8 @@ def lowcm():
         "XBRD rd rd_src vddio 0 sg13g2_buf_1",
         f"VPRE pre_src 0 pwl(0 {{vdd}} 10n {{vdd}} {10 + EDGE_NS}n 0)",
         "XBPRE pre_n pre_src vdd 0 sg13g2_buf_8",
-        "XSG rd pre_n 0 0 0 sae_wl sae sae_n vdd 0 sae_gen",
+        "XIEN rd dwl_en_n vdd 0 dec_inv",
+        "XSG rd pre_n dwl_en_n 0 0 0 sae_wl sae sae_n vdd 0 sae_gen",
         "XCLSAE_WL sae_wl 0 cparasitic c=80f",
         "",
         "* slices and replica, set at the start with the precharge off",
@@ -519,8 +692,8 @@ def lowcm():
         low = vcm - sign * LOW_CM_SPLIT / 2
         # start each latch on the wrong side, so a stage that does not decide is seen
         start_q = 0 if sign > 0 else 1
-        ics.append(f".ic v(bl{index})={high:.4f} v(blb{index})={low:.4f} "
-                   f"v(xcol{index}.xsa.ql)={{{start_q}*vdd}} v(xcol{index}.xsa.qb)={{{1 - start_q}*vdd}}")
+        ics.append(f".ic v(bl{index})={high:.4f} v(blb{index})={low:.4f}")
+        ics.append(latch_state(slice_net(f"xcol{index}", "xsa.ql"), slice_net(f"xcol{index}", "xsa.qb"), start_q))
     lines += ["", "* the other 10 columns on the enables"]
     for net, key in [("pre_n", "PRE_N"), ("sae", "SAE"), ("sae_n", "SAE_N")]:
         lines.append(f"XCL{key} {net} 0 cparasitic c={COLUMN_LOAD_FF[key] * (16 - len(cases)):.1f}f")
@@ -545,8 +718,10 @@ DECKS = {
     "pattern_full": pattern_full,
     "pattern": pattern,
     "read": read,
+    "read_mismatch": read_mismatch,
     "cycles": cycles_bench,
     "trim_step": trim_step,
+    "wordline": wordline,
     "standby": standby,
     "lowcm": lowcm,
 }

@@ -19,7 +19,7 @@ XBRST rst_n rst_src vddio 0 sg13g2_buf_1
 * control, address and data through kit buffers
 VEN en_src 0 pwl(0 0 1.000n {0} 1.100n {vdd})
 XBEN en en_src vddio 0 sg13g2_buf_1
-VWE we_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd} 160.000n {vdd} 160.100n {0})
+VWE we_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd} 160.000n {vdd} 160.100n {0} 180.000n {0} 180.100n {vdd} 200.000n {vdd} 200.100n {0})
 XBWE we we_src vddio 0 sg13g2_buf_1
 VA0 a0_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0} 100.000n {0} 100.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
 XBA0 a0 a0_src vddio 0 sg13g2_buf_1
@@ -29,37 +29,37 @@ VA2 a2_src 0 pwl(0 0 60.000n {0} 60.100n {vdd} 80.000n {vdd} 80.100n {0} 100.000
 XBA2 a2 a2_src vddio 0 sg13g2_buf_1
 VA3 a3_src 0 pwl(0 0 80.000n {0} 80.100n {vdd} 120.000n {vdd} 120.100n {0} 160.000n {0} 160.100n {vdd})
 XBA3 a3 a3_src vddio 0 sg13g2_buf_1
-VD0 d0_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 120.000n {0} 120.100n {vdd} 140.000n {vdd} 140.100n {0})
+VD0 d0_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 160.000n {0} 160.100n {vdd} 200.000n {vdd} 200.100n {0})
 XBD0 d0 d0_src vddio 0 sg13g2_buf_1
-VD1 d1_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 120.000n {0} 120.100n {vdd} 140.000n {vdd} 140.100n {0})
+VD1 d1_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 160.000n {0} 160.100n {vdd} 200.000n {vdd} 200.100n {0})
 XBD1 d1 d1_src vddio 0 sg13g2_buf_1
-VD2 d2_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
+VD2 d2_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 160.000n {vdd} 160.100n {0} 200.000n {0} 200.100n {vdd})
 XBD2 d2 d2_src vddio 0 sg13g2_buf_1
-VD3 d3_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
+VD3 d3_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 160.000n {vdd} 160.100n {0} 200.000n {0} 200.100n {vdd})
 XBD3 d3 d3_src vddio 0 sg13g2_buf_1
-VD4 d4_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
+VD4 d4_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 160.000n {vdd} 160.100n {0} 200.000n {0} 200.100n {vdd})
 XBD4 d4 d4_src vddio 0 sg13g2_buf_1
-VD5 d5_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
+VD5 d5_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 160.000n {vdd} 160.100n {0} 200.000n {0} 200.100n {vdd})
 XBD5 d5 d5_src vddio 0 sg13g2_buf_1
-VD6 d6_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 120.000n {0} 120.100n {vdd} 140.000n {vdd} 140.100n {0})
+VD6 d6_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 160.000n {0} 160.100n {vdd} 200.000n {vdd} 200.100n {0})
 XBD6 d6 d6_src vddio 0 sg13g2_buf_1
-VD7 d7_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 120.000n {0} 120.100n {vdd} 140.000n {vdd} 140.100n {0})
+VD7 d7_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 160.000n {0} 160.100n {vdd} 200.000n {vdd} 200.100n {0})
 XBD7 d7 d7_src vddio 0 sg13g2_buf_1
-VD8 d8_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 120.000n {0} 120.100n {vdd} 140.000n {vdd} 140.100n {0})
+VD8 d8_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 160.000n {0} 160.100n {vdd} 200.000n {vdd} 200.100n {0})
 XBD8 d8 d8_src vddio 0 sg13g2_buf_1
-VD9 d9_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
+VD9 d9_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 160.000n {vdd} 160.100n {0} 200.000n {0} 200.100n {vdd})
 XBD9 d9 d9_src vddio 0 sg13g2_buf_1
-VD10 d10_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 120.000n {0} 120.100n {vdd} 140.000n {vdd} 140.100n {0})
+VD10 d10_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 160.000n {0} 160.100n {vdd} 200.000n {vdd} 200.100n {0})
 XBD10 d10 d10_src vddio 0 sg13g2_buf_1
-VD11 d11_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
+VD11 d11_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 160.000n {vdd} 160.100n {0} 200.000n {0} 200.100n {vdd})
 XBD11 d11 d11_src vddio 0 sg13g2_buf_1
-VD12 d12_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
+VD12 d12_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 160.000n {vdd} 160.100n {0} 200.000n {0} 200.100n {vdd})
 XBD12 d12 d12_src vddio 0 sg13g2_buf_1
-VD13 d13_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 120.000n {0} 120.100n {vdd} 140.000n {vdd} 140.100n {0})
+VD13 d13_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 160.000n {0} 160.100n {vdd} 200.000n {vdd} 200.100n {0})
 XBD13 d13 d13_src vddio 0 sg13g2_buf_1
-VD14 d14_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 120.000n {vdd} 120.100n {0} 140.000n {0} 140.100n {vdd})
+VD14 d14_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 160.000n {vdd} 160.100n {0} 200.000n {0} 200.100n {vdd})
 XBD14 d14 d14_src vddio 0 sg13g2_buf_1
-VD15 d15_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 120.000n {0} 120.100n {vdd} 140.000n {vdd} 140.100n {0})
+VD15 d15_src 0 pwl(0 0 1.000n {0} 1.100n {vdd} 20.000n {vdd} 20.100n {0} 160.000n {0} 160.100n {vdd} 200.000n {vdd} 200.100n {0})
 XBD15 d15 d15_src vddio 0 sg13g2_buf_1
 
 * trim pins, from the committed table unless a cycle sets its own code
@@ -107,315 +107,334 @@ CLQ14 q14 0 10f
 XLQ15 qload15 q15 vddio 0 sg13g2_buf_1
 CLQ15 q15 0 10f
 
-* storage nodes start as a checkerboard, Q latches low
-.ic v(xdut.xcol0.xcell0.q)={0*vdd} v(xdut.xcol0.xcell0.qb)={1*vdd}
-.ic v(xdut.xcol0.xcell1.q)={1*vdd} v(xdut.xcol0.xcell1.qb)={0*vdd}
-.ic v(xdut.xcol0.xcell2.q)={0*vdd} v(xdut.xcol0.xcell2.qb)={1*vdd}
-.ic v(xdut.xcol0.xcell3.q)={1*vdd} v(xdut.xcol0.xcell3.qb)={0*vdd}
-.ic v(xdut.xcol0.xcell4.q)={0*vdd} v(xdut.xcol0.xcell4.qb)={1*vdd}
-.ic v(xdut.xcol0.xcell5.q)={1*vdd} v(xdut.xcol0.xcell5.qb)={0*vdd}
-.ic v(xdut.xcol0.xcell6.q)={0*vdd} v(xdut.xcol0.xcell6.qb)={1*vdd}
-.ic v(xdut.xcol0.xcell7.q)={1*vdd} v(xdut.xcol0.xcell7.qb)={0*vdd}
-.ic v(xdut.xcol0.xcell8.q)={0*vdd} v(xdut.xcol0.xcell8.qb)={1*vdd}
-.ic v(xdut.xcol0.xcell9.q)={1*vdd} v(xdut.xcol0.xcell9.qb)={0*vdd}
-.ic v(xdut.xcol0.xcell10.q)={0*vdd} v(xdut.xcol0.xcell10.qb)={1*vdd}
-.ic v(xdut.xcol0.xcell11.q)={1*vdd} v(xdut.xcol0.xcell11.qb)={0*vdd}
-.ic v(xdut.xcol0.xcell12.q)={0*vdd} v(xdut.xcol0.xcell12.qb)={1*vdd}
-.ic v(xdut.xcol0.xcell13.q)={1*vdd} v(xdut.xcol0.xcell13.qb)={0*vdd}
-.ic v(xdut.xcol0.xcell14.q)={0*vdd} v(xdut.xcol0.xcell14.qb)={1*vdd}
-.ic v(xdut.xcol0.xcell15.q)={1*vdd} v(xdut.xcol0.xcell15.qb)={0*vdd}
+* storage nodes start as a checkerboard, Q latches at 0x0000
+.ic v(xdut.xcol0.xcell0.q)=0 v(xdut.xcol0.xcell0.qb)={vdd}
+.ic v(xdut.xcol0.xcell1.q)={vdd} v(xdut.xcol0.xcell1.qb)=0
+.ic v(xdut.xcol0.xcell2.q)=0 v(xdut.xcol0.xcell2.qb)={vdd}
+.ic v(xdut.xcol0.xcell3.q)={vdd} v(xdut.xcol0.xcell3.qb)=0
+.ic v(xdut.xcol0.xcell4.q)=0 v(xdut.xcol0.xcell4.qb)={vdd}
+.ic v(xdut.xcol0.xcell5.q)={vdd} v(xdut.xcol0.xcell5.qb)=0
+.ic v(xdut.xcol0.xcell6.q)=0 v(xdut.xcol0.xcell6.qb)={vdd}
+.ic v(xdut.xcol0.xcell7.q)={vdd} v(xdut.xcol0.xcell7.qb)=0
+.ic v(xdut.xcol0.xcell8.q)=0 v(xdut.xcol0.xcell8.qb)={vdd}
+.ic v(xdut.xcol0.xcell9.q)={vdd} v(xdut.xcol0.xcell9.qb)=0
+.ic v(xdut.xcol0.xcell10.q)=0 v(xdut.xcol0.xcell10.qb)={vdd}
+.ic v(xdut.xcol0.xcell11.q)={vdd} v(xdut.xcol0.xcell11.qb)=0
+.ic v(xdut.xcol0.xcell12.q)=0 v(xdut.xcol0.xcell12.qb)={vdd}
+.ic v(xdut.xcol0.xcell13.q)={vdd} v(xdut.xcol0.xcell13.qb)=0
+.ic v(xdut.xcol0.xcell14.q)=0 v(xdut.xcol0.xcell14.qb)={vdd}
+.ic v(xdut.xcol0.xcell15.q)={vdd} v(xdut.xcol0.xcell15.qb)=0
 .ic v(xdut.xcol0.xsa.ql)=0 v(xdut.xcol0.xsa.qb)={vdd}
-.ic v(xdut.xcol1.xcell0.q)={1*vdd} v(xdut.xcol1.xcell0.qb)={0*vdd}
-.ic v(xdut.xcol1.xcell1.q)={0*vdd} v(xdut.xcol1.xcell1.qb)={1*vdd}
-.ic v(xdut.xcol1.xcell2.q)={1*vdd} v(xdut.xcol1.xcell2.qb)={0*vdd}
-.ic v(xdut.xcol1.xcell3.q)={0*vdd} v(xdut.xcol1.xcell3.qb)={1*vdd}
-.ic v(xdut.xcol1.xcell4.q)={1*vdd} v(xdut.xcol1.xcell4.qb)={0*vdd}
-.ic v(xdut.xcol1.xcell5.q)={0*vdd} v(xdut.xcol1.xcell5.qb)={1*vdd}
-.ic v(xdut.xcol1.xcell6.q)={1*vdd} v(xdut.xcol1.xcell6.qb)={0*vdd}
-.ic v(xdut.xcol1.xcell7.q)={0*vdd} v(xdut.xcol1.xcell7.qb)={1*vdd}
-.ic v(xdut.xcol1.xcell8.q)={1*vdd} v(xdut.xcol1.xcell8.qb)={0*vdd}
-.ic v(xdut.xcol1.xcell9.q)={0*vdd} v(xdut.xcol1.xcell9.qb)={1*vdd}
-.ic v(xdut.xcol1.xcell10.q)={1*vdd} v(xdut.xcol1.xcell10.qb)={0*vdd}
-.ic v(xdut.xcol1.xcell11.q)={0*vdd} v(xdut.xcol1.xcell11.qb)={1*vdd}
-.ic v(xdut.xcol1.xcell12.q)={1*vdd} v(xdut.xcol1.xcell12.qb)={0*vdd}
-.ic v(xdut.xcol1.xcell13.q)={0*vdd} v(xdut.xcol1.xcell13.qb)={1*vdd}
-.ic v(xdut.xcol1.xcell14.q)={1*vdd} v(xdut.xcol1.xcell14.qb)={0*vdd}
-.ic v(xdut.xcol1.xcell15.q)={0*vdd} v(xdut.xcol1.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol1.xcell0.q)={vdd} v(xdut.xcol1.xcell0.qb)=0
+.ic v(xdut.xcol1.xcell1.q)=0 v(xdut.xcol1.xcell1.qb)={vdd}
+.ic v(xdut.xcol1.xcell2.q)={vdd} v(xdut.xcol1.xcell2.qb)=0
+.ic v(xdut.xcol1.xcell3.q)=0 v(xdut.xcol1.xcell3.qb)={vdd}
+.ic v(xdut.xcol1.xcell4.q)={vdd} v(xdut.xcol1.xcell4.qb)=0
+.ic v(xdut.xcol1.xcell5.q)=0 v(xdut.xcol1.xcell5.qb)={vdd}
+.ic v(xdut.xcol1.xcell6.q)={vdd} v(xdut.xcol1.xcell6.qb)=0
+.ic v(xdut.xcol1.xcell7.q)=0 v(xdut.xcol1.xcell7.qb)={vdd}
+.ic v(xdut.xcol1.xcell8.q)={vdd} v(xdut.xcol1.xcell8.qb)=0
+.ic v(xdut.xcol1.xcell9.q)=0 v(xdut.xcol1.xcell9.qb)={vdd}
+.ic v(xdut.xcol1.xcell10.q)={vdd} v(xdut.xcol1.xcell10.qb)=0
+.ic v(xdut.xcol1.xcell11.q)=0 v(xdut.xcol1.xcell11.qb)={vdd}
+.ic v(xdut.xcol1.xcell12.q)={vdd} v(xdut.xcol1.xcell12.qb)=0
+.ic v(xdut.xcol1.xcell13.q)=0 v(xdut.xcol1.xcell13.qb)={vdd}
+.ic v(xdut.xcol1.xcell14.q)={vdd} v(xdut.xcol1.xcell14.qb)=0
+.ic v(xdut.xcol1.xcell15.q)=0 v(xdut.xcol1.xcell15.qb)={vdd}
 .ic v(xdut.xcol1.xsa.ql)=0 v(xdut.xcol1.xsa.qb)={vdd}
-.ic v(xdut.xcol2.xcell0.q)={0*vdd} v(xdut.xcol2.xcell0.qb)={1*vdd}
-.ic v(xdut.xcol2.xcell1.q)={1*vdd} v(xdut.xcol2.xcell1.qb)={0*vdd}
-.ic v(xdut.xcol2.xcell2.q)={0*vdd} v(xdut.xcol2.xcell2.qb)={1*vdd}
-.ic v(xdut.xcol2.xcell3.q)={1*vdd} v(xdut.xcol2.xcell3.qb)={0*vdd}
-.ic v(xdut.xcol2.xcell4.q)={0*vdd} v(xdut.xcol2.xcell4.qb)={1*vdd}
-.ic v(xdut.xcol2.xcell5.q)={1*vdd} v(xdut.xcol2.xcell5.qb)={0*vdd}
-.ic v(xdut.xcol2.xcell6.q)={0*vdd} v(xdut.xcol2.xcell6.qb)={1*vdd}
-.ic v(xdut.xcol2.xcell7.q)={1*vdd} v(xdut.xcol2.xcell7.qb)={0*vdd}
-.ic v(xdut.xcol2.xcell8.q)={0*vdd} v(xdut.xcol2.xcell8.qb)={1*vdd}
-.ic v(xdut.xcol2.xcell9.q)={1*vdd} v(xdut.xcol2.xcell9.qb)={0*vdd}
-.ic v(xdut.xcol2.xcell10.q)={0*vdd} v(xdut.xcol2.xcell10.qb)={1*vdd}
-.ic v(xdut.xcol2.xcell11.q)={1*vdd} v(xdut.xcol2.xcell11.qb)={0*vdd}
-.ic v(xdut.xcol2.xcell12.q)={0*vdd} v(xdut.xcol2.xcell12.qb)={1*vdd}
-.ic v(xdut.xcol2.xcell13.q)={1*vdd} v(xdut.xcol2.xcell13.qb)={0*vdd}
-.ic v(xdut.xcol2.xcell14.q)={0*vdd} v(xdut.xcol2.xcell14.qb)={1*vdd}
-.ic v(xdut.xcol2.xcell15.q)={1*vdd} v(xdut.xcol2.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol2.xcell0.q)=0 v(xdut.xcol2.xcell0.qb)={vdd}
+.ic v(xdut.xcol2.xcell1.q)={vdd} v(xdut.xcol2.xcell1.qb)=0
+.ic v(xdut.xcol2.xcell2.q)=0 v(xdut.xcol2.xcell2.qb)={vdd}
+.ic v(xdut.xcol2.xcell3.q)={vdd} v(xdut.xcol2.xcell3.qb)=0
+.ic v(xdut.xcol2.xcell4.q)=0 v(xdut.xcol2.xcell4.qb)={vdd}
+.ic v(xdut.xcol2.xcell5.q)={vdd} v(xdut.xcol2.xcell5.qb)=0
+.ic v(xdut.xcol2.xcell6.q)=0 v(xdut.xcol2.xcell6.qb)={vdd}
+.ic v(xdut.xcol2.xcell7.q)={vdd} v(xdut.xcol2.xcell7.qb)=0
+.ic v(xdut.xcol2.xcell8.q)=0 v(xdut.xcol2.xcell8.qb)={vdd}
+.ic v(xdut.xcol2.xcell9.q)={vdd} v(xdut.xcol2.xcell9.qb)=0
+.ic v(xdut.xcol2.xcell10.q)=0 v(xdut.xcol2.xcell10.qb)={vdd}
+.ic v(xdut.xcol2.xcell11.q)={vdd} v(xdut.xcol2.xcell11.qb)=0
+.ic v(xdut.xcol2.xcell12.q)=0 v(xdut.xcol2.xcell12.qb)={vdd}
+.ic v(xdut.xcol2.xcell13.q)={vdd} v(xdut.xcol2.xcell13.qb)=0
+.ic v(xdut.xcol2.xcell14.q)=0 v(xdut.xcol2.xcell14.qb)={vdd}
+.ic v(xdut.xcol2.xcell15.q)={vdd} v(xdut.xcol2.xcell15.qb)=0
 .ic v(xdut.xcol2.xsa.ql)=0 v(xdut.xcol2.xsa.qb)={vdd}
-.ic v(xdut.xcol3.xcell0.q)={1*vdd} v(xdut.xcol3.xcell0.qb)={0*vdd}
-.ic v(xdut.xcol3.xcell1.q)={0*vdd} v(xdut.xcol3.xcell1.qb)={1*vdd}
-.ic v(xdut.xcol3.xcell2.q)={1*vdd} v(xdut.xcol3.xcell2.qb)={0*vdd}
-.ic v(xdut.xcol3.xcell3.q)={0*vdd} v(xdut.xcol3.xcell3.qb)={1*vdd}
-.ic v(xdut.xcol3.xcell4.q)={1*vdd} v(xdut.xcol3.xcell4.qb)={0*vdd}
-.ic v(xdut.xcol3.xcell5.q)={0*vdd} v(xdut.xcol3.xcell5.qb)={1*vdd}
-.ic v(xdut.xcol3.xcell6.q)={1*vdd} v(xdut.xcol3.xcell6.qb)={0*vdd}
-.ic v(xdut.xcol3.xcell7.q)={0*vdd} v(xdut.xcol3.xcell7.qb)={1*vdd}
-.ic v(xdut.xcol3.xcell8.q)={1*vdd} v(xdut.xcol3.xcell8.qb)={0*vdd}
-.ic v(xdut.xcol3.xcell9.q)={0*vdd} v(xdut.xcol3.xcell9.qb)={1*vdd}
-.ic v(xdut.xcol3.xcell10.q)={1*vdd} v(xdut.xcol3.xcell10.qb)={0*vdd}
-.ic v(xdut.xcol3.xcell11.q)={0*vdd} v(xdut.xcol3.xcell11.qb)={1*vdd}
-.ic v(xdut.xcol3.xcell12.q)={1*vdd} v(xdut.xcol3.xcell12.qb)={0*vdd}
-.ic v(xdut.xcol3.xcell13.q)={0*vdd} v(xdut.xcol3.xcell13.qb)={1*vdd}
-.ic v(xdut.xcol3.xcell14.q)={1*vdd} v(xdut.xcol3.xcell14.qb)={0*vdd}
-.ic v(xdut.xcol3.xcell15.q)={0*vdd} v(xdut.xcol3.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol3.xcell0.q)={vdd} v(xdut.xcol3.xcell0.qb)=0
+.ic v(xdut.xcol3.xcell1.q)=0 v(xdut.xcol3.xcell1.qb)={vdd}
+.ic v(xdut.xcol3.xcell2.q)={vdd} v(xdut.xcol3.xcell2.qb)=0
+.ic v(xdut.xcol3.xcell3.q)=0 v(xdut.xcol3.xcell3.qb)={vdd}
+.ic v(xdut.xcol3.xcell4.q)={vdd} v(xdut.xcol3.xcell4.qb)=0
+.ic v(xdut.xcol3.xcell5.q)=0 v(xdut.xcol3.xcell5.qb)={vdd}
+.ic v(xdut.xcol3.xcell6.q)={vdd} v(xdut.xcol3.xcell6.qb)=0
+.ic v(xdut.xcol3.xcell7.q)=0 v(xdut.xcol3.xcell7.qb)={vdd}
+.ic v(xdut.xcol3.xcell8.q)={vdd} v(xdut.xcol3.xcell8.qb)=0
+.ic v(xdut.xcol3.xcell9.q)=0 v(xdut.xcol3.xcell9.qb)={vdd}
+.ic v(xdut.xcol3.xcell10.q)={vdd} v(xdut.xcol3.xcell10.qb)=0
+.ic v(xdut.xcol3.xcell11.q)=0 v(xdut.xcol3.xcell11.qb)={vdd}
+.ic v(xdut.xcol3.xcell12.q)={vdd} v(xdut.xcol3.xcell12.qb)=0
+.ic v(xdut.xcol3.xcell13.q)=0 v(xdut.xcol3.xcell13.qb)={vdd}
+.ic v(xdut.xcol3.xcell14.q)={vdd} v(xdut.xcol3.xcell14.qb)=0
+.ic v(xdut.xcol3.xcell15.q)=0 v(xdut.xcol3.xcell15.qb)={vdd}
 .ic v(xdut.xcol3.xsa.ql)=0 v(xdut.xcol3.xsa.qb)={vdd}
-.ic v(xdut.xcol4.xcell0.q)={0*vdd} v(xdut.xcol4.xcell0.qb)={1*vdd}
-.ic v(xdut.xcol4.xcell1.q)={1*vdd} v(xdut.xcol4.xcell1.qb)={0*vdd}
-.ic v(xdut.xcol4.xcell2.q)={0*vdd} v(xdut.xcol4.xcell2.qb)={1*vdd}
-.ic v(xdut.xcol4.xcell3.q)={1*vdd} v(xdut.xcol4.xcell3.qb)={0*vdd}
-.ic v(xdut.xcol4.xcell4.q)={0*vdd} v(xdut.xcol4.xcell4.qb)={1*vdd}
-.ic v(xdut.xcol4.xcell5.q)={1*vdd} v(xdut.xcol4.xcell5.qb)={0*vdd}
-.ic v(xdut.xcol4.xcell6.q)={0*vdd} v(xdut.xcol4.xcell6.qb)={1*vdd}
-.ic v(xdut.xcol4.xcell7.q)={1*vdd} v(xdut.xcol4.xcell7.qb)={0*vdd}
-.ic v(xdut.xcol4.xcell8.q)={0*vdd} v(xdut.xcol4.xcell8.qb)={1*vdd}
-.ic v(xdut.xcol4.xcell9.q)={1*vdd} v(xdut.xcol4.xcell9.qb)={0*vdd}
-.ic v(xdut.xcol4.xcell10.q)={0*vdd} v(xdut.xcol4.xcell10.qb)={1*vdd}
-.ic v(xdut.xcol4.xcell11.q)={1*vdd} v(xdut.xcol4.xcell11.qb)={0*vdd}
-.ic v(xdut.xcol4.xcell12.q)={0*vdd} v(xdut.xcol4.xcell12.qb)={1*vdd}
-.ic v(xdut.xcol4.xcell13.q)={1*vdd} v(xdut.xcol4.xcell13.qb)={0*vdd}
-.ic v(xdut.xcol4.xcell14.q)={0*vdd} v(xdut.xcol4.xcell14.qb)={1*vdd}
-.ic v(xdut.xcol4.xcell15.q)={1*vdd} v(xdut.xcol4.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol4.xcell0.q)=0 v(xdut.xcol4.xcell0.qb)={vdd}
+.ic v(xdut.xcol4.xcell1.q)={vdd} v(xdut.xcol4.xcell1.qb)=0
+.ic v(xdut.xcol4.xcell2.q)=0 v(xdut.xcol4.xcell2.qb)={vdd}
+.ic v(xdut.xcol4.xcell3.q)={vdd} v(xdut.xcol4.xcell3.qb)=0
+.ic v(xdut.xcol4.xcell4.q)=0 v(xdut.xcol4.xcell4.qb)={vdd}
+.ic v(xdut.xcol4.xcell5.q)={vdd} v(xdut.xcol4.xcell5.qb)=0
+.ic v(xdut.xcol4.xcell6.q)=0 v(xdut.xcol4.xcell6.qb)={vdd}
+.ic v(xdut.xcol4.xcell7.q)={vdd} v(xdut.xcol4.xcell7.qb)=0
+.ic v(xdut.xcol4.xcell8.q)=0 v(xdut.xcol4.xcell8.qb)={vdd}
+.ic v(xdut.xcol4.xcell9.q)={vdd} v(xdut.xcol4.xcell9.qb)=0
+.ic v(xdut.xcol4.xcell10.q)=0 v(xdut.xcol4.xcell10.qb)={vdd}
+.ic v(xdut.xcol4.xcell11.q)={vdd} v(xdut.xcol4.xcell11.qb)=0
+.ic v(xdut.xcol4.xcell12.q)=0 v(xdut.xcol4.xcell12.qb)={vdd}
+.ic v(xdut.xcol4.xcell13.q)={vdd} v(xdut.xcol4.xcell13.qb)=0
+.ic v(xdut.xcol4.xcell14.q)=0 v(xdut.xcol4.xcell14.qb)={vdd}
+.ic v(xdut.xcol4.xcell15.q)={vdd} v(xdut.xcol4.xcell15.qb)=0
 .ic v(xdut.xcol4.xsa.ql)=0 v(xdut.xcol4.xsa.qb)={vdd}
-.ic v(xdut.xcol5.xcell0.q)={1*vdd} v(xdut.xcol5.xcell0.qb)={0*vdd}
-.ic v(xdut.xcol5.xcell1.q)={0*vdd} v(xdut.xcol5.xcell1.qb)={1*vdd}
-.ic v(xdut.xcol5.xcell2.q)={1*vdd} v(xdut.xcol5.xcell2.qb)={0*vdd}
-.ic v(xdut.xcol5.xcell3.q)={0*vdd} v(xdut.xcol5.xcell3.qb)={1*vdd}
-.ic v(xdut.xcol5.xcell4.q)={1*vdd} v(xdut.xcol5.xcell4.qb)={0*vdd}
-.ic v(xdut.xcol5.xcell5.q)={0*vdd} v(xdut.xcol5.xcell5.qb)={1*vdd}
-.ic v(xdut.xcol5.xcell6.q)={1*vdd} v(xdut.xcol5.xcell6.qb)={0*vdd}
-.ic v(xdut.xcol5.xcell7.q)={0*vdd} v(xdut.xcol5.xcell7.qb)={1*vdd}
-.ic v(xdut.xcol5.xcell8.q)={1*vdd} v(xdut.xcol5.xcell8.qb)={0*vdd}
-.ic v(xdut.xcol5.xcell9.q)={0*vdd} v(xdut.xcol5.xcell9.qb)={1*vdd}
-.ic v(xdut.xcol5.xcell10.q)={1*vdd} v(xdut.xcol5.xcell10.qb)={0*vdd}
-.ic v(xdut.xcol5.xcell11.q)={0*vdd} v(xdut.xcol5.xcell11.qb)={1*vdd}
-.ic v(xdut.xcol5.xcell12.q)={1*vdd} v(xdut.xcol5.xcell12.qb)={0*vdd}
-.ic v(xdut.xcol5.xcell13.q)={0*vdd} v(xdut.xcol5.xcell13.qb)={1*vdd}
-.ic v(xdut.xcol5.xcell14.q)={1*vdd} v(xdut.xcol5.xcell14.qb)={0*vdd}
-.ic v(xdut.xcol5.xcell15.q)={0*vdd} v(xdut.xcol5.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol5.xcell0.q)={vdd} v(xdut.xcol5.xcell0.qb)=0
+.ic v(xdut.xcol5.xcell1.q)=0 v(xdut.xcol5.xcell1.qb)={vdd}
+.ic v(xdut.xcol5.xcell2.q)={vdd} v(xdut.xcol5.xcell2.qb)=0
+.ic v(xdut.xcol5.xcell3.q)=0 v(xdut.xcol5.xcell3.qb)={vdd}
+.ic v(xdut.xcol5.xcell4.q)={vdd} v(xdut.xcol5.xcell4.qb)=0
+.ic v(xdut.xcol5.xcell5.q)=0 v(xdut.xcol5.xcell5.qb)={vdd}
+.ic v(xdut.xcol5.xcell6.q)={vdd} v(xdut.xcol5.xcell6.qb)=0
+.ic v(xdut.xcol5.xcell7.q)=0 v(xdut.xcol5.xcell7.qb)={vdd}
+.ic v(xdut.xcol5.xcell8.q)={vdd} v(xdut.xcol5.xcell8.qb)=0
+.ic v(xdut.xcol5.xcell9.q)=0 v(xdut.xcol5.xcell9.qb)={vdd}
+.ic v(xdut.xcol5.xcell10.q)={vdd} v(xdut.xcol5.xcell10.qb)=0
+.ic v(xdut.xcol5.xcell11.q)=0 v(xdut.xcol5.xcell11.qb)={vdd}
+.ic v(xdut.xcol5.xcell12.q)={vdd} v(xdut.xcol5.xcell12.qb)=0
+.ic v(xdut.xcol5.xcell13.q)=0 v(xdut.xcol5.xcell13.qb)={vdd}
+.ic v(xdut.xcol5.xcell14.q)={vdd} v(xdut.xcol5.xcell14.qb)=0
+.ic v(xdut.xcol5.xcell15.q)=0 v(xdut.xcol5.xcell15.qb)={vdd}
 .ic v(xdut.xcol5.xsa.ql)=0 v(xdut.xcol5.xsa.qb)={vdd}
-.ic v(xdut.xcol6.xcell0.q)={0*vdd} v(xdut.xcol6.xcell0.qb)={1*vdd}
-.ic v(xdut.xcol6.xcell1.q)={1*vdd} v(xdut.xcol6.xcell1.qb)={0*vdd}
-.ic v(xdut.xcol6.xcell2.q)={0*vdd} v(xdut.xcol6.xcell2.qb)={1*vdd}
-.ic v(xdut.xcol6.xcell3.q)={1*vdd} v(xdut.xcol6.xcell3.qb)={0*vdd}
-.ic v(xdut.xcol6.xcell4.q)={0*vdd} v(xdut.xcol6.xcell4.qb)={1*vdd}
-.ic v(xdut.xcol6.xcell5.q)={1*vdd} v(xdut.xcol6.xcell5.qb)={0*vdd}
-.ic v(xdut.xcol6.xcell6.q)={0*vdd} v(xdut.xcol6.xcell6.qb)={1*vdd}
-.ic v(xdut.xcol6.xcell7.q)={1*vdd} v(xdut.xcol6.xcell7.qb)={0*vdd}
-.ic v(xdut.xcol6.xcell8.q)={0*vdd} v(xdut.xcol6.xcell8.qb)={1*vdd}
-.ic v(xdut.xcol6.xcell9.q)={1*vdd} v(xdut.xcol6.xcell9.qb)={0*vdd}
-.ic v(xdut.xcol6.xcell10.q)={0*vdd} v(xdut.xcol6.xcell10.qb)={1*vdd}
-.ic v(xdut.xcol6.xcell11.q)={1*vdd} v(xdut.xcol6.xcell11.qb)={0*vdd}
-.ic v(xdut.xcol6.xcell12.q)={0*vdd} v(xdut.xcol6.xcell12.qb)={1*vdd}
-.ic v(xdut.xcol6.xcell13.q)={1*vdd} v(xdut.xcol6.xcell13.qb)={0*vdd}
-.ic v(xdut.xcol6.xcell14.q)={0*vdd} v(xdut.xcol6.xcell14.qb)={1*vdd}
-.ic v(xdut.xcol6.xcell15.q)={1*vdd} v(xdut.xcol6.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol6.xcell0.q)=0 v(xdut.xcol6.xcell0.qb)={vdd}
+.ic v(xdut.xcol6.xcell1.q)={vdd} v(xdut.xcol6.xcell1.qb)=0
+.ic v(xdut.xcol6.xcell2.q)=0 v(xdut.xcol6.xcell2.qb)={vdd}
+.ic v(xdut.xcol6.xcell3.q)={vdd} v(xdut.xcol6.xcell3.qb)=0
+.ic v(xdut.xcol6.xcell4.q)=0 v(xdut.xcol6.xcell4.qb)={vdd}
+.ic v(xdut.xcol6.xcell5.q)={vdd} v(xdut.xcol6.xcell5.qb)=0
+.ic v(xdut.xcol6.xcell6.q)=0 v(xdut.xcol6.xcell6.qb)={vdd}
+.ic v(xdut.xcol6.xcell7.q)={vdd} v(xdut.xcol6.xcell7.qb)=0
+.ic v(xdut.xcol6.xcell8.q)=0 v(xdut.xcol6.xcell8.qb)={vdd}
+.ic v(xdut.xcol6.xcell9.q)={vdd} v(xdut.xcol6.xcell9.qb)=0
+.ic v(xdut.xcol6.xcell10.q)=0 v(xdut.xcol6.xcell10.qb)={vdd}
+.ic v(xdut.xcol6.xcell11.q)={vdd} v(xdut.xcol6.xcell11.qb)=0
+.ic v(xdut.xcol6.xcell12.q)=0 v(xdut.xcol6.xcell12.qb)={vdd}
+.ic v(xdut.xcol6.xcell13.q)={vdd} v(xdut.xcol6.xcell13.qb)=0
+.ic v(xdut.xcol6.xcell14.q)=0 v(xdut.xcol6.xcell14.qb)={vdd}
+.ic v(xdut.xcol6.xcell15.q)={vdd} v(xdut.xcol6.xcell15.qb)=0
 .ic v(xdut.xcol6.xsa.ql)=0 v(xdut.xcol6.xsa.qb)={vdd}
-.ic v(xdut.xcol7.xcell0.q)={1*vdd} v(xdut.xcol7.xcell0.qb)={0*vdd}
-.ic v(xdut.xcol7.xcell1.q)={0*vdd} v(xdut.xcol7.xcell1.qb)={1*vdd}
-.ic v(xdut.xcol7.xcell2.q)={1*vdd} v(xdut.xcol7.xcell2.qb)={0*vdd}
-.ic v(xdut.xcol7.xcell3.q)={0*vdd} v(xdut.xcol7.xcell3.qb)={1*vdd}
-.ic v(xdut.xcol7.xcell4.q)={1*vdd} v(xdut.xcol7.xcell4.qb)={0*vdd}
-.ic v(xdut.xcol7.xcell5.q)={0*vdd} v(xdut.xcol7.xcell5.qb)={1*vdd}
-.ic v(xdut.xcol7.xcell6.q)={1*vdd} v(xdut.xcol7.xcell6.qb)={0*vdd}
-.ic v(xdut.xcol7.xcell7.q)={0*vdd} v(xdut.xcol7.xcell7.qb)={1*vdd}
-.ic v(xdut.xcol7.xcell8.q)={1*vdd} v(xdut.xcol7.xcell8.qb)={0*vdd}
-.ic v(xdut.xcol7.xcell9.q)={0*vdd} v(xdut.xcol7.xcell9.qb)={1*vdd}
-.ic v(xdut.xcol7.xcell10.q)={1*vdd} v(xdut.xcol7.xcell10.qb)={0*vdd}
-.ic v(xdut.xcol7.xcell11.q)={0*vdd} v(xdut.xcol7.xcell11.qb)={1*vdd}
-.ic v(xdut.xcol7.xcell12.q)={1*vdd} v(xdut.xcol7.xcell12.qb)={0*vdd}
-.ic v(xdut.xcol7.xcell13.q)={0*vdd} v(xdut.xcol7.xcell13.qb)={1*vdd}
-.ic v(xdut.xcol7.xcell14.q)={1*vdd} v(xdut.xcol7.xcell14.qb)={0*vdd}
-.ic v(xdut.xcol7.xcell15.q)={0*vdd} v(xdut.xcol7.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol7.xcell0.q)={vdd} v(xdut.xcol7.xcell0.qb)=0
+.ic v(xdut.xcol7.xcell1.q)=0 v(xdut.xcol7.xcell1.qb)={vdd}
+.ic v(xdut.xcol7.xcell2.q)={vdd} v(xdut.xcol7.xcell2.qb)=0
+.ic v(xdut.xcol7.xcell3.q)=0 v(xdut.xcol7.xcell3.qb)={vdd}
+.ic v(xdut.xcol7.xcell4.q)={vdd} v(xdut.xcol7.xcell4.qb)=0
+.ic v(xdut.xcol7.xcell5.q)=0 v(xdut.xcol7.xcell5.qb)={vdd}
+.ic v(xdut.xcol7.xcell6.q)={vdd} v(xdut.xcol7.xcell6.qb)=0
+.ic v(xdut.xcol7.xcell7.q)=0 v(xdut.xcol7.xcell7.qb)={vdd}
+.ic v(xdut.xcol7.xcell8.q)={vdd} v(xdut.xcol7.xcell8.qb)=0
+.ic v(xdut.xcol7.xcell9.q)=0 v(xdut.xcol7.xcell9.qb)={vdd}
+.ic v(xdut.xcol7.xcell10.q)={vdd} v(xdut.xcol7.xcell10.qb)=0
+.ic v(xdut.xcol7.xcell11.q)=0 v(xdut.xcol7.xcell11.qb)={vdd}
+.ic v(xdut.xcol7.xcell12.q)={vdd} v(xdut.xcol7.xcell12.qb)=0
+.ic v(xdut.xcol7.xcell13.q)=0 v(xdut.xcol7.xcell13.qb)={vdd}
+.ic v(xdut.xcol7.xcell14.q)={vdd} v(xdut.xcol7.xcell14.qb)=0
+.ic v(xdut.xcol7.xcell15.q)=0 v(xdut.xcol7.xcell15.qb)={vdd}
 .ic v(xdut.xcol7.xsa.ql)=0 v(xdut.xcol7.xsa.qb)={vdd}
-.ic v(xdut.xcol8.xcell0.q)={0*vdd} v(xdut.xcol8.xcell0.qb)={1*vdd}
-.ic v(xdut.xcol8.xcell1.q)={1*vdd} v(xdut.xcol8.xcell1.qb)={0*vdd}
-.ic v(xdut.xcol8.xcell2.q)={0*vdd} v(xdut.xcol8.xcell2.qb)={1*vdd}
-.ic v(xdut.xcol8.xcell3.q)={1*vdd} v(xdut.xcol8.xcell3.qb)={0*vdd}
-.ic v(xdut.xcol8.xcell4.q)={0*vdd} v(xdut.xcol8.xcell4.qb)={1*vdd}
-.ic v(xdut.xcol8.xcell5.q)={1*vdd} v(xdut.xcol8.xcell5.qb)={0*vdd}
-.ic v(xdut.xcol8.xcell6.q)={0*vdd} v(xdut.xcol8.xcell6.qb)={1*vdd}
-.ic v(xdut.xcol8.xcell7.q)={1*vdd} v(xdut.xcol8.xcell7.qb)={0*vdd}
-.ic v(xdut.xcol8.xcell8.q)={0*vdd} v(xdut.xcol8.xcell8.qb)={1*vdd}
-.ic v(xdut.xcol8.xcell9.q)={1*vdd} v(xdut.xcol8.xcell9.qb)={0*vdd}
-.ic v(xdut.xcol8.xcell10.q)={0*vdd} v(xdut.xcol8.xcell10.qb)={1*vdd}
-.ic v(xdut.xcol8.xcell11.q)={1*vdd} v(xdut.xcol8.xcell11.qb)={0*vdd}
-.ic v(xdut.xcol8.xcell12.q)={0*vdd} v(xdut.xcol8.xcell12.qb)={1*vdd}
-.ic v(xdut.xcol8.xcell13.q)={1*vdd} v(xdut.xcol8.xcell13.qb)={0*vdd}
-.ic v(xdut.xcol8.xcell14.q)={0*vdd} v(xdut.xcol8.xcell14.qb)={1*vdd}
-.ic v(xdut.xcol8.xcell15.q)={1*vdd} v(xdut.xcol8.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol8.xcell0.q)=0 v(xdut.xcol8.xcell0.qb)={vdd}
+.ic v(xdut.xcol8.xcell1.q)={vdd} v(xdut.xcol8.xcell1.qb)=0
+.ic v(xdut.xcol8.xcell2.q)=0 v(xdut.xcol8.xcell2.qb)={vdd}
+.ic v(xdut.xcol8.xcell3.q)={vdd} v(xdut.xcol8.xcell3.qb)=0
+.ic v(xdut.xcol8.xcell4.q)=0 v(xdut.xcol8.xcell4.qb)={vdd}
+.ic v(xdut.xcol8.xcell5.q)={vdd} v(xdut.xcol8.xcell5.qb)=0
+.ic v(xdut.xcol8.xcell6.q)=0 v(xdut.xcol8.xcell6.qb)={vdd}
+.ic v(xdut.xcol8.xcell7.q)={vdd} v(xdut.xcol8.xcell7.qb)=0
+.ic v(xdut.xcol8.xcell8.q)=0 v(xdut.xcol8.xcell8.qb)={vdd}
+.ic v(xdut.xcol8.xcell9.q)={vdd} v(xdut.xcol8.xcell9.qb)=0
+.ic v(xdut.xcol8.xcell10.q)=0 v(xdut.xcol8.xcell10.qb)={vdd}
+.ic v(xdut.xcol8.xcell11.q)={vdd} v(xdut.xcol8.xcell11.qb)=0
+.ic v(xdut.xcol8.xcell12.q)=0 v(xdut.xcol8.xcell12.qb)={vdd}
+.ic v(xdut.xcol8.xcell13.q)={vdd} v(xdut.xcol8.xcell13.qb)=0
+.ic v(xdut.xcol8.xcell14.q)=0 v(xdut.xcol8.xcell14.qb)={vdd}
+.ic v(xdut.xcol8.xcell15.q)={vdd} v(xdut.xcol8.xcell15.qb)=0
 .ic v(xdut.xcol8.xsa.ql)=0 v(xdut.xcol8.xsa.qb)={vdd}
-.ic v(xdut.xcol9.xcell0.q)={1*vdd} v(xdut.xcol9.xcell0.qb)={0*vdd}
-.ic v(xdut.xcol9.xcell1.q)={0*vdd} v(xdut.xcol9.xcell1.qb)={1*vdd}
-.ic v(xdut.xcol9.xcell2.q)={1*vdd} v(xdut.xcol9.xcell2.qb)={0*vdd}
-.ic v(xdut.xcol9.xcell3.q)={0*vdd} v(xdut.xcol9.xcell3.qb)={1*vdd}
-.ic v(xdut.xcol9.xcell4.q)={1*vdd} v(xdut.xcol9.xcell4.qb)={0*vdd}
-.ic v(xdut.xcol9.xcell5.q)={0*vdd} v(xdut.xcol9.xcell5.qb)={1*vdd}
-.ic v(xdut.xcol9.xcell6.q)={1*vdd} v(xdut.xcol9.xcell6.qb)={0*vdd}
-.ic v(xdut.xcol9.xcell7.q)={0*vdd} v(xdut.xcol9.xcell7.qb)={1*vdd}
-.ic v(xdut.xcol9.xcell8.q)={1*vdd} v(xdut.xcol9.xcell8.qb)={0*vdd}
-.ic v(xdut.xcol9.xcell9.q)={0*vdd} v(xdut.xcol9.xcell9.qb)={1*vdd}
-.ic v(xdut.xcol9.xcell10.q)={1*vdd} v(xdut.xcol9.xcell10.qb)={0*vdd}
-.ic v(xdut.xcol9.xcell11.q)={0*vdd} v(xdut.xcol9.xcell11.qb)={1*vdd}
-.ic v(xdut.xcol9.xcell12.q)={1*vdd} v(xdut.xcol9.xcell12.qb)={0*vdd}
-.ic v(xdut.xcol9.xcell13.q)={0*vdd} v(xdut.xcol9.xcell13.qb)={1*vdd}
-.ic v(xdut.xcol9.xcell14.q)={1*vdd} v(xdut.xcol9.xcell14.qb)={0*vdd}
-.ic v(xdut.xcol9.xcell15.q)={0*vdd} v(xdut.xcol9.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol9.xcell0.q)={vdd} v(xdut.xcol9.xcell0.qb)=0
+.ic v(xdut.xcol9.xcell1.q)=0 v(xdut.xcol9.xcell1.qb)={vdd}
+.ic v(xdut.xcol9.xcell2.q)={vdd} v(xdut.xcol9.xcell2.qb)=0
+.ic v(xdut.xcol9.xcell3.q)=0 v(xdut.xcol9.xcell3.qb)={vdd}
+.ic v(xdut.xcol9.xcell4.q)={vdd} v(xdut.xcol9.xcell4.qb)=0
+.ic v(xdut.xcol9.xcell5.q)=0 v(xdut.xcol9.xcell5.qb)={vdd}
+.ic v(xdut.xcol9.xcell6.q)={vdd} v(xdut.xcol9.xcell6.qb)=0
+.ic v(xdut.xcol9.xcell7.q)=0 v(xdut.xcol9.xcell7.qb)={vdd}
+.ic v(xdut.xcol9.xcell8.q)={vdd} v(xdut.xcol9.xcell8.qb)=0
+.ic v(xdut.xcol9.xcell9.q)=0 v(xdut.xcol9.xcell9.qb)={vdd}
+.ic v(xdut.xcol9.xcell10.q)={vdd} v(xdut.xcol9.xcell10.qb)=0
+.ic v(xdut.xcol9.xcell11.q)=0 v(xdut.xcol9.xcell11.qb)={vdd}
+.ic v(xdut.xcol9.xcell12.q)={vdd} v(xdut.xcol9.xcell12.qb)=0
+.ic v(xdut.xcol9.xcell13.q)=0 v(xdut.xcol9.xcell13.qb)={vdd}
+.ic v(xdut.xcol9.xcell14.q)={vdd} v(xdut.xcol9.xcell14.qb)=0
+.ic v(xdut.xcol9.xcell15.q)=0 v(xdut.xcol9.xcell15.qb)={vdd}
 .ic v(xdut.xcol9.xsa.ql)=0 v(xdut.xcol9.xsa.qb)={vdd}
-.ic v(xdut.xcol10.xcell0.q)={0*vdd} v(xdut.xcol10.xcell0.qb)={1*vdd}
-.ic v(xdut.xcol10.xcell1.q)={1*vdd} v(xdut.xcol10.xcell1.qb)={0*vdd}
-.ic v(xdut.xcol10.xcell2.q)={0*vdd} v(xdut.xcol10.xcell2.qb)={1*vdd}
-.ic v(xdut.xcol10.xcell3.q)={1*vdd} v(xdut.xcol10.xcell3.qb)={0*vdd}
-.ic v(xdut.xcol10.xcell4.q)={0*vdd} v(xdut.xcol10.xcell4.qb)={1*vdd}
-.ic v(xdut.xcol10.xcell5.q)={1*vdd} v(xdut.xcol10.xcell5.qb)={0*vdd}
-.ic v(xdut.xcol10.xcell6.q)={0*vdd} v(xdut.xcol10.xcell6.qb)={1*vdd}
-.ic v(xdut.xcol10.xcell7.q)={1*vdd} v(xdut.xcol10.xcell7.qb)={0*vdd}
-.ic v(xdut.xcol10.xcell8.q)={0*vdd} v(xdut.xcol10.xcell8.qb)={1*vdd}
-.ic v(xdut.xcol10.xcell9.q)={1*vdd} v(xdut.xcol10.xcell9.qb)={0*vdd}
-.ic v(xdut.xcol10.xcell10.q)={0*vdd} v(xdut.xcol10.xcell10.qb)={1*vdd}
-.ic v(xdut.xcol10.xcell11.q)={1*vdd} v(xdut.xcol10.xcell11.qb)={0*vdd}
-.ic v(xdut.xcol10.xcell12.q)={0*vdd} v(xdut.xcol10.xcell12.qb)={1*vdd}
-.ic v(xdut.xcol10.xcell13.q)={1*vdd} v(xdut.xcol10.xcell13.qb)={0*vdd}
-.ic v(xdut.xcol10.xcell14.q)={0*vdd} v(xdut.xcol10.xcell14.qb)={1*vdd}
-.ic v(xdut.xcol10.xcell15.q)={1*vdd} v(xdut.xcol10.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol10.xcell0.q)=0 v(xdut.xcol10.xcell0.qb)={vdd}
+.ic v(xdut.xcol10.xcell1.q)={vdd} v(xdut.xcol10.xcell1.qb)=0
+.ic v(xdut.xcol10.xcell2.q)=0 v(xdut.xcol10.xcell2.qb)={vdd}
+.ic v(xdut.xcol10.xcell3.q)={vdd} v(xdut.xcol10.xcell3.qb)=0
+.ic v(xdut.xcol10.xcell4.q)=0 v(xdut.xcol10.xcell4.qb)={vdd}
+.ic v(xdut.xcol10.xcell5.q)={vdd} v(xdut.xcol10.xcell5.qb)=0
+.ic v(xdut.xcol10.xcell6.q)=0 v(xdut.xcol10.xcell6.qb)={vdd}
+.ic v(xdut.xcol10.xcell7.q)={vdd} v(xdut.xcol10.xcell7.qb)=0
+.ic v(xdut.xcol10.xcell8.q)=0 v(xdut.xcol10.xcell8.qb)={vdd}
+.ic v(xdut.xcol10.xcell9.q)={vdd} v(xdut.xcol10.xcell9.qb)=0
+.ic v(xdut.xcol10.xcell10.q)=0 v(xdut.xcol10.xcell10.qb)={vdd}
+.ic v(xdut.xcol10.xcell11.q)={vdd} v(xdut.xcol10.xcell11.qb)=0
+.ic v(xdut.xcol10.xcell12.q)=0 v(xdut.xcol10.xcell12.qb)={vdd}
+.ic v(xdut.xcol10.xcell13.q)={vdd} v(xdut.xcol10.xcell13.qb)=0
+.ic v(xdut.xcol10.xcell14.q)=0 v(xdut.xcol10.xcell14.qb)={vdd}
+.ic v(xdut.xcol10.xcell15.q)={vdd} v(xdut.xcol10.xcell15.qb)=0
 .ic v(xdut.xcol10.xsa.ql)=0 v(xdut.xcol10.xsa.qb)={vdd}
-.ic v(xdut.xcol11.xcell0.q)={1*vdd} v(xdut.xcol11.xcell0.qb)={0*vdd}
-.ic v(xdut.xcol11.xcell1.q)={0*vdd} v(xdut.xcol11.xcell1.qb)={1*vdd}
-.ic v(xdut.xcol11.xcell2.q)={1*vdd} v(xdut.xcol11.xcell2.qb)={0*vdd}
-.ic v(xdut.xcol11.xcell3.q)={0*vdd} v(xdut.xcol11.xcell3.qb)={1*vdd}
-.ic v(xdut.xcol11.xcell4.q)={1*vdd} v(xdut.xcol11.xcell4.qb)={0*vdd}
-.ic v(xdut.xcol11.xcell5.q)={0*vdd} v(xdut.xcol11.xcell5.qb)={1*vdd}
-.ic v(xdut.xcol11.xcell6.q)={1*vdd} v(xdut.xcol11.xcell6.qb)={0*vdd}
-.ic v(xdut.xcol11.xcell7.q)={0*vdd} v(xdut.xcol11.xcell7.qb)={1*vdd}
-.ic v(xdut.xcol11.xcell8.q)={1*vdd} v(xdut.xcol11.xcell8.qb)={0*vdd}
-.ic v(xdut.xcol11.xcell9.q)={0*vdd} v(xdut.xcol11.xcell9.qb)={1*vdd}
-.ic v(xdut.xcol11.xcell10.q)={1*vdd} v(xdut.xcol11.xcell10.qb)={0*vdd}
-.ic v(xdut.xcol11.xcell11.q)={0*vdd} v(xdut.xcol11.xcell11.qb)={1*vdd}
-.ic v(xdut.xcol11.xcell12.q)={1*vdd} v(xdut.xcol11.xcell12.qb)={0*vdd}
-.ic v(xdut.xcol11.xcell13.q)={0*vdd} v(xdut.xcol11.xcell13.qb)={1*vdd}
-.ic v(xdut.xcol11.xcell14.q)={1*vdd} v(xdut.xcol11.xcell14.qb)={0*vdd}
-.ic v(xdut.xcol11.xcell15.q)={0*vdd} v(xdut.xcol11.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol11.xcell0.q)={vdd} v(xdut.xcol11.xcell0.qb)=0
+.ic v(xdut.xcol11.xcell1.q)=0 v(xdut.xcol11.xcell1.qb)={vdd}
+.ic v(xdut.xcol11.xcell2.q)={vdd} v(xdut.xcol11.xcell2.qb)=0
+.ic v(xdut.xcol11.xcell3.q)=0 v(xdut.xcol11.xcell3.qb)={vdd}
+.ic v(xdut.xcol11.xcell4.q)={vdd} v(xdut.xcol11.xcell4.qb)=0
+.ic v(xdut.xcol11.xcell5.q)=0 v(xdut.xcol11.xcell5.qb)={vdd}
+.ic v(xdut.xcol11.xcell6.q)={vdd} v(xdut.xcol11.xcell6.qb)=0
+.ic v(xdut.xcol11.xcell7.q)=0 v(xdut.xcol11.xcell7.qb)={vdd}
+.ic v(xdut.xcol11.xcell8.q)={vdd} v(xdut.xcol11.xcell8.qb)=0
+.ic v(xdut.xcol11.xcell9.q)=0 v(xdut.xcol11.xcell9.qb)={vdd}
+.ic v(xdut.xcol11.xcell10.q)={vdd} v(xdut.xcol11.xcell10.qb)=0
+.ic v(xdut.xcol11.xcell11.q)=0 v(xdut.xcol11.xcell11.qb)={vdd}
+.ic v(xdut.xcol11.xcell12.q)={vdd} v(xdut.xcol11.xcell12.qb)=0
+.ic v(xdut.xcol11.xcell13.q)=0 v(xdut.xcol11.xcell13.qb)={vdd}
+.ic v(xdut.xcol11.xcell14.q)={vdd} v(xdut.xcol11.xcell14.qb)=0
+.ic v(xdut.xcol11.xcell15.q)=0 v(xdut.xcol11.xcell15.qb)={vdd}
 .ic v(xdut.xcol11.xsa.ql)=0 v(xdut.xcol11.xsa.qb)={vdd}
-.ic v(xdut.xcol12.xcell0.q)={0*vdd} v(xdut.xcol12.xcell0.qb)={1*vdd}
-.ic v(xdut.xcol12.xcell1.q)={1*vdd} v(xdut.xcol12.xcell1.qb)={0*vdd}
-.ic v(xdut.xcol12.xcell2.q)={0*vdd} v(xdut.xcol12.xcell2.qb)={1*vdd}
-.ic v(xdut.xcol12.xcell3.q)={1*vdd} v(xdut.xcol12.xcell3.qb)={0*vdd}
-.ic v(xdut.xcol12.xcell4.q)={0*vdd} v(xdut.xcol12.xcell4.qb)={1*vdd}
-.ic v(xdut.xcol12.xcell5.q)={1*vdd} v(xdut.xcol12.xcell5.qb)={0*vdd}
-.ic v(xdut.xcol12.xcell6.q)={0*vdd} v(xdut.xcol12.xcell6.qb)={1*vdd}
-.ic v(xdut.xcol12.xcell7.q)={1*vdd} v(xdut.xcol12.xcell7.qb)={0*vdd}
-.ic v(xdut.xcol12.xcell8.q)={0*vdd} v(xdut.xcol12.xcell8.qb)={1*vdd}
-.ic v(xdut.xcol12.xcell9.q)={1*vdd} v(xdut.xcol12.xcell9.qb)={0*vdd}
-.ic v(xdut.xcol12.xcell10.q)={0*vdd} v(xdut.xcol12.xcell10.qb)={1*vdd}
-.ic v(xdut.xcol12.xcell11.q)={1*vdd} v(xdut.xcol12.xcell11.qb)={0*vdd}
-.ic v(xdut.xcol12.xcell12.q)={0*vdd} v(xdut.xcol12.xcell12.qb)={1*vdd}
-.ic v(xdut.xcol12.xcell13.q)={1*vdd} v(xdut.xcol12.xcell13.qb)={0*vdd}
-.ic v(xdut.xcol12.xcell14.q)={0*vdd} v(xdut.xcol12.xcell14.qb)={1*vdd}
-.ic v(xdut.xcol12.xcell15.q)={1*vdd} v(xdut.xcol12.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol12.xcell0.q)=0 v(xdut.xcol12.xcell0.qb)={vdd}
+.ic v(xdut.xcol12.xcell1.q)={vdd} v(xdut.xcol12.xcell1.qb)=0
+.ic v(xdut.xcol12.xcell2.q)=0 v(xdut.xcol12.xcell2.qb)={vdd}
+.ic v(xdut.xcol12.xcell3.q)={vdd} v(xdut.xcol12.xcell3.qb)=0
+.ic v(xdut.xcol12.xcell4.q)=0 v(xdut.xcol12.xcell4.qb)={vdd}
+.ic v(xdut.xcol12.xcell5.q)={vdd} v(xdut.xcol12.xcell5.qb)=0
+.ic v(xdut.xcol12.xcell6.q)=0 v(xdut.xcol12.xcell6.qb)={vdd}
+.ic v(xdut.xcol12.xcell7.q)={vdd} v(xdut.xcol12.xcell7.qb)=0
+.ic v(xdut.xcol12.xcell8.q)=0 v(xdut.xcol12.xcell8.qb)={vdd}
+.ic v(xdut.xcol12.xcell9.q)={vdd} v(xdut.xcol12.xcell9.qb)=0
+.ic v(xdut.xcol12.xcell10.q)=0 v(xdut.xcol12.xcell10.qb)={vdd}
+.ic v(xdut.xcol12.xcell11.q)={vdd} v(xdut.xcol12.xcell11.qb)=0
+.ic v(xdut.xcol12.xcell12.q)=0 v(xdut.xcol12.xcell12.qb)={vdd}
+.ic v(xdut.xcol12.xcell13.q)={vdd} v(xdut.xcol12.xcell13.qb)=0
+.ic v(xdut.xcol12.xcell14.q)=0 v(xdut.xcol12.xcell14.qb)={vdd}
+.ic v(xdut.xcol12.xcell15.q)={vdd} v(xdut.xcol12.xcell15.qb)=0
 .ic v(xdut.xcol12.xsa.ql)=0 v(xdut.xcol12.xsa.qb)={vdd}
-.ic v(xdut.xcol13.xcell0.q)={1*vdd} v(xdut.xcol13.xcell0.qb)={0*vdd}
-.ic v(xdut.xcol13.xcell1.q)={0*vdd} v(xdut.xcol13.xcell1.qb)={1*vdd}
-.ic v(xdut.xcol13.xcell2.q)={1*vdd} v(xdut.xcol13.xcell2.qb)={0*vdd}
-.ic v(xdut.xcol13.xcell3.q)={0*vdd} v(xdut.xcol13.xcell3.qb)={1*vdd}
-.ic v(xdut.xcol13.xcell4.q)={1*vdd} v(xdut.xcol13.xcell4.qb)={0*vdd}
-.ic v(xdut.xcol13.xcell5.q)={0*vdd} v(xdut.xcol13.xcell5.qb)={1*vdd}
-.ic v(xdut.xcol13.xcell6.q)={1*vdd} v(xdut.xcol13.xcell6.qb)={0*vdd}
-.ic v(xdut.xcol13.xcell7.q)={0*vdd} v(xdut.xcol13.xcell7.qb)={1*vdd}
-.ic v(xdut.xcol13.xcell8.q)={1*vdd} v(xdut.xcol13.xcell8.qb)={0*vdd}
-.ic v(xdut.xcol13.xcell9.q)={0*vdd} v(xdut.xcol13.xcell9.qb)={1*vdd}
-.ic v(xdut.xcol13.xcell10.q)={1*vdd} v(xdut.xcol13.xcell10.qb)={0*vdd}
-.ic v(xdut.xcol13.xcell11.q)={0*vdd} v(xdut.xcol13.xcell11.qb)={1*vdd}
-.ic v(xdut.xcol13.xcell12.q)={1*vdd} v(xdut.xcol13.xcell12.qb)={0*vdd}
-.ic v(xdut.xcol13.xcell13.q)={0*vdd} v(xdut.xcol13.xcell13.qb)={1*vdd}
-.ic v(xdut.xcol13.xcell14.q)={1*vdd} v(xdut.xcol13.xcell14.qb)={0*vdd}
-.ic v(xdut.xcol13.xcell15.q)={0*vdd} v(xdut.xcol13.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol13.xcell0.q)={vdd} v(xdut.xcol13.xcell0.qb)=0
+.ic v(xdut.xcol13.xcell1.q)=0 v(xdut.xcol13.xcell1.qb)={vdd}
+.ic v(xdut.xcol13.xcell2.q)={vdd} v(xdut.xcol13.xcell2.qb)=0
+.ic v(xdut.xcol13.xcell3.q)=0 v(xdut.xcol13.xcell3.qb)={vdd}
+.ic v(xdut.xcol13.xcell4.q)={vdd} v(xdut.xcol13.xcell4.qb)=0
+.ic v(xdut.xcol13.xcell5.q)=0 v(xdut.xcol13.xcell5.qb)={vdd}
+.ic v(xdut.xcol13.xcell6.q)={vdd} v(xdut.xcol13.xcell6.qb)=0
+.ic v(xdut.xcol13.xcell7.q)=0 v(xdut.xcol13.xcell7.qb)={vdd}
+.ic v(xdut.xcol13.xcell8.q)={vdd} v(xdut.xcol13.xcell8.qb)=0
+.ic v(xdut.xcol13.xcell9.q)=0 v(xdut.xcol13.xcell9.qb)={vdd}
+.ic v(xdut.xcol13.xcell10.q)={vdd} v(xdut.xcol13.xcell10.qb)=0
+.ic v(xdut.xcol13.xcell11.q)=0 v(xdut.xcol13.xcell11.qb)={vdd}
+.ic v(xdut.xcol13.xcell12.q)={vdd} v(xdut.xcol13.xcell12.qb)=0
+.ic v(xdut.xcol13.xcell13.q)=0 v(xdut.xcol13.xcell13.qb)={vdd}
+.ic v(xdut.xcol13.xcell14.q)={vdd} v(xdut.xcol13.xcell14.qb)=0
+.ic v(xdut.xcol13.xcell15.q)=0 v(xdut.xcol13.xcell15.qb)={vdd}
 .ic v(xdut.xcol13.xsa.ql)=0 v(xdut.xcol13.xsa.qb)={vdd}
-.ic v(xdut.xcol14.xcell0.q)={0*vdd} v(xdut.xcol14.xcell0.qb)={1*vdd}
-.ic v(xdut.xcol14.xcell1.q)={1*vdd} v(xdut.xcol14.xcell1.qb)={0*vdd}
-.ic v(xdut.xcol14.xcell2.q)={0*vdd} v(xdut.xcol14.xcell2.qb)={1*vdd}
-.ic v(xdut.xcol14.xcell3.q)={1*vdd} v(xdut.xcol14.xcell3.qb)={0*vdd}
-.ic v(xdut.xcol14.xcell4.q)={0*vdd} v(xdut.xcol14.xcell4.qb)={1*vdd}
-.ic v(xdut.xcol14.xcell5.q)={1*vdd} v(xdut.xcol14.xcell5.qb)={0*vdd}
-.ic v(xdut.xcol14.xcell6.q)={0*vdd} v(xdut.xcol14.xcell6.qb)={1*vdd}
-.ic v(xdut.xcol14.xcell7.q)={1*vdd} v(xdut.xcol14.xcell7.qb)={0*vdd}
-.ic v(xdut.xcol14.xcell8.q)={0*vdd} v(xdut.xcol14.xcell8.qb)={1*vdd}
-.ic v(xdut.xcol14.xcell9.q)={1*vdd} v(xdut.xcol14.xcell9.qb)={0*vdd}
-.ic v(xdut.xcol14.xcell10.q)={0*vdd} v(xdut.xcol14.xcell10.qb)={1*vdd}
-.ic v(xdut.xcol14.xcell11.q)={1*vdd} v(xdut.xcol14.xcell11.qb)={0*vdd}
-.ic v(xdut.xcol14.xcell12.q)={0*vdd} v(xdut.xcol14.xcell12.qb)={1*vdd}
-.ic v(xdut.xcol14.xcell13.q)={1*vdd} v(xdut.xcol14.xcell13.qb)={0*vdd}
-.ic v(xdut.xcol14.xcell14.q)={0*vdd} v(xdut.xcol14.xcell14.qb)={1*vdd}
-.ic v(xdut.xcol14.xcell15.q)={1*vdd} v(xdut.xcol14.xcell15.qb)={0*vdd}
+.ic v(xdut.xcol14.xcell0.q)=0 v(xdut.xcol14.xcell0.qb)={vdd}
+.ic v(xdut.xcol14.xcell1.q)={vdd} v(xdut.xcol14.xcell1.qb)=0
+.ic v(xdut.xcol14.xcell2.q)=0 v(xdut.xcol14.xcell2.qb)={vdd}
+.ic v(xdut.xcol14.xcell3.q)={vdd} v(xdut.xcol14.xcell3.qb)=0
+.ic v(xdut.xcol14.xcell4.q)=0 v(xdut.xcol14.xcell4.qb)={vdd}
+.ic v(xdut.xcol14.xcell5.q)={vdd} v(xdut.xcol14.xcell5.qb)=0
+.ic v(xdut.xcol14.xcell6.q)=0 v(xdut.xcol14.xcell6.qb)={vdd}
+.ic v(xdut.xcol14.xcell7.q)={vdd} v(xdut.xcol14.xcell7.qb)=0
+.ic v(xdut.xcol14.xcell8.q)=0 v(xdut.xcol14.xcell8.qb)={vdd}
+.ic v(xdut.xcol14.xcell9.q)={vdd} v(xdut.xcol14.xcell9.qb)=0
+.ic v(xdut.xcol14.xcell10.q)=0 v(xdut.xcol14.xcell10.qb)={vdd}
+.ic v(xdut.xcol14.xcell11.q)={vdd} v(xdut.xcol14.xcell11.qb)=0
+.ic v(xdut.xcol14.xcell12.q)=0 v(xdut.xcol14.xcell12.qb)={vdd}
+.ic v(xdut.xcol14.xcell13.q)={vdd} v(xdut.xcol14.xcell13.qb)=0
+.ic v(xdut.xcol14.xcell14.q)=0 v(xdut.xcol14.xcell14.qb)={vdd}
+.ic v(xdut.xcol14.xcell15.q)={vdd} v(xdut.xcol14.xcell15.qb)=0
 .ic v(xdut.xcol14.xsa.ql)=0 v(xdut.xcol14.xsa.qb)={vdd}
-.ic v(xdut.xcol15.xcell0.q)={1*vdd} v(xdut.xcol15.xcell0.qb)={0*vdd}
-.ic v(xdut.xcol15.xcell1.q)={0*vdd} v(xdut.xcol15.xcell1.qb)={1*vdd}
-.ic v(xdut.xcol15.xcell2.q)={1*vdd} v(xdut.xcol15.xcell2.qb)={0*vdd}
-.ic v(xdut.xcol15.xcell3.q)={0*vdd} v(xdut.xcol15.xcell3.qb)={1*vdd}
-.ic v(xdut.xcol15.xcell4.q)={1*vdd} v(xdut.xcol15.xcell4.qb)={0*vdd}
-.ic v(xdut.xcol15.xcell5.q)={0*vdd} v(xdut.xcol15.xcell5.qb)={1*vdd}
-.ic v(xdut.xcol15.xcell6.q)={1*vdd} v(xdut.xcol15.xcell6.qb)={0*vdd}
-.ic v(xdut.xcol15.xcell7.q)={0*vdd} v(xdut.xcol15.xcell7.qb)={1*vdd}
-.ic v(xdut.xcol15.xcell8.q)={1*vdd} v(xdut.xcol15.xcell8.qb)={0*vdd}
-.ic v(xdut.xcol15.xcell9.q)={0*vdd} v(xdut.xcol15.xcell9.qb)={1*vdd}
-.ic v(xdut.xcol15.xcell10.q)={1*vdd} v(xdut.xcol15.xcell10.qb)={0*vdd}
-.ic v(xdut.xcol15.xcell11.q)={0*vdd} v(xdut.xcol15.xcell11.qb)={1*vdd}
-.ic v(xdut.xcol15.xcell12.q)={1*vdd} v(xdut.xcol15.xcell12.qb)={0*vdd}
-.ic v(xdut.xcol15.xcell13.q)={0*vdd} v(xdut.xcol15.xcell13.qb)={1*vdd}
-.ic v(xdut.xcol15.xcell14.q)={1*vdd} v(xdut.xcol15.xcell14.qb)={0*vdd}
-.ic v(xdut.xcol15.xcell15.q)={0*vdd} v(xdut.xcol15.xcell15.qb)={1*vdd}
+.ic v(xdut.xcol15.xcell0.q)={vdd} v(xdut.xcol15.xcell0.qb)=0
+.ic v(xdut.xcol15.xcell1.q)=0 v(xdut.xcol15.xcell1.qb)={vdd}
+.ic v(xdut.xcol15.xcell2.q)={vdd} v(xdut.xcol15.xcell2.qb)=0
+.ic v(xdut.xcol15.xcell3.q)=0 v(xdut.xcol15.xcell3.qb)={vdd}
+.ic v(xdut.xcol15.xcell4.q)={vdd} v(xdut.xcol15.xcell4.qb)=0
+.ic v(xdut.xcol15.xcell5.q)=0 v(xdut.xcol15.xcell5.qb)={vdd}
+.ic v(xdut.xcol15.xcell6.q)={vdd} v(xdut.xcol15.xcell6.qb)=0
+.ic v(xdut.xcol15.xcell7.q)=0 v(xdut.xcol15.xcell7.qb)={vdd}
+.ic v(xdut.xcol15.xcell8.q)={vdd} v(xdut.xcol15.xcell8.qb)=0
+.ic v(xdut.xcol15.xcell9.q)=0 v(xdut.xcol15.xcell9.qb)={vdd}
+.ic v(xdut.xcol15.xcell10.q)={vdd} v(xdut.xcol15.xcell10.qb)=0
+.ic v(xdut.xcol15.xcell11.q)=0 v(xdut.xcol15.xcell11.qb)={vdd}
+.ic v(xdut.xcol15.xcell12.q)={vdd} v(xdut.xcol15.xcell12.qb)=0
+.ic v(xdut.xcol15.xcell13.q)=0 v(xdut.xcol15.xcell13.qb)={vdd}
+.ic v(xdut.xcol15.xcell14.q)={vdd} v(xdut.xcol15.xcell14.qb)=0
+.ic v(xdut.xcol15.xcell15.q)=0 v(xdut.xcol15.xcell15.qb)={vdd}
 .ic v(xdut.xcol15.xsa.ql)=0 v(xdut.xcol15.xsa.qb)={vdd}
 * replica bitlines precharged, so no sense enable fires at the start
 .ic v(xdut.xsg.rbl)={vdd} v(xdut.xsg.dbl)={vdd}
 
 * time-step guide, not connected to the circuit
 VGUIDE guide 0 pwl(
-+ 0 0 130.200n 1m 130.225n 0m 130.250n 1m 130.275n 0m 130.300n 1m 130.325n 0m 130.350n 1m
-+ 130.375n 0m 130.400n 1m 130.425n 0m 130.450n 1m 130.475n 0m 130.500n 1m 130.525n 0m 130.550n 1m
-+ 130.575n 0m 130.600n 1m 130.625n 0m 130.650n 1m 130.675n 0m 130.700n 1m 130.725n 0m 130.750n 1m
-+ 130.775n 0m 130.800n 1m 130.825n 0m 130.850n 1m 130.875n 0m 130.900n 1m 130.925n 0m 130.950n 1m
-+ 130.975n 0m 131.000n 1m 131.025n 0m 131.050n 1m 131.075n 0m 131.100n 1m 131.125n 0m 131.150n 1m
-+ 131.175n 0m 131.200n 1m 131.225n 0m 131.250n 1m 131.275n 0m 131.300n 1m 131.325n 0m 131.350n 1m
-+ 131.375n 0m 131.400n 1m 131.425n 0m 131.450n 1m 131.475n 0m 131.500n 1m 131.525n 0m 131.550n 1m
-+ 131.575n 0m 131.600n 1m 131.625n 0m 131.650n 1m 131.675n 0m 131.700n 1m 131.725n 0m 131.750n 1m
-+ 131.775n 0m 131.800n 1m 131.825n 0m 131.850n 1m 131.875n 0m 131.900n 1m 131.925n 0m 131.950n 1m
-+ 131.975n 0m 132.000n 1m 132.025n 0m 132.050n 1m 132.075n 0m 132.100n 1m 132.125n 0m 132.150n 1m
-+ 132.175n 0m 132.200n 1m 132.225n 0m 132.250n 1m 132.275n 0m 132.300n 1m 132.325n 0m 132.350n 1m
-+ 132.375n 0m 132.400n 1m 132.425n 0m 132.450n 1m 132.475n 0m 132.500n 1m 132.525n 0m 132.550n 1m
-+ 132.575n 0m 170.200n 1m 170.225n 0m 170.250n 1m 170.275n 0m 170.300n 1m 170.325n 0m 170.350n 1m
-+ 170.375n 0m 170.400n 1m 170.425n 0m 170.450n 1m 170.475n 0m 170.500n 1m 170.525n 0m 170.550n 1m
-+ 170.575n 0m 170.600n 1m 170.625n 0m 170.650n 1m 170.675n 0m 170.700n 1m 170.725n 0m 170.750n 1m
-+ 170.775n 0m 170.800n 1m 170.825n 0m 170.850n 1m 170.875n 0m 170.900n 1m 170.925n 0m 170.950n 1m
-+ 170.975n 0m 171.000n 1m 171.025n 0m 171.050n 1m 171.075n 0m 171.100n 1m 171.125n 0m 171.150n 1m
-+ 171.175n 0m 171.200n 1m 171.225n 0m 171.250n 1m 171.275n 0m 171.300n 1m 171.325n 0m 171.350n 1m
-+ 171.375n 0m 171.400n 1m 171.425n 0m 171.450n 1m 171.475n 0m 171.500n 1m 171.525n 0m 171.550n 1m
-+ 171.575n 0m 171.600n 1m 171.625n 0m 171.650n 1m 171.675n 0m 171.700n 1m 171.725n 0m 171.750n 1m
-+ 171.775n 0m 171.800n 1m 171.825n 0m 171.850n 1m 171.875n 0m 171.900n 1m 171.925n 0m 171.950n 1m
-+ 171.975n 0m 172.000n 1m 172.025n 0m 172.050n 1m 172.075n 0m 172.100n 1m 172.125n 0m 172.150n 1m
-+ 172.175n 0m 172.200n 1m 172.225n 0m 172.250n 1m 172.275n 0m 172.300n 1m 172.325n 0m 172.350n 1m
-+ 172.375n 0m 172.400n 1m 172.425n 0m 172.450n 1m 172.475n 0m 172.500n 1m 172.525n 0m 172.550n 1m
-+ 172.575n 0m
++ 0 0 5.000n 1m 5.025n 0m 5.050n 1m 5.075n 0m 5.100n 1m 5.125n 0m 5.150n 1m
++ 5.175n 0m 5.200n 1m 5.225n 0m 5.250n 1m 5.275n 0m 5.300n 1m 5.325n 0m 5.350n 1m
++ 5.375n 0m 5.400n 1m 5.425n 0m 5.450n 1m 5.475n 0m 5.500n 1m 5.525n 0m 5.550n 1m
++ 5.575n 0m 5.600n 1m 5.625n 0m 5.650n 1m 5.675n 0m 5.700n 1m 5.725n 0m 5.750n 1m
++ 5.775n 0m 5.800n 1m 5.825n 0m 5.850n 1m 5.875n 0m 5.900n 1m 5.925n 0m 5.950n 1m
++ 5.975n 0m 6.000n 1m 6.025n 0m 6.050n 1m 6.075n 0m 6.100n 1m 6.125n 0m 6.150n 1m
++ 6.175n 0m 6.200n 1m 6.225n 0m 6.250n 1m 6.275n 0m 6.300n 1m 6.325n 0m 6.350n 1m
++ 6.375n 0m 6.400n 1m 6.425n 0m 6.450n 1m 6.475n 0m 130.200n 1m 130.225n 0m 130.250n 1m
++ 130.275n 0m 130.300n 1m 130.325n 0m 130.350n 1m 130.375n 0m 130.400n 1m 130.425n 0m 130.450n 1m
++ 130.475n 0m 130.500n 1m 130.525n 0m 130.550n 1m 130.575n 0m 130.600n 1m 130.625n 0m 130.650n 1m
++ 130.675n 0m 130.700n 1m 130.725n 0m 130.750n 1m 130.775n 0m 130.800n 1m 130.825n 0m 130.850n 1m
++ 130.875n 0m 130.900n 1m 130.925n 0m 130.950n 1m 130.975n 0m 131.000n 1m 131.025n 0m 131.050n 1m
++ 131.075n 0m 131.100n 1m 131.125n 0m 131.150n 1m 131.175n 0m 131.200n 1m 131.225n 0m 131.250n 1m
++ 131.275n 0m 131.300n 1m 131.325n 0m 131.350n 1m 131.375n 0m 131.400n 1m 131.425n 0m 131.450n 1m
++ 131.475n 0m 131.500n 1m 131.525n 0m 131.550n 1m 131.575n 0m 131.600n 1m 131.625n 0m 131.650n 1m
++ 131.675n 0m 131.700n 1m 131.725n 0m 131.750n 1m 131.775n 0m 131.800n 1m 131.825n 0m 131.850n 1m
++ 131.875n 0m 131.900n 1m 131.925n 0m 131.950n 1m 131.975n 0m 132.000n 1m 132.025n 0m 132.050n 1m
++ 132.075n 0m 132.100n 1m 132.125n 0m 132.150n 1m 132.175n 0m 132.200n 1m 132.225n 0m 132.250n 1m
++ 132.275n 0m 132.300n 1m 132.325n 0m 132.350n 1m 132.375n 0m 132.400n 1m 132.425n 0m 132.450n 1m
++ 132.475n 0m 132.500n 1m 132.525n 0m 132.550n 1m 132.575n 0m 170.200n 1m 170.225n 0m 170.250n 1m
++ 170.275n 0m 170.300n 1m 170.325n 0m 170.350n 1m 170.375n 0m 170.400n 1m 170.425n 0m 170.450n 1m
++ 170.475n 0m 170.500n 1m 170.525n 0m 170.550n 1m 170.575n 0m 170.600n 1m 170.625n 0m 170.650n 1m
++ 170.675n 0m 170.700n 1m 170.725n 0m 170.750n 1m 170.775n 0m 170.800n 1m 170.825n 0m 170.850n 1m
++ 170.875n 0m 170.900n 1m 170.925n 0m 170.950n 1m 170.975n 0m 171.000n 1m 171.025n 0m 171.050n 1m
++ 171.075n 0m 171.100n 1m 171.125n 0m 171.150n 1m 171.175n 0m 171.200n 1m 171.225n 0m 171.250n 1m
++ 171.275n 0m 171.300n 1m 171.325n 0m 171.350n 1m 171.375n 0m 171.400n 1m 171.425n 0m 171.450n 1m
++ 171.475n 0m 171.500n 1m 171.525n 0m 171.550n 1m 171.575n 0m 171.600n 1m 171.625n 0m 171.650n 1m
++ 171.675n 0m 171.700n 1m 171.725n 0m 171.750n 1m 171.775n 0m 171.800n 1m 171.825n 0m 171.850n 1m
++ 171.875n 0m 171.900n 1m 171.925n 0m 171.950n 1m 171.975n 0m 172.000n 1m 172.025n 0m 172.050n 1m
++ 172.075n 0m 172.100n 1m 172.125n 0m 172.150n 1m 172.175n 0m 172.200n 1m 172.225n 0m 172.250n 1m
++ 172.275n 0m 172.300n 1m 172.325n 0m 172.350n 1m 172.375n 0m 172.400n 1m 172.425n 0m 172.450n 1m
++ 172.475n 0m 172.500n 1m 172.525n 0m 172.550n 1m 172.575n 0m 210.200n 1m 210.225n 0m 210.250n 1m
++ 210.275n 0m 210.300n 1m 210.325n 0m 210.350n 1m 210.375n 0m 210.400n 1m 210.425n 0m 210.450n 1m
++ 210.475n 0m 210.500n 1m 210.525n 0m 210.550n 1m 210.575n 0m 210.600n 1m 210.625n 0m 210.650n 1m
++ 210.675n 0m 210.700n 1m 210.725n 0m 210.750n 1m 210.775n 0m 210.800n 1m 210.825n 0m 210.850n 1m
++ 210.875n 0m 210.900n 1m 210.925n 0m 210.950n 1m 210.975n 0m 211.000n 1m 211.025n 0m 211.050n 1m
++ 211.075n 0m 211.100n 1m 211.125n 0m 211.150n 1m 211.175n 0m 211.200n 1m 211.225n 0m 211.250n 1m
++ 211.275n 0m 211.300n 1m 211.325n 0m 211.350n 1m 211.375n 0m 211.400n 1m 211.425n 0m 211.450n 1m
++ 211.475n 0m 211.500n 1m 211.525n 0m 211.550n 1m 211.575n 0m 211.600n 1m 211.625n 0m 211.650n 1m
++ 211.675n 0m 211.700n 1m 211.725n 0m 211.750n 1m 211.775n 0m 211.800n 1m 211.825n 0m 211.850n 1m
++ 211.875n 0m 211.900n 1m 211.925n 0m 211.950n 1m 211.975n 0m 212.000n 1m 212.025n 0m 212.050n 1m
++ 212.075n 0m 212.100n 1m 212.125n 0m 212.150n 1m 212.175n 0m 212.200n 1m 212.225n 0m 212.250n 1m
++ 212.275n 0m 212.300n 1m 212.325n 0m 212.350n 1m 212.375n 0m 212.400n 1m 212.425n 0m 212.450n 1m
++ 212.475n 0m 212.500n 1m 212.525n 0m 212.550n 1m 212.575n 0m
 + )
 RGUIDE guide 0 1meg
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd) v(xdut.wl0) v(xdut.wen) v(xdut.pre_n)
-.option method=gear reltol=1e-3
-.tran 0.2n 191.0n uic
+.option method=gear reltol=1e-3 klu
+.tran 0.2n 231.0n
 
 .control
 run
@@ -551,6 +570,72 @@ if qs31 < 0.2*vddnow
   let bits_correct = bits_correct + 1
 end
 print bits_correct
+let rewrite_bits_correct = 0
+meas tran qw0 find v(q0) at=214.000n
+if qw0 > 0.8*vddnow
+  let rewrite_bits_correct = rewrite_bits_correct + 1
+end
+meas tran qw1 find v(q1) at=214.000n
+if qw1 > 0.8*vddnow
+  let rewrite_bits_correct = rewrite_bits_correct + 1
+end
+meas tran qw2 find v(q2) at=214.000n
+if qw2 < 0.2*vddnow
+  let rewrite_bits_correct = rewrite_bits_correct + 1
+end
+meas tran qw3 find v(q3) at=214.000n
+if qw3 < 0.2*vddnow
+  let rewrite_bits_correct = rewrite_bits_correct + 1
+end
+meas tran qw4 find v(q4) at=214.000n
+if qw4 < 0.2*vddnow
+  let rewrite_bits_correct = rewrite_bits_correct + 1
+end
+meas tran qw5 find v(q5) at=214.000n
+if qw5 < 0.2*vddnow
+  let rewrite_bits_correct = rewrite_bits_correct + 1
+end
+meas tran qw6 find v(q6) at=214.000n
+if qw6 > 0.8*vddnow
+  let rewrite_bits_correct = rewrite_bits_correct + 1
+end
+meas tran qw7 find v(q7) at=214.000n
+if qw7 > 0.8*vddnow
+  let rewrite_bits_correct = rewrite_bits_correct + 1
+end
+meas tran qw8 find v(q8) at=214.000n
+if qw8 > 0.8*vddnow
+  let rewrite_bits_correct = rewrite_bits_correct + 1
+end
+meas tran qw9 find v(q9) at=214.000n
+if qw9 < 0.2*vddnow
+  let rewrite_bits_correct = rewrite_bits_correct + 1
+end
+meas tran qw10 find v(q10) at=214.000n
+if qw10 > 0.8*vddnow
+  let rewrite_bits_correct = rewrite_bits_correct + 1
+end
+meas tran qw11 find v(q11) at=214.000n
+if qw11 < 0.2*vddnow
+  let rewrite_bits_correct = rewrite_bits_correct + 1
+end
+meas tran qw12 find v(q12) at=214.000n
+if qw12 < 0.2*vddnow
+  let rewrite_bits_correct = rewrite_bits_correct + 1
+end
+meas tran qw13 find v(q13) at=214.000n
+if qw13 > 0.8*vddnow
+  let rewrite_bits_correct = rewrite_bits_correct + 1
+end
+meas tran qw14 find v(q14) at=214.000n
+if qw14 < 0.2*vddnow
+  let rewrite_bits_correct = rewrite_bits_correct + 1
+end
+meas tran qw15 find v(q15) at=214.000n
+if qw15 > 0.8*vddnow
+  let rewrite_bits_correct = rewrite_bits_correct + 1
+end
+print rewrite_bits_correct
 let q_kept_bits = 0
 meas tran qh0 find v(q0) at=169.000n
 if qh0 > 0.8*vddnow

@@ -28,37 +28,37 @@ VA2 a2_src 0 pwl(0 0 1.000n {0} 1.100n {vdd})
 XBA2 a2 a2_src vddio 0 sg13g2_buf_1
 VA3 a3_src 0 pwl(0 0 1.000n {0} 1.100n {vdd})
 XBA3 a3 a3_src vddio 0 sg13g2_buf_1
-VD0 d0_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0})
+VD0 d0_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD0 d0 d0_src vddio 0 sg13g2_buf_1
-VD1 d1_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0})
+VD1 d1_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD1 d1 d1_src vddio 0 sg13g2_buf_1
-VD2 d2_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0})
+VD2 d2_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD2 d2 d2_src vddio 0 sg13g2_buf_1
-VD3 d3_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0})
+VD3 d3_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD3 d3 d3_src vddio 0 sg13g2_buf_1
-VD4 d4_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0})
+VD4 d4_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD4 d4 d4_src vddio 0 sg13g2_buf_1
-VD5 d5_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0})
+VD5 d5_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD5 d5 d5_src vddio 0 sg13g2_buf_1
-VD6 d6_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0})
+VD6 d6_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD6 d6 d6_src vddio 0 sg13g2_buf_1
-VD7 d7_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0})
+VD7 d7_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD7 d7 d7_src vddio 0 sg13g2_buf_1
-VD8 d8_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0})
+VD8 d8_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD8 d8 d8_src vddio 0 sg13g2_buf_1
-VD9 d9_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0})
+VD9 d9_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD9 d9 d9_src vddio 0 sg13g2_buf_1
-VD10 d10_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0})
+VD10 d10_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD10 d10 d10_src vddio 0 sg13g2_buf_1
-VD11 d11_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0})
+VD11 d11_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD11 d11 d11_src vddio 0 sg13g2_buf_1
-VD12 d12_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0})
+VD12 d12_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD12 d12 d12_src vddio 0 sg13g2_buf_1
-VD13 d13_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0})
+VD13 d13_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD13 d13 d13_src vddio 0 sg13g2_buf_1
-VD14 d14_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0})
+VD14 d14_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD14 d14 d14_src vddio 0 sg13g2_buf_1
-VD15 d15_src 0 pwl(0 0 20.000n {0} 20.100n {vdd} 40.000n {vdd} 40.100n {0})
+VD15 d15_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD15 d15 d15_src vddio 0 sg13g2_buf_1
 
 * trim pins, from the committed table unless a cycle sets its own code
@@ -71,8 +71,8 @@ XBTRIM2 trim2 trim2_src vddio 0 sg13g2_buf_1
 
 * critical column and the shared periphery as transistors
 XSEQ clk rst_n en we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sae pre_n wl_en rd wen a_q3 a_q2 a_q1 a_q0 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 vdd 0 sequencer
-XDEC a_q3 a_q2 a_q1 a_q0 wl_en sae_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
-XSG rd pre_n trim2 trim1 trim0 sae_wl sae sae_n vdd 0 sae_gen
+XDEC a_q3 a_q2 a_q1 a_q0 wl_en pre_n sae_wl dwl_en_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
+XSG rd pre_n dwl_en_n trim2 trim1 trim0 sae_wl sae sae_n vdd 0 sae_gen
 XCOL15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen d_q15 sae sae_n q15 bl15 blb15 vdd 0 colslice
 
 * the other 15 columns as loads
@@ -101,132 +101,139 @@ XCLSAE_N sae_n 0 cparasitic c=84.5f
 XLQ15 qload15 q15 vddio 0 sg13g2_buf_1
 CLQ15 q15 0 10f
 
-* storage nodes start as a checkerboard, Q latches low
-.ic v(xcol15.xcell0.q)={1*vdd} v(xcol15.xcell0.qb)={0*vdd}
-.ic v(xcol15.xcell1.q)={0*vdd} v(xcol15.xcell1.qb)={1*vdd}
-.ic v(xcol15.xcell2.q)={1*vdd} v(xcol15.xcell2.qb)={0*vdd}
-.ic v(xcol15.xcell3.q)={0*vdd} v(xcol15.xcell3.qb)={1*vdd}
-.ic v(xcol15.xcell4.q)={1*vdd} v(xcol15.xcell4.qb)={0*vdd}
-.ic v(xcol15.xcell5.q)={0*vdd} v(xcol15.xcell5.qb)={1*vdd}
-.ic v(xcol15.xcell6.q)={1*vdd} v(xcol15.xcell6.qb)={0*vdd}
-.ic v(xcol15.xcell7.q)={0*vdd} v(xcol15.xcell7.qb)={1*vdd}
-.ic v(xcol15.xcell8.q)={1*vdd} v(xcol15.xcell8.qb)={0*vdd}
-.ic v(xcol15.xcell9.q)={0*vdd} v(xcol15.xcell9.qb)={1*vdd}
-.ic v(xcol15.xcell10.q)={1*vdd} v(xcol15.xcell10.qb)={0*vdd}
-.ic v(xcol15.xcell11.q)={0*vdd} v(xcol15.xcell11.qb)={1*vdd}
-.ic v(xcol15.xcell12.q)={1*vdd} v(xcol15.xcell12.qb)={0*vdd}
-.ic v(xcol15.xcell13.q)={0*vdd} v(xcol15.xcell13.qb)={1*vdd}
-.ic v(xcol15.xcell14.q)={1*vdd} v(xcol15.xcell14.qb)={0*vdd}
-.ic v(xcol15.xcell15.q)={0*vdd} v(xcol15.xcell15.qb)={1*vdd}
+* storage nodes start as a checkerboard, Q latches at 0x0000
+.ic v(xcol15.xcell0.q)={vdd} v(xcol15.xcell0.qb)=0
+.ic v(xcol15.xcell1.q)=0 v(xcol15.xcell1.qb)={vdd}
+.ic v(xcol15.xcell2.q)={vdd} v(xcol15.xcell2.qb)=0
+.ic v(xcol15.xcell3.q)=0 v(xcol15.xcell3.qb)={vdd}
+.ic v(xcol15.xcell4.q)={vdd} v(xcol15.xcell4.qb)=0
+.ic v(xcol15.xcell5.q)=0 v(xcol15.xcell5.qb)={vdd}
+.ic v(xcol15.xcell6.q)={vdd} v(xcol15.xcell6.qb)=0
+.ic v(xcol15.xcell7.q)=0 v(xcol15.xcell7.qb)={vdd}
+.ic v(xcol15.xcell8.q)={vdd} v(xcol15.xcell8.qb)=0
+.ic v(xcol15.xcell9.q)=0 v(xcol15.xcell9.qb)={vdd}
+.ic v(xcol15.xcell10.q)={vdd} v(xcol15.xcell10.qb)=0
+.ic v(xcol15.xcell11.q)=0 v(xcol15.xcell11.qb)={vdd}
+.ic v(xcol15.xcell12.q)={vdd} v(xcol15.xcell12.qb)=0
+.ic v(xcol15.xcell13.q)=0 v(xcol15.xcell13.qb)={vdd}
+.ic v(xcol15.xcell14.q)={vdd} v(xcol15.xcell14.qb)=0
+.ic v(xcol15.xcell15.q)=0 v(xcol15.xcell15.qb)={vdd}
 .ic v(xcol15.xsa.ql)=0 v(xcol15.xsa.qb)={vdd}
 * replica bitlines precharged, so no sense enable fires at the start
 .ic v(xsg.rbl)={vdd} v(xsg.dbl)={vdd}
 
 * time-step guide, not connected to the circuit
 VGUIDE guide 0 pwl(
-+ 0 0 50.200n 1m 50.225n 0m 50.250n 1m 50.275n 0m 50.300n 1m 50.325n 0m 50.350n 1m
-+ 50.375n 0m 50.400n 1m 50.425n 0m 50.450n 1m 50.475n 0m 50.500n 1m 50.525n 0m 50.550n 1m
-+ 50.575n 0m 50.600n 1m 50.625n 0m 50.650n 1m 50.675n 0m 50.700n 1m 50.725n 0m 50.750n 1m
-+ 50.775n 0m 50.800n 1m 50.825n 0m 50.850n 1m 50.875n 0m 50.900n 1m 50.925n 0m 50.950n 1m
-+ 50.975n 0m 51.000n 1m 51.025n 0m 51.050n 1m 51.075n 0m 51.100n 1m 51.125n 0m 51.150n 1m
-+ 51.175n 0m 51.200n 1m 51.225n 0m 51.250n 1m 51.275n 0m 51.300n 1m 51.325n 0m 51.350n 1m
-+ 51.375n 0m 51.400n 1m 51.425n 0m 51.450n 1m 51.475n 0m 51.500n 1m 51.525n 0m 51.550n 1m
-+ 51.575n 0m 51.600n 1m 51.625n 0m 51.650n 1m 51.675n 0m 51.700n 1m 51.725n 0m 51.750n 1m
-+ 51.775n 0m 51.800n 1m 51.825n 0m 51.850n 1m 51.875n 0m 51.900n 1m 51.925n 0m 51.950n 1m
-+ 51.975n 0m 52.000n 1m 52.025n 0m 52.050n 1m 52.075n 0m 52.100n 1m 52.125n 0m 52.150n 1m
-+ 52.175n 0m 52.200n 1m 52.225n 0m 52.250n 1m 52.275n 0m 52.300n 1m 52.325n 0m 52.350n 1m
-+ 52.375n 0m 52.400n 1m 52.425n 0m 52.450n 1m 52.475n 0m 52.500n 1m 52.525n 0m 52.550n 1m
-+ 52.575n 0m 52.600n 1m 70.200n 0m 70.225n 1m 70.250n 0m 70.275n 1m 70.300n 0m 70.325n 1m
-+ 70.350n 0m 70.375n 1m 70.400n 0m 70.425n 1m 70.450n 0m 70.475n 1m 70.500n 0m 70.525n 1m
-+ 70.550n 0m 70.575n 1m 70.600n 0m 70.625n 1m 70.650n 0m 70.675n 1m 70.700n 0m 70.725n 1m
-+ 70.750n 0m 70.775n 1m 70.800n 0m 70.825n 1m 70.850n 0m 70.875n 1m 70.900n 0m 70.925n 1m
-+ 70.950n 0m 70.975n 1m 71.000n 0m 71.025n 1m 71.050n 0m 71.075n 1m 71.100n 0m 71.125n 1m
-+ 71.150n 0m 71.175n 1m 71.200n 0m 71.225n 1m 71.250n 0m 71.275n 1m 71.300n 0m 71.325n 1m
-+ 71.350n 0m 71.375n 1m 71.400n 0m 71.425n 1m 71.450n 0m 71.475n 1m 71.500n 0m 71.525n 1m
-+ 71.550n 0m 71.575n 1m 71.600n 0m 71.625n 1m 71.650n 0m 71.675n 1m 71.700n 0m 71.725n 1m
-+ 71.750n 0m 71.775n 1m 71.800n 0m 71.825n 1m 71.850n 0m 71.875n 1m 71.900n 0m 71.925n 1m
-+ 71.950n 0m 71.975n 1m 72.000n 0m 72.025n 1m 72.050n 0m 72.075n 1m 72.100n 0m 72.125n 1m
-+ 72.150n 0m 72.175n 1m 72.200n 0m 72.225n 1m 72.250n 0m 72.275n 1m 72.300n 0m 72.325n 1m
-+ 72.350n 0m 72.375n 1m 72.400n 0m 72.425n 1m 72.450n 0m 72.475n 1m 72.500n 0m 72.525n 1m
-+ 72.550n 0m 72.575n 1m 90.200n 0m 90.225n 1m 90.250n 0m 90.275n 1m 90.300n 0m 90.325n 1m
-+ 90.350n 0m 90.375n 1m 90.400n 0m 90.425n 1m 90.450n 0m 90.475n 1m 90.500n 0m 90.525n 1m
-+ 90.550n 0m 90.575n 1m 90.600n 0m 90.625n 1m 90.650n 0m 90.675n 1m 90.700n 0m 90.725n 1m
-+ 90.750n 0m 90.775n 1m 90.800n 0m 90.825n 1m 90.850n 0m 90.875n 1m 90.900n 0m 90.925n 1m
-+ 90.950n 0m 90.975n 1m 91.000n 0m 91.025n 1m 91.050n 0m 91.075n 1m 91.100n 0m 91.125n 1m
-+ 91.150n 0m 91.175n 1m 91.200n 0m 91.225n 1m 91.250n 0m 91.275n 1m 91.300n 0m 91.325n 1m
-+ 91.350n 0m 91.375n 1m 91.400n 0m 91.425n 1m 91.450n 0m 91.475n 1m 91.500n 0m 91.525n 1m
-+ 91.550n 0m 91.575n 1m 91.600n 0m 91.625n 1m 91.650n 0m 91.675n 1m 91.700n 0m 91.725n 1m
-+ 91.750n 0m 91.775n 1m 91.800n 0m 91.825n 1m 91.850n 0m 91.875n 1m 91.900n 0m 91.925n 1m
-+ 91.950n 0m 91.975n 1m 92.000n 0m 92.025n 1m 92.050n 0m 92.075n 1m 92.100n 0m 92.125n 1m
-+ 92.150n 0m 92.175n 1m 92.200n 0m 92.225n 1m 92.250n 0m 92.275n 1m 92.300n 0m 92.325n 1m
-+ 92.350n 0m 92.375n 1m 92.400n 0m 92.425n 1m 92.450n 0m 92.475n 1m 92.500n 0m 92.525n 1m
-+ 92.550n 0m 92.575n 1m 110.200n 0m 110.225n 1m 110.250n 0m 110.275n 1m 110.300n 0m 110.325n 1m
-+ 110.350n 0m 110.375n 1m 110.400n 0m 110.425n 1m 110.450n 0m 110.475n 1m 110.500n 0m 110.525n 1m
-+ 110.550n 0m 110.575n 1m 110.600n 0m 110.625n 1m 110.650n 0m 110.675n 1m 110.700n 0m 110.725n 1m
-+ 110.750n 0m 110.775n 1m 110.800n 0m 110.825n 1m 110.850n 0m 110.875n 1m 110.900n 0m 110.925n 1m
-+ 110.950n 0m 110.975n 1m 111.000n 0m 111.025n 1m 111.050n 0m 111.075n 1m 111.100n 0m 111.125n 1m
-+ 111.150n 0m 111.175n 1m 111.200n 0m 111.225n 1m 111.250n 0m 111.275n 1m 111.300n 0m 111.325n 1m
-+ 111.350n 0m 111.375n 1m 111.400n 0m 111.425n 1m 111.450n 0m 111.475n 1m 111.500n 0m 111.525n 1m
-+ 111.550n 0m 111.575n 1m 111.600n 0m 111.625n 1m 111.650n 0m 111.675n 1m 111.700n 0m 111.725n 1m
-+ 111.750n 0m 111.775n 1m 111.800n 0m 111.825n 1m 111.850n 0m 111.875n 1m 111.900n 0m 111.925n 1m
-+ 111.950n 0m 111.975n 1m 112.000n 0m 112.025n 1m 112.050n 0m 112.075n 1m 112.100n 0m 112.125n 1m
-+ 112.150n 0m 112.175n 1m 112.200n 0m 112.225n 1m 112.250n 0m 112.275n 1m 112.300n 0m 112.325n 1m
-+ 112.350n 0m 112.375n 1m 112.400n 0m 112.425n 1m 112.450n 0m 112.475n 1m 112.500n 0m 112.525n 1m
-+ 112.550n 0m 112.575n 1m 130.200n 0m 130.225n 1m 130.250n 0m 130.275n 1m 130.300n 0m 130.325n 1m
-+ 130.350n 0m 130.375n 1m 130.400n 0m 130.425n 1m 130.450n 0m 130.475n 1m 130.500n 0m 130.525n 1m
-+ 130.550n 0m 130.575n 1m 130.600n 0m 130.625n 1m 130.650n 0m 130.675n 1m 130.700n 0m 130.725n 1m
-+ 130.750n 0m 130.775n 1m 130.800n 0m 130.825n 1m 130.850n 0m 130.875n 1m 130.900n 0m 130.925n 1m
-+ 130.950n 0m 130.975n 1m 131.000n 0m 131.025n 1m 131.050n 0m 131.075n 1m 131.100n 0m 131.125n 1m
-+ 131.150n 0m 131.175n 1m 131.200n 0m 131.225n 1m 131.250n 0m 131.275n 1m 131.300n 0m 131.325n 1m
-+ 131.350n 0m 131.375n 1m 131.400n 0m 131.425n 1m 131.450n 0m 131.475n 1m 131.500n 0m 131.525n 1m
-+ 131.550n 0m 131.575n 1m 131.600n 0m 131.625n 1m 131.650n 0m 131.675n 1m 131.700n 0m 131.725n 1m
-+ 131.750n 0m 131.775n 1m 131.800n 0m 131.825n 1m 131.850n 0m 131.875n 1m 131.900n 0m 131.925n 1m
-+ 131.950n 0m 131.975n 1m 132.000n 0m 132.025n 1m 132.050n 0m 132.075n 1m 132.100n 0m 132.125n 1m
-+ 132.150n 0m 132.175n 1m 132.200n 0m 132.225n 1m 132.250n 0m 132.275n 1m 132.300n 0m 132.325n 1m
-+ 132.350n 0m 132.375n 1m 132.400n 0m 132.425n 1m 132.450n 0m 132.475n 1m 132.500n 0m 132.525n 1m
-+ 132.550n 0m 132.575n 1m 150.200n 0m 150.225n 1m 150.250n 0m 150.275n 1m 150.300n 0m 150.325n 1m
-+ 150.350n 0m 150.375n 1m 150.400n 0m 150.425n 1m 150.450n 0m 150.475n 1m 150.500n 0m 150.525n 1m
-+ 150.550n 0m 150.575n 1m 150.600n 0m 150.625n 1m 150.650n 0m 150.675n 1m 150.700n 0m 150.725n 1m
-+ 150.750n 0m 150.775n 1m 150.800n 0m 150.825n 1m 150.850n 0m 150.875n 1m 150.900n 0m 150.925n 1m
-+ 150.950n 0m 150.975n 1m 151.000n 0m 151.025n 1m 151.050n 0m 151.075n 1m 151.100n 0m 151.125n 1m
-+ 151.150n 0m 151.175n 1m 151.200n 0m 151.225n 1m 151.250n 0m 151.275n 1m 151.300n 0m 151.325n 1m
-+ 151.350n 0m 151.375n 1m 151.400n 0m 151.425n 1m 151.450n 0m 151.475n 1m 151.500n 0m 151.525n 1m
-+ 151.550n 0m 151.575n 1m 151.600n 0m 151.625n 1m 151.650n 0m 151.675n 1m 151.700n 0m 151.725n 1m
-+ 151.750n 0m 151.775n 1m 151.800n 0m 151.825n 1m 151.850n 0m 151.875n 1m 151.900n 0m 151.925n 1m
-+ 151.950n 0m 151.975n 1m 152.000n 0m 152.025n 1m 152.050n 0m 152.075n 1m 152.100n 0m 152.125n 1m
-+ 152.150n 0m 152.175n 1m 152.200n 0m 152.225n 1m 152.250n 0m 152.275n 1m 152.300n 0m 152.325n 1m
-+ 152.350n 0m 152.375n 1m 152.400n 0m 152.425n 1m 152.450n 0m 152.475n 1m 152.500n 0m 152.525n 1m
-+ 152.550n 0m 152.575n 1m 170.200n 0m 170.225n 1m 170.250n 0m 170.275n 1m 170.300n 0m 170.325n 1m
-+ 170.350n 0m 170.375n 1m 170.400n 0m 170.425n 1m 170.450n 0m 170.475n 1m 170.500n 0m 170.525n 1m
-+ 170.550n 0m 170.575n 1m 170.600n 0m 170.625n 1m 170.650n 0m 170.675n 1m 170.700n 0m 170.725n 1m
-+ 170.750n 0m 170.775n 1m 170.800n 0m 170.825n 1m 170.850n 0m 170.875n 1m 170.900n 0m 170.925n 1m
-+ 170.950n 0m 170.975n 1m 171.000n 0m 171.025n 1m 171.050n 0m 171.075n 1m 171.100n 0m 171.125n 1m
-+ 171.150n 0m 171.175n 1m 171.200n 0m 171.225n 1m 171.250n 0m 171.275n 1m 171.300n 0m 171.325n 1m
-+ 171.350n 0m 171.375n 1m 171.400n 0m 171.425n 1m 171.450n 0m 171.475n 1m 171.500n 0m 171.525n 1m
-+ 171.550n 0m 171.575n 1m 171.600n 0m 171.625n 1m 171.650n 0m 171.675n 1m 171.700n 0m 171.725n 1m
-+ 171.750n 0m 171.775n 1m 171.800n 0m 171.825n 1m 171.850n 0m 171.875n 1m 171.900n 0m 171.925n 1m
-+ 171.950n 0m 171.975n 1m 172.000n 0m 172.025n 1m 172.050n 0m 172.075n 1m 172.100n 0m 172.125n 1m
-+ 172.150n 0m 172.175n 1m 172.200n 0m 172.225n 1m 172.250n 0m 172.275n 1m 172.300n 0m 172.325n 1m
-+ 172.350n 0m 172.375n 1m 172.400n 0m 172.425n 1m 172.450n 0m 172.475n 1m 172.500n 0m 172.525n 1m
-+ 172.550n 0m 172.575n 1m 190.200n 0m 190.225n 1m 190.250n 0m 190.275n 1m 190.300n 0m 190.325n 1m
-+ 190.350n 0m 190.375n 1m 190.400n 0m 190.425n 1m 190.450n 0m 190.475n 1m 190.500n 0m 190.525n 1m
-+ 190.550n 0m 190.575n 1m 190.600n 0m 190.625n 1m 190.650n 0m 190.675n 1m 190.700n 0m 190.725n 1m
-+ 190.750n 0m 190.775n 1m 190.800n 0m 190.825n 1m 190.850n 0m 190.875n 1m 190.900n 0m 190.925n 1m
-+ 190.950n 0m 190.975n 1m 191.000n 0m 191.025n 1m 191.050n 0m 191.075n 1m 191.100n 0m 191.125n 1m
-+ 191.150n 0m 191.175n 1m 191.200n 0m 191.225n 1m 191.250n 0m 191.275n 1m 191.300n 0m 191.325n 1m
-+ 191.350n 0m 191.375n 1m 191.400n 0m 191.425n 1m 191.450n 0m 191.475n 1m 191.500n 0m 191.525n 1m
-+ 191.550n 0m 191.575n 1m 191.600n 0m 191.625n 1m 191.650n 0m 191.675n 1m 191.700n 0m 191.725n 1m
-+ 191.750n 0m 191.775n 1m 191.800n 0m 191.825n 1m 191.850n 0m 191.875n 1m 191.900n 0m 191.925n 1m
-+ 191.950n 0m 191.975n 1m 192.000n 0m 192.025n 1m 192.050n 0m 192.075n 1m 192.100n 0m 192.125n 1m
-+ 192.150n 0m 192.175n 1m 192.200n 0m 192.225n 1m 192.250n 0m 192.275n 1m 192.300n 0m 192.325n 1m
-+ 192.350n 0m 192.375n 1m 192.400n 0m 192.425n 1m 192.450n 0m 192.475n 1m 192.500n 0m 192.525n 1m
-+ 192.550n 0m 192.575n 1m
++ 0 0 5.000n 1m 5.025n 0m 5.050n 1m 5.075n 0m 5.100n 1m 5.125n 0m 5.150n 1m
++ 5.175n 0m 5.200n 1m 5.225n 0m 5.250n 1m 5.275n 0m 5.300n 1m 5.325n 0m 5.350n 1m
++ 5.375n 0m 5.400n 1m 5.425n 0m 5.450n 1m 5.475n 0m 5.500n 1m 5.525n 0m 5.550n 1m
++ 5.575n 0m 5.600n 1m 5.625n 0m 5.650n 1m 5.675n 0m 5.700n 1m 5.725n 0m 5.750n 1m
++ 5.775n 0m 5.800n 1m 5.825n 0m 5.850n 1m 5.875n 0m 5.900n 1m 5.925n 0m 5.950n 1m
++ 5.975n 0m 6.000n 1m 6.025n 0m 6.050n 1m 6.075n 0m 6.100n 1m 6.125n 0m 6.150n 1m
++ 6.175n 0m 6.200n 1m 6.225n 0m 6.250n 1m 6.275n 0m 6.300n 1m 6.325n 0m 6.350n 1m
++ 6.375n 0m 6.400n 1m 6.425n 0m 6.450n 1m 6.475n 0m 50.200n 1m 50.225n 0m 50.250n 1m
++ 50.275n 0m 50.300n 1m 50.325n 0m 50.350n 1m 50.375n 0m 50.400n 1m 50.425n 0m 50.450n 1m
++ 50.475n 0m 50.500n 1m 50.525n 0m 50.550n 1m 50.575n 0m 50.600n 1m 50.625n 0m 50.650n 1m
++ 50.675n 0m 50.700n 1m 50.725n 0m 50.750n 1m 50.775n 0m 50.800n 1m 50.825n 0m 50.850n 1m
++ 50.875n 0m 50.900n 1m 50.925n 0m 50.950n 1m 50.975n 0m 51.000n 1m 51.025n 0m 51.050n 1m
++ 51.075n 0m 51.100n 1m 51.125n 0m 51.150n 1m 51.175n 0m 51.200n 1m 51.225n 0m 51.250n 1m
++ 51.275n 0m 51.300n 1m 51.325n 0m 51.350n 1m 51.375n 0m 51.400n 1m 51.425n 0m 51.450n 1m
++ 51.475n 0m 51.500n 1m 51.525n 0m 51.550n 1m 51.575n 0m 51.600n 1m 51.625n 0m 51.650n 1m
++ 51.675n 0m 51.700n 1m 51.725n 0m 51.750n 1m 51.775n 0m 51.800n 1m 51.825n 0m 51.850n 1m
++ 51.875n 0m 51.900n 1m 51.925n 0m 51.950n 1m 51.975n 0m 52.000n 1m 52.025n 0m 52.050n 1m
++ 52.075n 0m 52.100n 1m 52.125n 0m 52.150n 1m 52.175n 0m 52.200n 1m 52.225n 0m 52.250n 1m
++ 52.275n 0m 52.300n 1m 52.325n 0m 52.350n 1m 52.375n 0m 52.400n 1m 52.425n 0m 52.450n 1m
++ 52.475n 0m 52.500n 1m 52.525n 0m 52.550n 1m 52.575n 0m 52.600n 1m 70.200n 0m 70.225n 1m
++ 70.250n 0m 70.275n 1m 70.300n 0m 70.325n 1m 70.350n 0m 70.375n 1m 70.400n 0m 70.425n 1m
++ 70.450n 0m 70.475n 1m 70.500n 0m 70.525n 1m 70.550n 0m 70.575n 1m 70.600n 0m 70.625n 1m
++ 70.650n 0m 70.675n 1m 70.700n 0m 70.725n 1m 70.750n 0m 70.775n 1m 70.800n 0m 70.825n 1m
++ 70.850n 0m 70.875n 1m 70.900n 0m 70.925n 1m 70.950n 0m 70.975n 1m 71.000n 0m 71.025n 1m
++ 71.050n 0m 71.075n 1m 71.100n 0m 71.125n 1m 71.150n 0m 71.175n 1m 71.200n 0m 71.225n 1m
++ 71.250n 0m 71.275n 1m 71.300n 0m 71.325n 1m 71.350n 0m 71.375n 1m 71.400n 0m 71.425n 1m
++ 71.450n 0m 71.475n 1m 71.500n 0m 71.525n 1m 71.550n 0m 71.575n 1m 71.600n 0m 71.625n 1m
++ 71.650n 0m 71.675n 1m 71.700n 0m 71.725n 1m 71.750n 0m 71.775n 1m 71.800n 0m 71.825n 1m
++ 71.850n 0m 71.875n 1m 71.900n 0m 71.925n 1m 71.950n 0m 71.975n 1m 72.000n 0m 72.025n 1m
++ 72.050n 0m 72.075n 1m 72.100n 0m 72.125n 1m 72.150n 0m 72.175n 1m 72.200n 0m 72.225n 1m
++ 72.250n 0m 72.275n 1m 72.300n 0m 72.325n 1m 72.350n 0m 72.375n 1m 72.400n 0m 72.425n 1m
++ 72.450n 0m 72.475n 1m 72.500n 0m 72.525n 1m 72.550n 0m 72.575n 1m 90.200n 0m 90.225n 1m
++ 90.250n 0m 90.275n 1m 90.300n 0m 90.325n 1m 90.350n 0m 90.375n 1m 90.400n 0m 90.425n 1m
++ 90.450n 0m 90.475n 1m 90.500n 0m 90.525n 1m 90.550n 0m 90.575n 1m 90.600n 0m 90.625n 1m
++ 90.650n 0m 90.675n 1m 90.700n 0m 90.725n 1m 90.750n 0m 90.775n 1m 90.800n 0m 90.825n 1m
++ 90.850n 0m 90.875n 1m 90.900n 0m 90.925n 1m 90.950n 0m 90.975n 1m 91.000n 0m 91.025n 1m
++ 91.050n 0m 91.075n 1m 91.100n 0m 91.125n 1m 91.150n 0m 91.175n 1m 91.200n 0m 91.225n 1m
++ 91.250n 0m 91.275n 1m 91.300n 0m 91.325n 1m 91.350n 0m 91.375n 1m 91.400n 0m 91.425n 1m
++ 91.450n 0m 91.475n 1m 91.500n 0m 91.525n 1m 91.550n 0m 91.575n 1m 91.600n 0m 91.625n 1m
++ 91.650n 0m 91.675n 1m 91.700n 0m 91.725n 1m 91.750n 0m 91.775n 1m 91.800n 0m 91.825n 1m
++ 91.850n 0m 91.875n 1m 91.900n 0m 91.925n 1m 91.950n 0m 91.975n 1m 92.000n 0m 92.025n 1m
++ 92.050n 0m 92.075n 1m 92.100n 0m 92.125n 1m 92.150n 0m 92.175n 1m 92.200n 0m 92.225n 1m
++ 92.250n 0m 92.275n 1m 92.300n 0m 92.325n 1m 92.350n 0m 92.375n 1m 92.400n 0m 92.425n 1m
++ 92.450n 0m 92.475n 1m 92.500n 0m 92.525n 1m 92.550n 0m 92.575n 1m 110.200n 0m 110.225n 1m
++ 110.250n 0m 110.275n 1m 110.300n 0m 110.325n 1m 110.350n 0m 110.375n 1m 110.400n 0m 110.425n 1m
++ 110.450n 0m 110.475n 1m 110.500n 0m 110.525n 1m 110.550n 0m 110.575n 1m 110.600n 0m 110.625n 1m
++ 110.650n 0m 110.675n 1m 110.700n 0m 110.725n 1m 110.750n 0m 110.775n 1m 110.800n 0m 110.825n 1m
++ 110.850n 0m 110.875n 1m 110.900n 0m 110.925n 1m 110.950n 0m 110.975n 1m 111.000n 0m 111.025n 1m
++ 111.050n 0m 111.075n 1m 111.100n 0m 111.125n 1m 111.150n 0m 111.175n 1m 111.200n 0m 111.225n 1m
++ 111.250n 0m 111.275n 1m 111.300n 0m 111.325n 1m 111.350n 0m 111.375n 1m 111.400n 0m 111.425n 1m
++ 111.450n 0m 111.475n 1m 111.500n 0m 111.525n 1m 111.550n 0m 111.575n 1m 111.600n 0m 111.625n 1m
++ 111.650n 0m 111.675n 1m 111.700n 0m 111.725n 1m 111.750n 0m 111.775n 1m 111.800n 0m 111.825n 1m
++ 111.850n 0m 111.875n 1m 111.900n 0m 111.925n 1m 111.950n 0m 111.975n 1m 112.000n 0m 112.025n 1m
++ 112.050n 0m 112.075n 1m 112.100n 0m 112.125n 1m 112.150n 0m 112.175n 1m 112.200n 0m 112.225n 1m
++ 112.250n 0m 112.275n 1m 112.300n 0m 112.325n 1m 112.350n 0m 112.375n 1m 112.400n 0m 112.425n 1m
++ 112.450n 0m 112.475n 1m 112.500n 0m 112.525n 1m 112.550n 0m 112.575n 1m 130.200n 0m 130.225n 1m
++ 130.250n 0m 130.275n 1m 130.300n 0m 130.325n 1m 130.350n 0m 130.375n 1m 130.400n 0m 130.425n 1m
++ 130.450n 0m 130.475n 1m 130.500n 0m 130.525n 1m 130.550n 0m 130.575n 1m 130.600n 0m 130.625n 1m
++ 130.650n 0m 130.675n 1m 130.700n 0m 130.725n 1m 130.750n 0m 130.775n 1m 130.800n 0m 130.825n 1m
++ 130.850n 0m 130.875n 1m 130.900n 0m 130.925n 1m 130.950n 0m 130.975n 1m 131.000n 0m 131.025n 1m
++ 131.050n 0m 131.075n 1m 131.100n 0m 131.125n 1m 131.150n 0m 131.175n 1m 131.200n 0m 131.225n 1m
++ 131.250n 0m 131.275n 1m 131.300n 0m 131.325n 1m 131.350n 0m 131.375n 1m 131.400n 0m 131.425n 1m
++ 131.450n 0m 131.475n 1m 131.500n 0m 131.525n 1m 131.550n 0m 131.575n 1m 131.600n 0m 131.625n 1m
++ 131.650n 0m 131.675n 1m 131.700n 0m 131.725n 1m 131.750n 0m 131.775n 1m 131.800n 0m 131.825n 1m
++ 131.850n 0m 131.875n 1m 131.900n 0m 131.925n 1m 131.950n 0m 131.975n 1m 132.000n 0m 132.025n 1m
++ 132.050n 0m 132.075n 1m 132.100n 0m 132.125n 1m 132.150n 0m 132.175n 1m 132.200n 0m 132.225n 1m
++ 132.250n 0m 132.275n 1m 132.300n 0m 132.325n 1m 132.350n 0m 132.375n 1m 132.400n 0m 132.425n 1m
++ 132.450n 0m 132.475n 1m 132.500n 0m 132.525n 1m 132.550n 0m 132.575n 1m 150.200n 0m 150.225n 1m
++ 150.250n 0m 150.275n 1m 150.300n 0m 150.325n 1m 150.350n 0m 150.375n 1m 150.400n 0m 150.425n 1m
++ 150.450n 0m 150.475n 1m 150.500n 0m 150.525n 1m 150.550n 0m 150.575n 1m 150.600n 0m 150.625n 1m
++ 150.650n 0m 150.675n 1m 150.700n 0m 150.725n 1m 150.750n 0m 150.775n 1m 150.800n 0m 150.825n 1m
++ 150.850n 0m 150.875n 1m 150.900n 0m 150.925n 1m 150.950n 0m 150.975n 1m 151.000n 0m 151.025n 1m
++ 151.050n 0m 151.075n 1m 151.100n 0m 151.125n 1m 151.150n 0m 151.175n 1m 151.200n 0m 151.225n 1m
++ 151.250n 0m 151.275n 1m 151.300n 0m 151.325n 1m 151.350n 0m 151.375n 1m 151.400n 0m 151.425n 1m
++ 151.450n 0m 151.475n 1m 151.500n 0m 151.525n 1m 151.550n 0m 151.575n 1m 151.600n 0m 151.625n 1m
++ 151.650n 0m 151.675n 1m 151.700n 0m 151.725n 1m 151.750n 0m 151.775n 1m 151.800n 0m 151.825n 1m
++ 151.850n 0m 151.875n 1m 151.900n 0m 151.925n 1m 151.950n 0m 151.975n 1m 152.000n 0m 152.025n 1m
++ 152.050n 0m 152.075n 1m 152.100n 0m 152.125n 1m 152.150n 0m 152.175n 1m 152.200n 0m 152.225n 1m
++ 152.250n 0m 152.275n 1m 152.300n 0m 152.325n 1m 152.350n 0m 152.375n 1m 152.400n 0m 152.425n 1m
++ 152.450n 0m 152.475n 1m 152.500n 0m 152.525n 1m 152.550n 0m 152.575n 1m 170.200n 0m 170.225n 1m
++ 170.250n 0m 170.275n 1m 170.300n 0m 170.325n 1m 170.350n 0m 170.375n 1m 170.400n 0m 170.425n 1m
++ 170.450n 0m 170.475n 1m 170.500n 0m 170.525n 1m 170.550n 0m 170.575n 1m 170.600n 0m 170.625n 1m
++ 170.650n 0m 170.675n 1m 170.700n 0m 170.725n 1m 170.750n 0m 170.775n 1m 170.800n 0m 170.825n 1m
++ 170.850n 0m 170.875n 1m 170.900n 0m 170.925n 1m 170.950n 0m 170.975n 1m 171.000n 0m 171.025n 1m
++ 171.050n 0m 171.075n 1m 171.100n 0m 171.125n 1m 171.150n 0m 171.175n 1m 171.200n 0m 171.225n 1m
++ 171.250n 0m 171.275n 1m 171.300n 0m 171.325n 1m 171.350n 0m 171.375n 1m 171.400n 0m 171.425n 1m
++ 171.450n 0m 171.475n 1m 171.500n 0m 171.525n 1m 171.550n 0m 171.575n 1m 171.600n 0m 171.625n 1m
++ 171.650n 0m 171.675n 1m 171.700n 0m 171.725n 1m 171.750n 0m 171.775n 1m 171.800n 0m 171.825n 1m
++ 171.850n 0m 171.875n 1m 171.900n 0m 171.925n 1m 171.950n 0m 171.975n 1m 172.000n 0m 172.025n 1m
++ 172.050n 0m 172.075n 1m 172.100n 0m 172.125n 1m 172.150n 0m 172.175n 1m 172.200n 0m 172.225n 1m
++ 172.250n 0m 172.275n 1m 172.300n 0m 172.325n 1m 172.350n 0m 172.375n 1m 172.400n 0m 172.425n 1m
++ 172.450n 0m 172.475n 1m 172.500n 0m 172.525n 1m 172.550n 0m 172.575n 1m 190.200n 0m 190.225n 1m
++ 190.250n 0m 190.275n 1m 190.300n 0m 190.325n 1m 190.350n 0m 190.375n 1m 190.400n 0m 190.425n 1m
++ 190.450n 0m 190.475n 1m 190.500n 0m 190.525n 1m 190.550n 0m 190.575n 1m 190.600n 0m 190.625n 1m
++ 190.650n 0m 190.675n 1m 190.700n 0m 190.725n 1m 190.750n 0m 190.775n 1m 190.800n 0m 190.825n 1m
++ 190.850n 0m 190.875n 1m 190.900n 0m 190.925n 1m 190.950n 0m 190.975n 1m 191.000n 0m 191.025n 1m
++ 191.050n 0m 191.075n 1m 191.100n 0m 191.125n 1m 191.150n 0m 191.175n 1m 191.200n 0m 191.225n 1m
++ 191.250n 0m 191.275n 1m 191.300n 0m 191.325n 1m 191.350n 0m 191.375n 1m 191.400n 0m 191.425n 1m
++ 191.450n 0m 191.475n 1m 191.500n 0m 191.525n 1m 191.550n 0m 191.575n 1m 191.600n 0m 191.625n 1m
++ 191.650n 0m 191.675n 1m 191.700n 0m 191.725n 1m 191.750n 0m 191.775n 1m 191.800n 0m 191.825n 1m
++ 191.850n 0m 191.875n 1m 191.900n 0m 191.925n 1m 191.950n 0m 191.975n 1m 192.000n 0m 192.025n 1m
++ 192.050n 0m 192.075n 1m 192.100n 0m 192.125n 1m 192.150n 0m 192.175n 1m 192.200n 0m 192.225n 1m
++ 192.250n 0m 192.275n 1m 192.300n 0m 192.325n 1m 192.350n 0m 192.375n 1m 192.400n 0m 192.425n 1m
++ 192.450n 0m 192.475n 1m 192.500n 0m 192.525n 1m 192.550n 0m 192.575n 1m
 + )
 RGUIDE guide 0 1meg
 
 .save v(bl15) v(blb15) v(sae) v(vdd)
-.option method=gear reltol=1e-3
-.tran 0.2n 211.0n uic
+.option method=gear reltol=1e-3 klu
+.tran 0.2n 211.0n
 
 .control
 run

@@ -6,6 +6,7 @@ import pathlib
 import sys
 
 BUDGET_MINUTES = 150
+LONGEST_RUN_MINUTES = 12
 
 
 def run_seconds(folder):
@@ -78,6 +79,13 @@ def main():
     ]
     verdict = "within" if total <= BUDGET_MINUTES else "over"
     lines.append(f"The total is {verdict} the budget of {BUDGET_MINUTES} CPU-minutes.")
+    slow = sorted(bench for bench, runs in table.items() if max(runs) / 60 > LONGEST_RUN_MINUTES)
+    if slow:
+        lines.append(f"Runs of {', '.join(slow)} take longer than the {LONGEST_RUN_MINUTES} minutes allowed for one run.")
+    else:
+        lines.append(f"No run takes longer than the {LONGEST_RUN_MINUTES} minutes allowed for one run.")
+    lines += ["", "Timings of single benches measured while the benches were reworked, each with its",
+              "run, are in the design note on bench CPU time."]
     pathlib.Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"cpu_table: {total:.1f} CPU-minutes in all, written to {args.out}")
 

@@ -9,10 +9,17 @@ sign-off run, unless a note names that run. The CI figures are in the README.
 .. toctree::
 
    sense_amp_stack_order
+   sense_amp_offset
    time_step
    read_disturb
    trim_switch
    wordline_lead
    replica_start
    start_states
+   operating_point_start
    low_common_mode
+   wordline_settle
+   sense_after_close
+   trim_step_spread
+   layout_first_drc
+   layout_wire_load
