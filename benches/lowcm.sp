@@ -37,25 +37,25 @@ XLQ5 qload5 q5 vddio 0 sg13g2_buf_1
 CLQ5 q5 0 10f
 
 * the other 10 columns on the enables
-XCLPRE_N pre_n 0 cparasitic c=42.5f
-XCLSAE sae 0 cparasitic c=102.0f
-XCLSAE_N sae_n 0 cparasitic c=56.3f
+XCLPRE_N pre_n 0 cparasitic c=60.0f
+XCLSAE sae 0 cparasitic c=326.2f
+XCLSAE_N sae_n 0 cparasitic c=173.2f
 
 .ic v(bl0)=0.3375 v(blb0)=0.2625
-.ic v(xcol0.xsa.ql)=0 v(xcol0.xsa.qb)={vdd}
+.ic v(xcol0.xsa_ql)=0 v(xcol0.xsa_qb)={vdd}
 .ic v(bl1)=0.2625 v(blb1)=0.3375
-.ic v(xcol1.xsa.ql)={vdd} v(xcol1.xsa.qb)=0
+.ic v(xcol1.xsa_ql)={vdd} v(xcol1.xsa_qb)=0
 .ic v(bl2)=0.4875 v(blb2)=0.4125
-.ic v(xcol2.xsa.ql)=0 v(xcol2.xsa.qb)={vdd}
+.ic v(xcol2.xsa_ql)=0 v(xcol2.xsa_qb)={vdd}
 .ic v(bl3)=0.4125 v(blb3)=0.4875
-.ic v(xcol3.xsa.ql)={vdd} v(xcol3.xsa.qb)=0
+.ic v(xcol3.xsa_ql)={vdd} v(xcol3.xsa_qb)=0
 .ic v(bl4)=0.6375 v(blb4)=0.5625
-.ic v(xcol4.xsa.ql)=0 v(xcol4.xsa.qb)={vdd}
+.ic v(xcol4.xsa_ql)=0 v(xcol4.xsa_qb)={vdd}
 .ic v(bl5)=0.5625 v(blb5)=0.6375
-.ic v(xcol5.xsa.ql)={vdd} v(xcol5.xsa.qb)=0
+.ic v(xcol5.xsa_ql)={vdd} v(xcol5.xsa_qb)=0
 .ic v(xsg.rbl)={vdd} v(xsg.dbl)={vdd}
 
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3
 .tran 0.03n 16n
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(vdd)
 .control

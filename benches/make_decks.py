@@ -11,19 +11,19 @@ EDGE_NS = 0.1
 STROBE_NS = 4.0
 RESET_RELEASE_NS = 5.0
 CRITICAL_COLUMN = 15
-DRAWN_SLICE = False
+DRAWN_SLICE = True
 
-# Estimated column loads of the reduced circuit: charge into one column slice at tt
-# when each port swings 0 to 1.2 V (wire load included), times the 15 columns left out.
-COLUMN_LOAD_FF = {"WL": 1.50, "PRE_N": 4.25, "WEN": 8.15, "SAE": 10.20, "SAE_N": 5.63}
+# Column loads of the reduced circuit: charge into one extracted column slice at tt when
+# each port swings 0 to 1.2 V, from scripts/column_load.py, times the 15 columns left out.
+COLUMN_LOAD_FF = {"WL": 4.31, "PRE_N": 6.00, "WEN": 16.00, "SAE": 32.62, "SAE_N": 17.32}
 MISSING_COLUMNS = 15
 
 BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer", "sram16x16"]
 REDUCED_BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer"]
 
-# KLU gives the same figures as the default Sparse solver on the read bench, in about
-# three quarters of the time, and converges the macro's operating point far sooner.
-OPTIONS = ".option method=gear reltol=1e-3 klu"
+# The default Sparse solver, because KLU finds no operating point of the macro once the
+# extracted slice is in place (gmin and source stepping both fail), where Sparse does.
+OPTIONS = ".option method=gear reltol=1e-3"
 
 # Steps above 30 ps let the NAND3 stage settle on the wrong side in the macro, so
 # every deck that reads forces a time point every 25 ps while the sense amplifiers

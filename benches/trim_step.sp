@@ -76,49 +76,49 @@ XSG rd pre_n dwl_en_n trim2 trim1 trim0 sae_wl sae sae_n vdd 0 sae_gen
 XCOL15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen d_q15 sae sae_n q15 bl15 blb15 vdd 0 colslice
 
 * the other 15 columns as loads
-XCLWL0 wl0 0 cparasitic c=22.50f
-XCLWL1 wl1 0 cparasitic c=22.50f
-XCLWL2 wl2 0 cparasitic c=22.50f
-XCLWL3 wl3 0 cparasitic c=22.50f
-XCLWL4 wl4 0 cparasitic c=22.50f
-XCLWL5 wl5 0 cparasitic c=22.50f
-XCLWL6 wl6 0 cparasitic c=22.50f
-XCLWL7 wl7 0 cparasitic c=22.50f
-XCLWL8 wl8 0 cparasitic c=22.50f
-XCLWL9 wl9 0 cparasitic c=22.50f
-XCLWL10 wl10 0 cparasitic c=22.50f
-XCLWL11 wl11 0 cparasitic c=22.50f
-XCLWL12 wl12 0 cparasitic c=22.50f
-XCLWL13 wl13 0 cparasitic c=22.50f
-XCLWL14 wl14 0 cparasitic c=22.50f
-XCLWL15 wl15 0 cparasitic c=22.50f
-XCLPRE_N pre_n 0 cparasitic c=63.8f
-XCLWEN wen 0 cparasitic c=122.2f
-XCLSAE sae 0 cparasitic c=153.0f
-XCLSAE_N sae_n 0 cparasitic c=84.5f
+XCLWL0 wl0 0 cparasitic c=64.65f
+XCLWL1 wl1 0 cparasitic c=64.65f
+XCLWL2 wl2 0 cparasitic c=64.65f
+XCLWL3 wl3 0 cparasitic c=64.65f
+XCLWL4 wl4 0 cparasitic c=64.65f
+XCLWL5 wl5 0 cparasitic c=64.65f
+XCLWL6 wl6 0 cparasitic c=64.65f
+XCLWL7 wl7 0 cparasitic c=64.65f
+XCLWL8 wl8 0 cparasitic c=64.65f
+XCLWL9 wl9 0 cparasitic c=64.65f
+XCLWL10 wl10 0 cparasitic c=64.65f
+XCLWL11 wl11 0 cparasitic c=64.65f
+XCLWL12 wl12 0 cparasitic c=64.65f
+XCLWL13 wl13 0 cparasitic c=64.65f
+XCLWL14 wl14 0 cparasitic c=64.65f
+XCLWL15 wl15 0 cparasitic c=64.65f
+XCLPRE_N pre_n 0 cparasitic c=90.0f
+XCLWEN wen 0 cparasitic c=240.0f
+XCLSAE sae 0 cparasitic c=489.3f
+XCLSAE_N sae_n 0 cparasitic c=259.8f
 
 * Q load of column 15
 XLQ15 qload15 q15 vddio 0 sg13g2_buf_1
 CLQ15 q15 0 10f
 
 * storage nodes start as a checkerboard, Q latches at 0x0000
-.ic v(xcol15.xcell0.q)={vdd} v(xcol15.xcell0.qb)=0
-.ic v(xcol15.xcell1.q)=0 v(xcol15.xcell1.qb)={vdd}
-.ic v(xcol15.xcell2.q)={vdd} v(xcol15.xcell2.qb)=0
-.ic v(xcol15.xcell3.q)=0 v(xcol15.xcell3.qb)={vdd}
-.ic v(xcol15.xcell4.q)={vdd} v(xcol15.xcell4.qb)=0
-.ic v(xcol15.xcell5.q)=0 v(xcol15.xcell5.qb)={vdd}
-.ic v(xcol15.xcell6.q)={vdd} v(xcol15.xcell6.qb)=0
-.ic v(xcol15.xcell7.q)=0 v(xcol15.xcell7.qb)={vdd}
-.ic v(xcol15.xcell8.q)={vdd} v(xcol15.xcell8.qb)=0
-.ic v(xcol15.xcell9.q)=0 v(xcol15.xcell9.qb)={vdd}
-.ic v(xcol15.xcell10.q)={vdd} v(xcol15.xcell10.qb)=0
-.ic v(xcol15.xcell11.q)=0 v(xcol15.xcell11.qb)={vdd}
-.ic v(xcol15.xcell12.q)={vdd} v(xcol15.xcell12.qb)=0
-.ic v(xcol15.xcell13.q)=0 v(xcol15.xcell13.qb)={vdd}
-.ic v(xcol15.xcell14.q)={vdd} v(xcol15.xcell14.qb)=0
-.ic v(xcol15.xcell15.q)=0 v(xcol15.xcell15.qb)={vdd}
-.ic v(xcol15.xsa.ql)=0 v(xcol15.xsa.qb)={vdd}
+.ic v(xcol15.xcell0_q)={vdd} v(xcol15.xcell0_qb)=0
+.ic v(xcol15.xcell1_q)=0 v(xcol15.xcell1_qb)={vdd}
+.ic v(xcol15.xcell2_q)={vdd} v(xcol15.xcell2_qb)=0
+.ic v(xcol15.xcell3_q)=0 v(xcol15.xcell3_qb)={vdd}
+.ic v(xcol15.xcell4_q)={vdd} v(xcol15.xcell4_qb)=0
+.ic v(xcol15.xcell5_q)=0 v(xcol15.xcell5_qb)={vdd}
+.ic v(xcol15.xcell6_q)={vdd} v(xcol15.xcell6_qb)=0
+.ic v(xcol15.xcell7_q)=0 v(xcol15.xcell7_qb)={vdd}
+.ic v(xcol15.xcell8_q)={vdd} v(xcol15.xcell8_qb)=0
+.ic v(xcol15.xcell9_q)=0 v(xcol15.xcell9_qb)={vdd}
+.ic v(xcol15.xcell10_q)={vdd} v(xcol15.xcell10_qb)=0
+.ic v(xcol15.xcell11_q)=0 v(xcol15.xcell11_qb)={vdd}
+.ic v(xcol15.xcell12_q)={vdd} v(xcol15.xcell12_qb)=0
+.ic v(xcol15.xcell13_q)=0 v(xcol15.xcell13_qb)={vdd}
+.ic v(xcol15.xcell14_q)={vdd} v(xcol15.xcell14_qb)=0
+.ic v(xcol15.xcell15_q)=0 v(xcol15.xcell15_qb)={vdd}
+.ic v(xcol15.xsa_ql)=0 v(xcol15.xsa_qb)={vdd}
 * replica bitlines precharged, so no sense enable fires at the start
 .ic v(xsg.rbl)={vdd} v(xsg.dbl)={vdd}
 
@@ -232,7 +232,7 @@ VGUIDE guide 0 pwl(
 RGUIDE guide 0 1meg
 
 .save v(bl15) v(blb15) v(sae) v(vdd)
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3
 .tran 0.2n 211.0n
 
 .control

@@ -143,12 +143,12 @@ SENSE_AMP = [[
 ], [
     ("ptap", "VSS"),
     ("XC1", "nmos", 4.0, 0.24, "TAIL", "SAE", "VSS"),
-    ("XB1", "nmos", 3.0, 0.3, "N1", "N2", "B1"),
+    ("XB1", "nmos", 4.0, 0.4, "N1", "N2", "B1"),
     ("DA1", "nmos", 2.0, 0.6, "VSS", "VSS", "VSS"),
     ("XA1", "nmos", 2.0, 0.6, "B1", "BL", "TAIL"),
     ("XA2", "nmos", 2.0, 0.6, "B2", "BLB", "TAIL"),
     ("DA2", "nmos", 2.0, 0.6, "VSS", "VSS", "VSS"),
-    ("XB2", "nmos", 3.0, 0.3, "B2", "N1", "N2"),
+    ("XB2", "nmos", 4.0, 0.4, "B2", "N1", "N2"),
     ("XC2", "nmos", 4.0, 0.24, "VSS", "SAE", "TAIL"),
     ("ptap", "VSS"),
 ]]

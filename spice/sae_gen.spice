@@ -5,7 +5,8 @@
 * of the rows (DWL_EN_N), and only in a read (RD).
 XIRD RD RD_N VDD VSS dec_inv
 XDWD RD_N DWL_EN_N SAE_WL DWL VDD VSS wl_driver
-XCDWL DWL VSS cparasitic c=11f
+* wire of 16 drawn columns of wordline (3.3 fF each in the extracted slice)
+XCDWL DWL VSS cparasitic c=53f
 
 * Replica column. One cell discharges RBL, so that a trim unit of about 3 fF
 * moves SAE by about 40 ps at tt. Sixteen cells load RBL and sixteen gates
@@ -44,7 +45,8 @@ XRO15 RBL VSS VDD VSS replica_cell
 XRPRE RBL RBL PRE_N VDD precharge
 XDPRE DBL DBL PRE_N VDD precharge
 XRSA RBL VDD VSS VDD RSA_Q VDD VSS sense_amp
-XCRBL RBL VSS cparasitic c=10f
+* wire of a drawn bitline, as extracted in the column slice
+XCRBL RBL VSS cparasitic c=34f
 
 * binary-weighted trim load
 XTI0 TRIM0 TRIM0_N VDD VSS dec_inv

@@ -17,7 +17,7 @@ so SAE kicks little charge onto
 the output as it rises} 630 40 0 0 0.2 0.2 {}
 T {cross-coupled, regeneration. Next to
 the output, so it waits until the input
-below has set the split; 0.9 um2, since
+below has set the split; 1.6 um2, since
 its mismatch leads at high common mode} 160 175 0 0 0.2 0.2 {}
 T {input, 1.2 um2, long enough to stay
 in saturation while the tail current
@@ -36,7 +36,7 @@ so SAE kicks little charge onto
 the output as it rises} 1630 40 0 0 0.2 0.2 {}
 T {cross-coupled, regeneration. Next to
 the output, so it waits until the input
-below has set the split; 0.9 um2, since
+below has set the split; 1.6 um2, since
 its mismatch leads at high common mode} 1160 175 0 0 0.2 0.2 {}
 T {input, 1.2 um2, long enough to stay
 in saturation while the tail current
@@ -458,7 +458,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=PC1 l=0.13u w=0.3u ng=1 m=1 model
 C {lab_pin.sym} 560 0 0 0 {name=l3 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 20 -70 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 90 2 0 {name=l5 sig_type=std_logic lab=N1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 190 0 0 {name=B1 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 190 0 0 {name=B1 l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 190 2 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 190 0 0 {name=l7 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 20 260 0 0 {name=l8 sig_type=std_logic lab=B1}
@@ -475,7 +475,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=PC2 l=0.13u w=0.3u ng=1 m=1 mode
 C {lab_pin.sym} 1560 0 0 0 {name=l19 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 1020 -70 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 90 2 0 {name=l21 sig_type=std_logic lab=N2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 190 0 0 {name=B2 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 190 0 0 {name=B2 l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 190 2 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 960 190 0 0 {name=l23 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1020 260 0 0 {name=l24 sig_type=std_logic lab=B2}
