@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAF_CELLS)))
-DECKS := pattern_full pattern read read_mismatch cycles trim_step wordline standby lowcm
+DECKS := pattern_full pattern read read_mismatch cycles trim_step wordline standby lowcm energy
 
 .PHONY: all netlists check-decks test signoff check typical offset-budget clean
 

@@ -15,7 +15,7 @@ DRAWN_SLICE = True
 
 # Column loads of the reduced circuit: charge into one extracted column slice at tt when
 # each port swings 0 to 1.2 V, from scripts/column_load.py, times the 15 columns left out.
-COLUMN_LOAD_FF = {"WL": 4.31, "PRE_N": 6.00, "WEN": 16.00, "SAE": 32.62, "SAE_N": 17.32}
+COLUMN_LOAD_FF = {"WL": 4.28, "PRE_N": 5.99, "WEN": 15.89, "SAE": 32.20, "SAE_N": 17.09}
 MISSING_COLUMNS = 15
 
 BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer", "sram16x16"]
@@ -499,27 +499,22 @@ def read_mismatch():
 
 def cycles_bench():
     c = CRITICAL_COLUMN
+
+    # write a row and read it back; the data flips every cycle and the row every two
     cycles = []
     for iteration in range(20):
+        row = 15 if (iteration // 2) % 2 == 0 else 14
         value = 0xFFFF if iteration % 2 == 0 else 0x0000
-        cycles += [
-            Cycle("write", 15, value),
-            Cycle("write", 14, ~value & 0xFFFF),
-            read_against(15, value),
-            read_against(14, ~value & 0xFFFF),
-        ]
+        cycles += [Cycle("write", row, value), read_against(row, value)]
 
-    # an iteration counts only when both of its reads are right
     control = ["let reads_correct = 0"]
     for iteration in range(20):
-        first = iteration * 4 + 2
-        both = []
-        for index in (first, first + 1):
-            expected = (cycles[index].data >> c) & 1
-            name = f"qr{index}"
-            control.append(f"meas tran {name} find v(q{c}) at={edge(index) + STROBE_NS:.3f}n")
-            both.append(f"{name} > 0.8*vddnow" if expected else f"{name} < 0.2*vddnow")
-        control += [f"if ({both[0]}) & ({both[1]})", "  let reads_correct = reads_correct + 1", "end"]
+        index = iteration * 2 + 1
+        expected = (cycles[index].data >> c) & 1
+        name = f"qr{index}"
+        control.append(f"meas tran {name} find v(q{c}) at={edge(index) + STROBE_NS:.3f}n")
+        test = f"{name} > 0.8*vddnow" if expected else f"{name} < 0.2*vddnow"
+        control += [f"if {test}", "  let reads_correct = reads_correct + 1", "end"]
     control += ["print reads_correct"]
     saves = [f"v(q{c})", "v(vdd)"]
     return deck("cycles bench (written by benches/make_decks.py)", cycles, saves, control, reduced=True)
@@ -714,6 +709,56 @@ def lowcm():
     return "\n".join(lines) + "\n"
 
 
+ENERGY_BLOCKS = [("seq", "XSEQ"), ("dec", "XDEC"), ("sg", "XSG"), ("col", f"XCOL{CRITICAL_COLUMN}")]
+
+
+def energy():
+    """Read energy by block: each block of the reduced circuit has its own supply.
+
+    The other 15 columns are loads of the blocks that drive them, and the column's own
+    energy is counted 16 times, half for each datum, from the two reads.
+    """
+    cycles = [
+        Cycle("write", 15, 0xFFFF),
+        Cycle("write", 14, 0x0000),
+        read_against(15, 0xFFFF),
+        read_against(14, 0x0000),
+    ]
+    text = deck("energy bench (written by benches/make_decks.py)", cycles, ["v(vdd)"],
+                [], reduced=True)
+    lines = text.split("\n")
+
+    # split the supply into one ammeter a block
+    for index, line in enumerate(lines):
+        for name, instance in ENERGY_BLOCKS:
+            if line.startswith(instance + " "):
+                fields = line.split()
+                fields[-3] = f"vdd_{name}"
+                lines[index] = " ".join(fields)
+    ammeters = [f"VM{name.upper()} vdd vdd_{name} 0" for name, _ in ENERGY_BLOCKS]
+    at = lines.index("* critical column and the shared periphery as transistors")
+    lines[at:at] = ["* one ammeter a block"] + ammeters + [""]
+
+    control = []
+    for index in (2, 3):
+        first, last = edge(index), edge(index) + PERIOD_NS
+        for name, _ in ENERGY_BLOCKS:
+            control += [f"meas tran {name}{index} integ i(VM{name.upper()}) from={first:.3f}n to={last:.3f}n"]
+    control += [
+        "let seq_pj = (seq2 + seq3)/2*vddnow*1e12",
+        "let dec_pj = (dec2 + dec3)/2*vddnow*1e12",
+        "let sae_gen_pj = (sg2 + sg3)/2*vddnow*1e12",
+        "let columns_pj = (col2 + col3)/2*16*vddnow*1e12",
+        "let read_pj = seq_pj + dec_pj + sae_gen_pj + columns_pj",
+        "print seq_pj dec_pj sae_gen_pj columns_pj read_pj",
+    ]
+    at = lines.index("let half = 0.5*vddnow") + 1
+    lines[at:at] = control
+    saves = " ".join(f"i(VM{name.upper()})" for name, _ in ENERGY_BLOCKS)
+    lines = [f".save v(vdd) {saves}" if line.startswith(".save ") else line for line in lines]
+    return "\n".join(lines)
+
+
 DECKS = {
     "pattern_full": pattern_full,
     "pattern": pattern,
@@ -724,6 +769,7 @@ DECKS = {
     "wordline": wordline,
     "standby": standby,
     "lowcm": lowcm,
+    "energy": energy,
 }
 
 

@@ -139,7 +139,7 @@ Second review
    * - 3
      - ``cycles`` made 40 reads while its row needs only 20, so a stuck output passed.
      - high
-     - An iteration counts only when both of its reads are right, so 20 is the most.
+     - The bench makes 20 write and read pairs and counts each read once, so 20 is the most.
      - ``cycles`` (row ``write_read_cycles``).
 
 Review of the first cut

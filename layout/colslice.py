@@ -56,9 +56,13 @@ WRITE_DRIVER = [[
 # Sense amplifier, from xschem/sense_amp.sch, in six rows from the bottom. Each row is the
 # mirror image of itself about the bitline spines' middle, so the right-hand devices list
 # their source first. The input pairs keep one orientation and sit between dummies of their
-# own size (D*), which the LVS drops.
+# own size (D*), which the LVS drops. XB1 and XB2 share one orientation too. The inverters
+# after each first-stage node sit at the ends of that stage's own two rows, and the two
+# output gates fill the middle rows.
 SENSE_AMP = [[
     ("ntap", "VDD"),
+    ("XIP1TP", "pmos", 0.6, 0.13, "P1T", "P1B", "VDD"),
+    ("XIP1P", "pmos", 0.6, 0.13, "VDD", "P1", "P1B"),
     ("XQC1", "pmos", 2.0, 0.13, "F1", "SAE_N", "VDD"),
     ("XQB1", "pmos", 2.0, 0.13, "E1", "P2", "F1"),
     ("DQA1", "pmos", 2.0, 0.5, "VDD", "VDD", "VDD"),
@@ -67,53 +71,47 @@ SENSE_AMP = [[
     ("DQA2", "pmos", 2.0, 0.5, "VDD", "VDD", "VDD"),
     ("XQB2", "pmos", 2.0, 0.13, "F2", "P1", "E2"),
     ("XQC2", "pmos", 2.0, 0.13, "VDD", "SAE_N", "F2"),
+    ("XIP2P", "pmos", 0.6, 0.13, "P2B", "P2", "VDD"),
+    ("XIP2TP", "pmos", 0.6, 0.13, "VDD", "P2B", "P2T"),
     ("ntap", "VDD"),
 ], [
     ("ptap", "VSS"),
-    ("XNR1", "nmos", 0.3, 0.13, "E1", "SAE_N", "VSS"),
+    ("XIP1TN", "nmos", 0.3, 0.13, "P1T", "P1B", "VSS"),
+    ("XIP1N", "nmos", 0.3, 0.13, "VSS", "P1", "P1B"),
     ("XMC1", "nmos", 0.3, 0.13, "P1", "SAE_N", "VSS"),
-    ("XMB1", "nmos", 0.3, 1.0, "P1", "P2", "VSS"),
+    ("XMB1", "nmos", 0.3, 1.0, "VSS", "P2", "P1"),
+    ("XNR1", "nmos", 0.3, 0.13, "E1", "SAE_N", "VSS"),
     ("DMA1", "nmos", 0.15, 1.0, "VSS", "VSS", "VSS"),
     ("XMA1", "nmos", 0.15, 1.0, "P1", "BL", "VSS"),
     ("XMA2", "nmos", 0.15, 1.0, "P2", "BLB", "VSS"),
     ("DMA2", "nmos", 0.15, 1.0, "VSS", "VSS", "VSS"),
-    ("XMB2", "nmos", 0.3, 1.0, "VSS", "P1", "P2"),
-    ("XMC2", "nmos", 0.3, 0.13, "VSS", "SAE_N", "P2"),
     ("XNR2", "nmos", 0.3, 0.13, "VSS", "SAE_N", "E2"),
+    ("XMB2", "nmos", 0.3, 1.0, "P2", "P1", "VSS"),
+    ("XMC2", "nmos", 0.3, 0.13, "VSS", "SAE_N", "P2"),
+    ("XIP2N", "nmos", 0.3, 0.13, "P2B", "P2", "VSS"),
+    ("XIP2TN", "nmos", 0.3, 0.13, "VSS", "P2B", "P2T"),
     ("ptap", "VSS"),
 ], [
     ("ptap", "VSS"),
-    ("XIN1N", "nmos", 0.3, 0.13, "N1B", "N1", "VSS"),
-    ("XIN1TN", "nmos", 0.3, 0.13, "N1T", "N1B", "VSS"),
-    ("XIP1N", "nmos", 0.3, 0.13, "P1B", "P1", "VSS"),
-    ("XIP1TN", "nmos", 0.3, 0.13, "P1T", "P1B", "VSS"),
     ("XS1B", "nmos", 0.6, 0.13, "S1", "N2T", "VSS"),
     ("XS1A", "nmos", 0.6, 0.13, "QB", "N1B", "S1"),
-    ("XS2A", "nmos", 0.6, 0.13, "QB", "P2T", "S2"),
-    ("XS2B", "nmos", 0.6, 0.13, "S2", "P1B", "VSS"),
+    ("XS2A", "nmos", 0.6, 0.13, "S2", "P2T", "QB"),
+    ("XS2B", "nmos", 0.6, 0.13, "VSS", "P1B", "S2"),
     ("XSQ", "nmos", 0.3, 0.13, "QB", "QL", "VSS"),
     ("ptap", "VSS"),
     ("XON", "nmos", 1.0, 0.13, "Q", "QB", "VSS"),
     ("ptap", "VSS"),
     ("XRQ", "nmos", 0.3, 0.13, "VSS", "QB", "QL"),
-    ("XR2B", "nmos", 0.6, 0.13, "VSS", "P2B", "R2"),
-    ("XR2A", "nmos", 0.6, 0.13, "R2", "P1T", "QL"),
+    ("XR2B", "nmos", 0.6, 0.13, "R2", "P2B", "VSS"),
+    ("XR2A", "nmos", 0.6, 0.13, "QL", "P1T", "R2"),
     ("XR1A", "nmos", 0.6, 0.13, "R1", "N2B", "QL"),
     ("XR1B", "nmos", 0.6, 0.13, "VSS", "N1T", "R1"),
-    ("XIP2TN", "nmos", 0.3, 0.13, "VSS", "P2B", "P2T"),
-    ("XIP2N", "nmos", 0.3, 0.13, "VSS", "P2", "P2B"),
-    ("XIN2TN", "nmos", 0.3, 0.13, "VSS", "N2B", "N2T"),
-    ("XIN2N", "nmos", 0.3, 0.13, "VSS", "N2", "N2B"),
     ("ptap", "VSS"),
 ], [
     ("ntap", "VDD"),
-    ("XIN1P", "pmos", 0.6, 0.13, "N1B", "N1", "VDD"),
-    ("XIN1TP", "pmos", 0.6, 0.13, "N1T", "N1B", "VDD"),
-    ("XIP1P", "pmos", 0.6, 0.13, "P1B", "P1", "VDD"),
-    ("XIP1TP", "pmos", 0.6, 0.13, "P1T", "P1B", "VDD"),
-    ("XT1A", "pmos", 1.2, 0.13, "T1", "N1B", "VDD"),
+    ("XT2A", "pmos", 1.2, 0.13, "T1", "P2T", "T2"),
+    ("XT1A", "pmos", 1.2, 0.13, "VDD", "N1B", "T1"),
     ("XT1B", "pmos", 1.2, 0.13, "T1", "N2T", "VDD"),
-    ("XT2A", "pmos", 1.2, 0.13, "T2", "P2T", "T1"),
     ("XT2B", "pmos", 1.2, 0.13, "T2", "P1B", "T1"),
     ("XTQ", "pmos", 1.2, 0.13, "QB", "QL", "T2"),
     ("ntap", "VDD"),
@@ -121,35 +119,39 @@ SENSE_AMP = [[
     ("ntap", "VDD"),
     ("XUQ", "pmos", 1.2, 0.13, "U2", "QB", "QL"),
     ("XU2B", "pmos", 1.2, 0.13, "U1", "P2B", "U2"),
-    ("XU2A", "pmos", 1.2, 0.13, "U1", "P1T", "U2"),
     ("XU1B", "pmos", 1.2, 0.13, "VDD", "N1T", "U1"),
-    ("XU1A", "pmos", 1.2, 0.13, "VDD", "N2B", "U1"),
-    ("XIP2TP", "pmos", 0.6, 0.13, "VDD", "P2B", "P2T"),
-    ("XIP2P", "pmos", 0.6, 0.13, "VDD", "P2", "P2B"),
-    ("XIN2TP", "pmos", 0.6, 0.13, "VDD", "N2B", "N2T"),
-    ("XIN2P", "pmos", 0.6, 0.13, "VDD", "N2", "N2B"),
+    ("XU1A", "pmos", 1.2, 0.13, "U1", "N2B", "VDD"),
+    ("XU2A", "pmos", 1.2, 0.13, "U2", "P1T", "U1"),
     ("ntap", "VDD"),
 ], [
     ("ntap", "VDD"),
+    ("XIN1TP", "pmos", 0.6, 0.13, "N1T", "N1B", "VDD"),
+    ("XIN1P", "pmos", 0.6, 0.13, "VDD", "N1", "N1B"),
     ("XPC1", "pmos", 0.3, 0.13, "N1", "SAE", "VDD"),
-    ("XPB1", "pmos", 2.8, 0.2, "N1", "N2", "VDD"),
+    ("XPB1", "pmos", 2.8, 0.2, "VDD", "N2", "N1"),
     ("DPA1", "pmos", 0.15, 1.0, "VDD", "VDD", "VDD"),
     ("XPA1", "pmos", 0.15, 1.0, "N1", "BL", "VDD"),
     ("XPA2", "pmos", 0.15, 1.0, "N2", "BLB", "VDD"),
     ("DPA2", "pmos", 0.15, 1.0, "VDD", "VDD", "VDD"),
-    ("XPB2", "pmos", 2.8, 0.2, "VDD", "N1", "N2"),
+    ("XPB2", "pmos", 2.8, 0.2, "N2", "N1", "VDD"),
     ("XPC2", "pmos", 0.3, 0.13, "VDD", "SAE", "N2"),
+    ("XIN2P", "pmos", 0.6, 0.13, "N2B", "N2", "VDD"),
+    ("XIN2TP", "pmos", 0.6, 0.13, "VDD", "N2B", "N2T"),
     ("ntap", "VDD"),
 ], [
     ("ptap", "VSS"),
+    ("XIN1TN", "nmos", 0.3, 0.13, "N1T", "N1B", "VSS"),
+    ("XIN1N", "nmos", 0.3, 0.13, "VSS", "N1", "N1B"),
     ("XC1", "nmos", 4.0, 0.24, "TAIL", "SAE", "VSS"),
-    ("XB1", "nmos", 4.0, 0.4, "N1", "N2", "B1"),
+    ("XB1", "nmos", 4.0, 0.4, "B1", "N2", "N1"),
     ("DA1", "nmos", 2.0, 0.6, "VSS", "VSS", "VSS"),
     ("XA1", "nmos", 2.0, 0.6, "B1", "BL", "TAIL"),
     ("XA2", "nmos", 2.0, 0.6, "B2", "BLB", "TAIL"),
     ("DA2", "nmos", 2.0, 0.6, "VSS", "VSS", "VSS"),
     ("XB2", "nmos", 4.0, 0.4, "B2", "N1", "N2"),
     ("XC2", "nmos", 4.0, 0.24, "VSS", "SAE", "TAIL"),
+    ("XIN2N", "nmos", 0.3, 0.13, "N2B", "N2", "VSS"),
+    ("XIN2TN", "nmos", 0.3, 0.13, "VSS", "N2B", "N2T"),
     ("ptap", "VSS"),
 ]]
 
@@ -165,6 +167,7 @@ MIRROR = dict(MIRRORED) | {b: a for a, b in MIRRORED}
 PERIPHERY = [("xsa", SENSE_AMP), ("xwd", WRITE_DRIVER), ("xpre", PRECHARGE)]
 PORTS = ["SAE", "SAE_N", "Q", "WEN", "D", "PRE_N"]
 SUPPLIES = {"VDD": (-3.0, 1.0), "VSS": (-4.6, 1.0)}   # Metal4 spines left of the rows: x, width
+SENSE_SUPPLIES = {"VDD": -8.8, "VSS": -10.4}          # the same spines under the sense amplifier
 PORT_X = -6.2                                         # first port riser, then one every 0.8 um
 
 # Grid in nm
@@ -176,6 +179,8 @@ GATE_RISE = 380       # gate contact centre above the active, clear of the sourc
 MARGIN = 1000         # row edge to its nearest shape
 CELL_MARGIN = 500     # the same in the bitcell, whose height sets the bitline length
 RISER_SPACE = 900     # centre to centre of Metal4 risers and spines
+SENSE_PITCH = 900     # Metal3 tracks over the sense amplifier, wider to cut the coupling of its inner nets
+HIGH_JOG = 1.0        # device width in um from which the source and drain vias sit at the top
 
 # Tie actives (w, l) in nm. These are the smallest that meet the kit's active and pSD
 # areas (Act.d, pSD.k) and its nBuLay width (NBL.a), which the ntap1 PCell draws.
@@ -244,16 +249,38 @@ class Row:
             xs = [x for points in self.terminals.values() for x, _ in points]
             self.shift = (centre - (min(xs) + max(xs)) // 2) // 10 * 10
 
+    @staticmethod
+    def net(name, scope):
+        return name if name in GLOBAL else f"{scope}_{name}"
+
     def add(self, net, x, y, scope):
-        net = net if net in GLOBAL else f"{scope}_{net}"
-        self.terminals.setdefault(net, []).append((x, y))
+        self.terminals.setdefault(self.net(net, scope), []).append((x, y))
 
     def place(self, scope):
         drawer, cell = self.drawer, self.cell
         cursor, self.top, wells, in_well = 0, 0, [], False
-        jog_y = (JOG[0] + JOG[1]) // 2
+        self.joined, last_drain = set(), None
         for entry in self.table:
             well_entry = entry[0] == "ntap" or entry[1] == "pmos"
+
+            # Join a source to the drain just left of it when both are on one net
+            high = entry[0] not in TIES and entry[2] >= HIGH_JOG
+            joined = (last_drain is not None and well_entry == in_well and entry[0] not in TIES
+                      and not entry[0].startswith("D") and entry[6] == last_drain[0] and high == last_drain[2])
+            if joined:
+                self.joined.add(self.net(entry[6], scope))
+
+                # Place equal widths 0.7 um apart and fill the pSD gap between them. Unequal
+                # widths keep their spacing and get a Metal1 bridge, because their pSD would
+                # leave a notch under pSD.b.
+                if entry[2] == last_drain[3]:
+                    cursor = last_drain[1]
+                    if entry[1] == "pmos":
+                        select = drawer.device(entry).bbox_per_layer(drawer.index["pSD.drawing"])
+                        drawer.box(cell, "pSD", cursor - 350, select.bottom, cursor + 350, select.top)
+                else:
+                    drawer.box(cell, "Metal1", last_drain[1], last_drain[4][0], last_drain[1] + PITCH, last_drain[4][1])
+            last_drain = None
 
             # Leave room where the row enters or leaves a well
             if well_entry != in_well and cursor:
@@ -268,7 +295,6 @@ class Row:
                 tie = drawer.pcell(f"{kind}1", w=f"{width / 1000:g}u", l=f"{height / 1000:g}u")
                 cursor += (width - PITCH // 2) // 2
                 cell.insert(pya.CellInstArray(tie.cell_index(), pya.Trans(cursor - width // 2, 0)))
-                drawer.via1(cell, cursor, height // 2)
                 self.add(net, cursor, height // 2, scope)
                 if kind == "ntap":
                     wells[-1] += [cursor - width // 2 - 240, cursor + width // 2 + 240]
@@ -283,29 +309,33 @@ class Row:
             origin = cursor - (left.center().x - 350)
             cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(origin, 0)))
 
-            # Source and drain jogs down to their vias
+            # Source and drain jogs to their vias, below the device or at the top of a wide one,
+            # whose stubs then stay short
             source_x, drain_x = origin + left.center().x, origin + right.center().x
-            for strip in (left, right):
-                drawer.box(cell, "Metal1", origin + strip.left, JOG[0], origin + strip.right, strip.bottom + 10)
-            drawer.box(cell, "Metal1", source_x - 510, JOG[0], source_x + 80, JOG[1])
-            drawer.box(cell, "Metal1", drain_x - 80, JOG[0], drain_x + 510, JOG[1])
-            drawer.via1(cell, source_x - 350, jog_y)
-            drawer.via1(cell, drain_x + 350, jog_y)
-            self.add(entry[6], source_x - 350, jog_y, scope)
+            jog = (active.top - 320, active.top) if high else JOG
+            via_y = (jog[0] + jog[1]) // 2
+            if not high:
+                for strip in (left, right):
+                    drawer.box(cell, "Metal1", origin + strip.left, JOG[0], origin + strip.right, strip.bottom + 10)
+            drawer.box(cell, "Metal1", source_x - 510, jog[0], source_x + 80, jog[1])
+            drawer.box(cell, "Metal1", drain_x - 80, jog[0], drain_x + 510, jog[1])
+            if not joined:
+                self.add(entry[6], source_x - 350, via_y, scope)
 
             # Gate contact above the active
             gate_x, gate_y = origin + poly.center().x, active.top + GATE_RISE
             drawer.box(cell, "GatPoly", origin + poly.left, poly.top - 10, origin + poly.right, gate_y)
             drawer.square(cell, "GatPoly", gate_x, gate_y, 300)
             drawer.square(cell, "Cont", gate_x, gate_y, 160)
-            drawer.via1(cell, gate_x, gate_y)
             self.add(entry[5], gate_x, gate_y, scope)
-            self.add(entry[4], drain_x + 350, jog_y, scope)
+            self.add(entry[4], drain_x + 350, via_y, scope)
             self.top = max(self.top, gate_y + 160)
 
             if entry[1] == "pmos":
                 wells[-1] += [origin + active.left - 310, origin + active.right + 310]
             cursor = drain_x + 350 + PITCH
+            if not entry[0].startswith("D"):
+                last_drain = (entry[4], drain_x + 350, high, entry[2], jog)
 
         # One well over each run of PMOS and ntaps
         tall = max([drawer.device(entry).bbox_per_layer(drawer.index["Activ.drawing"]).top
@@ -319,7 +349,7 @@ class Row:
             grow = 1060 if deep else 0
             drawer.box(cell, "NWell", min(edges) - grow, -1300 if deep else -310, max(edges) + grow, tall + 310)
 
-    def route(self, risers, reach, margin=MARGIN):
+    def route(self, risers, reach, margin=MARGIN, pitch=PITCH):
         """Stubs and tracks. A net's track runs on to its riser, with a via, or to its x in
         reach, where only a label meets it. A bitline terminal right under its spine gets a
         stack of vias instead. Returns {net: track y}."""
@@ -331,14 +361,18 @@ class Row:
         for net, points in self.terminals.items():
             stacked = [(x, y) for x, y in points if net in ("BL", "BLB") and risers[net] == x]
             stubs = [point for point in points if point not in stacked]
+            xs = [x for x, _ in stubs] + ([ends_at[net]] if net in ends_at and stubs else [])
+            if len(xs) < 2 and not stacked:
+                if net in self.joined:
+                    continue
+                raise ValueError(f"{net} has one terminal and nowhere to go in {cell.name}")
+            for x, y in points:
+                drawer.via1(cell, x, y)
             for x, y in stacked:
                 drawer.stack(cell, x, y)
-            xs = [x for x, _ in stubs] + ([ends_at[net]] if net in ends_at and stubs else [])
             if len(xs) > 1:
                 low, high = min(xs), max(xs)
                 spans[net] = (low, max(high, low + 450), stubs)   # Metal3 area (M3.d)
-            elif stubs:
-                raise ValueError(f"{net} has one terminal and nowhere to go in {cell.name}")
 
         # Pack the tracks, lowest first, where their spans leave a free pitch. Mirrored
         # nets share a level where they can, so their neighbours match.
@@ -364,7 +398,7 @@ class Row:
                 low, high, stubs = spans[name]
                 levels[level].append((low, high))
                 done.add(name)
-                y = self.top + 450 + level * PITCH
+                y = self.top + 450 + level * pitch
                 self.tracks[name] = y
                 drawer.box(cell, "Metal3", low - END, y - WIRE // 2, high + END, y + WIRE // 2)
                 for x, start in stubs:
@@ -374,7 +408,7 @@ class Row:
                     drawer.square(cell, "Via3", risers[name], y, 190)
         ends = levels
         self.bottom = JOG[0] - margin
-        self.height = self.top + 450 + (len(ends) - 1) * PITCH + END + margin - self.bottom
+        self.height = self.top + 450 + (len(ends) - 1) * pitch + END + margin - self.bottom
         return self.tracks
 
 
@@ -401,41 +435,49 @@ def main():
     middle = (risers["BL"] + risers["BLB"]) // 2
     rows = [Row(drawer, f"{prefix}_row{index}", table, prefix, middle)
             for prefix, block in PERIPHERY for index, table in enumerate(block)]
-    taken = list(risers.values()) + list(ports.values())
+    everywhere, sense = (0, len(rows)), len(SENSE_AMP)
+    taken = [(x, (sense, len(rows)) if net in SUPPLIES else everywhere)
+             for net, x in list(risers.items()) + list(ports.items())]
+    taken += [(nm(x), (0, sense - 1)) for x in SENSE_SUPPLIES.values()]
     shared = {}
-    for row in rows:
+    for index, row in enumerate(rows):
         for net in row.terminals:
-            shared.setdefault(net, []).append(row)
+            shared.setdefault(net, []).append(index)
     inner = {}
 
-    def free(x):
-        return all(abs(x - other) >= RISER_SPACE for other in taken)
+    # Risers may share an x where the rows they join do not overlap
+    def free(x, span):
+        return all(abs(x - other) >= RISER_SPACE or span[1] < low or high < span[0]
+                   for other, (low, high) in taken)
 
     for net, users in sorted(shared.items()):
         if net in GLOBAL or len(users) < 2 or net in inner:
             continue
-        median = int(statistics.median(x + row.shift for row in users for x, _ in row.terminals[net]))
+        span = (min(users), max(users))
+        median = int(statistics.median(x + rows[index].shift for index in users for x, _ in rows[index].terminals[net]))
         mirror = MIRROR.get(net) if len(shared.get(MIRROR.get(net), [])) > 1 else None
         if mirror:
             # Both risers at the same distance from the middle
             side = 1 if median >= middle else -1
             distance = max(PITCH, abs(median - middle) // PITCH * PITCH)
             step = 0
-            while not (free(middle + side * distance) and free(middle - side * distance)):
+            while not (free(middle + side * distance, span) and free(middle - side * distance, span)):
                 step += 1
                 distance = max(PITCH, distance + PITCH * step * (-1) ** step)
             inner[net], inner[mirror] = middle + side * distance, middle - side * distance
-            taken += [inner[net], inner[mirror]]
+            taken += [(inner[net], span), (inner[mirror], span)]
             continue
         x, step = median // PITCH * PITCH, 0
-        while not free(x):
+        while not free(x, span):
             step += 1
             x += PITCH * step * (-1) ** step
         inner[net] = x
-        taken.append(x)
+        taken.append((x, span))
     lone = {port: x for port, x in ports.items() if len([row for row in rows if port in row.terminals]) < 2}
-    for row in rows:
-        row.route(risers | inner | {port: x for port, x in ports.items() if port not in lone}, lone)
+    moved = {net: nm(x) for net, x in SENSE_SUPPLIES.items()}
+    for index, row in enumerate(rows):
+        row.route(risers | inner | {port: x for port, x in ports.items() if port not in lone}
+                  | (moved if index < sense else {}), lone, pitch=SENSE_PITCH if index < sense else PITCH)
 
     # Stack the rows, then the array
     y, placed = 0, []
@@ -456,8 +498,23 @@ def main():
 
     # Spines through the periphery, and risers between its rows
     for net, x in risers.items():
-        riser(drawer, top, x, END, array_bottom - END, nm(SUPPLIES[net][1]) if net in SUPPLIES else WIRE)
-        drawer.label(top, "Metal4", net, x, array_bottom // 2)
+        if net not in SUPPLIES:
+            riser(drawer, top, x, END, array_bottom - END)
+            drawer.label(top, "Metal4", net, x, array_bottom // 2)
+
+    # Step the supply spines aside on Metal5 above the sense amplifier, whose rows reach
+    # further left than the rest. Over its left end they would load its inner nets.
+    sense_top = placed[sense][1] + rows[sense].bottom
+    for (net, (x, width)), jog in zip(SUPPLIES.items(), (700, -700)):
+        old, new, width, y = nm(x), moved[net], nm(width), sense_top + jog
+        riser(drawer, top, old, y - width // 2, array_bottom - END, width)
+        riser(drawer, top, new, END, y + width // 2, width)
+        drawer.box(top, "Metal5", min(old, new) - width // 2, y - width // 2, max(old, new) + width // 2, y + width // 2)
+        for via_x in (old, new):
+            for dx in (-250, 250):
+                for dy in (-250, 250):
+                    drawer.square(top, "Via4", via_x + dx, y + dy, 190)
+        drawer.label(top, "Metal4", net, old, (sense_top + array_bottom) // 2)
     for net, x in list(inner.items()) + list(ports.items()):
         levels = [row.tracks[net] + shift for row, shift in placed if net in row.tracks]
         if net not in lone:

@@ -2,7 +2,8 @@ Wire load and symmetry of the slice floorplan
 =============================================
 
 The drawn column slice went through several floorplans before the macro read correctly
-with it, and four of them are compared below. Each passed the kit's DRC and the LVS. The
+with it. The first four are compared below, and the fifth, which is drawn now, follows
+in its own section. Each passed the kit's DRC and the LVS. The
 figures come from ``signoff sim signoff/colslice.toml write_read`` (at tt, and at every
 corner in ``signoff run signoff/colslice.toml``) and from the pattern bench of the macro
 at tt, with the extracted slice in place. For the latter, the bench's initial conditions
@@ -71,11 +72,99 @@ neighbouring wires, the wiring of the slice went from 684 fF to 557 fF, and the 
 4 of 4 at tt, ss and ff.
 
 The sense amplifier's sizes changed after these runs (its input devices are now 1 to
-1.2 um long), and the table in ``layout/colslice.py`` follows them in the same
-floorplan. With those sizes the macro's pattern bench still reads 32 of 32 bits at tt, and
-the slice alone reads 4 of 4 at tt and ff but 2 of 4 at ss, where Q has not yet fallen
-1.8 ns after SAE (the schematic slice reads 4 of 4 at ss).
+1.2 um long), and the fourth floorplan followed them. With those sizes the slice read
+only 3 of 4 at ss. Its two middle rows held all 22 inverter and output devices each and
+spanned the 40 um of the slice. The outputs of
+every inverter pair ran from one end of these rows to the output gates of the other
+half, and the first-stage nodes rose on Metal4 through four rows to reach their
+inverters. The minimum inverters behind N2 took 250 ps, and Q settled 1.7 ns after SAE.
 
-The bitline is still about four times the 10 fF that the schematic slice carried as an
+Compact sense amplifier
+-----------------------
+
+In the fifth floorplan the inverter pairs after each first-stage node sit at the two
+ends of that stage's own rows (the P1 and P2 pairs beside the P stage at the bottom, the
+N1 and N2 pairs beside the N stage at the top), so N1, N2, P1 and P2 stay within two
+rows. The two output gates fill the middle rows, with the series devices of each gate in
+one unbroken chain and the output inverter between the two gates. The script also
+changes how a row is drawn, as follows:
+
+* A source that shares its net with the drain just left of it joins that drain. Devices
+  of equal width are then placed 0.7 um apart with one via, and a net that only joins
+  them (F1, S1, T1 and the like) needs no Metal2 or Metal3 at all.
+* Devices 1 um wide or more have their source and drain vias at the top of the device,
+  so their Metal2 stubs no longer cross the device.
+* Risers may share an x where the rows they join do not overlap, so they stay under the
+  rows, and the slice is 33.4 um wide in place of 39.8 um.
+* The VDD and VSS spines step 5.8 um to the left on Metal5 above the sense amplifier,
+  whose rows reach further left than the rest of the slice. Over the rows' left ends they
+  had added about 5 fF to N1B but not to N2B.
+* The Metal3 tracks over the sense amplifier are on a 0.9 um pitch in place of 0.6 um,
+  which cuts the coupling between neighbouring tracks more than the longer stubs add.
+
+The cross-coupled devices XB1 and XB2 now have the same orientation, like the input
+pair, which brings B1 and B2 within 6 % of each other. The figures below are the sum of
+every capacitor on a net in the netlist that ``signoff run signoff/colslice.toml``
+extracts (``signoff extract signoff/colslice.toml`` writes the same netlist).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Fourth floorplan
+     - Fifth floorplan
+   * - N1 / N2
+     - 24.3 / 22.6 fF
+     - 14.9 / 15.6 fF
+   * - P1 / P2
+     - 20.0 / 19.1 fF
+     - 11.2 / 11.3 fF
+   * - N1B / N2B
+     - 9.2 / 9.0 fF
+     - 12.3 / 11.9 fF
+   * - N1T / N2T
+     - 15.1 / 15.3 fF
+     - 13.0 / 12.6 fF
+   * - P1B / P2B
+     - 13.6 / 11.9 fF
+     - 11.0 / 10.5 fF
+   * - P1T / P2T
+     - 14.8 / 14.3 fF
+     - 14.0 / 13.4 fF
+   * - QB / QL
+     - 18.7 / 15.2 fF
+     - 10.1 / 9.8 fF
+   * - TAIL
+     - 10.2 fF
+     - 8.0 fF
+   * - B1 / B2, E1 / E2
+     - 5.2 / 4.8, 6.0 / 6.5 fF
+     - 4.3 / 4.1, 5.0 / 5.4 fF
+   * - T1 / U1, T2 / U2
+     - 5.2 / 5.1, 5.5 / 5.5 fF
+     - 3.8 / 4.3, 3.6 / 3.6 fF
+   * - BL / BLB
+     - 34.0 / 32.8 fF
+     - 32.6 / 30.9 fF
+   * - SAE / SAE_N / Q
+     - 10.8 / 10.2 / 10.4 fF
+     - 10.1 / 9.9 / 7.7 fF
+   * - Wiring of the slice
+     - 536 fF
+     - 471 fF
+   * - Slice
+     - 39.8 x 172.1 um
+     - 33.4 x 180.8 um (6028 um2)
+   * - Slice reads right
+     - 3 of 4 at ss
+     - 4 of 4 at tt, ss and ff
+
+Every other net of the slice is within 0.02 fF of its former value or below it. N1B and
+N2B grew, because they now run from the top rows down to the output gates. Most inner
+nets are still above 8 fF. The largest remaining terms are the coupling of N1 to N2
+(2.7 fF) and of P1 to P2 (2.1 fF), whose tracks cross each other's half of the row, and
+the risers of the inverter outputs, which pass four rows to reach the output gates.
+
+The bitline is still about three times the 10 fF that the schematic slice carried as an
 estimate. The bitcell is drawn under logic rules and is 5.7 um tall, so the bitline spines
-run 170 um over the array and the periphery.
+run 180 um over the array and the periphery.

@@ -112,5 +112,5 @@ Review of the change
 --------------------
 
 The shared clock device and the removed inner precharge were reviewed by a reviewer with
-no part in the change, on attempt 3's netlist. Its findings are in the design review
-table (doc/design_review.rst, third review) with their rows.
+no part in the change, on attempt 3's netlist. Its findings and their rows are in the
+design review table, under "Review of the sense amplifier change".
