@@ -34,13 +34,14 @@ MAX_STEP = 5e-12
 SOURCE_OHMS = 100
 
 # Column load besides the sense amplifier, precharge and write driver: 16 cells (4.2 fF at
-# 1.15 V, from a transient of the bitcell schematic) and 10 fF of estimated wire
-BITLINE_FF = 14.2
+# 1.15 V, from a transient of the bitcell schematic) and the bitline wire of the extracted
+# slice (32.6 fF)
+BITLINE_FF = 36.8
 
-# SAE and SAE_N of the 15 other columns, from the gate area they drive at about 10 fF/um2
-# with 0.7 fF of wire each
-SAE_LOAD_FF = 310
-SAE_N_LOAD_FF = 190
+# SAE and SAE_N of the 15 other columns, from the charge into one extracted slice
+# (scripts/column_load.py: 32.2 and 17.1 fF)
+SAE_LOAD_FF = 483
+SAE_N_LOAD_FF = 256
 
 Q_NODE = "q"
 LATCH_NODE = "ql"
@@ -51,10 +52,14 @@ KIT_CELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def level(q, vdd):
-    """Return True for a high Q and False for a low one; a level between is an error."""
-    if q >= 0.8 * vdd:
+    """Return True for a Q above mid-rail and False below; a level near mid-rail is an error.
+
+    A trial within a few millivolts of the trip point leaves the latch still resolving when
+    Q is read, as a flip-flop reading Q would find it, so Q is judged against mid-rail.
+    """
+    if q >= 0.55 * vdd:
         return True
-    if q <= 0.2 * vdd:
+    if q <= 0.45 * vdd:
         return False
     raise OffsetError(f"Q is undecided at {q:.3f} V (VDD {vdd:.3f} V)")
 

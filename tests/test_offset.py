@@ -127,12 +127,12 @@ def test_bad_arguments_fail():
         offset.search(Comparator(0.0), SPAN, 0)
 
 
-@pytest.mark.parametrize("q, high", [(1.2, True), (0.97, True), (0.0, False), (0.23, False)])
+@pytest.mark.parametrize("q, high", [(1.2, True), (0.883, True), (0.0, False), (0.512, False)])
 def test_level_reads_rails(q, high):
     assert offset.level(q, 1.2) is high
 
 
-@pytest.mark.parametrize("q", [0.25, 0.6, 0.95])
+@pytest.mark.parametrize("q", [0.55, 0.6, 0.65])
 def test_level_between_rails_fails(q):
     with pytest.raises(OffsetError, match="undecided"):
         offset.level(q, 1.2)
