@@ -246,8 +246,9 @@ change, who ran each case below on that netlist.
      - The amplifiers drew 2.87 pJ a word at tt, against 2.04 pJ for the first cut, which
        puts the 6 pJ read energy at risk.
      - medium
-     - Attempt 4 halves the NOR3 clock and cross-coupled PMOS and shrinks the NAND3
-       cross-coupled NMOS (2.32 pJ a word).
+     - Attempt 4 halved the NOR3 clock and cross-coupled PMOS, and attempt 5 keeps them
+       with the NAND3 cross-coupled NMOS at 4/0.4 um. The energy of a read by block is in
+       the note on the read energy.
      - Row ``read_energy``.
    * - 4
      - SAE to Q is 0.69 to 0.83 ns at ss at the read's common mode, and up to 1.2 ns at

@@ -37,8 +37,10 @@ area (threshold 3.9 mV um for NMOS and 2.2 mV um for PMOS, current factor 0.5% u
 0.33% um, over the square root of the gate area). The sensitivity is the shift of the trip
 point when that device alone is moved by three sigma, bisected in the bench above at tt
 without mismatch. A mirrored pair counts as the square root of 2 times one device. The
-table comes from ``make offset-budget`` (``scripts/offset_budget.py``), which writes
-``build/offset_budget.rst``.
+table below was made by ``make offset-budget`` (``scripts/offset_budget.py``, which
+writes ``build/offset_budget.rst``) on attempt 5's schematic, with a bisection step of
+0.23 mV, so a share of 0.24 mV or less is one step. Its root-sum-square is 10 mV or less
+at every common mode.
 
 .. include:: sense_amp_offset_budget.rst
 
@@ -49,7 +51,10 @@ Attempts
 --------
 
 Each attempt was run with ``signoff sim signoff/sram16x16.toml offset --corner tt
---schematic`` (30 fixed-seed samples at each common mode, sigma in mV).
+--schematic`` (30 fixed-seed samples at each common mode, sigma in mV). Attempts 1 to 4
+used the bench's earlier loads (14.2 fF on each bitline, 310 and 190 fF on SAE and
+SAE_N), and attempt 5 the drawn slice's (36.8 fF, 483 and 256 fF). Attempt 5 meets the
+15 mV row at all five common modes. The 8 mV stretch row is missed at 0.3, 0.9 and 1.2 V.
 
 .. list-table::
    :header-rows: 1
@@ -86,11 +91,19 @@ Each attempt was run with ``signoff sim signoff/sram16x16.toml offset --corner t
    * - 4
      - attempt 3 with the NOR3 clock and cross-coupled PMOS at 2 um and the NAND3
        cross-coupled NMOS at 3/0.3 um, for the read energy
-     - ATTEMPT4_03
-     - ATTEMPT4_045
-     - ATTEMPT4_06
-     - ATTEMPT4_09
-     - ATTEMPT4_12
+     - 8.49
+     - 5.84
+     - 6.33
+     - 9.11
+     - 15.5
+   * - 5
+     - attempt 4 with the NAND3 cross-coupled NMOS back at 4/0.4 um, on the bench with
+       the drawn slice's bitline wire and SAE loads
+     - 8.53
+     - 4.87
+     - 5.96
+     - 8.16
+     - 12.4
 
 Attempt 2 removed the PMOS devices that held the NAND3's inner nodes at VDD. They made the
 clock and cross-coupled devices race the input as SAE rose (a sensitivity of 2.6 and 3.3
@@ -106,7 +119,16 @@ Attempt 3 drew 149.5 fC a column from the amplifier's supply in one read cycle a
 (2.87 pJ a word, against 2.04 pJ for the first cut), mostly in the NOR3's clock and
 cross-coupled PMOS, whose inner nodes go from ground to VDD and back in every read, and
 in the NAND3's cross-coupled gates. Attempt 4 halves the NOR3 devices and shrinks the
-NAND3 cross-coupled NMOS, which gives 121 fC (2.32 pJ a word).
+NAND3 cross-coupled NMOS, which gives 121 fC (2.32 pJ a word), but misses the row at
+1.2 V. At that common mode the NOR3 stage is off and the NAND3's cross-coupled pair is
+the largest share of the budget after the inputs, so attempt 5 takes that pair back to
+1.6 um2 and keeps the smaller NOR3 devices.
+
+Attempt 5 was first run on the earlier loads. Two of its 150 runs stopped with Q at 0.88
+and 0.51 V when it was read, in a trial 3 to 6 mV from the trip point at 0.3 and 0.45 V,
+where the latch was still resolving. The bench read Q against 20% and 80% of VDD. It now
+reads Q against mid-rail, as a flip-flop would, and stops only within 5% of mid-rail, so a
+trial that close to the trip point moves the figure by less than one bisection step.
 
 Review of the change
 --------------------
