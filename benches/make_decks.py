@@ -21,9 +21,9 @@ MISSING_COLUMNS = 15
 BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer", "sram16x16"]
 REDUCED_BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer"]
 
-# The default Sparse solver, because KLU finds no operating point of the macro once the
-# extracted slice is in place (gmin and source stepping both fail), where Sparse does.
-OPTIONS = ".option method=gear reltol=1e-3"
+# KLU, and a start from the .ic states (uic). With the extracted slice in place KLU finds
+# no operating point of the macro, and Sparse spends more than 20 minutes on it.
+OPTIONS = ".option method=gear reltol=1e-3 klu"
 
 # Steps above 30 ps let the NAND3 stage settle on the wrong side in the macro, so
 # every deck that reads forces a time point every 25 ps while the sense amplifiers
@@ -260,13 +260,12 @@ def read_checks(cycles, bits=range(16), start=0):
 
 
 def tran(stop_ns, step_ns):
-    """Start from an operating point with the .ic nodes held, in reset and with the precharge on.
+    """Start from the .ic states (uic), in reset and with the precharge on.
 
-    A start from rest (uic) charges every node at once from zero and could stop on
-    'timestep too small' soon after the reset, and .ic reaches the pieces of an
-    extracted net only without uic.
+    Every other node starts at zero and settles within the 5 ns of reset. The slice is
+    extracted with capacitance only, so .ic reaches each of its nets whole.
     """
-    return [OPTIONS, f".tran {step_ns}n {stop_ns:.1f}n", ""]
+    return [OPTIONS, f".tran {step_ns}n {stop_ns:.1f}n uic", ""]
 
 
 def step_guide(cycles):

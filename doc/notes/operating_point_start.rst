@@ -77,4 +77,42 @@ Drawn slice
 The extracted column slice names its inner nets flat (``xcell0_q``, ``xsa_ql``), while the
 schematic names them by path (``xcell0.q``, ``xsa.ql``). An ``.ic`` on a net that does not
 exist stops ngspice with a syntax error. ``DRAWN_SLICE`` in the deck generator selects the
-names, and must be set when the slice's layout key goes into ``signoff/sram16x16.toml``.
+names, and is set, since the slice's layout key is in the macro's configuration.
+
+With the extracted slice in place, KLU finds no operating point of the macro: dynamic gmin,
+true gmin and source stepping all fail, with or without ``noopiter gminsteps=0`` and
+``rshunt=1e12`` (wordline deck at tt). Sparse converges by source stepping, but spends
+most of a 27.4 minute read run on it. The macro decks therefore start from the ``.ic``
+states with ``uic`` and KLU. The slice is extracted with capacitance only, so ``.ic``
+reaches each of its nets whole, and every other node settles during the 5 ns of reset,
+where the time-step guide holds the step to 25 ps.
+
+The read deck at tt, run both ways on the same extracted slice, gives the same figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Operating point, Sparse
+     - ``uic``, KLU
+   * - access_ns
+     - 3.03132
+     - 3.03138
+   * - sae_cm_v
+     - 0.81104
+     - 0.81111
+   * - min_bitline_v
+     - 0.34431
+     - 0.34422
+   * - energy_pj
+     - 10.3935
+     - 10.3940
+   * - run time (min)
+     - 27.4
+     - 4.3
+
+The first column is ``signoff sim signoff/sram16x16.toml read --corner tt``, the second a
+plain ngspice run of the same deck after the two changes. Both ran before the replica was
+retuned for the drawn slice, so the figures only compare the two starts. The low
+common-mode bench, which holds a few slices without the sequencer, still starts from an
+operating point, which KLU finds.
