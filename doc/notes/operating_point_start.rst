@@ -1,11 +1,11 @@
 Start and reset release of the macro benches
 ============================================
 
-Every macro bench starts from an operating point. The reset is asserted, the precharge is
-on, and ``.ic`` holds each bitcell (a checkerboard), each sense amplifier latch and the
-replica bitlines while the operating point is solved. The transient then starts with every
-other node settled, and the time-step guide holds the step to 25 ps for 1.5 ns from the
-reset release.
+Every macro bench starts in reset with the precharge on, and ``.ic`` sets each bitcell (a
+checkerboard), each sense amplifier latch and the replica bitlines. The schematic macro
+started from an operating point with those nodes held. The macro with the drawn slice
+starts from those states with ``uic`` (last section). The time-step guide holds the step to
+25 ps for 1.5 ns from the reset release.
 
 Failure
 -------
