@@ -44,7 +44,10 @@ XE6 EN5 DWL_EN_N VDD VSS dec_inv
 * plain inverters, because a long-channel or MIM-loaded stage slows less than
 * the replica cell at ff and closes the rising row there. Only the rise is
 * delayed. The NAND2 releases the rows with EN5, because a slow release would
-* reopen the row when SAE_WL falls.
+* reopen the row when SAE_WL falls. Ten inverters put SAE_WL 51 ps after the
+* far wordline's 90% point at tt and 18 ps after it at ff, the corner where
+* the replica gains most on the lead. Two more would close the row at ff
+* before it settles.
 XL1 EN5 L1 VDD VSS dec_inv
 XL2 L1 L2 VDD VSS dec_inv
 XL3 L2 L3 VDD VSS dec_inv
@@ -55,9 +58,7 @@ XL7 L6 L7 VDD VSS dec_inv
 XL8 L7 L8 VDD VSS dec_inv
 XL9 L8 L9 VDD VSS dec_inv
 XL10 L9 L10 VDD VSS dec_inv
-XL11 L10 L11 VDD VSS dec_inv
-XL12 L11 L12 VDD VSS dec_inv
-XLG EN5 L12 EN_L VDD VSS dec_nand2
+XLG EN5 L10 EN_L VDD VSS dec_nand2
 XE7 EN_L EN7 VDD VSS mid_inv
 XE8 EN7 EN_N VDD VSS drv_inv
 

@@ -8,12 +8,14 @@ XDWD RD_N DWL_EN_N SAE_WL DWL VDD VSS wl_driver
 * wire of 16 drawn columns of wordline (3.3 fF each in the extracted slice)
 XCDWL DWL VSS cparasitic c=53f
 
-* Replica column. One cell discharges RBL, so that a trim unit of about 3 fF
-* moves SAE by about 40 ps at tt. Sixteen cells load RBL and sixteen gates
-* load DWL, as in a real column and row.
+* Replica column. Three cells pull RBL to mid-rail 210 ps after DWL rises at
+* tt. One cell took 520 ps, and its slow edge made the detector lag 88 ps at
+* tt but only 23 ps at ff, so SAE_WL had to come about 60 ps after the far
+* wordline's 90% point at tt to stay after it at ff. Sixteen cells load RBL
+* and sixteen gates load DWL, as in a real column and row.
 XRC0 RBL DWL VDD VSS replica_cell
-XRC1 DBL DWL VDD VSS replica_cell
-XRC2 DBL DWL VDD VSS replica_cell
+XRC1 RBL DWL VDD VSS replica_cell
+XRC2 RBL DWL VDD VSS replica_cell
 XRC3 DBL DWL VDD VSS replica_cell
 XRC4 DBL DWL VDD VSS replica_cell
 XRC5 DBL DWL VDD VSS replica_cell
@@ -48,7 +50,8 @@ XRSA RBL VDD VSS VDD RSA_Q VDD VSS sense_amp
 * wire of a drawn bitline, as extracted in the column slice
 XCRBL RBL VSS cparasitic c=34f
 
-* binary-weighted trim load
+* Binary-weighted trim load. One unit (trim_load, about 12 fF) delays SAE by
+* about 35 ps against three cells, 50 mV of split at tt.
 XTI0 TRIM0 TRIM0_N VDD VSS dec_inv
 XTI1 TRIM1 TRIM1_N VDD VSS dec_inv
 XTI2 TRIM2 TRIM2_N VDD VSS dec_inv

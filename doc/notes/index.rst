@@ -23,3 +23,4 @@ sign-off run, unless a note names that run. The CI figures are in the README.
    trim_step_spread
    layout_first_drc
    layout_wire_load
+   replica_retune

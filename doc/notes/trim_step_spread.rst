@@ -22,3 +22,10 @@ The split at code 0 is now set by the margin that the far wordline needs to reac
 VDD at every corner, about 370 mV at tt, so every die reads clean at code 0 and the
 production trim returns code 2. The committed code table holds code 2 until the trim
 procedure writes it.
+
+These figures were taken with the estimated bitline of 10 fF. With the drawn slice's
+loads the replica was retuned (see Replica retuned for the drawn slice, section Fix),
+and three replica cells now discharge the replica bitline against a 2.8 um square MIM
+unit. The same run then gives splits of 254, 297, 354, 408, 465, 516, 570 and 617 mV at
+codes 0 to 7, and steps of 42.8 to 57.0 mV. The smallest step is the one from code 0 to
+code 1.
