@@ -74,22 +74,22 @@ while SAE_N is high} 1630 1265 0 0 0.2 0.2 {}
 T {Stage output inverters} -80 1360 0 0 0.5 0.5 {}
 T {SR latch} -80 2270 0 0 0.5 0.5 {}
 T {Q buffer} 1920 2500 0 0 0.5 0.5 {}
-T {stage output inverter,
-minimum load on the stage} 110 1480 0 0 0.2 0.2 {}
-T {stage output inverter,
-minimum load on the stage} 110 1640 0 0 0.2 0.2 {}
-T {stage output inverter,
-minimum load on the stage} 610 1480 0 0 0.2 0.2 {}
-T {stage output inverter,
-minimum load on the stage} 610 1640 0 0 0.2 0.2 {}
-T {stage output inverter,
-minimum load on the stage} 1110 1480 0 0 0.2 0.2 {}
-T {stage output inverter,
-minimum load on the stage} 1110 1640 0 0 0.2 0.2 {}
-T {stage output inverter,
-minimum load on the stage} 1610 1480 0 0 0.2 0.2 {}
-T {stage output inverter,
-minimum load on the stage} 1610 1640 0 0 0.2 0.2 {}
+T {stage output inverter, 1.5 times
+minimum, for the wire to the latch} 110 1480 0 0 0.2 0.2 {}
+T {stage output inverter, 1.5 times
+minimum, for the wire to the latch} 110 1640 0 0 0.2 0.2 {}
+T {stage output inverter, 1.5 times
+minimum, for the wire to the latch} 610 1480 0 0 0.2 0.2 {}
+T {stage output inverter, 1.5 times
+minimum, for the wire to the latch} 610 1640 0 0 0.2 0.2 {}
+T {stage output inverter, 1.5 times
+minimum, for the wire to the latch} 1110 1480 0 0 0.2 0.2 {}
+T {stage output inverter, 1.5 times
+minimum, for the wire to the latch} 1110 1640 0 0 0.2 0.2 {}
+T {stage output inverter, 1.5 times
+minimum, for the wire to the latch} 1610 1480 0 0 0.2 0.2 {}
+T {stage output inverter, 1.5 times
+minimum, for the wire to the latch} 1610 1640 0 0 0.2 0.2 {}
 T {three PMOS in series,
 twice the NMOS width} 30 2480 0 0 0.2 0.2 {}
 T {three PMOS in series,
@@ -530,26 +530,26 @@ C {lab_pin.sym} 1260 1220 0 0 {name=l62 sig_type=std_logic lab=P1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1220 0 0 {name=MC2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 1220 0 0 {name=l63 sig_type=std_logic lab=SAE_N}
 C {lab_pin.sym} 1020 1330 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=IN1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=IN1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=IN1P l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=IN1N l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1440 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1720 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 1580 2 0 {name=l67 sig_type=std_logic lab=N1B}
 C {lab_pin.sym} -60 1580 0 0 {name=l68 sig_type=std_logic lab=N1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1500 0 0 {name=IN2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1660 0 0 {name=IN2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1500 0 0 {name=IN2P l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1660 0 0 {name=IN2N l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1440 0 0 {name=l69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 1720 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 1580 2 0 {name=l71 sig_type=std_logic lab=N2B}
 C {lab_pin.sym} 440 1580 0 0 {name=l72 sig_type=std_logic lab=N2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1500 0 0 {name=IP1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1660 0 0 {name=IP1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1500 0 0 {name=IP1P l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1660 0 0 {name=IP1N l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1440 0 0 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 1720 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1080 1580 2 0 {name=l75 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 940 1580 0 0 {name=l76 sig_type=std_logic lab=P1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1500 0 0 {name=IP2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1660 0 0 {name=IP2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1500 0 0 {name=IP2P l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1660 0 0 {name=IP2N l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1440 0 0 {name=l77 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 1720 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 1580 2 0 {name=l79 sig_type=std_logic lab=P2B}
@@ -624,26 +624,26 @@ C {lab_pin.sym} 2020 2580 0 0 {name=l125 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 2860 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 2720 2 0 {name=l127 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1940 2720 0 0 {name=l128 sig_type=std_logic lab=QB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=IN1TP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2060 0 0 {name=IN1TN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=IN1TP l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2060 0 0 {name=IN1TN l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1840 0 0 {name=l134 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 2120 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 1980 2 0 {name=l136 sig_type=std_logic lab=N1T}
 C {lab_pin.sym} -60 1980 0 0 {name=l137 sig_type=std_logic lab=N1B}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1900 0 0 {name=IN2TP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2060 0 0 {name=IN2TN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1900 0 0 {name=IN2TP l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2060 0 0 {name=IN2TN l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1840 0 0 {name=l138 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 2120 0 0 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 1980 2 0 {name=l140 sig_type=std_logic lab=N2T}
 C {lab_pin.sym} 440 1980 0 0 {name=l141 sig_type=std_logic lab=N2B}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1900 0 0 {name=IP1TP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2060 0 0 {name=IP1TN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1900 0 0 {name=IP1TP l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2060 0 0 {name=IP1TN l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1840 0 0 {name=l142 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 2120 0 0 {name=l143 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1080 1980 2 0 {name=l144 sig_type=std_logic lab=P1T}
 C {lab_pin.sym} 940 1980 0 0 {name=l145 sig_type=std_logic lab=P1B}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1900 0 0 {name=IP2TP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2060 0 0 {name=IP2TN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1900 0 0 {name=IP2TP l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2060 0 0 {name=IP2TN l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1840 0 0 {name=l146 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 2120 0 0 {name=l147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 1980 2 0 {name=l148 sig_type=std_logic lab=P2T}
