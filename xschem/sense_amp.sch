@@ -554,15 +554,15 @@ C {lab_pin.sym} 1520 1440 0 0 {name=l77 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 1720 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 1580 2 0 {name=l79 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 1440 1580 0 0 {name=l80 sig_type=std_logic lab=P2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2440 0 0 {name=T1A l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2440 0 0 {name=T1B l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=T2A l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2640 0 0 {name=T2B l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2840 0 0 {name=TQ l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3030 0 0 {name=S1A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3170 0 0 {name=S1B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3030 0 0 {name=S2A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3170 0 0 {name=S2B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2440 0 0 {name=T1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2440 0 0 {name=T1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=T2A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2640 0 0 {name=T2B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2840 0 0 {name=TQ l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3030 0 0 {name=S1A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3170 0 0 {name=S1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3030 0 0 {name=S2A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3170 0 0 {name=S2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3030 0 0 {name=SQ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l81 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 2530 2 0 {name=l82 sig_type=std_logic lab=T1}
@@ -586,15 +586,15 @@ C {lab_pin.sym} -40 3170 0 0 {name=l99 sig_type=std_logic lab=N2T}
 C {lab_pin.sym} 260 3030 0 0 {name=l100 sig_type=std_logic lab=P2T}
 C {lab_pin.sym} 260 3170 0 0 {name=l101 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 560 3030 0 0 {name=l102 sig_type=std_logic lab=QL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2440 0 0 {name=U1A l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2440 0 0 {name=U1B l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2640 0 0 {name=U2A l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2640 0 0 {name=U2B l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2840 0 0 {name=UQ l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3030 0 0 {name=R1A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3170 0 0 {name=R1B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3030 0 0 {name=R2A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3170 0 0 {name=R2B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2440 0 0 {name=U1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2440 0 0 {name=U1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2640 0 0 {name=U2A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2640 0 0 {name=U2B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2840 0 0 {name=UQ l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3030 0 0 {name=R1A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3170 0 0 {name=R1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3030 0 0 {name=R2A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3170 0 0 {name=R2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3030 0 0 {name=RQ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2370 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1380 2530 2 0 {name=l104 sig_type=std_logic lab=U1}
@@ -618,8 +618,8 @@ C {lab_pin.sym} 960 3170 0 0 {name=l121 sig_type=std_logic lab=N1T}
 C {lab_pin.sym} 1260 3030 0 0 {name=l122 sig_type=std_logic lab=P1T}
 C {lab_pin.sym} 1260 3170 0 0 {name=l123 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 1560 3030 0 0 {name=l124 sig_type=std_logic lab=QB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2640 0 0 {name=OP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2800 0 0 {name=ON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2640 0 0 {name=OP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2800 0 0 {name=ON l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2580 0 0 {name=l125 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 2860 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 2720 2 0 {name=l127 sig_type=std_logic lab=Q}
