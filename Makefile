@@ -8,7 +8,7 @@ LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAF_CELLS)))
 DECKS := pattern_full pattern read read_mismatch cycles trim_step wordline standby lowcm energy
 
-.PHONY: all netlists check-decks test signoff check typical offset-budget clean
+.PHONY: all netlists check-decks test signoff check typical offset-budget energy clean
 
 all: netlists check-sequencer check-decks layout rules
 
@@ -47,6 +47,10 @@ check: all test signoff
 # Typical write and read of the whole macro
 typical: all
 	$(SIGNOFF) sim signoff/sram16x16.toml pattern --corner tt
+
+# Read energy by block at tt, for its design note
+energy: all
+	$(SIGNOFF) sim signoff/sram16x16.toml energy --corner tt
 
 # Offset budget of the sense amplifier, for its design note
 offset-budget: netlists
