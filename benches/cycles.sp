@@ -378,7 +378,7 @@ VGUIDE guide 0 pwl(
 RGUIDE guide 0 1meg
 
 .save v(q15) v(vdd)
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3
 .tran 0.2n 811.0n uic
 
 .control

@@ -166,7 +166,7 @@ VGUIDE guide 0 pwl(
 RGUIDE guide 0 1meg
 
 .save v(vdd) i(VMSEQ) i(VMDEC) i(VMSG) i(VMCOL)
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3
 .tran 0.2n 91.0n uic
 
 .control

@@ -55,7 +55,7 @@ XCLSAE_N sae_n 0 cparasitic c=170.9f
 .ic v(xcol5.xsa_ql)={vdd} v(xcol5.xsa_qb)=0
 .ic v(xsg.rbl)={vdd} v(xsg.dbl)={vdd}
 
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3
 .tran 0.03n 16n
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(vdd)
 .control

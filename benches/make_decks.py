@@ -21,9 +21,10 @@ MISSING_COLUMNS = 15
 BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer", "sram16x16"]
 REDUCED_BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer"]
 
-# KLU, and a start from the .ic states (uic). With the extracted slice in place KLU finds
-# no operating point of the macro, and Sparse spends more than 20 minutes on it.
-OPTIONS = ".option method=gear reltol=1e-3 klu"
+# Sparse, and a start from the .ic states (uic). With the extracted slice in place KLU finds
+# no operating point of the macro and takes ten times as long over the transient, and
+# Sparse spends more than 20 minutes on the operating point.
+OPTIONS = ".option method=gear reltol=1e-3"
 
 # Steps above 30 ps let the NAND3 stage settle on the wrong side in the macro, so
 # every deck that reads forces a time point every 25 ps while the sense amplifiers

@@ -536,7 +536,7 @@ XCELL15_15 bl15 blb15 0 vdd 0 bitcell
 .ic v(xcell15_15.q)={0*vdd} v(xcell15_15.qb)={1*vdd}
 
 * Take the idle current from a transient, after the start has settled.
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3
 .tran 1n 60n uic
 .save vdd#branch
 .control

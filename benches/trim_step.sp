@@ -232,7 +232,7 @@ VGUIDE guide 0 pwl(
 RGUIDE guide 0 1meg
 
 .save v(bl15) v(blb15) v(sae) v(vdd)
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3
 .tran 0.2n 211.0n uic
 
 .control

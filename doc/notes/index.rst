@@ -24,3 +24,5 @@ sign-off run, unless a note names that run. The CI figures are in the README.
    layout_first_drc
    layout_wire_load
    replica_retune
+   slow_corner_read
+   read_energy

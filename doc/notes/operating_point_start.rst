@@ -83,7 +83,10 @@ With the extracted slice in place, KLU finds no operating point of the macro: dy
 true gmin and source stepping all fail, with or without ``noopiter gminsteps=0`` and
 ``rshunt=1e12`` (wordline deck at tt). Sparse converges by source stepping, but spends
 most of a 27.4 minute read run on it. The macro decks therefore start from the ``.ic``
-states with ``uic`` and KLU. The slice is extracted with capacitance only, so ``.ic``
+states with ``uic``. They first did so with KLU, but KLU then took about 15 minutes over
+the wordline deck at tt, where Sparse took 62 s with the same start and gave the same
+figures to 0.2 mV (plain ngspice runs of the deck that ``signoff sim`` wrote on 9c578ac),
+so the decks use Sparse. The slice is extracted with capacitance only, so ``.ic``
 reaches each of its nets whole, and every other node settles during the 5 ns of reset,
 where the time-step guide holds the step to 25 ps.
 

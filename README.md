@@ -9,10 +9,11 @@ Alioto, ISCAS 2018, Section III). Sense enable is timed by a replica bitline wit
 trim, so a production trim can trade access time against the sense amplifier offset of
 each die.
 
-This is a first cut. Every block exists as transistors and the whole macro writes and
-reads at typical, but no block is drawn yet, and the trim procedure, the real-number
-model, the logic bench and the sequencer's flow are still to come. The open items are
-listed in `signoff/pending`.
+The column slice (sixteen bitcells, precharge, write driver and sense amplifier) is drawn
+in KLayout Python and simulated as extracted inside the schematic macro. The macro reads at
+tt, ff, sf and fs, but not yet at ss within the 4 ns strobe, and the read energy is over
+its limit. The trim procedure, the real-number model, the logic bench and the sequencer's
+flow are still to come. The open items are listed in `signoff/pending`.
 
 ## Block diagram
 
