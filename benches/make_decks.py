@@ -575,7 +575,7 @@ def wordline():
         f"meas tran twl90 when v({far})=$&high rise=1 from={edge(first):.3f}n to={edge(first) + PERIOD_NS / 2:.3f}n",
         f"meas tran tclose when v(sae_wl)=$&half rise=1 from={edge(first):.3f}n",
         "let wl_margin_ps = (tclose - twl90)*1e12",
-        "print wl_peak_vdd wl_margin_ps",
+        "print wl_peak_vdd", "print wl_margin_ps",
     ]
 
     # SAE and SAE_N start to move only after the far wordline is below 10%

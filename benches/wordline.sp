@@ -175,7 +175,8 @@ let low = 0.1*vddnow
 meas tran twl90 when v(wl15)=$&high rise=1 from=50.000n to=60.000n
 meas tran tclose when v(sae_wl)=$&half rise=1 from=50.000n
 let wl_margin_ps = (tclose - twl90)*1e12
-print wl_peak_vdd wl_margin_ps
+print wl_peak_vdd
+print wl_margin_ps
 let sense_margin_ps = 1e6
 meas tran twl_low2 when v(wl15)=$&low fall=1 from=50.000n
 meas tran tsae_start2 when v(sae)=$&low rise=1 from=50.000n
