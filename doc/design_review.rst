@@ -162,7 +162,7 @@ Each case below was shown by a simulation.
        read 1 to 6 bits wrong, and one stops on its time step.
      - high
      - The sense amplifier is sized from an offset budget at the read's common mode
-       (case 2), and the benches start from a computed operating point (case 7).
+       (case 2), and the benches start from set states with a held reset (case 7).
      - Row ``read_mismatch`` (3 samples at tt and ss, whole macro, words of both data),
        and ``same_data_read_mismatch`` on the same runs.
    * - 2
@@ -209,9 +209,11 @@ Each case below was shown by a simulation.
      - A macro bench stops on "timestep too small" after the reset, because every node
        starts at zero with ``uic``.
      - medium
-     - The macro benches start from a computed operating point with the cells and
-       latches set (note on the operating point start).
-     - The read bench on six mismatch samples at tt, recorded in that note.
+     - The macro benches start in reset from the cells' and latches' ``.ic`` states,
+       with the time step held to 25 ps through the reset release (note on the
+       operating point start, which compares this start with an operating point).
+     - Row ``read_mismatch`` (3 samples at tt and ss). The read bench on six mismatch
+       samples at tt is on the pending list (``read_samples``).
 
 Review of the sense amplifier change
 ------------------------------------

@@ -46,41 +46,52 @@ flow are still to come. The open items are listed in `signoff/pending`.
 
 ## Results
 
-All figures below come from the sign-off run of commit f555497 by `.ci/run` on a clean
-clone (tt 1.2 V 27 C, ss 1.08 V 85 C, ff 1.32 V 85 C, sf 1.08 V 0 C, fs 1.08 V 85 C), on
-the schematic netlists with estimated wire loads. No figure comes from an extracted layout
-or from the model yet. The read rows use the hand-set trim code 3, not a trimmed code.
+All figures below come from the sign-off run of commit a1aa23b by `.ci/run` on a clean
+clone (tt 1.2 V 27 C, ss 1.08 V 85 C, ff 1.32 V 85 C, sf 1.08 V 0 C, fs 1.08 V 85 C). The
+column slice is simulated as extracted from its drawn layout inside the schematic macro;
+the sense amplifier's offset comes from its schematic with the slice's loads. No figure
+comes from the model yet, and the read rows use the hand-set trim code 2, not a trimmed
+code.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Whole macro, 256 bits written and read at tt (`function_typical`) | 256 | 256 | met |
-| Short pattern at every corner (`function_corners`) | 32 | 32 at every corner | met |
-| Read access, clock to the last Q bit (`read_access`) | 4.0 ns | 1.19 (ff) to 2.75 ns (ss) | met on the schematic, open for the trimmed code and the extracted slice |
-| Read access, stretch | 3.0 ns | 2.75 ns (ss) | met on the schematic |
-| Bitline split at sense enable (`bitline_split`) | 75 mV | 115 (ff) to 193 mV (sf) | met on the schematic, open for the trimmed code and the extracted slice |
-| Sense amplifier offset sigma, 30 samples at tt (`sense_offset`) | 15 mV | 19.5 (0.3 V), 5.6 (0.45 V, 27 of 30 samples), 8.4 (0.6 V), 45 mV (0.9 V); at 1.2 V 29 of 30 samples do not resolve 250 mV | missed, pending |
+| Short pattern at every corner (`function_corners`) | 32 | 32, and 8 at ss | missed at ss, pending |
+| Read access, clock to the last Q bit (`read_access`) | 4.0 ns | 1.80 (ff) to 4.10 ns (ss) | missed at ss, pending |
+| Read access, stretch | 3.0 ns | 4.10 ns (ss) | missed |
+| Bitline split at sense enable (`bitline_split`) | 75 mV | 307 (ff) to 370 mV | met with code 2 |
+| Sense amplifier offset sigma, 30 samples at tt (`sense_offset`) | 15 mV | 8.2 (0.3 V), 4.8 (0.45 V), 6.0 (0.6 V), 8.1 (0.9 V), 12.4 mV (1.2 V) | met on the schematic amplifier |
+| Offset, stretch | 8 mV | 12.4 mV (1.2 V) | missed at 0.3, 0.9 and 1.2 V |
 | Read SNM (`read_snm`) | 150 mV | 183 (fs) to 257 mV (sf) | met |
-| Twenty write and read cycles on the critical row and column (`write_read_cycles`) | 20 | 20 at every corner | met |
+| Twenty write and read cycles on the critical row and column (`write_read_cycles`) | 20 | 20, and 0 at ss | missed at ss, pending |
 | Standby current at ff (`standby_current`) | 1 uA | 0.56 uA | met |
-| Read energy at tt (`read_energy`) | 6 pJ | 5.84 pJ | met |
-| Trim step, least and largest (`trim_step_min`, `trim_step_max`) | 40 to 60 mV | 15.4 and 65.6 mV | missed, pending |
+| Read energy at tt (`read_energy`) | 6 pJ | 9.29 pJ | missed, pending |
+| Trim step, least and largest (`trim_step_min`, `trim_step_max`) | 40 to 60 mV | 44.4 and 58.7 mV | met |
 | Model agreement, logic bench, flow | | not built | pending |
 
-Rows of the design review (table in `doc/design_review.rst`), every corner unless named:
+Rows of the design review (table in the design review document), every corner unless named:
 
 | Row | Bound | Figure |
 |---|---|---|
 | Q kept through a write (`write_keeps_q`) | 16 bits | 16 |
-| Precharge returns after the wordline and WEN of a write (`precharge_after_write`) | 0 ps or more | 34 (sf) to 195 ps (fs) |
-| Far wordline falls after SAE_WL (`sae_closes_wordline`) | 150 ps | 50 (ff) to 122 ps (ss) |
-| Lowest bitline in a read (`bitline_floor`) | 0.6 V | 0.62 (sf) to 0.75 V (ff) |
-| Deselected wordline peak, 0000 and 1111 alternating (`deselected_wordline`) | 0.2 V | 0.031 to 0.042 V |
+| Read right after a write, D at the complement (`read_after_write`) | 16 bits | 16, and 0 at ss (pending) |
+| Precharge returns after the wordline and WEN of a write (`precharge_after_write`) | 0 ps or more | 329 (sf) to 490 ps |
+| Far wordline falls after SAE_WL (`sae_closes_wordline`) | 150 ps | 71 (ff) to 159 ps (ss, pending) |
+| Lowest bitline in a read (`bitline_floor`) | 0.6 V | 0.566 (ss) and 0.572 (fs) to 0.751 V (pending) |
+| Deselected wordline peak, 0000 and 1111 alternating (`deselected_wordline`) | 0.2 V | 0.0006 to 0.0011 V |
 | Q bits crossing mid-rail when one word is read twice (`same_data_read`) | 0 | 0 |
-| Slice reads at 0.3, 0.45 and 0.6 V common mode, tt and ss (`low_common_mode_read`) | 6 | 6 at both |
+| Whole macro with mismatch, 3 samples at tt and ss (`read_mismatch`) | 0 bits | 0 at tt, 32 at ss (pending) |
+| The same, Q crossings on a repeated read (`same_data_read_mismatch`) | 0 | 0 |
+| Far wordline peak at code 0 (`wordline_peak`) | 0.9 VDD | 1.029 to 1.042 VDD |
+| SAE_WL after the far wordline's 90% point (`wordline_settled`) | 0 ps | 18.6 (ff) to 138.9 ps |
+| SAE and SAE_N after the row has closed (`sense_after_close`) | 0 ps | 118.6 (ff) to 265.8 ps |
+| Split at code 2 (`code2_split`) | 75 mV | 318 (ff) to 364 mV |
+| Slice reads at 0.3, 0.45 and 0.6 V common mode, tt and ss (`low_common_mode_read`) | 6 | 6 at tt, 2 at ss (pending) |
+| Drawn slice alone, writes and reads at tt, ss and ff (`slice_write_read`) | 4 | 4 at each |
 
-The trim step bench (tt) gives a split of 46, 61, 120, 171, 237, 279, 333 and 372 mV at
-codes 0 to 7. The sign-off took 29.9 minutes on 8 cores and 193 CPU-minutes by the run times of its
-benches, over the plan's budget of 150 (`doc/cpu_time.rst`).
+The drawn column slice measures 33.35 by 180.75 um (6028 um2) with zero DRC errors and an
+LVS match. The sign-off took 36.9 minutes on 8 cores and 245 CPU-minutes by the run times
+of its benches, over the plan's budget of 150 (`doc/cpu_time.rst`).
 
 ## Using it
 
@@ -92,6 +103,12 @@ verdict is SIGNOFF OPEN at best.
 Set up and run a typical write and read of the whole macro (the `pattern` bench at tt):
 
     make typical
+
+Draw the column slice and check it with the project's own rules (`build/layout/colslice.gds`),
+and make the energy of a read by block at tt:
+
+    make layout rules
+    make energy
 
 Run the tests (build from source, pytest, then `signoff run` on every configuration in
 `signoff/`, and print the open items). CI calls this through `.ci/run`, which first checks
@@ -107,10 +124,12 @@ the tools and installs the Python packages of `requirements.txt` in `build/venv`
 | `spice/` | Hand-written blocks (`colslice`, `row_decoder`, `sae_gen`, `sram16x16`) and the generated `sequencer.spice` |
 | `rtl/` | The sequencer in SystemVerilog, its Yosys script and the converter to SPICE |
 | `trim/` | The trim code table, read through the corner parameter `trim_row` |
+| `layout/` | The column slice in KLayout Python, the project's rule script (LU.b and wide-metal spacing) and the layout plot |
 | `benches/` | ngspice decks; the macro decks are written by `benches/make_decks.py` |
+| `scripts/` | The offset budget, the column loads of the extracted slice and the CPU table |
 | `simtrimsram/` | Python product code: raw-file reader, offset bisection, bitline split, read SNM |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `tests/` | pytest cases, `tests/cases/` for inputs written here |
+| `tests/` | pytest cases, `tests/cases/` for inputs written here, `tests/faults/` for the planted faults |
 | `doc/` | Design review table, design notes, CPU time |
 
 The raw-file reader is the project's own (`simtrimsram/rawfile.py`, on NumPy). The PyPI
