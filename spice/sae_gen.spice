@@ -11,8 +11,8 @@ XCDWL DWL VSS cparasitic c=53f
 * Replica column. Three cells pull RBL to mid-rail 210 ps after DWL rises at
 * tt. One cell took 520 ps, and its slow edge made the detector lag 88 ps at
 * tt but only 23 ps at ff, so SAE_WL had to come about 60 ps after the far
-* wordline's 90% point at tt to stay after it at ff. Sixteen cells load RBL
-* and sixteen gates load DWL, as in a real column and row.
+* wordline's 90% point at tt to stay after it at ff. Eighteen cells load RBL,
+* two more than a real column, and sixteen gates load DWL.
 XRC0 RBL DWL VDD VSS replica_cell
 XRC1 RBL DWL VDD VSS replica_cell
 XRC2 RBL DWL VDD VSS replica_cell
