@@ -11,8 +11,8 @@ XCDWL DWL VSS cparasitic c=53f
 * Replica column. Three cells pull RBL to mid-rail 210 ps after DWL rises at
 * tt. One cell took 520 ps, and its slow edge made the detector lag 88 ps at
 * tt but only 23 ps at ff, so SAE_WL had to come about 60 ps after the far
-* wordline's 90% point at tt to stay after it at ff. Eighteen cells load RBL,
-* two more than a real column, and sixteen gates load DWL.
+* wordline's 90% point at tt to stay after it at ff. Sixteen cells load RBL,
+* as in a real column, and sixteen gates load DWL.
 XRC0 RBL DWL VDD VSS replica_cell
 XRC1 RBL DWL VDD VSS replica_cell
 XRC2 RBL DWL VDD VSS replica_cell
@@ -42,8 +42,6 @@ XRO10 RBL VSS VDD VSS replica_cell
 XRO11 RBL VSS VDD VSS replica_cell
 XRO12 RBL VSS VDD VSS replica_cell
 XRO13 RBL VSS VDD VSS replica_cell
-XRO14 RBL VSS VDD VSS replica_cell
-XRO15 RBL VSS VDD VSS replica_cell
 XRPRE RBL RBL PRE_N VDD precharge
 XDPRE DBL DBL PRE_N VDD precharge
 XRSA RBL VDD VSS VDD RSA_Q VDD VSS sense_amp
@@ -81,9 +79,9 @@ XS2 S1 S2 VDD VSS mid_inv
 XS3 S2 SAE_WL VDD VSS drv_inv
 XDI DWL DWL_N VDD VSS dec_inv
 XSE SAE_WL DWL_N SENSE_N VDD VSS dec_nand2
-XS4 SENSE_N S4 VDD VSS dec_inv
-XS5 S4 S5 VDD VSS mid_inv
-XS6 S5 SAE VDD VSS drv_inv
+XS4 SENSE_N S4 VDD VSS mid_inv
+XS5 S4 S5 VDD VSS drv_inv
+XS6 S5 SAE VDD VSS sae_inv
 XSN1 SENSE_N SN1 VDD VSS mid_inv
 XSN2 SN1 SAE_N VDD VSS drv_inv
 .ends sae_gen
