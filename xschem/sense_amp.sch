@@ -74,59 +74,67 @@ while SAE_N is high} 1630 1265 0 0 0.2 0.2 {}
 T {Stage output inverters} -80 1360 0 0 0.5 0.5 {}
 T {SR latch} -80 2270 0 0 0.5 0.5 {}
 T {Q buffer} 1920 2500 0 0 0.5 0.5 {}
-T {stage output inverter, 1.5 times
-minimum, for the wire to the latch} 110 1480 0 0 0.2 0.2 {}
+T {stage output inverter, skewed up.
+Only its rising output times the read} 110 1480 0 0 0.2 0.2 {}
 T {stage output inverter, 1.5 times
 minimum, for the wire to the latch} 110 1640 0 0 0.2 0.2 {}
-T {stage output inverter, 1.5 times
-minimum, for the wire to the latch} 610 1480 0 0 0.2 0.2 {}
+T {stage output inverter, skewed up.
+Only its rising output times the read} 610 1480 0 0 0.2 0.2 {}
 T {stage output inverter, 1.5 times
 minimum, for the wire to the latch} 610 1640 0 0 0.2 0.2 {}
 T {stage output inverter, 1.5 times
 minimum, for the wire to the latch} 1110 1480 0 0 0.2 0.2 {}
-T {stage output inverter, 1.5 times
-minimum, for the wire to the latch} 1110 1640 0 0 0.2 0.2 {}
+T {stage output inverter, skewed down.
+Only its falling output times the read} 1110 1640 0 0 0.2 0.2 {}
 T {stage output inverter, 1.5 times
 minimum, for the wire to the latch} 1610 1480 0 0 0.2 0.2 {}
-T {stage output inverter, 1.5 times
-minimum, for the wire to the latch} 1610 1640 0 0 0.2 0.2 {}
-T {three PMOS in series,
-twice the NMOS width} 30 2480 0 0 0.2 0.2 {}
-T {three PMOS in series,
-twice the NMOS width} 330 2480 0 0 0.2 0.2 {}
-T {three PMOS in series,
-twice the NMOS width} 30 2680 0 0 0.2 0.2 {}
-T {three PMOS in series,
-twice the NMOS width} 330 2680 0 0 0.2 0.2 {}
-T {three PMOS in series,
-twice the NMOS width} 30 2880 0 0 0.2 0.2 {}
-T {set or reset counts only while
-the stage's other output is high} 30 3070 0 0 0.2 0.2 {}
-T {set or reset counts only while
-the stage's other output is high} 30 3210 0 0 0.2 0.2 {}
-T {set or reset counts only while
-the stage's other output is high} 330 3070 0 0 0.2 0.2 {}
-T {set or reset counts only while
-the stage's other output is high} 330 3210 0 0 0.2 0.2 {}
+T {stage output inverter, skewed down.
+Only its falling output times the read} 1610 1640 0 0 0.2 0.2 {}
+T {three PMOS in series into the latch
+node's wire. Q falling is the slower read} 30 2480 0 0 0.2 0.2 {}
+T {three PMOS in series into the latch
+node's wire. Q falling is the slower read} 330 2480 0 0 0.2 0.2 {}
+T {three PMOS in series into the latch
+node's wire. Q falling is the slower read} 30 2680 0 0 0.2 0.2 {}
+T {three PMOS in series into the latch
+node's wire. Q falling is the slower read} 330 2680 0 0 0.2 0.2 {}
+T {three PMOS in series into the latch
+node's wire. Q falling is the slower read} 30 2880 0 0 0.2 0.2 {}
+T {set or reset counts only while the stage's
+other output is high. Two in series into
+the latch node's wire} 30 3070 0 0 0.2 0.2 {}
+T {set or reset counts only while the stage's
+other output is high. Two in series into
+the latch node's wire} 30 3210 0 0 0.2 0.2 {}
+T {set or reset counts only while the stage's
+other output is high. Two in series into
+the latch node's wire} 330 3070 0 0 0.2 0.2 {}
+T {set or reset counts only while the stage's
+other output is high. Two in series into
+the latch node's wire} 330 3210 0 0 0.2 0.2 {}
 T {weak latch feedback} 630 3070 0 0 0.2 0.2 {}
-T {three PMOS in series,
-twice the NMOS width} 1030 2480 0 0 0.2 0.2 {}
-T {three PMOS in series,
-twice the NMOS width} 1330 2480 0 0 0.2 0.2 {}
-T {three PMOS in series,
-twice the NMOS width} 1030 2680 0 0 0.2 0.2 {}
-T {three PMOS in series,
-twice the NMOS width} 1330 2680 0 0 0.2 0.2 {}
-T {three PMOS in series,
-twice the NMOS width} 1030 2880 0 0 0.2 0.2 {}
-T {set or reset counts only while
-the stage's other output is high} 1030 3070 0 0 0.2 0.2 {}
-T {set or reset counts only while
-the stage's other output is high} 1030 3210 0 0 0.2 0.2 {}
-T {set or reset counts only while
-the stage's other output is high} 1330 3070 0 0 0.2 0.2 {}
-T {set or reset counts only while
-the stage's other output is high} 1330 3210 0 0 0.2 0.2 {}
+T {three PMOS in series into the latch
+node's wire. Q falling is the slower read} 1030 2480 0 0 0.2 0.2 {}
+T {three PMOS in series into the latch
+node's wire. Q falling is the slower read} 1330 2480 0 0 0.2 0.2 {}
+T {three PMOS in series into the latch
+node's wire. Q falling is the slower read} 1030 2680 0 0 0.2 0.2 {}
+T {three PMOS in series into the latch
+node's wire. Q falling is the slower read} 1330 2680 0 0 0.2 0.2 {}
+T {three PMOS in series into the latch
+node's wire. Q falling is the slower read} 1030 2880 0 0 0.2 0.2 {}
+T {set or reset counts only while the stage's
+other output is high. Two in series into
+the latch node's wire} 1030 3070 0 0 0.2 0.2 {}
+T {set or reset counts only while the stage's
+other output is high. Two in series into
+the latch node's wire} 1030 3210 0 0 0.2 0.2 {}
+T {set or reset counts only while the stage's
+other output is high. Two in series into
+the latch node's wire} 1330 3070 0 0 0.2 0.2 {}
+T {set or reset counts only while the stage's
+other output is high. Two in series into
+the latch node's wire} 1330 3210 0 0 0.2 0.2 {}
 T {weak latch feedback} 1630 3070 0 0 0.2 0.2 {}
 T {Q buffer, drives a kit
 buffer input and 10 fF} 2110 2620 0 0 0.2 0.2 {}
@@ -530,39 +538,39 @@ C {lab_pin.sym} 1260 1220 0 0 {name=l62 sig_type=std_logic lab=P1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1220 0 0 {name=MC2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 1220 0 0 {name=l63 sig_type=std_logic lab=SAE_N}
 C {lab_pin.sym} 1020 1330 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=IN1P l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=IN1P l=0.13u w=2.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=IN1N l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1440 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1720 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 1580 2 0 {name=l67 sig_type=std_logic lab=N1B}
 C {lab_pin.sym} -60 1580 0 0 {name=l68 sig_type=std_logic lab=N1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1500 0 0 {name=IN2P l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1500 0 0 {name=IN2P l=0.13u w=2.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1660 0 0 {name=IN2N l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1440 0 0 {name=l69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 1720 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 1580 2 0 {name=l71 sig_type=std_logic lab=N2B}
 C {lab_pin.sym} 440 1580 0 0 {name=l72 sig_type=std_logic lab=N2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1500 0 0 {name=IP1P l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1660 0 0 {name=IP1N l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1660 0 0 {name=IP1N l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1440 0 0 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 1720 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1080 1580 2 0 {name=l75 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 940 1580 0 0 {name=l76 sig_type=std_logic lab=P1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1500 0 0 {name=IP2P l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1660 0 0 {name=IP2N l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1660 0 0 {name=IP2N l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1440 0 0 {name=l77 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 1720 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 1580 2 0 {name=l79 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 1440 1580 0 0 {name=l80 sig_type=std_logic lab=P2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2440 0 0 {name=T1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2440 0 0 {name=T1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=T2A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2640 0 0 {name=T2B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2840 0 0 {name=TQ l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3030 0 0 {name=S1A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3170 0 0 {name=S1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3030 0 0 {name=S2A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3170 0 0 {name=S2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2440 0 0 {name=T1A l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2440 0 0 {name=T1B l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=T2A l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2640 0 0 {name=T2B l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2840 0 0 {name=TQ l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3030 0 0 {name=S1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3170 0 0 {name=S1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3030 0 0 {name=S2A l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3170 0 0 {name=S2B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3030 0 0 {name=SQ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l81 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 2530 2 0 {name=l82 sig_type=std_logic lab=T1}
@@ -586,15 +594,15 @@ C {lab_pin.sym} -40 3170 0 0 {name=l99 sig_type=std_logic lab=N2T}
 C {lab_pin.sym} 260 3030 0 0 {name=l100 sig_type=std_logic lab=P2T}
 C {lab_pin.sym} 260 3170 0 0 {name=l101 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 560 3030 0 0 {name=l102 sig_type=std_logic lab=QL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2440 0 0 {name=U1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2440 0 0 {name=U1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2640 0 0 {name=U2A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2640 0 0 {name=U2B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2840 0 0 {name=UQ l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3030 0 0 {name=R1A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3170 0 0 {name=R1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3030 0 0 {name=R2A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3170 0 0 {name=R2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2440 0 0 {name=U1A l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2440 0 0 {name=U1B l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2640 0 0 {name=U2A l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2640 0 0 {name=U2B l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2840 0 0 {name=UQ l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3030 0 0 {name=R1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3170 0 0 {name=R1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3030 0 0 {name=R2A l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3170 0 0 {name=R2B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3030 0 0 {name=RQ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2370 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1380 2530 2 0 {name=l104 sig_type=std_logic lab=U1}
