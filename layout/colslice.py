@@ -53,16 +53,18 @@ WRITE_DRIVER = [[
     ("ntap", "VDD"),
 ]]
 
-# Sense amplifier, from xschem/sense_amp.sch, in six rows from the bottom. Each row is the
+# Sense amplifier, from xschem/sense_amp.sch, in six rows from the bottom, which face each
+# other in pairs: the NOR3 stage, the output gates and the NAND3 stage. Each row is the
 # mirror image of itself about the bitline spines' middle, so the right-hand devices list
 # their source first. The input pairs keep one orientation and sit between dummies of their
 # own size (D*), which the LVS drops. XB1 and XB2 share one orientation too. The inverters
-# after each first-stage node sit at the ends of that stage's own two rows, and the two
-# output gates fill the middle rows.
+# after each first-stage node sit at the ends of that stage's rows, with their supply
+# terminals between them. Each output gate lists the inputs from its own side first, so the
+# inputs from the far side cross over the shortest way.
 SENSE_AMP = [[
     ("ntap", "VDD"),
-    ("XIP1TP", "pmos", 0.9, 0.13, "P1T", "P1B", "VDD"),
-    ("XIP1P", "pmos", 0.9, 0.13, "VDD", "P1", "P1B"),
+    ("XIP1TP", "pmos", 0.9, 0.13, "VDD", "P1B", "P1T"),
+    ("XIP1P", "pmos", 0.9, 0.13, "P1B", "P1", "VDD"),
     ("XQC1", "pmos", 2.0, 0.13, "F1", "SAE_N", "VDD"),
     ("XQB1", "pmos", 2.0, 0.13, "E1", "P2", "F1"),
     ("DQA1", "pmos", 2.0, 0.5, "VDD", "VDD", "VDD"),
@@ -71,13 +73,13 @@ SENSE_AMP = [[
     ("DQA2", "pmos", 2.0, 0.5, "VDD", "VDD", "VDD"),
     ("XQB2", "pmos", 2.0, 0.13, "F2", "P1", "E2"),
     ("XQC2", "pmos", 2.0, 0.13, "VDD", "SAE_N", "F2"),
-    ("XIP2P", "pmos", 0.9, 0.13, "P2B", "P2", "VDD"),
-    ("XIP2TP", "pmos", 0.9, 0.13, "VDD", "P2B", "P2T"),
+    ("XIP2P", "pmos", 0.9, 0.13, "VDD", "P2", "P2B"),
+    ("XIP2TP", "pmos", 0.9, 0.13, "P2T", "P2B", "VDD"),
     ("ntap", "VDD"),
 ], [
     ("ptap", "VSS"),
-    ("XIP1TN", "nmos", 0.45, 0.13, "P1T", "P1B", "VSS"),
-    ("XIP1N", "nmos", 1.35, 0.13, "VSS", "P1", "P1B"),
+    ("XIP1TN", "nmos", 0.45, 0.13, "VSS", "P1B", "P1T"),
+    ("XIP1N", "nmos", 1.35, 0.13, "P1B", "P1", "VSS"),
     ("XMC1", "nmos", 0.3, 0.13, "P1", "SAE_N", "VSS"),
     ("XMB1", "nmos", 0.3, 1.0, "VSS", "P2", "P1"),
     ("XNR1", "nmos", 0.3, 0.13, "E1", "SAE_N", "VSS"),
@@ -88,45 +90,45 @@ SENSE_AMP = [[
     ("XNR2", "nmos", 0.3, 0.13, "VSS", "SAE_N", "E2"),
     ("XMB2", "nmos", 0.3, 1.0, "P2", "P1", "VSS"),
     ("XMC2", "nmos", 0.3, 0.13, "VSS", "SAE_N", "P2"),
-    ("XIP2N", "nmos", 1.35, 0.13, "P2B", "P2", "VSS"),
-    ("XIP2TN", "nmos", 0.45, 0.13, "VSS", "P2B", "P2T"),
+    ("XIP2N", "nmos", 1.35, 0.13, "VSS", "P2", "P2B"),
+    ("XIP2TN", "nmos", 0.45, 0.13, "P2T", "P2B", "VSS"),
     ("ptap", "VSS"),
 ], [
     ("ptap", "VSS"),
-    ("XS1B", "nmos", 2.0, 0.13, "S1", "N2T", "VSS"),
-    ("XS1A", "nmos", 2.0, 0.13, "QB", "N1B", "S1"),
-    ("XS2A", "nmos", 2.0, 0.13, "S2", "P2T", "QB"),
-    ("XS2B", "nmos", 2.0, 0.13, "VSS", "P1B", "S2"),
+    ("XS2B", "nmos", 2.0, 0.13, "S2", "P1B", "VSS"),
+    ("XS2A", "nmos", 2.0, 0.13, "QB", "P2T", "S2"),
+    ("XS1A", "nmos", 2.0, 0.13, "S1", "N1B", "QB"),
+    ("XS1B", "nmos", 2.0, 0.13, "VSS", "N2T", "S1"),
     ("XSQ", "nmos", 0.3, 0.13, "QB", "QL", "VSS"),
     ("ptap", "VSS"),
     ("XON", "nmos", 1.5, 0.13, "Q", "QB", "VSS"),
     ("ptap", "VSS"),
     ("XRQ", "nmos", 0.3, 0.13, "VSS", "QB", "QL"),
-    ("XR2B", "nmos", 2.0, 0.13, "R2", "P2B", "VSS"),
-    ("XR2A", "nmos", 2.0, 0.13, "QL", "P1T", "R2"),
-    ("XR1A", "nmos", 2.0, 0.13, "R1", "N2B", "QL"),
-    ("XR1B", "nmos", 2.0, 0.13, "VSS", "N1T", "R1"),
+    ("XR1B", "nmos", 2.0, 0.13, "R1", "N1T", "VSS"),
+    ("XR1A", "nmos", 2.0, 0.13, "QL", "N2B", "R1"),
+    ("XR2A", "nmos", 2.0, 0.13, "R2", "P1T", "QL"),
+    ("XR2B", "nmos", 2.0, 0.13, "VSS", "P2B", "R2"),
     ("ptap", "VSS"),
 ], [
     ("ntap", "VDD"),
-    ("XT2A", "pmos", 3.0, 0.13, "T1", "P2T", "T2"),
+    ("XT2B", "pmos", 3.0, 0.13, "T1", "P1B", "T2"),
     ("XT1A", "pmos", 3.0, 0.13, "VDD", "N1B", "T1"),
     ("XT1B", "pmos", 3.0, 0.13, "T1", "N2T", "VDD"),
-    ("XT2B", "pmos", 3.0, 0.13, "T2", "P1B", "T1"),
+    ("XT2A", "pmos", 3.0, 0.13, "T2", "P2T", "T1"),
     ("XTQ", "pmos", 3.0, 0.13, "QB", "QL", "T2"),
     ("ntap", "VDD"),
     ("XOP", "pmos", 3.0, 0.13, "Q", "QB", "VDD"),
     ("ntap", "VDD"),
     ("XUQ", "pmos", 3.0, 0.13, "U2", "QB", "QL"),
-    ("XU2B", "pmos", 3.0, 0.13, "U1", "P2B", "U2"),
+    ("XU2A", "pmos", 3.0, 0.13, "U1", "P1T", "U2"),
     ("XU1B", "pmos", 3.0, 0.13, "VDD", "N1T", "U1"),
     ("XU1A", "pmos", 3.0, 0.13, "U1", "N2B", "VDD"),
-    ("XU2A", "pmos", 3.0, 0.13, "U2", "P1T", "U1"),
+    ("XU2B", "pmos", 3.0, 0.13, "U2", "P2B", "U1"),
     ("ntap", "VDD"),
 ], [
     ("ntap", "VDD"),
-    ("XIN1TP", "pmos", 0.9, 0.13, "N1T", "N1B", "VDD"),
-    ("XIN1P", "pmos", 2.7, 0.13, "VDD", "N1", "N1B"),
+    ("XIN1TP", "pmos", 0.9, 0.13, "VDD", "N1B", "N1T"),
+    ("XIN1P", "pmos", 2.7, 0.13, "N1B", "N1", "VDD"),
     ("XPC1", "pmos", 0.3, 0.13, "N1", "SAE", "VDD"),
     ("XPB1", "pmos", 2.8, 0.2, "VDD", "N2", "N1"),
     ("DPA1", "pmos", 0.15, 1.0, "VDD", "VDD", "VDD"),
@@ -135,13 +137,13 @@ SENSE_AMP = [[
     ("DPA2", "pmos", 0.15, 1.0, "VDD", "VDD", "VDD"),
     ("XPB2", "pmos", 2.8, 0.2, "N2", "N1", "VDD"),
     ("XPC2", "pmos", 0.3, 0.13, "VDD", "SAE", "N2"),
-    ("XIN2P", "pmos", 2.7, 0.13, "N2B", "N2", "VDD"),
-    ("XIN2TP", "pmos", 0.9, 0.13, "VDD", "N2B", "N2T"),
+    ("XIN2P", "pmos", 2.7, 0.13, "VDD", "N2", "N2B"),
+    ("XIN2TP", "pmos", 0.9, 0.13, "N2T", "N2B", "VDD"),
     ("ntap", "VDD"),
 ], [
     ("ptap", "VSS"),
-    ("XIN1TN", "nmos", 0.45, 0.13, "N1T", "N1B", "VSS"),
-    ("XIN1N", "nmos", 0.45, 0.13, "VSS", "N1", "N1B"),
+    ("XIN1TN", "nmos", 0.45, 0.13, "VSS", "N1B", "N1T"),
+    ("XIN1N", "nmos", 0.45, 0.13, "N1B", "N1", "VSS"),
     ("XC1", "nmos", 4.0, 0.24, "TAIL", "SAE", "VSS"),
     ("XB1", "nmos", 4.0, 0.4, "B1", "N2", "N1"),
     ("DA1", "nmos", 2.0, 0.6, "VSS", "VSS", "VSS"),
@@ -150,8 +152,8 @@ SENSE_AMP = [[
     ("DA2", "nmos", 2.0, 0.6, "VSS", "VSS", "VSS"),
     ("XB2", "nmos", 4.0, 0.4, "B2", "N1", "N2"),
     ("XC2", "nmos", 4.0, 0.24, "VSS", "SAE", "TAIL"),
-    ("XIN2N", "nmos", 0.45, 0.13, "N2B", "N2", "VSS"),
-    ("XIN2TN", "nmos", 0.45, 0.13, "VSS", "N2B", "N2T"),
+    ("XIN2N", "nmos", 0.45, 0.13, "VSS", "N2", "N2B"),
+    ("XIN2TN", "nmos", 0.45, 0.13, "N2T", "N2B", "VSS"),
     ("ptap", "VSS"),
 ]]
 
@@ -163,11 +165,11 @@ MIRRORED = [("BL", "BLB"), ("xsa_N1", "xsa_N2"), ("xsa_P1", "xsa_P2"), ("xsa_N1B
             ("xwd_NL", "xwd_NR"), ("xwd_PL", "xwd_PR")]
 MIRROR = dict(MIRRORED) | {b: a for a, b in MIRRORED}
 
-# Periphery blocks from the bottom up: (prefix of inner nets, rows)
-PERIPHERY = [("xsa", SENSE_AMP), ("xwd", WRITE_DRIVER), ("xpre", PRECHARGE)]
+# Periphery blocks above the sense amplifier, from the bottom up: (prefix of inner nets, rows)
+PERIPHERY = [("xwd", WRITE_DRIVER), ("xpre", PRECHARGE)]
 PORTS = ["SAE", "SAE_N", "Q", "WEN", "D", "PRE_N"]
 SUPPLIES = {"VDD": (-3.0, 1.0), "VSS": (-4.6, 1.0)}   # Metal4 spines left of the rows: x, width
-SENSE_SUPPLIES = {"VDD": -8.8, "VSS": -10.4}          # the same spines under the sense amplifier
+SENSE_SUPPLIES = {"VDD": -10.4, "VSS": -8.8}          # Metal5 spines over the sense amplifier
 PORT_X = -6.2                                         # first port riser, then one every 0.8 um
 
 # Grid in nm
@@ -181,6 +183,10 @@ CELL_MARGIN = 500     # the same in the bitcell, whose height sets the bitline l
 RISER_SPACE = 900     # centre to centre of Metal4 risers and spines
 SENSE_PITCH = 900     # Metal3 tracks over the sense amplifier, wider to cut the coupling of its inner nets
 HIGH_JOG = 1.0        # device width in um from which the source and drain vias sit at the top
+RAIL = (-1150, -850)  # Metal1 supply rail along the outer edge of a sense amplifier row
+CHANNEL_GAP = (290, 450)  # lower and upper row top to the nearest track of their channel
+PAD = 380             # Metal2 and Metal3 landing under a Metal4 stub, square for their area
+INNER = 660           # device top to the first track over the devices
 
 # Tie actives (w, l) in nm. These are the smallest that meet the kit's active and pSD
 # areas (Act.d, pSD.k) and its nBuLay width (NBL.a), which the ntap1 PCell draws.
@@ -235,11 +241,97 @@ class Drawer:
             self.square(cell, via, x, y, 190)
 
 
-class Row:
-    """One row of devices in its own cell, with Metal3 tracks above it."""
+def pack(spans, first=(), pull=None):
+    """Levels of the tracks, lowest first, where their spans leave a free pitch. Mirrored nets
+    share a level where they can, so their neighbours match. The nets in first are packed
+    before the others and stay there. With pull, {net: how many more stubs reach it from below
+    than from above}, the other nets then move or swap levels while that shortens the stubs.
+    Returns {net: level} and the count."""
+    levels, assigned = [], {}
 
-    def __init__(self, drawer, name, table, scope, centre=None):
-        self.drawer, self.cell, self.table = drawer, drawer.layout.create_cell(name), table
+    def fits(level, low, high):
+        return level >= len(levels) or all(high + PITCH <= start or end + PITCH <= low for start, end in levels[level])
+
+    for net in sorted(spans, key=lambda name: (name not in first, spans[name][0])):
+        if net in assigned:
+            continue
+        group = [net] + [MIRROR[net]] if MIRROR.get(net) in spans and MIRROR[net] not in assigned else [net]
+        if len(group) == 2 and not (spans[group[0]][1] + PITCH <= spans[group[1]][0]
+                                    or spans[group[1]][1] + PITCH <= spans[group[0]][0]):
+            group = [net]
+        level = 0
+        while not all(fits(level, *spans[name][:2]) for name in group):
+            level += 1
+        while len(levels) <= level:
+            levels.append([])
+        for name in group:
+            levels[level].append(spans[name][:2])
+            assigned[name] = level
+    if pull:
+        improve(spans, assigned, len(levels), set(first), pull)
+    return assigned, len(levels)
+
+
+def improve(spans, assigned, count, fixed, pull):
+    """Move nets, or pairs that share a level, or swap them, while that shortens the stubs or
+    parts tracks that run side by side. Neighbouring tracks of a mirrored pair cost twice, since
+    their nets swing apart."""
+    def clear(names, level, moved=()):
+        return all(spans[other][1] + PITCH <= spans[name][0] or spans[name][1] + PITCH <= spans[other][0]
+                   for name in names for other, at in assigned.items()
+                   if at == level and other not in names and other not in moved)
+
+    def cost():
+        total = sum(pull[net] * level for net, level in assigned.items()) * SENSE_PITCH
+        for net, level in assigned.items():
+            for other, at in assigned.items():
+                if net < other and abs(level - at) == 1:
+                    beside = min(spans[net][1], spans[other][1]) - max(spans[net][0], spans[other][0])
+                    total += max(0, beside) * (2 if MIRROR.get(net) == other else 1) // 3
+        return total
+
+    def unit(net):
+        mirror = MIRROR.get(net)
+        return (net, mirror) if mirror in assigned and assigned[mirror] == assigned[net] else (net,)
+
+    def move(changes):
+        before = {name: assigned[name] for name in changes}
+        old = cost()
+        assigned.update(changes)
+        if cost() < old:
+            return True
+        assigned.update(before)
+        return False
+
+    moved = True
+    while moved:
+        moved = False
+        units = sorted({unit(net) for net in assigned if net not in fixed})
+        for names in units:
+            here = assigned[names[0]]
+            for level in range(count):
+                if level != here and clear(names, level) and move(dict.fromkeys(names, level)):
+                    moved = True
+                    break
+            if moved:
+                break
+            for others in units:
+                there = assigned[others[0]]
+                if there != here and clear(names, there, others) and clear(others, here, names) \
+                        and move(dict.fromkeys(names, there) | dict.fromkeys(others, here)):
+                    moved = True
+                    break
+            if moved:
+                break
+
+
+class Row:
+    """One row of devices in its own cell, with Metal3 tracks above it. A row with a rail ties
+    its taps and supply terminals to a Metal1 rail below the devices instead, and leaves its
+    tracks to a Pair."""
+
+    def __init__(self, drawer, name, table, scope, centre=None, rail=None):
+        self.drawer, self.cell, self.table, self.rail = drawer, drawer.layout.create_cell(name), table, rail
         self.terminals = {}    # net: [(x, y)], in the row's own coordinates
         self.place(scope)
 
@@ -260,15 +352,25 @@ class Row:
         drawer, cell = self.drawer, self.cell
         cursor, self.top, wells, in_well = 0, 0, [], False
         self.joined, last_drain = set(), None
+
+        # A row with a rail lines its devices up at the top, so that every gate and via is near
+        # its channel, and has all its source and drain vias at the top
+        self.line = max(drawer.device(entry).bbox_per_layer(drawer.index["Activ.drawing"]).top
+                        for entry in self.table if entry[0] not in TIES)
         for entry in self.table:
             well_entry = entry[0] == "ntap" or entry[1] == "pmos"
+            if entry[0] not in TIES:
+                device = drawer.device(entry)
+                active = device.bbox_per_layer(drawer.index["Activ.drawing"])
+                lift = self.line - active.top if self.rail else 0
 
             # Join a source to the drain just left of it when both are on one net
-            high = entry[0] not in TIES and entry[2] >= HIGH_JOG
+            high = entry[0] not in TIES and (entry[2] >= HIGH_JOG or self.rail is not None)
             joined = (last_drain is not None and well_entry == in_well and entry[0] not in TIES
                       and not entry[0].startswith("D") and entry[6] == last_drain[0] and high == last_drain[2])
             if joined:
-                self.joined.add(self.net(entry[6], scope))
+                if entry[6] != self.rail:
+                    self.joined.add(self.net(entry[6], scope))
 
                 # Place equal widths 0.7 um apart and fill the pSD gap between them. Unequal
                 # widths keep their spacing and get a Metal1 bridge, because their pSD would
@@ -276,10 +378,14 @@ class Row:
                 if entry[2] == last_drain[3]:
                     cursor = last_drain[1]
                     if entry[1] == "pmos":
-                        select = drawer.device(entry).bbox_per_layer(drawer.index["pSD.drawing"])
+                        select = device.bbox_per_layer(drawer.index["pSD.drawing"]).moved(0, lift)
                         drawer.box(cell, "pSD", cursor - 350, select.bottom, cursor + 350, select.top)
-                else:
+                elif entry[6] != self.rail and not high:
                     drawer.box(cell, "Metal1", last_drain[1], last_drain[4][0], last_drain[1] + PITCH, last_drain[4][1])
+                elif entry[6] != self.rail:
+                    # Bridge at the shorter device's jog, from strip to strip
+                    jog = min(last_drain[4], (active.top + lift - 320, active.top + lift))
+                    drawer.box(cell, "Metal1", last_drain[1] - 430, jog[0], cursor + 430, jog[1])
             last_drain = None
 
             # Leave room where the row enters or leaves a well
@@ -295,40 +401,56 @@ class Row:
                 tie = drawer.pcell(f"{kind}1", w=f"{width / 1000:g}u", l=f"{height / 1000:g}u")
                 cursor += (width - PITCH // 2) // 2
                 cell.insert(pya.CellInstArray(tie.cell_index(), pya.Trans(cursor - width // 2, 0)))
-                self.add(net, cursor, height // 2, scope)
+                if self.rail:
+                    if net != self.rail:
+                        raise ValueError(f"{kind} on {net} in a row with a {self.rail} rail")
+                    metal = max(drawer.boxes(tie, "Metal1"), key=lambda box: box.area())
+                    drawer.box(cell, "Metal1", cursor - width // 2 + metal.left, RAIL[1] - 10,
+                               cursor - width // 2 + metal.right, metal.bottom + 10)
+                else:
+                    self.add(net, cursor, height // 2, scope)
                 if kind == "ntap":
                     wells[-1] += [cursor - width // 2 - 240, cursor + width // 2 + 240]
                 cursor += PITCH + (width - PITCH // 2) // 2
                 continue
 
-            device = drawer.device(entry)
-            metals = sorted(drawer.boxes(device, "Metal1"), key=lambda box: box.center().x)
+            metals = sorted((box.moved(0, lift) for box in drawer.boxes(device, "Metal1")), key=lambda box: box.center().x)
             left, right = metals[0], metals[-1]
-            poly = drawer.boxes(device, "GatPoly")[0]
-            active = device.bbox_per_layer(drawer.index["Activ.drawing"])
+            poly = drawer.boxes(device, "GatPoly")[0].moved(0, lift)
+            active = active.moved(0, lift)
             origin = cursor - (left.center().x - 350)
-            cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(origin, 0)))
+            cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(origin, lift)))
 
             # Source and drain jogs to their vias, below the device or at the top of a wide one,
-            # whose stubs then stay short
+            # whose stubs then stay short. A terminal on the rail's supply drops straight to it.
             source_x, drain_x = origin + left.center().x, origin + right.center().x
+            tied = [net == self.rail for net in (entry[6], entry[4])]
             jog = (active.top - 320, active.top) if high else JOG
             via_y = (jog[0] + jog[1]) // 2
-            if not high:
-                for strip in (left, right):
-                    drawer.box(cell, "Metal1", origin + strip.left, JOG[0], origin + strip.right, strip.bottom + 10)
-            drawer.box(cell, "Metal1", source_x - 510, jog[0], source_x + 80, jog[1])
-            drawer.box(cell, "Metal1", drain_x - 80, jog[0], drain_x + 510, jog[1])
-            if not joined:
-                self.add(entry[6], source_x - 350, via_y, scope)
+            for strip, supply in zip((left, right), tied):
+                if supply or not high:
+                    drawer.box(cell, "Metal1", origin + strip.left, RAIL[1] - 10 if supply else JOG[0],
+                               origin + strip.right, strip.bottom + 10)
+            if not tied[0]:
+                drawer.box(cell, "Metal1", source_x - 510, jog[0], source_x + 80, jog[1])
+                if not joined:
+                    self.add(entry[6], source_x - 350, via_y, scope)
+            if not tied[1]:
+                drawer.box(cell, "Metal1", drain_x - 80, jog[0], drain_x + 510, jog[1])
 
-            # Gate contact above the active
+            # Gate contact above the active. A dummy's gate joins its source strip on Metal1.
             gate_x, gate_y = origin + poly.center().x, active.top + GATE_RISE
             drawer.box(cell, "GatPoly", origin + poly.left, poly.top - 10, origin + poly.right, gate_y)
             drawer.square(cell, "GatPoly", gate_x, gate_y, 300)
             drawer.square(cell, "Cont", gate_x, gate_y, 160)
-            self.add(entry[5], gate_x, gate_y, scope)
-            self.add(entry[4], drain_x + 350, via_y, scope)
+            if entry[5] == self.rail:
+                drawer.square(cell, "Metal1", gate_x, gate_y, 320)
+                drawer.box(cell, "Metal1", origin + left.left, left.top - 10, origin + left.right, gate_y)
+                drawer.box(cell, "Metal1", origin + left.left, gate_y - 160, gate_x, gate_y + 160)
+            else:
+                self.add(entry[5], gate_x, gate_y, scope)
+            if not tied[1]:
+                self.add(entry[4], drain_x + 350, via_y, scope)
             self.top = max(self.top, gate_y + 160)
 
             if entry[1] == "pmos":
@@ -348,6 +470,12 @@ class Row:
         for edges in wells:
             grow = 1060 if deep else 0
             drawer.box(cell, "NWell", min(edges) - grow, -1300 if deep else -310, max(edges) + grow, tall + 310)
+
+        # Rail under the whole row
+        if self.rail:
+            metal = cell.bbox_per_layer(drawer.index["Metal1.drawing"])
+            self.rail_span = (metal.left, metal.right)
+            drawer.box(cell, "Metal1", metal.left, RAIL[0], metal.right, RAIL[1])
 
     def route(self, risers, reach, margin=MARGIN, pitch=PITCH):
         """Stubs and tracks. A net's track runs on to its riser, with a via, or to its x in
@@ -374,42 +502,215 @@ class Row:
                 low, high = min(xs), max(xs)
                 spans[net] = (low, max(high, low + 450), stubs)   # Metal3 area (M3.d)
 
-        # Pack the tracks, lowest first, where their spans leave a free pitch. Mirrored
-        # nets share a level where they can, so their neighbours match.
-        self.tracks, levels = {}, []
-
-        def fits(level, low, high):
-            return level >= len(levels) or all(high + PITCH <= start or end + PITCH <= low for start, end in levels[level])
-
-        done = set()
-        for net in sorted(spans, key=lambda name: spans[name][0]):
-            if net in done:
-                continue
-            group = [net] + [MIRROR[net]] if MIRROR.get(net) in spans and MIRROR[net] not in done else [net]
-            if len(group) == 2 and not (spans[group[0]][1] + PITCH <= spans[group[1]][0]
-                                        or spans[group[1]][1] + PITCH <= spans[group[0]][0]):
-                group = [net]
-            level = 0
-            while not all(fits(level, *spans[name][:2]) for name in group):
-                level += 1
-            while len(levels) <= level:
-                levels.append([])
-            for name in group:
-                low, high, stubs = spans[name]
-                levels[level].append((low, high))
-                done.add(name)
-                y = self.top + 450 + level * pitch
-                self.tracks[name] = y
-                drawer.box(cell, "Metal3", low - END, y - WIRE // 2, high + END, y + WIRE // 2)
-                for x, start in stubs:
-                    drawer.box(cell, "Metal2", x - WIRE // 2, start - END, x + WIRE // 2, y + END)
-                    drawer.square(cell, "Via2", x, y, 190)
-                if name in risers:
-                    drawer.square(cell, "Via3", risers[name], y, 190)
-        ends = levels
+        # Tracks, stubs to them, and a via where a riser meets them
+        levels, count = pack(spans)
+        self.tracks = {}
+        for name, level in levels.items():
+            low, high, stubs = spans[name]
+            y = self.tracks[name] = self.top + 450 + level * pitch
+            drawer.box(cell, "Metal3", low - END, y - WIRE // 2, high + END, y + WIRE // 2)
+            for x, start in stubs:
+                drawer.box(cell, "Metal2", x - WIRE // 2, start - END, x + WIRE // 2, y + END)
+                drawer.square(cell, "Via2", x, y, 190)
+            if name in risers:
+                drawer.square(cell, "Via3", risers[name], y, 190)
         self.bottom = JOG[0] - margin
-        self.height = self.top + 450 + (len(ends) - 1) * pitch + END + margin - self.bottom
+        self.height = self.top + 450 + (count - 1) * pitch + END + margin - self.bottom
         return self.tracks
+
+
+class Pair:
+    """Two sense amplifier rows that face each other across one channel of Metal3 tracks. The
+    lower row reaches the tracks on Metal2 and the flipped upper row on Metal4, so the stubs of
+    the two rows never meet. Each row has its supply rail along its outer edge."""
+
+    def __init__(self, drawer, name, lower, upper):
+        self.drawer, self.cell, self.lower, self.upper = drawer, drawer.layout.create_cell(name), lower, upper
+        self.bottom_rail = (RAIL[0] + RAIL[1]) // 2
+        self.points = {}    # net: [(x, y in the row's own coordinates, row)]
+        for row in (lower, upper):
+            for net, terminals in row.terminals.items():
+                self.points.setdefault(net, []).extend((x + row.shift, y, row) for x, y in terminals)
+
+    def plan(self, index, spines, links, reach, pitch=SENSE_PITCH):
+        """Track levels, with each track running on to its spine, its riser or its x in reach.
+        The bitlines take the lowest level, under every stub of the flipped row. A riser from
+        the pair below pulls its track down, and one to the pair above pulls it up. A net that
+        comes up from the pair below at another x crosses over on a track above the lower
+        row's devices."""
+        self.spines = {net: x for net, x in spines.items() if net in self.points}
+        self.risers, crossings = {}, {}
+        for net, (below, low_x, high_x) in links.items():
+            if net in self.points:
+                self.risers[net] = low_x if below == index else high_x
+                if below < index and low_x != high_x:
+                    crossings[net] = (min(low_x, high_x), max(low_x, high_x))
+        ends_at = self.spines | self.risers | {net: x for net, x in reach.items() if net in self.points}
+        self.spans = {}
+        for net, terminals in self.points.items():
+            xs = [x for x, _, _ in terminals] + ([ends_at[net]] if net in ends_at else [])
+            if len(xs) < 2:
+                if net in self.lower.joined | self.upper.joined:
+                    continue
+                raise ValueError(f"{net} has one terminal and nowhere to go in {self.cell.name}")
+            self.spans[net] = (min(xs), max(max(xs), min(xs) + 450))
+        pull = {net: sum(1 if row is self.lower else -1 for _, _, row in terminals) for net, terminals in self.points.items()}
+        for net, (below, _, _) in links.items():
+            if net in pull:
+                pull[net] += 1 if below < index else -1
+
+        # A net of one row alone runs over that row's devices, where its stubs stay short and
+        # it takes no level in the channel. The crossings share the lower row's room, which
+        # ends 0.54 um above the rail's centre, clear of the vias that take the rail to its spine.
+        self.inner, self.crossings = {}, {}
+        for row in (self.lower, self.upper):
+            local = {net: self.spans[net] for net in self.spans
+                     if net not in ends_at and all(other is row for _, _, other in self.points[net])}
+            room = (row.line - INNER - self.bottom_rail - 540) // pitch + 1
+            over = crossings if row is self.lower else {}
+            for net, level in pack(local | over)[0].items():
+                y = row.line - INNER - level * pitch
+                if net in over:
+                    if level >= room:
+                        raise ValueError(f"no room for {net} to cross over {row.cell.name}")
+                    self.crossings[net] = (over[net], y)
+                elif level < room:
+                    self.inner[net] = (row, y)
+
+        channel = {net: span for net, span in self.spans.items() if net not in self.inner}
+        levels, count = pack(channel, first=spines, pull=pull)
+        self.tracks = {net: self.lower.top + CHANNEL_GAP[0] + level * pitch for net, level in levels.items()}
+        self.upper_y = self.lower.top + self.upper.top + sum(CHANNEL_GAP) + (count - 1) * pitch
+        self.top_rail = self.upper_y - self.bottom_rail
+
+    def at(self, row, y):
+        return y if row is self.lower else self.upper_y - y
+
+    def stubs(self):
+        """Metal4 stubs of the upper row: (net, x, low, high)"""
+        return [(net, x, self.tracks[net] - END, self.at(row, y) + END)
+                for net, terminals in self.points.items() if net in self.tracks
+                for x, y, row in terminals if row is self.upper]
+
+    def draw(self):
+        drawer, cell, lower, upper = self.drawer, self.cell, self.lower, self.upper
+        cell.insert(pya.CellInstArray(lower.cell.cell_index(), pya.Trans(lower.shift, 0)))
+        cell.insert(pya.CellInstArray(upper.cell.cell_index(), pya.Trans(0, True, upper.shift, self.upper_y)))
+
+        for net, y in self.tracks.items():
+            low, high = self.spans[net]
+            drawer.box(cell, "Metal3", low - END, y - WIRE // 2, high + END, y + WIRE // 2)
+            for x, own_y, row in self.points[net]:
+                if row is lower:
+                    drawer.via1(cell, x, own_y)
+                    drawer.box(cell, "Metal2", x - WIRE // 2, own_y - END, x + WIRE // 2, y + END)
+                    drawer.square(cell, "Via2", x, y, 190)
+                    continue
+
+                # Land an upper terminal on Metal4
+                terminal = self.at(row, own_y)
+                drawer.via1(cell, x, terminal)
+                for metal, via in (("Metal2", "Via2"), ("Metal3", "Via3")):
+                    drawer.square(cell, metal, x, terminal, PAD)
+                    drawer.square(cell, via, x, terminal, 190)
+                drawer.box(cell, "Metal4", x - WIRE // 2, y - END, x + WIRE // 2, terminal + END)
+                drawer.square(cell, "Via3", x, y, 190)
+            if net in self.risers:
+                drawer.square(cell, "Via3", self.risers[net], y, 190)
+            if net in self.spines:
+                drawer.square(cell, "Via3", self.spines[net], y, 190)
+                drawer.square(cell, "Metal4", self.spines[net], y, 400)
+                drawer.square(cell, "Via4", self.spines[net], y, 190)
+
+        # Tracks over the devices, with Metal2 stubs that reach away from the channel
+        for net, (row, own_y) in self.inner.items():
+            y = self.at(row, own_y)
+            low, high = self.spans[net]
+            drawer.box(cell, "Metal3", low - END, y - WIRE // 2, high + END, y + WIRE // 2)
+            for x, terminal, _ in self.points[net]:
+                terminal = self.at(row, terminal)
+                drawer.via1(cell, x, terminal)
+                drawer.box(cell, "Metal2", x - WIRE // 2, min(y, terminal) - END, x + WIRE // 2, max(y, terminal) + END)
+                drawer.square(cell, "Via2", x, y, 190)
+
+        # Crossings, with a via at each end for their risers
+        for net, ((low, high), y) in self.crossings.items():
+            drawer.box(cell, "Metal3", low - END, y - WIRE // 2, high + END, y + WIRE // 2)
+            for x in (low, high):
+                drawer.square(cell, "Via3", x, y, 190)
+
+        # Rails on to their Metal5 spines
+        for row, y in ((lower, self.bottom_rail), (upper, self.top_rail)):
+            spine = nm(SENSE_SUPPLIES[row.rail])
+            drawer.box(cell, "Metal1", spine - 250, y + RAIL[0] - self.bottom_rail,
+                       row.rail_span[0] + row.shift + 10, y + RAIL[1] - self.bottom_rail)
+            drawer.square(cell, "Via1", spine, y, 190)
+            for metal, via in (("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4")):
+                drawer.square(cell, metal, spine, y, 400)
+                drawer.square(cell, via, spine, y, 190)
+
+
+def link(pairs, spines, ports, middle):
+    """Plan every pair's channel, with a riser for each net that two pairs share. The bitlines
+    cross the pairs on Metal5. A net rises from the pair below next to its terminals there,
+    preferably on one of its own terminals in the flipped row that it passes, so none of that
+    row's stubs is in its way. If its terminals in the pair above are elsewhere, it crosses
+    over above that pair's lower row and rises again under them. A riser that a stub would
+    still meet moves on to its next place. Returns {net: (lower pair index, x, x above)}."""
+    choices = {}
+    for net in sorted({net for pair in pairs for net in pair.points} - GLOBAL):
+        users = [index for index, pair in enumerate(pairs) if net in pair.points]
+        if len(users) < 2:
+            continue
+        if users != [users[0], users[0] + 1]:
+            raise ValueError(f"{net} reaches pairs {users}, which are not neighbours")
+        below, above = pairs[users[0]], pairs[users[1]]
+        mirror = MIRROR.get(net)
+        if mirror in choices:
+            places = [[2 * middle - x for x in xs] for xs in choices[mirror][1:]]
+        else:
+            places = []
+            for pair, own in ((below, {x for x, _, row in below.points[net] if row is below.upper}), (above, set())):
+                median = statistics.median(x for x, _, _ in pair.points[net])
+                grid = int(median) // 100 * 100
+                places.append(sorted(own | {grid + step * 100 for step in range(-100, 101)},
+                                     key=lambda x: (abs(x - median) // PITCH, x not in own, abs(x - median), x)))
+        choices[net] = (users[0], *places)
+
+    picked = {net: [0, 0] for net in choices}
+    while True:
+        links = {}
+        for net, (index, low, high) in choices.items():
+            low_x, high_x = low[picked[net][0]], high[picked[net][1]]
+            links[net] = (index, low_x, low_x if abs(high_x - low_x) < 2 * RISER_SPACE else high_x)
+        for index, pair in enumerate(pairs):
+            pair.plan(index, spines, links, ports)
+        clash = None
+        for net, (index, low_x, high_x) in links.items():
+            bottom, top = pairs[index].tracks[net] - END, pairs[index + 1].tracks[net] + END
+            others = [x for other, (other_index, *xs) in links.items() if other != net and other_index == index for x in xs]
+            for end, x in enumerate((low_x, high_x)):
+                blocked = [other for other, stub_x, low, high in pairs[index + end].stubs()
+                           if (other != net or stub_x != x) and abs(stub_x - x) < 410
+                           and (high > bottom - 210 if end == 0 else low < top + 210)]
+                if end == 0 and high_x == low_x:
+                    blocked += [other for other, stub_x, low, _ in pairs[index + 1].stubs()
+                                if (other != net or stub_x != x) and abs(stub_x - x) < 410 and low < top + 210]
+                blocked += [other for other, spine_x in spines.items() if abs(spine_x - x) < 510]
+                blocked += [other for other in others if abs(other - x) < RISER_SPACE]
+                blocked += [supply for supply, spine_x in SENSE_SUPPLIES.items() if abs(nm(spine_x) - x) < 510]
+                if blocked:
+                    clash = (net, end)
+                    break
+            if clash:
+                break
+        if clash is None:
+            return links
+        for net in (clash[0], MIRROR.get(clash[0])):
+            if net in picked:
+                picked[net][clash[1]] += 1
+                if picked[net][clash[1]] >= len(choices[net][1 + clash[1]]):
+                    raise ValueError(f"no riser for {net} clears the stubs around it")
 
 
 def riser(drawer, cell, x, low, high, width=WIRE):
@@ -431,14 +732,23 @@ def main():
     ports = {port: nm(PORT_X) - index * 800 for index, port in enumerate(PORTS)}
     bitcell.route(risers, {"xcell_WL": nm(PORT_X)}, CELL_MARGIN)
 
-    # Periphery rows, and a riser for every inner net that several rows share
+    # Sense amplifier in three pairs of facing rows, each row on its own supply rail
     middle = (risers["BL"] + risers["BLB"]) // 2
+    sense = [Row(drawer, f"xsa_row{index}", table, "xsa", middle,
+                 rail="VDD" if any(entry[1] == "pmos" for entry in table) else "VSS")
+             for index, table in enumerate(SENSE_AMP)]
+    pairs = [Pair(drawer, f"xsa_pair{index}", sense[2 * index], sense[2 * index + 1])
+             for index in range(len(sense) // 2)]
+    spines = {net: risers[net] for net in ("BL", "BLB")}
+    links = link(pairs, spines, ports, middle)
+    for pair in pairs:
+        pair.draw()
+
+    # Periphery rows above it, and a riser for every inner net that several rows share
     rows = [Row(drawer, f"{prefix}_row{index}", table, prefix, middle)
             for prefix, block in PERIPHERY for index, table in enumerate(block)]
-    everywhere, sense = (0, len(rows)), len(SENSE_AMP)
-    taken = [(x, (sense, len(rows)) if net in SUPPLIES else everywhere)
-             for net, x in list(risers.items()) + list(ports.items())]
-    taken += [(nm(x), (0, sense - 1)) for x in SENSE_SUPPLIES.values()]
+    everywhere = (0, len(rows))
+    taken = [(x, everywhere) for x in list(risers.values()) + list(ports.values())]
     shared = {}
     for index, row in enumerate(rows):
         for net in row.terminals:
@@ -474,13 +784,31 @@ def main():
         inner[net] = x
         taken.append((x, span))
     lone = {port: x for port, x in ports.items() if len([row for row in rows if port in row.terminals]) < 2}
-    moved = {net: nm(x) for net, x in SENSE_SUPPLIES.items()}
-    for index, row in enumerate(rows):
-        row.route(risers | inner | {port: x for port, x in ports.items() if port not in lone}
-                  | (moved if index < sense else {}), lone, pitch=SENSE_PITCH if index < sense else PITCH)
+    for row in rows:
+        row.route(risers | inner | {port: x for port, x in ports.items() if port not in lone}, lone)
 
-    # Stack the rows, then the array
-    y, placed = 0, []
+    # Stack the pairs on their shared rails, then the rows and the array
+    y, offsets = MARGIN - RAIL[0], []
+    for index, pair in enumerate(pairs):
+        if index:
+            y += pairs[index - 1].top_rail - pair.bottom_rail
+        top.insert(pya.CellInstArray(pair.cell.cell_index(), pya.Trans(0, y)))
+        offsets.append(y)
+    sense_top = y + pairs[-1].top_rail + RAIL[1] - pairs[-1].bottom_rail + MARGIN
+    for net, (index, low_x, high_x) in links.items():
+        low, high = offsets[index] + pairs[index].tracks[net], offsets[index + 1] + pairs[index + 1].tracks[net]
+        if net in pairs[index + 1].crossings:
+            across = offsets[index + 1] + pairs[index + 1].crossings[net][1]
+            riser(drawer, top, low_x, low, across)
+            riser(drawer, top, high_x, across, high)
+        else:
+            riser(drawer, top, low_x, low, high)
+    for port, x in ports.items():
+        for pair, offset in zip(pairs, offsets):
+            if port in pair.tracks:
+                drawer.label(top, "Metal3", port, x, offset + pair.tracks[port])
+
+    y, placed = sense_top, []
     for row in rows:
         shift = y - row.bottom
         top.insert(pya.CellInstArray(row.cell.cell_index(), pya.Trans(row.shift, shift)))
@@ -496,37 +824,43 @@ def main():
     for net, (x, width) in SUPPLIES.items():
         riser(drawer, bitcell.cell, nm(x), bitcell.bottom + END, bitcell.bottom + bitcell.height - END, nm(width))
 
-    # Spines through the periphery, and risers between its rows
-    for net, x in risers.items():
-        if net not in SUPPLIES:
-            riser(drawer, top, x, END, array_bottom - END)
-            drawer.label(top, "Metal4", net, x, array_bottom // 2)
+    # Bitline spines through the periphery. They cross the sense amplifier on Metal5, clear of
+    # the Metal4 stubs of its flipped rows.
+    for net, x in spines.items():
+        low = min(offset + pair.tracks[net] for pair, offset in zip(pairs, offsets) if net in pair.tracks)
+        riser(drawer, top, x, sense_top, array_bottom - END)
+        drawer.box(top, "Metal5", x - WIRE // 2, low - 200, x + WIRE // 2, sense_top + 200)
+        for metal in ("Metal4", "Metal5"):
+            drawer.square(top, metal, x, sense_top, 400)
+        drawer.square(top, "Via4", x, sense_top, 190)
+        drawer.label(top, "Metal4", net, x, (sense_top + array_bottom) // 2)
 
-    # Step the supply spines aside on Metal5 above the sense amplifier, whose rows reach
-    # further left than the rest. Over its left end they would load its inner nets.
-    sense_top = placed[sense][1] + rows[sense].bottom
-    for (net, (x, width)), jog in zip(SUPPLIES.items(), (700, -700)):
-        old, new, width, y = nm(x), moved[net], nm(width), sense_top + jog
+    # The supply spines continue on Metal5 over the sense amplifier, at its left edge, where
+    # they cross no stub of its flipped rows. VSS steps across below VDD, so they never meet.
+    for (net, (x, width)), jog in zip(SUPPLIES.items(), (2100, 700)):
+        old, new, width, y = nm(x), nm(SENSE_SUPPLIES[net]), nm(width), sense_top + jog
         riser(drawer, top, old, y - width // 2, array_bottom - END, width)
-        riser(drawer, top, new, END, y + width // 2, width)
+        drawer.box(top, "Metal5", new - width // 2, END, new + width // 2, y + width // 2)
         drawer.box(top, "Metal5", min(old, new) - width // 2, y - width // 2, max(old, new) + width // 2, y + width // 2)
-        for via_x in (old, new):
-            for dx in (-250, 250):
-                for dy in (-250, 250):
-                    drawer.square(top, "Via4", via_x + dx, y + dy, 190)
+        for dx in (-250, 250):
+            for dy in (-250, 250):
+                drawer.square(top, "Via4", old + dx, y + dy, 190)
         drawer.label(top, "Metal4", net, old, (sense_top + array_bottom) // 2)
-    for net, x in list(inner.items()) + list(ports.items()):
+    for net, x in list(inner.items()) + [(port, x) for port, x in ports.items() if port not in lone]:
         levels = [row.tracks[net] + shift for row, shift in placed if net in row.tracks]
-        if net not in lone:
-            riser(drawer, top, x, min(levels), max(levels))
+        riser(drawer, top, x, min(levels), max(levels))
         if net in ports:
             drawer.label(top, "Metal3", net, x, min(levels))
+    for port, x in lone.items():
+        for row, shift in placed:
+            if port in row.tracks:
+                drawer.label(top, "Metal3", port, x, row.tracks[port] + shift)
 
     os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
     layout.write(OUTPUT)
     box = top.dbbox()
     print(f"colslice: wrote {OUTPUT}, {box.width():.2f} x {box.height():.2f} um, "
-          f"{len(inner)} risers between periphery rows")
+          f"{len(links)} nets rising between sense amplifier pairs, {len(inner)} risers between periphery rows")
 
 
 main()
