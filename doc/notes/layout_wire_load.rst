@@ -2,8 +2,8 @@ Wire load and symmetry of the slice floorplan
 =============================================
 
 The drawn column slice went through several floorplans before the macro read correctly
-with it. The first four are compared below, and the fifth, which is drawn now, follows
-in its own section. Each passed the kit's DRC and the LVS. The
+with it. The first four are compared below, and the fifth and the sixth, which is drawn
+now, follow in their own sections. Each passed the kit's DRC and the LVS. The
 figures come from ``signoff sim signoff/colslice.toml write_read`` (at tt, and at every
 corner in ``signoff run signoff/colslice.toml``) and from the pattern bench of the macro
 at tt, with the extracted slice in place. For the latter, the bench's initial conditions
@@ -168,3 +168,151 @@ the risers of the inverter outputs, which pass four rows to reach the output gat
 The bitline is still about three times the 10 fF that the schematic slice carried as an
 estimate. The bitcell is drawn under logic rules and is 5.7 um tall, so the bitline spines
 run 180 um over the array and the periphery.
+
+Facing pairs
+------------
+
+The sense amplifier's stage-output inverters and latch stacks were widened before the sixth
+floorplan (XIN1P and XIN2P 2.7 um, XIP1N and XIP2N 1.35 um, the latch NMOS 2 um and its
+PMOS 3 um), and the fifth floorplan took them as they were. Its inner nets still carried
+10 to 15 fF of wire each.
+
+In the sixth floorplan the six rows of the sense amplifier face each other in three
+pairs: the NOR3 stage at the bottom, the output gates in the middle and the NAND3 stage at
+the top. The upper row of each pair is flipped, so both rows turn their gates to one
+channel of Metal3 tracks between them. The lower row reaches the channel on Metal2 and the
+upper row on Metal4, so a net of both rows needs one track and no riser, and the stubs of
+the two rows never meet. The script also changes the following:
+
+* The supplies run on Metal1 rails along the outer edge of each row, and neighbouring pairs
+  share a rail. The rails reach Metal5 spines at the left edge of the amplifier, so no
+  supply track or stub is left in a channel.
+* The devices of a row line up at the channel side, and every source and drain via sits at
+  the top of its device, so no stub crosses a device.
+* A net of one row alone (T1, T2, U1, U2, TAIL, B1 and B2) runs on a track over that row's
+  devices.
+* A net between two pairs rises next to its terminals in the lower pair, on one of its own
+  terminals in the flipped row that it passes. Where its terminals in the upper pair lie
+  elsewhere, it crosses over on a track above the devices of that pair's lower row and
+  rises again under them. No riser passes a channel that its net does not use.
+* The bitlines cross the amplifier on Metal5 and take the lowest track of a channel, under
+  every Metal4 stub.
+* Each track takes the level where its stubs are shortest, and the two tracks of a mirrored
+  pair keep off neighbouring levels where they can.
+* The output gates list the inputs from their own half first (XS2B, XS2A, XS1A, XS1B and
+  XT2B, XT1A, XT1B, XT2A, with their mirror images), so the inputs from the far half (N1T,
+  N2T, P1T and P2T) cross over the shortest way. No stack changes its series order.
+* The two stage-output inverters of a node have their supply terminals next to each other,
+  so the output of the first is no longer beside the output of the second.
+
+The figures below are the sum of every capacitor on a net in the netlist that ``signoff
+run signoff/colslice.toml`` extracts, at 1b84a82 for the fifth floorplan with the new
+sizes and at 0c9ed7a for the sixth. Both runs ended in SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Fifth floorplan, new sizes
+     - Sixth floorplan
+   * - N1 / N2
+     - 14.30 / 15.06 fF
+     - 7.19 / 6.94 fF
+   * - P1 / P2
+     - 11.86 / 11.91 fF
+     - 7.59 / 7.03 fF
+   * - N1B / N2B
+     - 11.68 / 11.32 fF
+     - 6.09 / 5.62 fF
+   * - N1T / N2T
+     - 12.72 / 12.30 fF
+     - 5.33 / 5.22 fF
+   * - P1B / P2B
+     - 11.25 / 10.79 fF
+     - 5.51 / 4.98 fF
+   * - P1T / P2T
+     - 14.38 / 13.70 fF
+     - 6.04 / 5.70 fF
+   * - QB / QL
+     - 10.86 / 10.48 fF
+     - 5.72 / 5.37 fF
+   * - TAIL
+     - 8.04 fF
+     - 3.91 fF
+   * - B1 / B2, E1 / E2
+     - 4.12 / 4.03, 5.38 / 5.75 fF
+     - 1.71 / 1.69, 2.52 / 2.97 fF
+   * - T1 / U1, T2 / U2
+     - 4.35 / 4.79, 4.05 / 4.02 fF
+     - 2.30 / 2.30, 2.12 / 2.12 fF
+   * - BL / BLB
+     - 33.04 / 31.27 fF
+     - 26.00 / 23.88 fF
+   * - SAE / SAE_N / Q
+     - 10.31 / 10.96 / 8.23 fF
+     - 4.79 / 5.97 / 3.18 fF
+   * - Wiring of the slice
+     - 477 fF
+     - 382 fF
+   * - Slice
+     - 33.35 x 183.80 um (6130 um2)
+     - 33.35 x 152.11 um (5073 um2)
+   * - Slice reads right
+     - 4 of 4 at tt, ss and ff
+     - 4 of 4 at tt, ss and ff
+
+The fourteen nets of the two stages and the latch kept 49 % of their wire, 84.3 fF in
+place of 172.6 fF. P1 and P2 kept the most, 64 and 59 %, since each has seven terminals in
+both rows of its pair and a 19.5 um track across the middle, next to SAE_N. The mirrored
+nets are not quite equal, because the two tracks of a crossing pair lie on different levels
+with different neighbours: P1 carries 0.56 fF more than P2 and N1B 0.47 fF more than N2B.
+In the fifth floorplan N1 and N2 differed by 0.76 fF. The write driver, the precharge and
+the array are drawn as before.
+
+The loads that a column puts on its drivers come from ``python3 scripts/column_load.py
+build/signoff/colslice/netlists/colslice.spice`` at tt, on the netlists of the same two
+runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Fifth floorplan, new sizes
+     - Sixth floorplan
+   * - WL0
+     - 4.28 fF
+     - 4.29 fF
+   * - PRE_N
+     - 5.99 fF
+     - 5.99 fF
+   * - WEN
+     - 15.89 fF
+     - 15.89 fF
+   * - SAE
+     - 32.41 fF
+     - 27.10 fF
+   * - SAE_N
+     - 18.41 fF
+     - 12.86 fF
+
+The time from SAE to Q at ss comes from the ss deck of each run
+(``build/signoff/colslice/spec/write_read/ss/run.sp``), rerun by hand in ngspice with
+``v(sae)`` saved and the 50 % crossings of SAE and Q measured. The second read takes Q
+down and the fourth takes it up. The fifth floorplan with the old sizes (the run at
+64a9e3d) is given as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Floorplan
+     - Q falling
+     - Q rising
+   * - Fifth, old sizes
+     - 1.11 ns
+     - 0.88 ns
+   * - Fifth, new sizes
+     - 0.81 ns
+     - 0.61 ns
+   * - Sixth
+     - 0.64 ns
+     - 0.47 ns
