@@ -38,8 +38,8 @@ CLQ5 q5 0 10f
 
 * the other 10 columns on the enables
 XCLPRE_N pre_n 0 cparasitic c=59.9f
-XCLSAE sae 0 cparasitic c=322.0f
-XCLSAE_N sae_n 0 cparasitic c=170.9f
+XCLSAE sae 0 cparasitic c=271.0f
+XCLSAE_N sae_n 0 cparasitic c=128.6f
 
 .ic v(bl0)=0.3375 v(blb0)=0.2625
 .ic v(xcol0.xsa_ql)=0 v(xcol0.xsa_qb)={vdd}

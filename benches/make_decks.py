@@ -15,7 +15,7 @@ DRAWN_SLICE = True
 
 # Column loads of the reduced circuit: charge into one extracted column slice at tt when
 # each port swings 0 to 1.2 V, from scripts/column_load.py, times the 15 columns left out.
-COLUMN_LOAD_FF = {"WL": 4.28, "PRE_N": 5.99, "WEN": 15.89, "SAE": 32.20, "SAE_N": 17.09}
+COLUMN_LOAD_FF = {"WL": 4.29, "PRE_N": 5.99, "WEN": 15.89, "SAE": 27.10, "SAE_N": 12.86}
 MISSING_COLUMNS = 15
 
 BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer", "sram16x16"]

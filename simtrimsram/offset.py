@@ -35,13 +35,13 @@ SOURCE_OHMS = 100
 
 # Column load besides the sense amplifier, precharge and write driver: 16 cells (4.2 fF at
 # 1.15 V, from a transient of the bitcell schematic) and the bitline wire of the extracted
-# slice (32.6 fF)
-BITLINE_FF = 36.8
+# slice (26.0 fF on BL and 23.9 fF on BLB, 24.9 fF on each side here)
+BITLINE_FF = 29.1
 
 # SAE and SAE_N of the 15 other columns, from the charge into one extracted slice
-# (scripts/column_load.py: 32.2 and 17.1 fF)
-SAE_LOAD_FF = 483
-SAE_N_LOAD_FF = 256
+# (scripts/column_load.py: 27.1 and 12.9 fF)
+SAE_LOAD_FF = 407
+SAE_N_LOAD_FF = 193
 
 Q_NODE = "q"
 LATCH_NODE = "ql"

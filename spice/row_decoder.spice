@@ -57,13 +57,11 @@ XD2 DWL_EN DWL_EN_N VDD VSS dec_inv
 * inverters, which the dummy wordline skips.
 XL1 EN5 L1 VDD VSS dec_inv
 XL2 L1 L2 VDD VSS dec_inv
-XL3 L2 L3 VDD VSS dec_inv
+XL3 L2 L3 VDD VSS mid_inv
 XL4 L3 L4 VDD VSS dec_inv
 XL5 L4 L5 VDD VSS dec_inv
 XL6 L5 L6 VDD VSS dec_inv
-XL7 L6 L7 VDD VSS dec_inv
-XL8 L7 L8 VDD VSS dec_inv
-XLG EN5 L8 EN_L VDD VSS dec_nand2
+XLG EN5 L6 EN_L VDD VSS dec_nand2
 XE7 EN_L EN7 VDD VSS mid_inv
 XE8 EN7 EN_N VDD VSS drv_inv
 

@@ -5,8 +5,8 @@
 * of the rows (DWL_EN_N), and only in a read (RD).
 XIRD RD RD_N VDD VSS dec_inv
 XDWD RD_N DWL_EN_N SAE_WL DWL VDD VSS wl_driver
-* wire of 16 drawn columns of wordline (3.3 fF each in the extracted slice)
-XCDWL DWL VSS cparasitic c=53f
+* wire of 16 drawn columns of wordline (3.45 fF each in the extracted slice)
+XCDWL DWL VSS cparasitic c=55f
 
 * Replica column. Three cells pull RBL to mid-rail 210 ps after DWL rises at
 * tt. One cell took 520 ps, and its slow edge made the detector lag 88 ps at
@@ -45,8 +45,8 @@ XRO13 RBL VSS VDD VSS replica_cell
 XRPRE RBL RBL PRE_N VDD precharge
 XDPRE DBL DBL PRE_N VDD precharge
 XRSA RBL VDD VSS VDD RSA_Q VDD VSS sense_amp
-* wire of a drawn bitline, as extracted in the column slice
-XCRBL RBL VSS cparasitic c=34f
+* wire of a drawn bitline, the mean of BL and BLB in the extracted slice
+XCRBL RBL VSS cparasitic c=25f
 
 * Binary-weighted trim load. One unit (trim_load, about 12 fF) delays SAE by
 * about 35 ps against three cells, 50 mV of split at tt.
