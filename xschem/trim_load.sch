@@ -8,7 +8,7 @@ T {Replica bitline trim load} -460 -300 0 0 0.5 0.5 {}
 T {PMOS passes the whole
 replica swing near VDD,
 2 um so the unit follows RBL} -260 90 0 0 0.2 0.2 {}
-T {about 10 fF, one trim unit,
+T {about 9 fF, one trim unit,
 44 to 59 mV of split a step
 at tt against three replica cells} 120 90 0 0 0.2 0.2 {}
 N -160 -60 -160 -30 {}
@@ -26,6 +26,6 @@ C {lab_pin.sym} -160 -60 0 0 {name=l1 sig_type=std_logic lab=CAP}
 C {lab_pin.sym} -220 0 0 0 {name=l2 sig_type=std_logic lab=TRIM_N}
 C {lab_pin.sym} -160 60 0 0 {name=l3 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} -80 0 2 0 {name=l4 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 180 0 0 0 {name=C model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 180 0 0 0 {name=C model=cap_cmim w=2.45u l=2.45u m=1 spiceprefix=X}
 C {lab_pin.sym} 180 -60 0 0 {name=l5 sig_type=std_logic lab=CAP}
 C {lab_pin.sym} 180 60 0 0 {name=l6 sig_type=std_logic lab=VSS}
