@@ -8,7 +8,7 @@ LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAF_CELLS)))
 DECKS := pattern_full pattern read read_mismatch cycles trim_step wordline standby lowcm energy
 
-.PHONY: all netlists check-decks test signoff check typical offset-budget energy clean
+.PHONY: all netlists check-decks test signoff check typical offset-budget energy crossings clean
 
 all: netlists check-sequencer check-decks layout rules
 
@@ -55,6 +55,18 @@ energy: all
 # Offset budget of the sense amplifier, for its design note
 offset-budget: netlists
 	$(PYTHON) scripts/offset_budget.py --out build/offset_budget.rst
+
+# Shortest bench of each block at the crossing corners, outside CI
+CROSSINGS := ss_cold ff_low ff_cold ff_wcs ss_bcs
+crossings: all
+	@for corner in $(CROSSINGS); do \
+		for bench in wordline lowcm; do \
+			$(SIGNOFF) sim signoff/crossings/sram16x16.toml $$bench --corner $$corner \
+				--out build/crossings/sram16x16-$$bench-$$corner || exit 1; \
+		done; \
+		$(SIGNOFF) sim signoff/crossings/colslice.toml write_read --corner $$corner \
+			--out build/crossings/colslice-write_read-$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

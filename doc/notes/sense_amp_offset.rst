@@ -130,6 +130,20 @@ where the latch was still resolving. The bench read Q against 20% and 80% of VDD
 reads Q against mid-rail, as a flip-flop would, and stops only within 5% of mid-rail, so a
 trial that close to the trip point moves the figure by less than one bisection step.
 
+Output stage for the slow corner
+--------------------------------
+
+For the read at ss, the stage-output inverters were skewed (2.7 um PMOS on the NAND3
+outputs, 1.35 um NMOS on the NOR3 outputs) and the latch stacks widened, and the slice was
+redrawn with about half the wire on the amplifier's inner nets and 7 fF less on each
+bitline (notes on the slow-corner read and on the slice's wire load). The offset bench now
+loads each bitline with 29.1 fF and SAE and SAE_N with 407 and 193 fF, from the new
+extraction. With attempt 5's input and clock devices unchanged, ``signoff sim
+signoff/sram16x16.toml offset --corner tt --samples 30`` on 8c21a12 gave 9.9, 6.0, 6.2,
+8.3 and 12.8 mV at 0.3, 0.45, 0.6, 0.9 and 1.2 V, against 8.2, 4.8, 6.0, 8.1 and 12.4 mV
+before. The row holds at every common mode. The larger inverter gates add about 2 fF to
+each NAND3 output and the NOR3 outputs, and the low common modes lost most.
+
 Review of the change
 --------------------
 
