@@ -26,3 +26,4 @@ sign-off run, unless a note names that run. The CI figures are in the README.
    replica_retune
    slow_corner_read
    read_energy
+   crossings

@@ -29,3 +29,10 @@ and three replica cells now discharge the replica bitline against a 2.8 um squar
 unit. The same run then gives splits of 254, 297, 354, 408, 465, 516, 570 and 617 mV at
 codes 0 to 7, and steps of 42.8 to 57.0 mV. The smallest step is the one from code 0 to
 code 1.
+
+With sixteen cells on the replica bitline in place of eighteen, the same run gave steps of
+47.3 to 62.6 mV, with the large steps where the two-unit bit turns on. The redrawn slice
+then took 7 fF off each bitline, so each step grew by about a sixth. The trim unit is now
+a 2.45 um square MIM behind the same switch, and ``signoff sim signoff/sram16x16.toml
+trim_step --corner tt`` on 8c21a12 gives splits of 327, 373, 428, 479, 536, 585, 637 and
+683 mV at codes 0 to 7, steps of 46.1 to 57.3 mV.
