@@ -27,3 +27,5 @@ sign-off run, unless a note names that run. The CI figures are in the README.
    slow_corner_read
    read_energy
    crossings
+   read_samples
+   bitline_floor
