@@ -144,6 +144,11 @@ signoff/sram16x16.toml offset --corner tt --samples 30`` on 8c21a12 gave 9.9, 6.
 before. The row holds at every common mode. The larger inverter gates add about 2 fF to
 each NAND3 output and the NOR3 outputs, and the low common modes lost most.
 
+At ff, 1.32 V and 0 C (corner ff_cold of ``signoff/crossings/sram16x16.toml``), ten
+samples gave 12.6, 5.6, 5.5, 8.7 and 13.2 mV at the same five common modes (``signoff sim
+signoff/crossings/sram16x16.toml offset --corner ff_cold --samples 10`` on 7a303fc), where
+attempt 3 had given 16.7 mV.
+
 Review of the change
 --------------------
 
