@@ -6,9 +6,9 @@ export PDK := ihp-sg13g2
 
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAF_CELLS)))
-DECKS := pattern_full pattern read read_mismatch cycles trim_step wordline standby lowcm energy
+DECKS := pattern_full pattern read read_mismatch cycles trim_step wordline standby lowcm energy pattern_short_high pattern_short_low
 
-.PHONY: all netlists check-decks test signoff check typical offset-budget energy crossings clean
+.PHONY: all netlists check-decks test signoff check typical offset-budget energy crossings clock-times clean
 
 all: netlists check-sequencer check-decks layout rules
 
@@ -55,6 +55,15 @@ energy: all
 # Offset budget of the sense amplifier, for its design note
 offset-budget: netlists
 	$(PYTHON) scripts/offset_budget.py --out build/offset_budget.rst
+
+# Pattern at the least clock-high and clock-low times, at ss and sf, outside CI
+clock-times: all
+	@for corner in ss sf; do \
+		for bench in pattern_short_high pattern_short_low; do \
+			$(SIGNOFF) sim signoff/sram16x16.toml $$bench --corner $$corner \
+				--out build/clock-times/$$bench-$$corner || exit 1; \
+		done; \
+	done
 
 # Shortest bench of each block at the crossing corners, outside CI
 CROSSINGS := ss_cold ff_low ff_cold ff_wcs ss_bcs

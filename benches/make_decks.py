@@ -39,6 +39,11 @@ GUIDE_WINDOW_NS = (0.2, 2.6)
 # next step ('timestep too small' at 5.6 ns), so the guide covers it as well.
 RESET_GUIDE_NS = 1.5
 
+# Least clock-high and clock-low times that the datasheet states, run at ss and sf by
+# make clock-times in the pattern bench with the other phase taking the rest of the period
+LEAST_HIGH_NS = 4.0
+LEAST_LOW_NS = 4.0
+
 
 class Cycle:
     """Data is the word written or expected; pins is the word on D, data unless given."""
@@ -149,12 +154,12 @@ def storage_states(prefix, columns, q_start=0):
     return lines
 
 
-def clock_and_reset(cycles_total):
+def clock_and_reset(cycles_total, high_ns=PERIOD_NS / 2):
     stop = edge(cycles_total) + 1.0
     return [
         "* clock through a kit buffer, 100 ps edges",
         f"VCLK clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - EDGE_NS / 2:.3f}n "
-        f"{EDGE_NS}n {EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS:.3f}n {PERIOD_NS}n)",
+        f"{EDGE_NS}n {EDGE_NS}n {high_ns - EDGE_NS:.3f}n {PERIOD_NS}n)",
         "XBCLK clk clk_src vddio 0 sg13g2_buf_4",
         f"VRST rst_src 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + EDGE_NS}n {{vdd}})",
         "XBRST rst_n rst_src vddio 0 sg13g2_buf_1",
@@ -291,11 +296,11 @@ def step_guide(cycles):
     return lines
 
 
-def deck(title, cycles, saves, control, reduced=False, q_start=0):
+def deck(title, cycles, saves, control, reduced=False, q_start=0, clock_high_ns=PERIOD_NS / 2):
     blocks, instance = (REDUCED_BLOCKS, reduced_instance()) if reduced else (BLOCKS, macro_instance())
     prefix, columns = ("", [CRITICAL_COLUMN]) if reduced else ("xdut.", range(16))
     lines = header(title, blocks) + supplies()
-    clock, stop = clock_and_reset(len(cycles))
+    clock, stop = clock_and_reset(len(cycles), clock_high_ns)
     lines += clock + driven_inputs(cycles) + trim_inputs(cycles) + instance
     lines += storage_states(prefix, columns, q_start) + step_guide(cycles)
     lines += [".save " + " ".join(saves)] + tran(stop, COARSE_STEP_NS)
@@ -320,7 +325,9 @@ def pattern_full():
 PATTERN_WORD = 0xA5C3
 
 
-def pattern():
+def pattern(clock_high_ns=PERIOD_NS / 2, name="pattern"):
+    if not EDGE_NS < clock_high_ns < PERIOD_NS - EDGE_NS:
+        raise ValueError(f"clock high time {clock_high_ns} ns does not fit the {PERIOD_NS} ns period")
     data = PATTERN_WORD
     inverse = ~data & 0xFFFF
     cycles = [Cycle("write", 0, data)]
@@ -340,7 +347,7 @@ def pattern():
     control += bit_checks(hold_checks, "q_kept_bits", tag="qh") + ["print q_kept_bits"]
 
     # the precharge returns only after the wordline and WEN of the first write are low
-    fall = edge(0) + PERIOD_NS / 2
+    fall = edge(0) + clock_high_ns
     control += [
         f"meas tran twl_off when v(xdut.wl0)=$&half fall=1 from={fall - 1:.3f}n",
         f"meas tran twen_off when v(xdut.wen)=$&half fall=1 from={fall - 1:.3f}n",
@@ -352,7 +359,8 @@ def pattern():
         "print precharge_gap_ps",
     ]
     saves = [f"v(q{b})" for b in range(16)] + ["v(vdd)", "v(xdut.wl0)", "v(xdut.wen)", "v(xdut.pre_n)"]
-    return deck("pattern bench (written by benches/make_decks.py)", cycles, saves, control)
+    return deck(f"{name} bench (written by benches/make_decks.py)", cycles, saves, control,
+                clock_high_ns=clock_high_ns)
 
 
 READ_WORD = 0x5AC3
@@ -770,6 +778,8 @@ DECKS = {
     "standby": standby,
     "lowcm": lowcm,
     "energy": energy,
+    "pattern_short_high": lambda: pattern(LEAST_HIGH_NS, "pattern_short_high"),
+    "pattern_short_low": lambda: pattern(PERIOD_NS - LEAST_LOW_NS, "pattern_short_low"),
 }
 
 
