@@ -212,8 +212,9 @@ Each case below was shown by a simulation.
      - The macro benches start in reset from the cells' and latches' ``.ic`` states,
        with the time step held to 25 ps through the reset release (note on the
        operating point start, which compares this start with an operating point).
-     - Row ``read_mismatch`` (3 samples at tt and ss). The read bench on six mismatch
-       samples at tt is on the pending list (``read_samples``).
+     - Row ``read_mismatch`` (3 samples at tt and ss), and the read bench on six mismatch
+       samples at tt, which all complete and read 64 of 64 bits (note on the six-sample
+       read at tt).
 
 Review of the sense amplifier change
 ------------------------------------
@@ -235,9 +236,10 @@ change, who ran each case below on that netlist.
      - At ff (1.32 V, 0 C) and a source level of 1.32 V, ten samples gave an offset sigma
        of 16.7 mV, 1.2 to 1.45 times each sample's figure at tt.
      - medium
-     - None yet. The row is specified at typical, and the model that uses each corner's
-       sigma is not built.
-     - On the pending list (``offset_fast``).
+     - None in the input devices. After the output-stage resize, ten samples at ff,
+       1.32 V and 0 C gave 5.5 to 13.2 mV over the five common modes.
+     - ``signoff sim signoff/crossings/sram16x16.toml offset --corner ff_cold
+       --samples 10`` (note on the sense amplifier offset).
    * - 2
      - At tt and 1.2 V, 30 samples gave 13.0 mV: the 15 mV row is met with little margin,
        and the 10 mV budget target is not.
