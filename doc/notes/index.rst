@@ -29,3 +29,4 @@ sign-off run, unless a note names that run. The CI figures are in the README.
    crossings
    read_samples
    bitline_floor
+   clock_times
