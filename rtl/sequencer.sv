@@ -16,16 +16,26 @@ module sequencer (
     output logic [15:0] D_Q
 );
 
-    logic control_clock, data_clock;
+    logic control_clock, write_request, write_clock, data_clock;
     logic write_toggle, write_toggle_copy, write_active, write_active_half, write_active_delayed;
     logic read_toggle, read_toggle_copy, read_phase;
     logic read_q, read_clear_n;
     logic precharge_on, write_enable;
 
-    // Buffer the clock twice. The cycle flops and the address share the
-    // lighter buffer, which keeps CLK to WL_EN short and A_Q ahead of WL_EN.
+    // Buffer the clock for the cycle flops and the address. Its light load
+    // keeps CLK to WL_EN short and A_Q ahead of WL_EN.
     (* keep *) sg13g2_buf_8 control_clock_buffer (.A(CLK), .X(control_clock));
-    (* keep *) sg13g2_buf_4 data_clock_buffer (.A(CLK), .X(data_clock));
+
+    // Clock the write data only in a write, so a read leaves the 16 data
+    // flops and D_Q still. The kit's gate latches the request while CLK is
+    // low, so EN and WE can move during the high phase without a glitch.
+    // Its window for a late WE is wider than the write toggle's, so a
+    // marginal WE can load D without a write but never write without D.
+    // The request has a cell of its own, so that synthesis does not merge
+    // it into the write toggle's logic.
+    (* keep *) sg13g2_and2_1 write_request_gate (.A(EN), .B(WE), .X(write_request));
+    (* keep *) sg13g2_lgcp_1 data_clock_gate (.CLK(CLK), .GATE(write_request), .GCLK(write_clock));
+    (* keep *) sg13g2_buf_4 data_clock_buffer (.A(write_clock), .X(data_clock));
 
     // Register the address
     always_ff @(posedge control_clock or negedge RST_N) begin
@@ -35,8 +45,7 @@ module sequencer (
             A_Q <= A;
     end
 
-    // Register the write data at every edge. The write drivers see D_Q only
-    // while WEN is high, so a hold multiplexer would cost 16 cells for nothing.
+    // Register the write data
     always_ff @(posedge data_clock or negedge RST_N) begin
         if (!RST_N)
             D_Q <= '0;

@@ -22,6 +22,7 @@ yosys opt_clean -purge
 yosys delete t:\$scopeinfo
 yosys select -assert-none t:\$*
 yosys select -assert-count 2 t:sg13g2_dlygate4sd3_1
+yosys select -assert-count 1 t:sg13g2_lgcp_1
 
 # Report and write
 yosys tee -o build/rtl/sequencer_stat.txt stat -liberty $liberty
