@@ -30,3 +30,4 @@ sign-off run, unless a note names that run. The CI figures are in the README.
    read_samples
    bitline_floor
    clock_times
+   sequencer_energy
