@@ -11,9 +11,10 @@ each die.
 
 The column slice (sixteen bitcells, precharge, write driver and sense amplifier) is drawn
 in KLayout Python and simulated as extracted inside the schematic macro. The macro reads at
-tt, ff, sf and fs, but not yet at ss within the 4 ns strobe, and the read energy is over
-its limit. The trim procedure, the real-number model, the logic bench and the sequencer's
-flow are still to come. The open items are listed in `signoff/pending`.
+every corner within the 4 ns strobe, with and without mismatch. The read energy is over
+its limit, and the lowest bitline of a read falls below its bound at the slow corners. The
+trim procedure, the real-number model, the logic bench and the sequencer's flow are still
+to come. The open items are listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -110,6 +111,12 @@ and make the energy of a read by block at tt:
     make layout rules
     make energy
 
+Run the shortest bench of each block at the crossing corners, and the pattern at the least
+clock-high and clock-low times at ss and sf (both outside CI, results in the design notes):
+
+    make crossings
+    make clock-times
+
 Run the tests (build from source, pytest, then `signoff run` on every configuration in
 `signoff/`, and print the open items). CI calls this through `.ci/run`, which first checks
 the tools and installs the Python packages of `requirements.txt` in `build/venv`:
@@ -122,13 +129,13 @@ the tools and installs the Python packages of `requirements.txt` in `build/venv`
 |---|---|
 | `xschem/` | Leaf cells as schematics, netlisted by `xschem/netlist.sh` into `build/xschem/` |
 | `spice/` | Hand-written blocks (`colslice`, `row_decoder`, `sae_gen`, `sram16x16`) and the generated `sequencer.spice` |
-| `rtl/` | The sequencer in SystemVerilog, its Yosys script and the converter to SPICE |
+| `rtl/` | The sequencer in SystemVerilog, its Yosys script, the converter to SPICE, and scripts for its energy by cell group and its WE setup |
 | `trim/` | The trim code table, read through the corner parameter `trim_row` |
 | `layout/` | The column slice in KLayout Python, the project's rule script (LU.b and wide-metal spacing) and the layout plot |
 | `benches/` | ngspice decks; the macro decks are written by `benches/make_decks.py` |
 | `scripts/` | The offset budget, the column loads of the extracted slice and the CPU table |
 | `simtrimsram/` | Python product code: raw-file reader, offset bisection, bitline split, read SNM |
-| `signoff/` | The configuration, the locked limits and the pending list |
+| `signoff/` | The configuration, the locked limits, the pending list, and the crossing corners for `make crossings` |
 | `tests/` | pytest cases, `tests/cases/` for inputs written here, `tests/faults/` for the planted faults |
 | `doc/` | Design review table, design notes, CPU time |
 
