@@ -11,6 +11,7 @@ sign-off run, unless a note names that run. The CI figures are in the README.
    sense_amp_stack_order
    sense_amp_offset
    time_step
+   bench_cpu_time
    read_disturb
    trim_switch
    wordline_lead
