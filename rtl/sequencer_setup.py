@@ -7,7 +7,7 @@ import re
 import subprocess
 import sys
 
-OSDI_MODELS = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+from sequencer_energy import write_spiceinit
 
 EARLY_PS, LATE_PS = -400, 200
 
@@ -45,15 +45,6 @@ def deck_text(header, cells, sequencer, vdd, offset_ps, edge):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def write_spiceinit(folder):
-    # Load the kit's compiled models, one thread a run
-    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-        for model in OSDI_MODELS:
-            handle.write(f"osdi {kit}/{model}.osdi\n")
 
 
 def main():
