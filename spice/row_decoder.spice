@@ -50,11 +50,11 @@ XD2 DWL_EN DWL_EN_N VDD VSS dec_inv
 * plain inverters, because a long-channel or MIM-loaded stage slows less than
 * the replica cell at ff and closes the rising row there. Only the rise is
 * delayed. The NAND2 releases the rows with EN5, because a slow release would
-* reopen the row when SAE_WL falls. Ten inverters put SAE_WL 51 ps after the
-* far wordline's 90% point at tt and 18 ps after it at ff, the corner where
-* the replica gains most on the lead. Two more would close the row at ff
-* before it settles. Six of the ten are here, and four are the enable's own
-* inverters, which the dummy wordline skips.
+* reopen the row when SAE_WL falls. Besides the enable's own four inverters,
+* which the dummy wordline skips, six more put SAE_WL 31 ps after the far
+* wordline's 90% point at ff, the corner where the replica gains most on the
+* lead. One of them is 4 um wide to load its driver, because two more plain
+* inverters left 3 ps at ff.
 XL1 EN5 L1 VDD VSS dec_inv
 XL2 L1 L2 VDD VSS dec_inv
 XL3 L2 L3 VDD VSS mid_inv

@@ -48,8 +48,8 @@ XRSA RBL VDD VSS VDD RSA_Q VDD VSS sense_amp
 * wire of a drawn bitline, the mean of BL and BLB in the extracted slice
 XCRBL RBL VSS cparasitic c=25f
 
-* Binary-weighted trim load. One unit (trim_load, about 12 fF) delays SAE by
-* about 35 ps against three cells, 50 mV of split at tt.
+* Binary-weighted trim load. One unit (trim_load, about 9 fF) adds 46 to 59 mV
+* of split at tt against three cells.
 XTI0 TRIM0 TRIM0_N VDD VSS dec_inv
 XTI1 TRIM1 TRIM1_N VDD VSS dec_inv
 XTI2 TRIM2 TRIM2_N VDD VSS dec_inv
