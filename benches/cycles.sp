@@ -378,8 +378,8 @@ VGUIDE guide 0 pwl(
 RGUIDE guide 0 1meg
 
 .save v(q15) v(vdd)
-.option method=gear reltol=1e-3
-.tran 0.2n 811.0n uic
+.option method=gear reltol=1e-3 vntol=1e-4 abstol=1e-9
+.tran 0.2n 794.5n 0 1.0n uic
 
 .control
 run

@@ -26,11 +26,17 @@ REDUCED_BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer"]
 # Sparse spends more than 20 minutes on the operating point.
 OPTIONS = ".option method=gear reltol=1e-3"
 
+# The macro decks take vntol at 100 uV and abstol at 1 nA. Run time follows the Newton
+# iterations, since every device is evaluated in each, and the defaults (1 uV, 1 pA) took
+# 7% more of them for the same figures.
+MACRO_OPTIONS = OPTIONS + " vntol=1e-4 abstol=1e-9"
+
 # Steps above 30 ps let the NAND3 stage settle on the wrong side in the macro, so
 # every deck that reads forces a time point every 25 ps while the sense amplifiers
-# resolve, and lets ngspice take up to 200 ps steps elsewhere.
+# resolve, and lets ngspice take up to 1 ns steps elsewhere.
 READ_STEP_NS = 0.03
 COARSE_STEP_NS = 0.2
+QUIET_STEP_NS = 1.0
 GUIDE_STEP_NS = 0.025
 GUIDE_WINDOW_NS = (0.2, 2.6)
 
@@ -266,7 +272,13 @@ def tran(stop_ns, step_ns):
     Every other node starts at zero and settles within the 5 ns of reset. The slice is
     extracted with capacitance only, so .ic reaches each of its nets whole.
     """
-    return [OPTIONS, f".tran {step_ns}n {stop_ns:.1f}n uic", ""]
+    return [MACRO_OPTIONS, f".tran {step_ns}n {stop_ns:.1f}n 0 {QUIET_STEP_NS}n uic", ""]
+
+
+def after_last_strobe(cycles):
+    """Stop time for a deck whose last check is the strobe of its last read, so the rest of that cycle is not run."""
+    last = max(index for index, cycle in enumerate(cycles) if cycle.kind == "read")
+    return edge(last) + STROBE_NS + 0.5
 
 
 def step_guide(cycles):
@@ -291,11 +303,13 @@ def step_guide(cycles):
     return lines
 
 
-def deck(title, cycles, saves, control, reduced=False, q_start=0):
+def deck(title, cycles, saves, control, reduced=False, q_start=0, stop_ns=None):
     blocks, instance = (REDUCED_BLOCKS, reduced_instance()) if reduced else (BLOCKS, macro_instance())
     prefix, columns = ("", [CRITICAL_COLUMN]) if reduced else ("xdut.", range(16))
     lines = header(title, blocks) + supplies()
     clock, stop = clock_and_reset(len(cycles))
+    if stop_ns is not None:
+        stop = stop_ns
     lines += clock + driven_inputs(cycles) + trim_inputs(cycles) + instance
     lines += storage_states(prefix, columns, q_start) + step_guide(cycles)
     lines += [".save " + " ".join(saves)] + tran(stop, COARSE_STEP_NS)
@@ -314,7 +328,8 @@ def pattern_full():
     cycles += [read_against(w, word_code(w)) for w in range(16)]
     control = bit_checks(read_checks(cycles), "bits_correct") + ["print bits_correct"]
     saves = [f"v(q{b})" for b in range(16)] + ["v(vdd)"]
-    return deck("pattern_full bench (written by benches/make_decks.py)", cycles, saves, control)
+    return deck("pattern_full bench (written by benches/make_decks.py)", cycles, saves, control,
+                stop_ns=after_last_strobe(cycles))
 
 
 PATTERN_WORD = 0xA5C3
@@ -352,7 +367,8 @@ def pattern():
         "print precharge_gap_ps",
     ]
     saves = [f"v(q{b})" for b in range(16)] + ["v(vdd)", "v(xdut.wl0)", "v(xdut.wen)", "v(xdut.pre_n)"]
-    return deck("pattern bench (written by benches/make_decks.py)", cycles, saves, control)
+    return deck("pattern bench (written by benches/make_decks.py)", cycles, saves, control,
+                stop_ns=after_last_strobe(cycles))
 
 
 READ_WORD = 0x5AC3
@@ -494,7 +510,7 @@ def read_mismatch():
     control += ["print q_glitches"]
     saves = [f"v(q{b})" for b in range(16)] + ["v(vdd)"]
     return deck("read_mismatch bench (written by benches/make_decks.py)", cycles, saves, control,
-                q_start=complement(first))
+                q_start=complement(first), stop_ns=after_last_strobe(cycles))
 
 
 def cycles_bench():
@@ -517,7 +533,8 @@ def cycles_bench():
         control += [f"if {test}", "  let reads_correct = reads_correct + 1", "end"]
     control += ["print reads_correct"]
     saves = [f"v(q{c})", "v(vdd)"]
-    return deck("cycles bench (written by benches/make_decks.py)", cycles, saves, control, reduced=True)
+    return deck("cycles bench (written by benches/make_decks.py)", cycles, saves, control, reduced=True,
+                stop_ns=after_last_strobe(cycles))
 
 
 def trim_step():
@@ -551,7 +568,8 @@ def trim_step():
         ]
     control += ["print min_step_mv max_step_mv"]
     saves = [f"v(bl{c})", f"v(blb{c})", "v(sae)", "v(vdd)"]
-    return deck("trim_step bench (written by benches/make_decks.py)", cycles, saves, control, reduced=True)
+    return deck("trim_step bench (written by benches/make_decks.py)", cycles, saves, control, reduced=True,
+                stop_ns=after_last_strobe(cycles))
 
 
 def wordline():

@@ -445,8 +445,8 @@ VGUIDE guide 0 pwl(
 RGUIDE guide 0 1meg
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd) v(clk) vdd#branch v(xdut.sae) v(xdut.sae_wl) v(xdut.wl0) v(xdut.wl15) v(xdut.bl15) v(xdut.blb15)
-.option method=gear reltol=1e-3
-.tran 0.2n 131.0n uic
+.option method=gear reltol=1e-3 vntol=1e-4 abstol=1e-9
+.tran 0.2n 131.0n 0 1.0n uic
 
 .control
 run

@@ -232,8 +232,8 @@ VGUIDE guide 0 pwl(
 RGUIDE guide 0 1meg
 
 .save v(bl15) v(blb15) v(sae) v(vdd)
-.option method=gear reltol=1e-3
-.tran 0.2n 211.0n uic
+.option method=gear reltol=1e-3 vntol=1e-4 abstol=1e-9
+.tran 0.2n 194.5n 0 1.0n uic
 
 .control
 run

@@ -161,8 +161,8 @@ VGUIDE guide 0 pwl(
 RGUIDE guide 0 1meg
 
 .save v(bl15) v(blb15) v(wl15) v(sae) v(sae_n) v(sae_wl) v(vdd) vsg#branch
-.option method=gear reltol=1e-3
-.tran 0.2n 91.0n uic
+.option method=gear reltol=1e-3 vntol=1e-4 abstol=1e-9
+.tran 0.2n 91.0n 0 1.0n uic
 
 .control
 run
