@@ -2,8 +2,73 @@ cycles bench (written by benches/make_decks.py)
 .include $ROOT/spice/colslice.spice
 .include $ROOT/spice/row_decoder.spice
 .include $ROOT/spice/sae_gen.spice
-.include $ROOT/spice/sequencer.spice
 .include $ROOT/trim/codes.spice
+
+* sequencer as in spice/sequencer.spice, data flip-flops of the other 15 columns as clock loads
+.subckt sequencer_column CLK RST_N EN WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 SAE PRE_N WL_EN RD WEN A_Q3 A_Q2 A_Q1 A_Q0 D_Q15 D_Q14 D_Q13 D_Q12 D_Q11 D_Q10 D_Q9 D_Q8 D_Q7 D_Q6 D_Q5 D_Q4 D_Q3 D_Q2 D_Q1 D_Q0 VDD VSS
+X_10_ _03_ control_clock VDD VSS sg13g2_inv_1
+X_11_ _01_ WE EN VDD VSS sg13g2_nor2b_1
+X_12_ _02_ read_toggle _01_ VDD VSS sg13g2_xor2_1
+X_13_ _09_ EN WE VDD VSS sg13g2_nand2_1
+X_14_ _00_ write_toggle _09_ VDD VSS sg13g2_xnor2_1
+X_15_ read_clear_n SAE RST_N VDD VSS sg13g2_nor2b_1
+X_16_ _05_ A_Q2 A2 EN VDD VSS sg13g2_mux2_1
+X_17_ _06_ A_Q1 A1 EN VDD VSS sg13g2_mux2_1
+X_18_ _07_ A_Q0 A0 EN VDD VSS sg13g2_mux2_1
+X_19_ _08_ A_Q3 A3 EN VDD VSS sg13g2_mux2_1
+X_20_ _04_ control_clock VDD VSS sg13g2_inv_1
+X_21_ read_toggle control_clock _02_ RST_N VDD VSS sg13g2_dfrbpq_1
+X_22_ write_toggle_copy _04_ write_toggle RST_N VDD VSS sg13g2_dfrbpq_1
+X_23_ read_toggle_copy _03_ read_toggle RST_N VDD VSS sg13g2_dfrbpq_1
+X_24_ RD control_clock _01_ read_clear_n VDD VSS sg13g2_dfrbpq_1
+X_25_ A_Q0 control_clock _07_ RST_N VDD VSS sg13g2_dfrbpq_1
+X_26_ A_Q1 control_clock _06_ RST_N VDD VSS sg13g2_dfrbpq_1
+X_27_ A_Q2 control_clock _05_ RST_N VDD VSS sg13g2_dfrbpq_1
+X_28_ A_Q3 control_clock _08_ RST_N VDD VSS sg13g2_dfrbpq_1
+X_29_CLKN X_29_clkneg data_clock VDD VSS sg13g2_inv_1
+X_29_CLKP X_29_clkpos X_29_clkneg VDD VSS sg13g2_inv_1
+X_30_CLKN X_30_clkneg data_clock VDD VSS sg13g2_inv_1
+X_30_CLKP X_30_clkpos X_30_clkneg VDD VSS sg13g2_inv_1
+X_31_CLKN X_31_clkneg data_clock VDD VSS sg13g2_inv_1
+X_31_CLKP X_31_clkpos X_31_clkneg VDD VSS sg13g2_inv_1
+X_32_CLKN X_32_clkneg data_clock VDD VSS sg13g2_inv_1
+X_32_CLKP X_32_clkpos X_32_clkneg VDD VSS sg13g2_inv_1
+X_33_CLKN X_33_clkneg data_clock VDD VSS sg13g2_inv_1
+X_33_CLKP X_33_clkpos X_33_clkneg VDD VSS sg13g2_inv_1
+X_34_CLKN X_34_clkneg data_clock VDD VSS sg13g2_inv_1
+X_34_CLKP X_34_clkpos X_34_clkneg VDD VSS sg13g2_inv_1
+X_35_CLKN X_35_clkneg data_clock VDD VSS sg13g2_inv_1
+X_35_CLKP X_35_clkpos X_35_clkneg VDD VSS sg13g2_inv_1
+X_36_CLKN X_36_clkneg data_clock VDD VSS sg13g2_inv_1
+X_36_CLKP X_36_clkpos X_36_clkneg VDD VSS sg13g2_inv_1
+X_37_CLKN X_37_clkneg data_clock VDD VSS sg13g2_inv_1
+X_37_CLKP X_37_clkpos X_37_clkneg VDD VSS sg13g2_inv_1
+X_38_CLKN X_38_clkneg data_clock VDD VSS sg13g2_inv_1
+X_38_CLKP X_38_clkpos X_38_clkneg VDD VSS sg13g2_inv_1
+X_39_CLKN X_39_clkneg data_clock VDD VSS sg13g2_inv_1
+X_39_CLKP X_39_clkpos X_39_clkneg VDD VSS sg13g2_inv_1
+X_40_CLKN X_40_clkneg data_clock VDD VSS sg13g2_inv_1
+X_40_CLKP X_40_clkpos X_40_clkneg VDD VSS sg13g2_inv_1
+X_41_CLKN X_41_clkneg data_clock VDD VSS sg13g2_inv_1
+X_41_CLKP X_41_clkpos X_41_clkneg VDD VSS sg13g2_inv_1
+X_42_CLKN X_42_clkneg data_clock VDD VSS sg13g2_inv_1
+X_42_CLKP X_42_clkpos X_42_clkneg VDD VSS sg13g2_inv_1
+X_43_CLKN X_43_clkneg data_clock VDD VSS sg13g2_inv_1
+X_43_CLKP X_43_clkpos X_43_clkneg VDD VSS sg13g2_inv_1
+X_44_ D_Q15 data_clock D15 RST_N VDD VSS sg13g2_dfrbpq_1
+X_45_ write_toggle control_clock _00_ RST_N VDD VSS sg13g2_dfrbpq_1
+Xcontrol_clock_buffer control_clock CLK VDD VSS sg13g2_buf_8
+Xdata_clock_buffer data_clock CLK VDD VSS sg13g2_buf_4
+Xprecharge_delay_first write_active_half write_active VDD VSS sg13g2_dlygate4sd3_1
+Xprecharge_delay_second write_active_delayed write_active_half VDD VSS sg13g2_dlygate4sd3_1
+Xprecharge_driver PRE_N precharge_on VDD VSS sg13g2_inv_8
+Xprecharge_gate precharge_on RD write_active read_phase write_active_delayed VDD VSS sg13g2_nor4_2
+Xread_phase_gate read_phase read_toggle read_toggle_copy VDD VSS sg13g2_xor2_1
+Xwordline_gate WL_EN write_active RD VDD VSS sg13g2_or2_2
+Xwrite_driver WEN write_enable VDD VSS sg13g2_buf_8
+Xwrite_gate write_enable precharge_on write_active VDD VSS sg13g2_nor2b_1
+Xwrite_phase_gate write_active write_toggle write_toggle_copy VDD VSS sg13g2_xor2_1
+.ends sequencer_column
 
 * supplies: macro, and drivers with loads
 VDD vdd 0 {vdd}
@@ -70,7 +135,7 @@ VTRIM2 trim2_src 0 {trim_bit2*vdd}
 XBTRIM2 trim2 trim2_src vddio 0 sg13g2_buf_1
 
 * critical column and the shared periphery as transistors
-XSEQ clk rst_n en we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sae pre_n wl_en rd wen a_q3 a_q2 a_q1 a_q0 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 vdd 0 sequencer
+XSEQ clk rst_n en we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sae pre_n wl_en rd wen a_q3 a_q2 a_q1 a_q0 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 vdd 0 sequencer_column
 XDEC a_q3 a_q2 a_q1 a_q0 wl_en pre_n sae_wl dwl_en_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 XSG rd pre_n dwl_en_n trim2 trim1 trim0 sae_wl sae sae_n vdd 0 sae_gen
 XCOL15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen d_q15 sae sae_n q15 bl15 blb15 vdd 0 colslice

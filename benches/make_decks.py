@@ -3,6 +3,7 @@
 
 import argparse
 import pathlib
+import re
 import sys
 
 PERIOD_NS = 20.0
@@ -18,6 +19,7 @@ DRAWN_SLICE = True
 COLUMN_LOAD_FF = {"WL": 4.28, "PRE_N": 5.99, "WEN": 15.89, "SAE": 32.20, "SAE_N": 17.09}
 MISSING_COLUMNS = 15
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer", "sram16x16"]
 REDUCED_BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer"]
 
@@ -216,7 +218,46 @@ def macro_instance():
     return lines
 
 
-def reduced_instance():
+def column_sequencer():
+    """The sequencer with the data flip-flops of the other 15 columns cut down to their clock inputs.
+
+    Their outputs reach nothing in the reduced circuit, yet their 480 devices took a third
+    of the run time. Each keeps the two kit inverters at its clock pin (the same sizes), so
+    data_clock keeps its load.
+    """
+    text = (ROOT / "spice" / "sequencer.spice").read_text()
+    statements = []
+    for line in text.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:].strip()
+        else:
+            statements.append(line)
+    lines = ["* sequencer as in spice/sequencer.spice, data flip-flops of the other 15 columns as clock loads"]
+    replaced = 0
+    for statement in statements:
+        fields = statement.split()
+        if fields[:2] == [".subckt", "sequencer"]:
+            lines.append(" ".join([".subckt", "sequencer_column"] + fields[2:]))
+            continue
+        if fields[-1:] == [".ends"] or fields[:1] == [".ends"]:
+            lines.append(".ends sequencer_column")
+            continue
+        if not fields or fields[0].startswith("*"):
+            continue
+        flop = re.fullmatch(r"D_Q(\d+)", fields[1]) if fields[-1] == "sg13g2_dfrbpq_1" else None
+        if flop and int(flop.group(1)) != CRITICAL_COLUMN:
+            name, clock = fields[0].rstrip("_"), fields[2]
+            lines.append(f"{name}_CLKN {name}_clkneg {clock} VDD VSS sg13g2_inv_1")
+            lines.append(f"{name}_CLKP {name}_clkpos {name}_clkneg VDD VSS sg13g2_inv_1")
+            replaced += 1
+            continue
+        lines.append(statement)
+    if replaced != MISSING_COLUMNS:
+        raise RuntimeError(f"column_sequencer: found {replaced} data flip-flops to replace, expected {MISSING_COLUMNS}")
+    return lines + [""]
+
+
+def reduced_instance(sequencer="sequencer"):
     """Critical row and column as transistors, the other 15 columns as loads."""
     address = " ".join(f"a{b}" for b in range(3, -1, -1))
     data = " ".join(f"d{b}" for b in range(15, -1, -1))
@@ -226,7 +267,7 @@ def reduced_instance():
     c = CRITICAL_COLUMN
     lines = [
         "* critical column and the shared periphery as transistors",
-        f"XSEQ clk rst_n en we {address} {data} sae pre_n wl_en rd wen {a_q} {d_q} vdd 0 sequencer",
+        f"XSEQ clk rst_n en we {address} {data} sae pre_n wl_en rd wen {a_q} {d_q} vdd 0 {sequencer}",
         f"XDEC {a_q} wl_en pre_n sae_wl dwl_en_n {wordlines} vdd 0 row_decoder",
         "XSG rd pre_n dwl_en_n trim2 trim1 trim0 sae_wl sae sae_n vdd 0 sae_gen",
         f"XCOL{c} {wordlines} pre_n wen d_q{c} sae sae_n q{c} bl{c} blb{c} vdd 0 colslice",
@@ -303,10 +344,16 @@ def step_guide(cycles):
     return lines
 
 
-def deck(title, cycles, saves, control, reduced=False, q_start=0, stop_ns=None):
+def deck(title, cycles, saves, control, reduced=False, q_start=0, stop_ns=None, whole_sequencer=False):
     blocks, instance = (REDUCED_BLOCKS, reduced_instance()) if reduced else (BLOCKS, macro_instance())
     prefix, columns = ("", [CRITICAL_COLUMN]) if reduced else ("xdut.", range(16))
     lines = header(title, blocks) + supplies()
+
+    # reduced decks other than energy: data flip-flops of the missing columns as clock loads
+    if reduced and not whole_sequencer:
+        blocks = [block for block in REDUCED_BLOCKS if block != "sequencer"]
+        instance = reduced_instance("sequencer_column")
+        lines = header(title, blocks) + column_sequencer() + supplies()
     clock, stop = clock_and_reset(len(cycles))
     if stop_ns is not None:
         stop = stop_ns
@@ -743,7 +790,7 @@ def energy():
         read_against(14, 0x0000),
     ]
     text = deck("energy bench (written by benches/make_decks.py)", cycles, ["v(vdd)"],
-                [], reduced=True)
+                [], reduced=True, whole_sequencer=True)
     lines = text.split("\n")
 
     # split the supply into one ammeter a block
