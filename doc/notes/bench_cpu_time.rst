@@ -53,3 +53,203 @@ Without the time-step guide the run is a quarter shorter, but the access time mo
 The guide therefore stays, because the step still sets the figures to within 2%. The
 reason given in the note on the time step (a wrong decision with steps above 30 ps) was
 seen on an earlier sense amplifier, and was not seen again here.
+
+Newton iterations
+-----------------
+
+Almost all of a macro run is spent evaluating the transistors. In a ``perf`` profile of the
+cycles deck described below, cut at 35 ns, the PSP model's evaluation with its maths
+library took 62% of the time and its Jacobian load another 6%, and ngspice's own accounting
+(``rusage``) puts 80 to 86% of every run in the matrix load. ngspice evaluates every device
+in every Newton iteration, so a run takes its iterations times a cost per iteration that
+the device count sets. That cost is about 9 ms for the reduced circuit (1833 devices, 6467
+equations) and 25 to 33 ms for the whole macro (4638 devices, 15962 equations). Sparse and
+KLU need the same iterations, and in a 30 ns cut of the read deck KLU's shorter
+factorisation (3.4 s against 9.0 s) did not shorten the run.
+
+A write and read pair of the cycles deck takes about 3300 iterations, 41% of them inside
+the read's guided window, where each 25 ps corner costs about 4.5 time points at 3.2
+iterations each. In the whole macro a read cycle takes about 2200 iterations, 65% of them
+in the window, and a write cycle about 1000. The 40 cycles of the cycles deck came to about
+66,000 iterations, which is why the deck ran for 11 to 14 minutes.
+
+The testbed for the table is the cycles deck at tt as ``signoff sim signoff/sram16x16.toml
+cycles --corner tt`` wrote it on 64a9e3d, stopped at 91 ns (two write and read pairs) and
+run with plain ngspice after one change at a time. The figures are those of the first read:
+the split of the critical column at SAE, and SAE and Q (half supply) after the clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Iterations
+     - Split (mV)
+     - SAE (ps)
+     - Q (ps)
+   * - as committed on 64a9e3d
+     - 7859
+     - -380.10
+     - 1903.45
+     - 2474.34
+   * - largest step 1 ns
+     - 7487
+     - -380.33
+     - 1903.39
+     - 2474.29
+   * - ``vntol=1e-4 abstol=1e-9``
+     - 7300
+     - -380.29
+     - 1903.24
+     - 2473.68
+   * - both (6014414)
+     - 6961
+     - -380.37
+     - 1903.25
+     - 2473.71
+   * - both, other 15 data flip-flops cut to their clock inputs (af8cdc0)
+     - 6916
+     - -380.25
+     - 1903.41
+     - 2473.86
+   * - ``vntol=1e-3 abstol=1e-6``
+     - 5965
+     - -380.54
+     - 1906.34
+     - 2476.16
+   * - ``trtol=14``
+     - 7218
+     - -379.49
+     - 1905.53
+     - 2476.39
+   * - ``chgtol=1e-13``
+     - 7239
+     - -377.78
+     - 1908.73
+     - 2479.68
+   * - ``method=trap``
+     - 6948
+     - -383.71
+     - 1904.85
+     - 2475.74
+   * - guide corners every 10 ps
+     - 12343
+     - -383.84
+     - 1899.36
+     - 2470.17
+   * - guide corners every 50 ps
+     - 6556
+     - -361.99
+     - 1911.57
+     - 2483.21
+   * - ``method=trap``, corners every 50 ps
+     - 5437
+     - -374.13
+     - 1909.00
+     - 2481.41
+   * - no guide
+     - 5612
+     - -340.18
+     - 1948.55
+     - 2520.44
+
+The guide sets the accuracy of the read, and it is already cheap for what it gives. Even
+steps of 10 ps everywhere (``tmax``, no corners, 35 ns cut of the same deck) moved the
+split by 6.7 mV and SAE by 10.6 ps, while 5 ps steps matched the guide to 1.8 mV at four
+times its iterations. The early part of the window matters as well: with the corners
+starting 1.0 ns after the edge instead of 0.2 ns, the read deck gave 152.0 ps from the far
+wordline to SAE_WL instead of 167.2 ps, and an access time 36 ps longer. The guide is
+therefore left as it was. An ``itl4`` of 20 changed nothing, so every rejected step was
+rejected for its truncation error and none for a Newton failure.
+
+The decks now take ``vntol=1e-4 abstol=1e-9``, steps of up to 1 ns outside the guide, and
+a stop 0.5 ns after the last strobe in the decks whose last check is that strobe (cycles,
+pattern, pattern_full, read_mismatch and trim_step). The reduced decks other than the
+energy deck keep only the critical column's data flip-flop. The other 15 drive nothing in
+the reduced circuit, and each is cut down to the two kit inverters at its clock pin, which
+load data_clock as the flip-flop did. That leaves 1413 devices and takes a third off each
+iteration. The looser tolerances (1 mV, 1 uA), ``trtol``, ``chgtol`` and trapezoidal
+integration were not taken, since they move the SAE time by 2 to 5 ps. ``gear`` also stays
+because it is what cured this kit's 'timestep too small' stops, and ``trap`` was not tried
+at the other corners or with mismatch.
+
+Full benches at tt
+------------------
+
+Each bench was run with ``signoff sim signoff/sram16x16.toml BENCH --corner tt`` on 64a9e3d
+and again on the commit named. The read_mismatch runs after the change are plain ngspice
+runs of the three sample decks that ``signoff sim ... --samples 3`` wrote, with the option
+and ``.tran`` lines of 6014414. The minutes are wall time on a machine shared with 1 to 9
+other ngspice runs, so the accepted time points (ngspice's count of data rows) are the
+steadier measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Commit
+     - Minutes before
+     - Minutes after
+     - Time points before
+     - Time points after
+     - Largest change in a printed figure
+   * - cycles
+     - af8cdc0
+     - 11.5
+     - 7.3
+     - 16919
+     - 14741
+     - 0.02 mV on Q at a strobe, 20 reads right
+   * - pattern_full
+     - 6014414
+     - 27.9
+     - 23.5
+     - 13260
+     - 11500
+     - 0.02 mV on Q at a strobe, 256 bits right
+   * - read
+     - 6014414
+     - 6.9
+     - 5.8
+     - 3200
+     - 2887
+     - access +0.5 ps, min_bitline_v -0.2 mV, split +0.35 mV
+   * - pattern
+     - 6014414
+     - 7.1
+     - 6.4
+     - 3825
+     - 3093
+     - precharge_gap_ps +0.03 ps, every bit count unchanged
+   * - read_mismatch, 3 samples
+     - 6014414
+     - 4.4 each
+     - 3.3 to 3.5 each
+     - 2190 to 2201
+     - 1920 to 1949
+     - 0.25 mV on Q, no wrong bit or glitch
+   * - wordline
+     - af8cdc0
+     - 1.4
+     - 1.0
+     - 2064
+     - 1832
+     - code2_split_mv +0.86 mV, wl_margin_ps -0.18 ps
+   * - trim_step
+     - af8cdc0
+     - 3.4
+     - 2.4
+     - 5701
+     - 5103
+     - min_step_mv +0.93 mV, max_step_mv -0.98 mV
+   * - energy
+     - 6014414
+     - 1.3
+     - 1.4
+     - 2062
+     - 1838
+     - columns_pj +0.36%
+
+pattern_full stays over the 12 minutes allowed for one run. Its 16 guided read windows of
+about 1400 iterations each take 9 to 12 minutes alone at 25 to 33 ms an iteration, and its
+16 writes about 900 iterations each on top. The corners other than tt, the mismatch
+samples at ss, the offset bench and the column slice's own benches were not rerun.
