@@ -3,6 +3,7 @@
 
 import argparse
 import pathlib
+import re
 import sys
 
 PERIOD_NS = 20.0
@@ -18,6 +19,7 @@ DRAWN_SLICE = True
 COLUMN_LOAD_FF = {"WL": 4.29, "PRE_N": 5.99, "WEN": 15.89, "SAE": 27.10, "SAE_N": 12.86}
 MISSING_COLUMNS = 15
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer", "sram16x16"]
 REDUCED_BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer"]
 
@@ -26,11 +28,17 @@ REDUCED_BLOCKS = ["colslice", "row_decoder", "sae_gen", "sequencer"]
 # Sparse spends more than 20 minutes on the operating point.
 OPTIONS = ".option method=gear reltol=1e-3"
 
+# The macro decks take vntol at 100 uV and abstol at 1 nA. Run time follows the Newton
+# iterations, since every device is evaluated in each, and the defaults (1 uV, 1 pA) took
+# 7% more of them for the same figures.
+MACRO_OPTIONS = OPTIONS + " vntol=1e-4 abstol=1e-9"
+
 # Steps above 30 ps let the NAND3 stage settle on the wrong side in the macro, so
 # every deck that reads forces a time point every 25 ps while the sense amplifiers
-# resolve, and lets ngspice take up to 200 ps steps elsewhere.
+# resolve, and lets ngspice take up to 1 ns steps elsewhere.
 READ_STEP_NS = 0.03
 COARSE_STEP_NS = 0.2
+QUIET_STEP_NS = 1.0
 GUIDE_STEP_NS = 0.025
 GUIDE_WINDOW_NS = (0.2, 2.6)
 
@@ -215,7 +223,46 @@ def macro_instance():
     return lines
 
 
-def reduced_instance():
+def column_sequencer():
+    """The sequencer with the data flip-flops of the other 15 columns cut down to their clock inputs.
+
+    Their outputs reach nothing in the reduced circuit, yet their 480 devices took a third
+    of the run time. Each keeps the two kit inverters at its clock pin (the same sizes), so
+    data_clock keeps its load.
+    """
+    text = (ROOT / "spice" / "sequencer.spice").read_text()
+    statements = []
+    for line in text.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:].strip()
+        else:
+            statements.append(line)
+    lines = ["* sequencer as in spice/sequencer.spice, data flip-flops of the other 15 columns as clock loads"]
+    replaced = 0
+    for statement in statements:
+        fields = statement.split()
+        if fields[:2] == [".subckt", "sequencer"]:
+            lines.append(" ".join([".subckt", "sequencer_column"] + fields[2:]))
+            continue
+        if fields[-1:] == [".ends"] or fields[:1] == [".ends"]:
+            lines.append(".ends sequencer_column")
+            continue
+        if not fields or fields[0].startswith("*"):
+            continue
+        flop = re.fullmatch(r"D_Q(\d+)", fields[1]) if fields[-1] == "sg13g2_dfrbpq_1" else None
+        if flop and int(flop.group(1)) != CRITICAL_COLUMN:
+            name, clock = fields[0].rstrip("_"), fields[2]
+            lines.append(f"{name}_CLKN {name}_clkneg {clock} VDD VSS sg13g2_inv_1")
+            lines.append(f"{name}_CLKP {name}_clkpos {name}_clkneg VDD VSS sg13g2_inv_1")
+            replaced += 1
+            continue
+        lines.append(statement)
+    if replaced != MISSING_COLUMNS:
+        raise RuntimeError(f"column_sequencer: found {replaced} data flip-flops to replace, expected {MISSING_COLUMNS}")
+    return lines + [""]
+
+
+def reduced_instance(sequencer="sequencer"):
     """Critical row and column as transistors, the other 15 columns as loads."""
     address = " ".join(f"a{b}" for b in range(3, -1, -1))
     data = " ".join(f"d{b}" for b in range(15, -1, -1))
@@ -225,7 +272,7 @@ def reduced_instance():
     c = CRITICAL_COLUMN
     lines = [
         "* critical column and the shared periphery as transistors",
-        f"XSEQ clk rst_n en we {address} {data} sae pre_n wl_en rd wen {a_q} {d_q} vdd 0 sequencer",
+        f"XSEQ clk rst_n en we {address} {data} sae pre_n wl_en rd wen {a_q} {d_q} vdd 0 {sequencer}",
         f"XDEC {a_q} wl_en pre_n sae_wl dwl_en_n {wordlines} vdd 0 row_decoder",
         "XSG rd pre_n dwl_en_n trim2 trim1 trim0 sae_wl sae sae_n vdd 0 sae_gen",
         f"XCOL{c} {wordlines} pre_n wen d_q{c} sae sae_n q{c} bl{c} blb{c} vdd 0 colslice",
@@ -271,7 +318,13 @@ def tran(stop_ns, step_ns):
     Every other node starts at zero and settles within the 5 ns of reset. The slice is
     extracted with capacitance only, so .ic reaches each of its nets whole.
     """
-    return [OPTIONS, f".tran {step_ns}n {stop_ns:.1f}n uic", ""]
+    return [MACRO_OPTIONS, f".tran {step_ns}n {stop_ns:.1f}n 0 {QUIET_STEP_NS}n uic", ""]
+
+
+def after_last_strobe(cycles):
+    """Stop time for a deck whose last check is the strobe of its last read, so the rest of that cycle is not run."""
+    last = max(index for index, cycle in enumerate(cycles) if cycle.kind == "read")
+    return edge(last) + STROBE_NS + 0.5
 
 
 def step_guide(cycles):
@@ -296,11 +349,20 @@ def step_guide(cycles):
     return lines
 
 
-def deck(title, cycles, saves, control, reduced=False, q_start=0, clock_high_ns=PERIOD_NS / 2):
+def deck(title, cycles, saves, control, reduced=False, q_start=0, stop_ns=None, whole_sequencer=False,
+         clock_high_ns=PERIOD_NS / 2):
     blocks, instance = (REDUCED_BLOCKS, reduced_instance()) if reduced else (BLOCKS, macro_instance())
     prefix, columns = ("", [CRITICAL_COLUMN]) if reduced else ("xdut.", range(16))
     lines = header(title, blocks) + supplies()
+
+    # reduced decks other than energy: data flip-flops of the missing columns as clock loads
+    if reduced and not whole_sequencer:
+        blocks = [block for block in REDUCED_BLOCKS if block != "sequencer"]
+        instance = reduced_instance("sequencer_column")
+        lines = header(title, blocks) + column_sequencer() + supplies()
     clock, stop = clock_and_reset(len(cycles), clock_high_ns)
+    if stop_ns is not None:
+        stop = stop_ns
     lines += clock + driven_inputs(cycles) + trim_inputs(cycles) + instance
     lines += storage_states(prefix, columns, q_start) + step_guide(cycles)
     lines += [".save " + " ".join(saves)] + tran(stop, COARSE_STEP_NS)
@@ -319,7 +381,8 @@ def pattern_full():
     cycles += [read_against(w, word_code(w)) for w in range(16)]
     control = bit_checks(read_checks(cycles), "bits_correct") + ["print bits_correct"]
     saves = [f"v(q{b})" for b in range(16)] + ["v(vdd)"]
-    return deck("pattern_full bench (written by benches/make_decks.py)", cycles, saves, control)
+    return deck("pattern_full bench (written by benches/make_decks.py)", cycles, saves, control,
+                stop_ns=after_last_strobe(cycles))
 
 
 PATTERN_WORD = 0xA5C3
@@ -360,7 +423,7 @@ def pattern(clock_high_ns=PERIOD_NS / 2, name="pattern"):
     ]
     saves = [f"v(q{b})" for b in range(16)] + ["v(vdd)", "v(xdut.wl0)", "v(xdut.wen)", "v(xdut.pre_n)"]
     return deck(f"{name} bench (written by benches/make_decks.py)", cycles, saves, control,
-                clock_high_ns=clock_high_ns)
+                stop_ns=after_last_strobe(cycles), clock_high_ns=clock_high_ns)
 
 
 READ_WORD = 0x5AC3
@@ -502,7 +565,7 @@ def read_mismatch():
     control += ["print q_glitches"]
     saves = [f"v(q{b})" for b in range(16)] + ["v(vdd)"]
     return deck("read_mismatch bench (written by benches/make_decks.py)", cycles, saves, control,
-                q_start=complement(first))
+                q_start=complement(first), stop_ns=after_last_strobe(cycles))
 
 
 def cycles_bench():
@@ -525,7 +588,8 @@ def cycles_bench():
         control += [f"if {test}", "  let reads_correct = reads_correct + 1", "end"]
     control += ["print reads_correct"]
     saves = [f"v(q{c})", "v(vdd)"]
-    return deck("cycles bench (written by benches/make_decks.py)", cycles, saves, control, reduced=True)
+    return deck("cycles bench (written by benches/make_decks.py)", cycles, saves, control, reduced=True,
+                stop_ns=after_last_strobe(cycles))
 
 
 def trim_step():
@@ -559,7 +623,8 @@ def trim_step():
         ]
     control += ["print min_step_mv max_step_mv"]
     saves = [f"v(bl{c})", f"v(blb{c})", "v(sae)", "v(vdd)"]
-    return deck("trim_step bench (written by benches/make_decks.py)", cycles, saves, control, reduced=True)
+    return deck("trim_step bench (written by benches/make_decks.py)", cycles, saves, control, reduced=True,
+                stop_ns=after_last_strobe(cycles))
 
 
 def wordline():
@@ -733,7 +798,7 @@ def energy():
         read_against(14, 0x0000),
     ]
     text = deck("energy bench (written by benches/make_decks.py)", cycles, ["v(vdd)"],
-                [], reduced=True)
+                [], reduced=True, whole_sequencer=True)
     lines = text.split("\n")
 
     # split the supply into one ammeter a block
