@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAF_CELLS)))
-DECKS := pattern_full pattern read read_mismatch cycles trim_step wordline standby lowcm energy pattern_short_high pattern_short_low
+DECKS := pattern_full_1 pattern_full_2 pattern_full_3 pattern_full_4 pattern read read_mismatch cycles trim_step wordline standby lowcm energy pattern_short_high pattern_short_low
 
 .PHONY: all netlists check-decks test signoff check typical offset-budget energy crossings clock-times clean
 

@@ -149,7 +149,11 @@ VGUIDE guide 0 pwl(
 + 51.875n 0m 51.900n 1m 51.925n 0m 51.950n 1m 51.975n 0m 52.000n 1m 52.025n 0m 52.050n 1m
 + 52.075n 0m 52.100n 1m 52.125n 0m 52.150n 1m 52.175n 0m 52.200n 1m 52.225n 0m 52.250n 1m
 + 52.275n 0m 52.300n 1m 52.325n 0m 52.350n 1m 52.375n 0m 52.400n 1m 52.425n 0m 52.450n 1m
-+ 52.475n 0m 52.500n 1m 52.525n 0m 52.550n 1m 52.575n 0m 52.600n 1m 70.200n 0m 70.225n 1m
++ 52.475n 0m 52.500n 1m 52.525n 0m 52.550n 1m 52.575n 0m 52.600n 1m 52.625n 0m 52.650n 1m
++ 52.675n 0m 52.700n 1m 52.725n 0m 52.750n 1m 52.775n 0m 52.800n 1m 52.825n 0m 52.850n 1m
++ 52.875n 0m 52.900n 1m 52.925n 0m 52.950n 1m 52.975n 0m 53.000n 1m 53.025n 0m 53.050n 1m
++ 53.075n 0m 53.100n 1m 53.125n 0m 53.150n 1m 53.175n 0m 53.200n 1m 53.225n 0m 53.250n 1m
++ 53.275n 0m 53.300n 1m 53.325n 0m 53.350n 1m 53.375n 0m 53.400n 1m 70.200n 0m 70.225n 1m
 + 70.250n 0m 70.275n 1m 70.300n 0m 70.325n 1m 70.350n 0m 70.375n 1m 70.400n 0m 70.425n 1m
 + 70.450n 0m 70.475n 1m 70.500n 0m 70.525n 1m 70.550n 0m 70.575n 1m 70.600n 0m 70.625n 1m
 + 70.650n 0m 70.675n 1m 70.700n 0m 70.725n 1m 70.750n 0m 70.775n 1m 70.800n 0m 70.825n 1m
@@ -161,7 +165,11 @@ VGUIDE guide 0 pwl(
 + 71.850n 0m 71.875n 1m 71.900n 0m 71.925n 1m 71.950n 0m 71.975n 1m 72.000n 0m 72.025n 1m
 + 72.050n 0m 72.075n 1m 72.100n 0m 72.125n 1m 72.150n 0m 72.175n 1m 72.200n 0m 72.225n 1m
 + 72.250n 0m 72.275n 1m 72.300n 0m 72.325n 1m 72.350n 0m 72.375n 1m 72.400n 0m 72.425n 1m
-+ 72.450n 0m 72.475n 1m 72.500n 0m 72.525n 1m 72.550n 0m 72.575n 1m
++ 72.450n 0m 72.475n 1m 72.500n 0m 72.525n 1m 72.550n 0m 72.575n 1m 72.600n 0m 72.625n 1m
++ 72.650n 0m 72.675n 1m 72.700n 0m 72.725n 1m 72.750n 0m 72.775n 1m 72.800n 0m 72.825n 1m
++ 72.850n 0m 72.875n 1m 72.900n 0m 72.925n 1m 72.950n 0m 72.975n 1m 73.000n 0m 73.025n 1m
++ 73.050n 0m 73.075n 1m 73.100n 0m 73.125n 1m 73.150n 0m 73.175n 1m 73.200n 0m 73.225n 1m
++ 73.250n 0m 73.275n 1m 73.300n 0m 73.325n 1m 73.350n 0m 73.375n 1m
 + )
 RGUIDE guide 0 1meg
 

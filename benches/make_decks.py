@@ -34,13 +34,15 @@ OPTIONS = ".option method=gear reltol=1e-3"
 MACRO_OPTIONS = OPTIONS + " vntol=1e-4 abstol=1e-9"
 
 # Steps above 30 ps let the NAND3 stage settle on the wrong side in the macro, so
-# every deck that reads forces a time point every 25 ps while the sense amplifiers
-# resolve, and lets ngspice take up to 1 ns steps elsewhere.
+# every deck that reads forces a time point every 25 ps from the row decode to Q at ss
+# (3.4 ns after the edge), and lets ngspice take up to 1 ns steps elsewhere. The window
+# ended at 2.6 ns before, 0.2 ns before SAE at ss, which put the split at SAE 9.5 mV and Q
+# 12 ps off a 5 ps guide there.
 READ_STEP_NS = 0.03
 COARSE_STEP_NS = 0.2
 QUIET_STEP_NS = 1.0
 GUIDE_STEP_NS = 0.025
-GUIDE_WINDOW_NS = (0.2, 2.6)
+GUIDE_WINDOW_NS = (0.2, 3.4)
 
 # The reset buffer takes about 0.5 ns to lift RST_N on every flip-flop of the sequencer.
 # A 170 ps step through that edge left one mismatch sample at tt with no solution at the
@@ -175,7 +177,7 @@ def clock_and_reset(cycles_total, high_ns=PERIOD_NS / 2):
     ], stop
 
 
-def driven_inputs(cycles):
+def driven_inputs(cycles, data_bits=range(16)):
     lines = ["* control, address and data through kit buffers"]
 
     def add(name, levels):
@@ -186,7 +188,7 @@ def driven_inputs(cycles):
     add("we", input_levels(cycles, lambda c: c.kind == "write"))
     for bit in range(4):
         add(f"a{bit}", input_levels(cycles, lambda c, b=bit: (c.address >> b) & 1))
-    for bit in range(16):
+    for bit in data_bits:
         add(f"d{bit}", input_levels(cycles, lambda c, b=bit: (c.pins >> b) & 1))
     lines.append("")
     return lines
@@ -263,9 +265,13 @@ def column_sequencer():
 
 
 def reduced_instance(sequencer="sequencer"):
-    """Critical row and column as transistors, the other 15 columns as loads."""
+    """Critical row and column as transistors, the other 15 columns as loads.
+
+    Where the sequencer keeps only the critical column's data flip-flop, the other data
+    pins are tied low, since nothing inside reaches them.
+    """
     address = " ".join(f"a{b}" for b in range(3, -1, -1))
-    data = " ".join(f"d{b}" for b in range(15, -1, -1))
+    data = " ".join(f"d{b}" if sequencer == "sequencer" or b == CRITICAL_COLUMN else "0" for b in range(15, -1, -1))
     a_q = " ".join(f"a_q{b}" for b in range(3, -1, -1))
     d_q = " ".join(f"d_q{b}" for b in range(15, -1, -1))
     wordlines = " ".join(f"wl{r}" for r in range(16))
@@ -356,14 +362,16 @@ def deck(title, cycles, saves, control, reduced=False, q_start=0, stop_ns=None, 
     lines = header(title, blocks) + supplies()
 
     # reduced decks other than energy: data flip-flops of the missing columns as clock loads
+    data_bits = range(16)
     if reduced and not whole_sequencer:
         blocks = [block for block in REDUCED_BLOCKS if block != "sequencer"]
         instance = reduced_instance("sequencer_column")
         lines = header(title, blocks) + column_sequencer() + supplies()
+        data_bits = [CRITICAL_COLUMN]
     clock, stop = clock_and_reset(len(cycles), clock_high_ns)
     if stop_ns is not None:
         stop = stop_ns
-    lines += clock + driven_inputs(cycles) + trim_inputs(cycles) + instance
+    lines += clock + driven_inputs(cycles, data_bits) + trim_inputs(cycles) + instance
     lines += storage_states(prefix, columns, q_start) + step_guide(cycles)
     lines += [".save " + " ".join(saves)] + tran(stop, COARSE_STEP_NS)
     lines += [".control", "run", "meas tran vddnow find v(vdd) at=2n", "let half = 0.5*vddnow"] + control + [".endc", ".end"]
@@ -376,13 +384,24 @@ def word_code(address):
     return (address << 12) | (inverse << 8) | (address << 4) | inverse
 
 
-def pattern_full():
-    cycles = [Cycle("write", w, word_code(w)) for w in range(16)]
-    cycles += [read_against(w, word_code(w)) for w in range(16)]
+# The full pattern runs as four decks side by side (simtrimsram.parts), each writing and
+# reading four words of the whole macro, since one deck of all 32 cycles runs about 25
+# minutes. Every address bit has a pair of words in some part that differ in that bit
+# alone, so a row decoder that aliases the two rows loses the word written first.
+PATTERN_PARTS = [(0, 1, 2, 4), (8, 9, 10, 12), (3, 7, 11, 15), (5, 6, 13, 14)]
+
+
+def pattern_full(part):
+    if not 0 <= part < len(PATTERN_PARTS):
+        raise ValueError(f"pattern_full has parts 0 to {len(PATTERN_PARTS) - 1}, not {part}")
+    words = PATTERN_PARTS[part]
+    cycles = [Cycle("write", w, word_code(w)) for w in words]
+    cycles += [read_against(w, word_code(w)) for w in words]
     control = bit_checks(read_checks(cycles), "bits_correct") + ["print bits_correct"]
     saves = [f"v(q{b})" for b in range(16)] + ["v(vdd)"]
-    return deck("pattern_full bench (written by benches/make_decks.py)", cycles, saves, control,
-                stop_ns=after_last_strobe(cycles))
+    title = (f"pattern_full part {part + 1} of {len(PATTERN_PARTS)}, words {', '.join(map(str, words))} "
+             "(written by benches/make_decks.py)")
+    return deck(title, cycles, saves, control, stop_ns=after_last_strobe(cycles))
 
 
 PATTERN_WORD = 0xA5C3
@@ -833,7 +852,7 @@ def energy():
 
 
 DECKS = {
-    "pattern_full": pattern_full,
+    **{f"pattern_full_{part + 1}": lambda part=part: pattern_full(part) for part in range(len(PATTERN_PARTS))},
     "pattern": pattern,
     "read": read,
     "read_mismatch": read_mismatch,

@@ -404,7 +404,11 @@ VGUIDE guide 0 pwl(
 + 131.875n 0m 131.900n 1m 131.925n 0m 131.950n 1m 131.975n 0m 132.000n 1m 132.025n 0m 132.050n 1m
 + 132.075n 0m 132.100n 1m 132.125n 0m 132.150n 1m 132.175n 0m 132.200n 1m 132.225n 0m 132.250n 1m
 + 132.275n 0m 132.300n 1m 132.325n 0m 132.350n 1m 132.375n 0m 132.400n 1m 132.425n 0m 132.450n 1m
-+ 132.475n 0m 132.500n 1m 132.525n 0m 132.550n 1m 132.575n 0m 170.200n 1m 170.225n 0m 170.250n 1m
++ 132.475n 0m 132.500n 1m 132.525n 0m 132.550n 1m 132.575n 0m 132.600n 1m 132.625n 0m 132.650n 1m
++ 132.675n 0m 132.700n 1m 132.725n 0m 132.750n 1m 132.775n 0m 132.800n 1m 132.825n 0m 132.850n 1m
++ 132.875n 0m 132.900n 1m 132.925n 0m 132.950n 1m 132.975n 0m 133.000n 1m 133.025n 0m 133.050n 1m
++ 133.075n 0m 133.100n 1m 133.125n 0m 133.150n 1m 133.175n 0m 133.200n 1m 133.225n 0m 133.250n 1m
++ 133.275n 0m 133.300n 1m 133.325n 0m 133.350n 1m 133.375n 0m 170.200n 1m 170.225n 0m 170.250n 1m
 + 170.275n 0m 170.300n 1m 170.325n 0m 170.350n 1m 170.375n 0m 170.400n 1m 170.425n 0m 170.450n 1m
 + 170.475n 0m 170.500n 1m 170.525n 0m 170.550n 1m 170.575n 0m 170.600n 1m 170.625n 0m 170.650n 1m
 + 170.675n 0m 170.700n 1m 170.725n 0m 170.750n 1m 170.775n 0m 170.800n 1m 170.825n 0m 170.850n 1m
@@ -416,7 +420,11 @@ VGUIDE guide 0 pwl(
 + 171.875n 0m 171.900n 1m 171.925n 0m 171.950n 1m 171.975n 0m 172.000n 1m 172.025n 0m 172.050n 1m
 + 172.075n 0m 172.100n 1m 172.125n 0m 172.150n 1m 172.175n 0m 172.200n 1m 172.225n 0m 172.250n 1m
 + 172.275n 0m 172.300n 1m 172.325n 0m 172.350n 1m 172.375n 0m 172.400n 1m 172.425n 0m 172.450n 1m
-+ 172.475n 0m 172.500n 1m 172.525n 0m 172.550n 1m 172.575n 0m 210.200n 1m 210.225n 0m 210.250n 1m
++ 172.475n 0m 172.500n 1m 172.525n 0m 172.550n 1m 172.575n 0m 172.600n 1m 172.625n 0m 172.650n 1m
++ 172.675n 0m 172.700n 1m 172.725n 0m 172.750n 1m 172.775n 0m 172.800n 1m 172.825n 0m 172.850n 1m
++ 172.875n 0m 172.900n 1m 172.925n 0m 172.950n 1m 172.975n 0m 173.000n 1m 173.025n 0m 173.050n 1m
++ 173.075n 0m 173.100n 1m 173.125n 0m 173.150n 1m 173.175n 0m 173.200n 1m 173.225n 0m 173.250n 1m
++ 173.275n 0m 173.300n 1m 173.325n 0m 173.350n 1m 173.375n 0m 210.200n 1m 210.225n 0m 210.250n 1m
 + 210.275n 0m 210.300n 1m 210.325n 0m 210.350n 1m 210.375n 0m 210.400n 1m 210.425n 0m 210.450n 1m
 + 210.475n 0m 210.500n 1m 210.525n 0m 210.550n 1m 210.575n 0m 210.600n 1m 210.625n 0m 210.650n 1m
 + 210.675n 0m 210.700n 1m 210.725n 0m 210.750n 1m 210.775n 0m 210.800n 1m 210.825n 0m 210.850n 1m
@@ -428,7 +436,11 @@ VGUIDE guide 0 pwl(
 + 211.875n 0m 211.900n 1m 211.925n 0m 211.950n 1m 211.975n 0m 212.000n 1m 212.025n 0m 212.050n 1m
 + 212.075n 0m 212.100n 1m 212.125n 0m 212.150n 1m 212.175n 0m 212.200n 1m 212.225n 0m 212.250n 1m
 + 212.275n 0m 212.300n 1m 212.325n 0m 212.350n 1m 212.375n 0m 212.400n 1m 212.425n 0m 212.450n 1m
-+ 212.475n 0m 212.500n 1m 212.525n 0m 212.550n 1m 212.575n 0m
++ 212.475n 0m 212.500n 1m 212.525n 0m 212.550n 1m 212.575n 0m 212.600n 1m 212.625n 0m 212.650n 1m
++ 212.675n 0m 212.700n 1m 212.725n 0m 212.750n 1m 212.775n 0m 212.800n 1m 212.825n 0m 212.850n 1m
++ 212.875n 0m 212.900n 1m 212.925n 0m 212.950n 1m 212.975n 0m 213.000n 1m 213.025n 0m 213.050n 1m
++ 213.075n 0m 213.100n 1m 213.125n 0m 213.150n 1m 213.175n 0m 213.200n 1m 213.225n 0m 213.250n 1m
++ 213.275n 0m 213.300n 1m 213.325n 0m 213.350n 1m 213.375n 0m
 + )
 RGUIDE guide 0 1meg
 

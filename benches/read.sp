@@ -404,7 +404,11 @@ VGUIDE guide 0 pwl(
 + 51.875n 0m 51.900n 1m 51.925n 0m 51.950n 1m 51.975n 0m 52.000n 1m 52.025n 0m 52.050n 1m
 + 52.075n 0m 52.100n 1m 52.125n 0m 52.150n 1m 52.175n 0m 52.200n 1m 52.225n 0m 52.250n 1m
 + 52.275n 0m 52.300n 1m 52.325n 0m 52.350n 1m 52.375n 0m 52.400n 1m 52.425n 0m 52.450n 1m
-+ 52.475n 0m 52.500n 1m 52.525n 0m 52.550n 1m 52.575n 0m 52.600n 1m 70.200n 0m 70.225n 1m
++ 52.475n 0m 52.500n 1m 52.525n 0m 52.550n 1m 52.575n 0m 52.600n 1m 52.625n 0m 52.650n 1m
++ 52.675n 0m 52.700n 1m 52.725n 0m 52.750n 1m 52.775n 0m 52.800n 1m 52.825n 0m 52.850n 1m
++ 52.875n 0m 52.900n 1m 52.925n 0m 52.950n 1m 52.975n 0m 53.000n 1m 53.025n 0m 53.050n 1m
++ 53.075n 0m 53.100n 1m 53.125n 0m 53.150n 1m 53.175n 0m 53.200n 1m 53.225n 0m 53.250n 1m
++ 53.275n 0m 53.300n 1m 53.325n 0m 53.350n 1m 53.375n 0m 53.400n 1m 70.200n 0m 70.225n 1m
 + 70.250n 0m 70.275n 1m 70.300n 0m 70.325n 1m 70.350n 0m 70.375n 1m 70.400n 0m 70.425n 1m
 + 70.450n 0m 70.475n 1m 70.500n 0m 70.525n 1m 70.550n 0m 70.575n 1m 70.600n 0m 70.625n 1m
 + 70.650n 0m 70.675n 1m 70.700n 0m 70.725n 1m 70.750n 0m 70.775n 1m 70.800n 0m 70.825n 1m
@@ -416,7 +420,11 @@ VGUIDE guide 0 pwl(
 + 71.850n 0m 71.875n 1m 71.900n 0m 71.925n 1m 71.950n 0m 71.975n 1m 72.000n 0m 72.025n 1m
 + 72.050n 0m 72.075n 1m 72.100n 0m 72.125n 1m 72.150n 0m 72.175n 1m 72.200n 0m 72.225n 1m
 + 72.250n 0m 72.275n 1m 72.300n 0m 72.325n 1m 72.350n 0m 72.375n 1m 72.400n 0m 72.425n 1m
-+ 72.450n 0m 72.475n 1m 72.500n 0m 72.525n 1m 72.550n 0m 72.575n 1m 90.200n 0m 90.225n 1m
++ 72.450n 0m 72.475n 1m 72.500n 0m 72.525n 1m 72.550n 0m 72.575n 1m 72.600n 0m 72.625n 1m
++ 72.650n 0m 72.675n 1m 72.700n 0m 72.725n 1m 72.750n 0m 72.775n 1m 72.800n 0m 72.825n 1m
++ 72.850n 0m 72.875n 1m 72.900n 0m 72.925n 1m 72.950n 0m 72.975n 1m 73.000n 0m 73.025n 1m
++ 73.050n 0m 73.075n 1m 73.100n 0m 73.125n 1m 73.150n 0m 73.175n 1m 73.200n 0m 73.225n 1m
++ 73.250n 0m 73.275n 1m 73.300n 0m 73.325n 1m 73.350n 0m 73.375n 1m 90.200n 0m 90.225n 1m
 + 90.250n 0m 90.275n 1m 90.300n 0m 90.325n 1m 90.350n 0m 90.375n 1m 90.400n 0m 90.425n 1m
 + 90.450n 0m 90.475n 1m 90.500n 0m 90.525n 1m 90.550n 0m 90.575n 1m 90.600n 0m 90.625n 1m
 + 90.650n 0m 90.675n 1m 90.700n 0m 90.725n 1m 90.750n 0m 90.775n 1m 90.800n 0m 90.825n 1m
@@ -428,7 +436,11 @@ VGUIDE guide 0 pwl(
 + 91.850n 0m 91.875n 1m 91.900n 0m 91.925n 1m 91.950n 0m 91.975n 1m 92.000n 0m 92.025n 1m
 + 92.050n 0m 92.075n 1m 92.100n 0m 92.125n 1m 92.150n 0m 92.175n 1m 92.200n 0m 92.225n 1m
 + 92.250n 0m 92.275n 1m 92.300n 0m 92.325n 1m 92.350n 0m 92.375n 1m 92.400n 0m 92.425n 1m
-+ 92.450n 0m 92.475n 1m 92.500n 0m 92.525n 1m 92.550n 0m 92.575n 1m 110.200n 0m 110.225n 1m
++ 92.450n 0m 92.475n 1m 92.500n 0m 92.525n 1m 92.550n 0m 92.575n 1m 92.600n 0m 92.625n 1m
++ 92.650n 0m 92.675n 1m 92.700n 0m 92.725n 1m 92.750n 0m 92.775n 1m 92.800n 0m 92.825n 1m
++ 92.850n 0m 92.875n 1m 92.900n 0m 92.925n 1m 92.950n 0m 92.975n 1m 93.000n 0m 93.025n 1m
++ 93.050n 0m 93.075n 1m 93.100n 0m 93.125n 1m 93.150n 0m 93.175n 1m 93.200n 0m 93.225n 1m
++ 93.250n 0m 93.275n 1m 93.300n 0m 93.325n 1m 93.350n 0m 93.375n 1m 110.200n 0m 110.225n 1m
 + 110.250n 0m 110.275n 1m 110.300n 0m 110.325n 1m 110.350n 0m 110.375n 1m 110.400n 0m 110.425n 1m
 + 110.450n 0m 110.475n 1m 110.500n 0m 110.525n 1m 110.550n 0m 110.575n 1m 110.600n 0m 110.625n 1m
 + 110.650n 0m 110.675n 1m 110.700n 0m 110.725n 1m 110.750n 0m 110.775n 1m 110.800n 0m 110.825n 1m
@@ -440,7 +452,11 @@ VGUIDE guide 0 pwl(
 + 111.850n 0m 111.875n 1m 111.900n 0m 111.925n 1m 111.950n 0m 111.975n 1m 112.000n 0m 112.025n 1m
 + 112.050n 0m 112.075n 1m 112.100n 0m 112.125n 1m 112.150n 0m 112.175n 1m 112.200n 0m 112.225n 1m
 + 112.250n 0m 112.275n 1m 112.300n 0m 112.325n 1m 112.350n 0m 112.375n 1m 112.400n 0m 112.425n 1m
-+ 112.450n 0m 112.475n 1m 112.500n 0m 112.525n 1m 112.550n 0m 112.575n 1m
++ 112.450n 0m 112.475n 1m 112.500n 0m 112.525n 1m 112.550n 0m 112.575n 1m 112.600n 0m 112.625n 1m
++ 112.650n 0m 112.675n 1m 112.700n 0m 112.725n 1m 112.750n 0m 112.775n 1m 112.800n 0m 112.825n 1m
++ 112.850n 0m 112.875n 1m 112.900n 0m 112.925n 1m 112.950n 0m 112.975n 1m 113.000n 0m 113.025n 1m
++ 113.050n 0m 113.075n 1m 113.100n 0m 113.125n 1m 113.150n 0m 113.175n 1m 113.200n 0m 113.225n 1m
++ 113.250n 0m 113.275n 1m 113.300n 0m 113.325n 1m 113.350n 0m 113.375n 1m
 + )
 RGUIDE guide 0 1meg
 

@@ -404,7 +404,11 @@ VGUIDE guide 0 pwl(
 + 11.875n 0m 11.900n 1m 11.925n 0m 11.950n 1m 11.975n 0m 12.000n 1m 12.025n 0m 12.050n 1m
 + 12.075n 0m 12.100n 1m 12.125n 0m 12.150n 1m 12.175n 0m 12.200n 1m 12.225n 0m 12.250n 1m
 + 12.275n 0m 12.300n 1m 12.325n 0m 12.350n 1m 12.375n 0m 12.400n 1m 12.425n 0m 12.450n 1m
-+ 12.475n 0m 12.500n 1m 12.525n 0m 12.550n 1m 12.575n 0m 30.200n 1m 30.225n 0m 30.250n 1m
++ 12.475n 0m 12.500n 1m 12.525n 0m 12.550n 1m 12.575n 0m 12.600n 1m 12.625n 0m 12.650n 1m
++ 12.675n 0m 12.700n 1m 12.725n 0m 12.750n 1m 12.775n 0m 12.800n 1m 12.825n 0m 12.850n 1m
++ 12.875n 0m 12.900n 1m 12.925n 0m 12.950n 1m 12.975n 0m 13.000n 1m 13.025n 0m 13.050n 1m
++ 13.075n 0m 13.100n 1m 13.125n 0m 13.150n 1m 13.175n 0m 13.200n 1m 13.225n 0m 13.250n 1m
++ 13.275n 0m 13.300n 1m 13.325n 0m 13.350n 1m 13.375n 0m 30.200n 1m 30.225n 0m 30.250n 1m
 + 30.275n 0m 30.300n 1m 30.325n 0m 30.350n 1m 30.375n 0m 30.400n 1m 30.425n 0m 30.450n 1m
 + 30.475n 0m 30.500n 1m 30.525n 0m 30.550n 1m 30.575n 0m 30.600n 1m 30.625n 0m 30.650n 1m
 + 30.675n 0m 30.700n 1m 30.725n 0m 30.750n 1m 30.775n 0m 30.800n 1m 30.825n 0m 30.850n 1m
@@ -416,7 +420,11 @@ VGUIDE guide 0 pwl(
 + 31.875n 0m 31.900n 1m 31.925n 0m 31.950n 1m 31.975n 0m 32.000n 1m 32.025n 0m 32.050n 1m
 + 32.075n 0m 32.100n 1m 32.125n 0m 32.150n 1m 32.175n 0m 32.200n 1m 32.225n 0m 32.250n 1m
 + 32.275n 0m 32.300n 1m 32.325n 0m 32.350n 1m 32.375n 0m 32.400n 1m 32.425n 0m 32.450n 1m
-+ 32.475n 0m 32.500n 1m 32.525n 0m 32.550n 1m 32.575n 0m 32.600n 1m 50.200n 0m 50.225n 1m
++ 32.475n 0m 32.500n 1m 32.525n 0m 32.550n 1m 32.575n 0m 32.600n 1m 32.625n 0m 32.650n 1m
++ 32.675n 0m 32.700n 1m 32.725n 0m 32.750n 1m 32.775n 0m 32.800n 1m 32.825n 0m 32.850n 1m
++ 32.875n 0m 32.900n 1m 32.925n 0m 32.950n 1m 32.975n 0m 33.000n 1m 33.025n 0m 33.050n 1m
++ 33.075n 0m 33.100n 1m 33.125n 0m 33.150n 1m 33.175n 0m 33.200n 1m 33.225n 0m 33.250n 1m
++ 33.275n 0m 33.300n 1m 33.325n 0m 33.350n 1m 33.375n 0m 33.400n 1m 50.200n 0m 50.225n 1m
 + 50.250n 0m 50.275n 1m 50.300n 0m 50.325n 1m 50.350n 0m 50.375n 1m 50.400n 0m 50.425n 1m
 + 50.450n 0m 50.475n 1m 50.500n 0m 50.525n 1m 50.550n 0m 50.575n 1m 50.600n 0m 50.625n 1m
 + 50.650n 0m 50.675n 1m 50.700n 0m 50.725n 1m 50.750n 0m 50.775n 1m 50.800n 0m 50.825n 1m
@@ -428,7 +436,11 @@ VGUIDE guide 0 pwl(
 + 51.850n 0m 51.875n 1m 51.900n 0m 51.925n 1m 51.950n 0m 51.975n 1m 52.000n 0m 52.025n 1m
 + 52.050n 0m 52.075n 1m 52.100n 0m 52.125n 1m 52.150n 0m 52.175n 1m 52.200n 0m 52.225n 1m
 + 52.250n 0m 52.275n 1m 52.300n 0m 52.325n 1m 52.350n 0m 52.375n 1m 52.400n 0m 52.425n 1m
-+ 52.450n 0m 52.475n 1m 52.500n 0m 52.525n 1m 52.550n 0m 52.575n 1m 52.600n 0m
++ 52.450n 0m 52.475n 1m 52.500n 0m 52.525n 1m 52.550n 0m 52.575n 1m 52.600n 0m 52.625n 1m
++ 52.650n 0m 52.675n 1m 52.700n 0m 52.725n 1m 52.750n 0m 52.775n 1m 52.800n 0m 52.825n 1m
++ 52.850n 0m 52.875n 1m 52.900n 0m 52.925n 1m 52.950n 0m 52.975n 1m 53.000n 0m 53.025n 1m
++ 53.050n 0m 53.075n 1m 53.100n 0m 53.125n 1m 53.150n 0m 53.175n 1m 53.200n 0m 53.225n 1m
++ 53.250n 0m 53.275n 1m 53.300n 0m 53.325n 1m 53.350n 0m 53.375n 1m 53.400n 0m
 + )
 RGUIDE guide 0 1meg
 

@@ -58,7 +58,8 @@ X_43_CLKP X_43_clkpos X_43_clkneg VDD VSS sg13g2_inv_1
 X_44_ D_Q15 data_clock D15 RST_N VDD VSS sg13g2_dfrbpq_1
 X_45_ write_toggle control_clock _00_ RST_N VDD VSS sg13g2_dfrbpq_1
 Xcontrol_clock_buffer control_clock CLK VDD VSS sg13g2_buf_8
-Xdata_clock_buffer data_clock CLK VDD VSS sg13g2_buf_4
+Xdata_clock_buffer data_clock write_clock VDD VSS sg13g2_buf_4
+Xdata_clock_gate write_clock CLK write_request VDD VSS sg13g2_lgcp_1
 Xprecharge_delay_first write_active_half write_active VDD VSS sg13g2_dlygate4sd3_1
 Xprecharge_delay_second write_active_delayed write_active_half VDD VSS sg13g2_dlygate4sd3_1
 Xprecharge_driver PRE_N precharge_on VDD VSS sg13g2_inv_8
@@ -68,6 +69,7 @@ Xwordline_gate WL_EN write_active RD VDD VSS sg13g2_or2_2
 Xwrite_driver WEN write_enable VDD VSS sg13g2_buf_8
 Xwrite_gate write_enable precharge_on write_active VDD VSS sg13g2_nor2b_1
 Xwrite_phase_gate write_active write_toggle write_toggle_copy VDD VSS sg13g2_xor2_1
+Xwrite_request_gate write_request EN WE VDD VSS sg13g2_and2_1
 .ends sequencer_column
 
 * supplies: macro, and drivers with loads
@@ -93,36 +95,6 @@ VA2 a2_src 0 pwl(0 0 1.000n {0} 1.100n {vdd})
 XBA2 a2 a2_src vddio 0 sg13g2_buf_1
 VA3 a3_src 0 pwl(0 0 1.000n {0} 1.100n {vdd})
 XBA3 a3 a3_src vddio 0 sg13g2_buf_1
-VD0 d0_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD0 d0 d0_src vddio 0 sg13g2_buf_1
-VD1 d1_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD1 d1 d1_src vddio 0 sg13g2_buf_1
-VD2 d2_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD2 d2 d2_src vddio 0 sg13g2_buf_1
-VD3 d3_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD3 d3 d3_src vddio 0 sg13g2_buf_1
-VD4 d4_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD4 d4 d4_src vddio 0 sg13g2_buf_1
-VD5 d5_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD5 d5 d5_src vddio 0 sg13g2_buf_1
-VD6 d6_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD6 d6 d6_src vddio 0 sg13g2_buf_1
-VD7 d7_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD7 d7 d7_src vddio 0 sg13g2_buf_1
-VD8 d8_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD8 d8 d8_src vddio 0 sg13g2_buf_1
-VD9 d9_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD9 d9 d9_src vddio 0 sg13g2_buf_1
-VD10 d10_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD10 d10 d10_src vddio 0 sg13g2_buf_1
-VD11 d11_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD11 d11 d11_src vddio 0 sg13g2_buf_1
-VD12 d12_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD12 d12 d12_src vddio 0 sg13g2_buf_1
-VD13 d13_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD13 d13 d13_src vddio 0 sg13g2_buf_1
-VD14 d14_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD14 d14 d14_src vddio 0 sg13g2_buf_1
 VD15 d15_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD15 d15 d15_src vddio 0 sg13g2_buf_1
 
@@ -135,7 +107,7 @@ VTRIM2 trim2_src 0 pwl(0 0 120.000n {0} 120.100n {vdd})
 XBTRIM2 trim2 trim2_src vddio 0 sg13g2_buf_1
 
 * critical column and the shared periphery as transistors
-XSEQ clk rst_n en we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sae pre_n wl_en rd wen a_q3 a_q2 a_q1 a_q0 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 vdd 0 sequencer_column
+XSEQ clk rst_n en we a3 a2 a1 a0 d15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae pre_n wl_en rd wen a_q3 a_q2 a_q1 a_q0 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 vdd 0 sequencer_column
 XDEC a_q3 a_q2 a_q1 a_q0 wl_en pre_n sae_wl dwl_en_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 XSG rd pre_n dwl_en_n trim2 trim1 trim0 sae_wl sae sae_n vdd 0 sae_gen
 XCOL15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen d_q15 sae sae_n q15 bl15 blb15 vdd 0 colslice
@@ -208,7 +180,11 @@ VGUIDE guide 0 pwl(
 + 51.875n 0m 51.900n 1m 51.925n 0m 51.950n 1m 51.975n 0m 52.000n 1m 52.025n 0m 52.050n 1m
 + 52.075n 0m 52.100n 1m 52.125n 0m 52.150n 1m 52.175n 0m 52.200n 1m 52.225n 0m 52.250n 1m
 + 52.275n 0m 52.300n 1m 52.325n 0m 52.350n 1m 52.375n 0m 52.400n 1m 52.425n 0m 52.450n 1m
-+ 52.475n 0m 52.500n 1m 52.525n 0m 52.550n 1m 52.575n 0m 52.600n 1m 70.200n 0m 70.225n 1m
++ 52.475n 0m 52.500n 1m 52.525n 0m 52.550n 1m 52.575n 0m 52.600n 1m 52.625n 0m 52.650n 1m
++ 52.675n 0m 52.700n 1m 52.725n 0m 52.750n 1m 52.775n 0m 52.800n 1m 52.825n 0m 52.850n 1m
++ 52.875n 0m 52.900n 1m 52.925n 0m 52.950n 1m 52.975n 0m 53.000n 1m 53.025n 0m 53.050n 1m
++ 53.075n 0m 53.100n 1m 53.125n 0m 53.150n 1m 53.175n 0m 53.200n 1m 53.225n 0m 53.250n 1m
++ 53.275n 0m 53.300n 1m 53.325n 0m 53.350n 1m 53.375n 0m 53.400n 1m 70.200n 0m 70.225n 1m
 + 70.250n 0m 70.275n 1m 70.300n 0m 70.325n 1m 70.350n 0m 70.375n 1m 70.400n 0m 70.425n 1m
 + 70.450n 0m 70.475n 1m 70.500n 0m 70.525n 1m 70.550n 0m 70.575n 1m 70.600n 0m 70.625n 1m
 + 70.650n 0m 70.675n 1m 70.700n 0m 70.725n 1m 70.750n 0m 70.775n 1m 70.800n 0m 70.825n 1m
@@ -220,7 +196,11 @@ VGUIDE guide 0 pwl(
 + 71.850n 0m 71.875n 1m 71.900n 0m 71.925n 1m 71.950n 0m 71.975n 1m 72.000n 0m 72.025n 1m
 + 72.050n 0m 72.075n 1m 72.100n 0m 72.125n 1m 72.150n 0m 72.175n 1m 72.200n 0m 72.225n 1m
 + 72.250n 0m 72.275n 1m 72.300n 0m 72.325n 1m 72.350n 0m 72.375n 1m 72.400n 0m 72.425n 1m
-+ 72.450n 0m 72.475n 1m 72.500n 0m 72.525n 1m 72.550n 0m 72.575n 1m 90.200n 0m 90.225n 1m
++ 72.450n 0m 72.475n 1m 72.500n 0m 72.525n 1m 72.550n 0m 72.575n 1m 72.600n 0m 72.625n 1m
++ 72.650n 0m 72.675n 1m 72.700n 0m 72.725n 1m 72.750n 0m 72.775n 1m 72.800n 0m 72.825n 1m
++ 72.850n 0m 72.875n 1m 72.900n 0m 72.925n 1m 72.950n 0m 72.975n 1m 73.000n 0m 73.025n 1m
++ 73.050n 0m 73.075n 1m 73.100n 0m 73.125n 1m 73.150n 0m 73.175n 1m 73.200n 0m 73.225n 1m
++ 73.250n 0m 73.275n 1m 73.300n 0m 73.325n 1m 73.350n 0m 73.375n 1m 90.200n 0m 90.225n 1m
 + 90.250n 0m 90.275n 1m 90.300n 0m 90.325n 1m 90.350n 0m 90.375n 1m 90.400n 0m 90.425n 1m
 + 90.450n 0m 90.475n 1m 90.500n 0m 90.525n 1m 90.550n 0m 90.575n 1m 90.600n 0m 90.625n 1m
 + 90.650n 0m 90.675n 1m 90.700n 0m 90.725n 1m 90.750n 0m 90.775n 1m 90.800n 0m 90.825n 1m
@@ -232,7 +212,11 @@ VGUIDE guide 0 pwl(
 + 91.850n 0m 91.875n 1m 91.900n 0m 91.925n 1m 91.950n 0m 91.975n 1m 92.000n 0m 92.025n 1m
 + 92.050n 0m 92.075n 1m 92.100n 0m 92.125n 1m 92.150n 0m 92.175n 1m 92.200n 0m 92.225n 1m
 + 92.250n 0m 92.275n 1m 92.300n 0m 92.325n 1m 92.350n 0m 92.375n 1m 92.400n 0m 92.425n 1m
-+ 92.450n 0m 92.475n 1m 92.500n 0m 92.525n 1m 92.550n 0m 92.575n 1m 110.200n 0m 110.225n 1m
++ 92.450n 0m 92.475n 1m 92.500n 0m 92.525n 1m 92.550n 0m 92.575n 1m 92.600n 0m 92.625n 1m
++ 92.650n 0m 92.675n 1m 92.700n 0m 92.725n 1m 92.750n 0m 92.775n 1m 92.800n 0m 92.825n 1m
++ 92.850n 0m 92.875n 1m 92.900n 0m 92.925n 1m 92.950n 0m 92.975n 1m 93.000n 0m 93.025n 1m
++ 93.050n 0m 93.075n 1m 93.100n 0m 93.125n 1m 93.150n 0m 93.175n 1m 93.200n 0m 93.225n 1m
++ 93.250n 0m 93.275n 1m 93.300n 0m 93.325n 1m 93.350n 0m 93.375n 1m 110.200n 0m 110.225n 1m
 + 110.250n 0m 110.275n 1m 110.300n 0m 110.325n 1m 110.350n 0m 110.375n 1m 110.400n 0m 110.425n 1m
 + 110.450n 0m 110.475n 1m 110.500n 0m 110.525n 1m 110.550n 0m 110.575n 1m 110.600n 0m 110.625n 1m
 + 110.650n 0m 110.675n 1m 110.700n 0m 110.725n 1m 110.750n 0m 110.775n 1m 110.800n 0m 110.825n 1m
@@ -244,7 +228,11 @@ VGUIDE guide 0 pwl(
 + 111.850n 0m 111.875n 1m 111.900n 0m 111.925n 1m 111.950n 0m 111.975n 1m 112.000n 0m 112.025n 1m
 + 112.050n 0m 112.075n 1m 112.100n 0m 112.125n 1m 112.150n 0m 112.175n 1m 112.200n 0m 112.225n 1m
 + 112.250n 0m 112.275n 1m 112.300n 0m 112.325n 1m 112.350n 0m 112.375n 1m 112.400n 0m 112.425n 1m
-+ 112.450n 0m 112.475n 1m 112.500n 0m 112.525n 1m 112.550n 0m 112.575n 1m 130.200n 0m 130.225n 1m
++ 112.450n 0m 112.475n 1m 112.500n 0m 112.525n 1m 112.550n 0m 112.575n 1m 112.600n 0m 112.625n 1m
++ 112.650n 0m 112.675n 1m 112.700n 0m 112.725n 1m 112.750n 0m 112.775n 1m 112.800n 0m 112.825n 1m
++ 112.850n 0m 112.875n 1m 112.900n 0m 112.925n 1m 112.950n 0m 112.975n 1m 113.000n 0m 113.025n 1m
++ 113.050n 0m 113.075n 1m 113.100n 0m 113.125n 1m 113.150n 0m 113.175n 1m 113.200n 0m 113.225n 1m
++ 113.250n 0m 113.275n 1m 113.300n 0m 113.325n 1m 113.350n 0m 113.375n 1m 130.200n 0m 130.225n 1m
 + 130.250n 0m 130.275n 1m 130.300n 0m 130.325n 1m 130.350n 0m 130.375n 1m 130.400n 0m 130.425n 1m
 + 130.450n 0m 130.475n 1m 130.500n 0m 130.525n 1m 130.550n 0m 130.575n 1m 130.600n 0m 130.625n 1m
 + 130.650n 0m 130.675n 1m 130.700n 0m 130.725n 1m 130.750n 0m 130.775n 1m 130.800n 0m 130.825n 1m
@@ -256,7 +244,11 @@ VGUIDE guide 0 pwl(
 + 131.850n 0m 131.875n 1m 131.900n 0m 131.925n 1m 131.950n 0m 131.975n 1m 132.000n 0m 132.025n 1m
 + 132.050n 0m 132.075n 1m 132.100n 0m 132.125n 1m 132.150n 0m 132.175n 1m 132.200n 0m 132.225n 1m
 + 132.250n 0m 132.275n 1m 132.300n 0m 132.325n 1m 132.350n 0m 132.375n 1m 132.400n 0m 132.425n 1m
-+ 132.450n 0m 132.475n 1m 132.500n 0m 132.525n 1m 132.550n 0m 132.575n 1m 150.200n 0m 150.225n 1m
++ 132.450n 0m 132.475n 1m 132.500n 0m 132.525n 1m 132.550n 0m 132.575n 1m 132.600n 0m 132.625n 1m
++ 132.650n 0m 132.675n 1m 132.700n 0m 132.725n 1m 132.750n 0m 132.775n 1m 132.800n 0m 132.825n 1m
++ 132.850n 0m 132.875n 1m 132.900n 0m 132.925n 1m 132.950n 0m 132.975n 1m 133.000n 0m 133.025n 1m
++ 133.050n 0m 133.075n 1m 133.100n 0m 133.125n 1m 133.150n 0m 133.175n 1m 133.200n 0m 133.225n 1m
++ 133.250n 0m 133.275n 1m 133.300n 0m 133.325n 1m 133.350n 0m 133.375n 1m 150.200n 0m 150.225n 1m
 + 150.250n 0m 150.275n 1m 150.300n 0m 150.325n 1m 150.350n 0m 150.375n 1m 150.400n 0m 150.425n 1m
 + 150.450n 0m 150.475n 1m 150.500n 0m 150.525n 1m 150.550n 0m 150.575n 1m 150.600n 0m 150.625n 1m
 + 150.650n 0m 150.675n 1m 150.700n 0m 150.725n 1m 150.750n 0m 150.775n 1m 150.800n 0m 150.825n 1m
@@ -268,7 +260,11 @@ VGUIDE guide 0 pwl(
 + 151.850n 0m 151.875n 1m 151.900n 0m 151.925n 1m 151.950n 0m 151.975n 1m 152.000n 0m 152.025n 1m
 + 152.050n 0m 152.075n 1m 152.100n 0m 152.125n 1m 152.150n 0m 152.175n 1m 152.200n 0m 152.225n 1m
 + 152.250n 0m 152.275n 1m 152.300n 0m 152.325n 1m 152.350n 0m 152.375n 1m 152.400n 0m 152.425n 1m
-+ 152.450n 0m 152.475n 1m 152.500n 0m 152.525n 1m 152.550n 0m 152.575n 1m 170.200n 0m 170.225n 1m
++ 152.450n 0m 152.475n 1m 152.500n 0m 152.525n 1m 152.550n 0m 152.575n 1m 152.600n 0m 152.625n 1m
++ 152.650n 0m 152.675n 1m 152.700n 0m 152.725n 1m 152.750n 0m 152.775n 1m 152.800n 0m 152.825n 1m
++ 152.850n 0m 152.875n 1m 152.900n 0m 152.925n 1m 152.950n 0m 152.975n 1m 153.000n 0m 153.025n 1m
++ 153.050n 0m 153.075n 1m 153.100n 0m 153.125n 1m 153.150n 0m 153.175n 1m 153.200n 0m 153.225n 1m
++ 153.250n 0m 153.275n 1m 153.300n 0m 153.325n 1m 153.350n 0m 153.375n 1m 170.200n 0m 170.225n 1m
 + 170.250n 0m 170.275n 1m 170.300n 0m 170.325n 1m 170.350n 0m 170.375n 1m 170.400n 0m 170.425n 1m
 + 170.450n 0m 170.475n 1m 170.500n 0m 170.525n 1m 170.550n 0m 170.575n 1m 170.600n 0m 170.625n 1m
 + 170.650n 0m 170.675n 1m 170.700n 0m 170.725n 1m 170.750n 0m 170.775n 1m 170.800n 0m 170.825n 1m
@@ -280,7 +276,11 @@ VGUIDE guide 0 pwl(
 + 171.850n 0m 171.875n 1m 171.900n 0m 171.925n 1m 171.950n 0m 171.975n 1m 172.000n 0m 172.025n 1m
 + 172.050n 0m 172.075n 1m 172.100n 0m 172.125n 1m 172.150n 0m 172.175n 1m 172.200n 0m 172.225n 1m
 + 172.250n 0m 172.275n 1m 172.300n 0m 172.325n 1m 172.350n 0m 172.375n 1m 172.400n 0m 172.425n 1m
-+ 172.450n 0m 172.475n 1m 172.500n 0m 172.525n 1m 172.550n 0m 172.575n 1m 190.200n 0m 190.225n 1m
++ 172.450n 0m 172.475n 1m 172.500n 0m 172.525n 1m 172.550n 0m 172.575n 1m 172.600n 0m 172.625n 1m
++ 172.650n 0m 172.675n 1m 172.700n 0m 172.725n 1m 172.750n 0m 172.775n 1m 172.800n 0m 172.825n 1m
++ 172.850n 0m 172.875n 1m 172.900n 0m 172.925n 1m 172.950n 0m 172.975n 1m 173.000n 0m 173.025n 1m
++ 173.050n 0m 173.075n 1m 173.100n 0m 173.125n 1m 173.150n 0m 173.175n 1m 173.200n 0m 173.225n 1m
++ 173.250n 0m 173.275n 1m 173.300n 0m 173.325n 1m 173.350n 0m 173.375n 1m 190.200n 0m 190.225n 1m
 + 190.250n 0m 190.275n 1m 190.300n 0m 190.325n 1m 190.350n 0m 190.375n 1m 190.400n 0m 190.425n 1m
 + 190.450n 0m 190.475n 1m 190.500n 0m 190.525n 1m 190.550n 0m 190.575n 1m 190.600n 0m 190.625n 1m
 + 190.650n 0m 190.675n 1m 190.700n 0m 190.725n 1m 190.750n 0m 190.775n 1m 190.800n 0m 190.825n 1m
@@ -292,7 +292,11 @@ VGUIDE guide 0 pwl(
 + 191.850n 0m 191.875n 1m 191.900n 0m 191.925n 1m 191.950n 0m 191.975n 1m 192.000n 0m 192.025n 1m
 + 192.050n 0m 192.075n 1m 192.100n 0m 192.125n 1m 192.150n 0m 192.175n 1m 192.200n 0m 192.225n 1m
 + 192.250n 0m 192.275n 1m 192.300n 0m 192.325n 1m 192.350n 0m 192.375n 1m 192.400n 0m 192.425n 1m
-+ 192.450n 0m 192.475n 1m 192.500n 0m 192.525n 1m 192.550n 0m 192.575n 1m
++ 192.450n 0m 192.475n 1m 192.500n 0m 192.525n 1m 192.550n 0m 192.575n 1m 192.600n 0m 192.625n 1m
++ 192.650n 0m 192.675n 1m 192.700n 0m 192.725n 1m 192.750n 0m 192.775n 1m 192.800n 0m 192.825n 1m
++ 192.850n 0m 192.875n 1m 192.900n 0m 192.925n 1m 192.950n 0m 192.975n 1m 193.000n 0m 193.025n 1m
++ 193.050n 0m 193.075n 1m 193.100n 0m 193.125n 1m 193.150n 0m 193.175n 1m 193.200n 0m 193.225n 1m
++ 193.250n 0m 193.275n 1m 193.300n 0m 193.325n 1m 193.350n 0m 193.375n 1m
 + )
 RGUIDE guide 0 1meg
 

@@ -58,7 +58,8 @@ X_43_CLKP X_43_clkpos X_43_clkneg VDD VSS sg13g2_inv_1
 X_44_ D_Q15 data_clock D15 RST_N VDD VSS sg13g2_dfrbpq_1
 X_45_ write_toggle control_clock _00_ RST_N VDD VSS sg13g2_dfrbpq_1
 Xcontrol_clock_buffer control_clock CLK VDD VSS sg13g2_buf_8
-Xdata_clock_buffer data_clock CLK VDD VSS sg13g2_buf_4
+Xdata_clock_buffer data_clock write_clock VDD VSS sg13g2_buf_4
+Xdata_clock_gate write_clock CLK write_request VDD VSS sg13g2_lgcp_1
 Xprecharge_delay_first write_active_half write_active VDD VSS sg13g2_dlygate4sd3_1
 Xprecharge_delay_second write_active_delayed write_active_half VDD VSS sg13g2_dlygate4sd3_1
 Xprecharge_driver PRE_N precharge_on VDD VSS sg13g2_inv_8
@@ -68,6 +69,7 @@ Xwordline_gate WL_EN write_active RD VDD VSS sg13g2_or2_2
 Xwrite_driver WEN write_enable VDD VSS sg13g2_buf_8
 Xwrite_gate write_enable precharge_on write_active VDD VSS sg13g2_nor2b_1
 Xwrite_phase_gate write_active write_toggle write_toggle_copy VDD VSS sg13g2_xor2_1
+Xwrite_request_gate write_request EN WE VDD VSS sg13g2_and2_1
 .ends sequencer_column
 
 * supplies: macro, and drivers with loads
@@ -93,36 +95,6 @@ VA2 a2_src 0 pwl(0 0 1.000n {0} 1.100n {vdd})
 XBA2 a2 a2_src vddio 0 sg13g2_buf_1
 VA3 a3_src 0 pwl(0 0 1.000n {0} 1.100n {vdd})
 XBA3 a3 a3_src vddio 0 sg13g2_buf_1
-VD0 d0_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD0 d0 d0_src vddio 0 sg13g2_buf_1
-VD1 d1_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD1 d1 d1_src vddio 0 sg13g2_buf_1
-VD2 d2_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD2 d2 d2_src vddio 0 sg13g2_buf_1
-VD3 d3_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD3 d3 d3_src vddio 0 sg13g2_buf_1
-VD4 d4_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD4 d4 d4_src vddio 0 sg13g2_buf_1
-VD5 d5_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD5 d5 d5_src vddio 0 sg13g2_buf_1
-VD6 d6_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD6 d6 d6_src vddio 0 sg13g2_buf_1
-VD7 d7_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD7 d7 d7_src vddio 0 sg13g2_buf_1
-VD8 d8_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD8 d8 d8_src vddio 0 sg13g2_buf_1
-VD9 d9_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD9 d9 d9_src vddio 0 sg13g2_buf_1
-VD10 d10_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD10 d10 d10_src vddio 0 sg13g2_buf_1
-VD11 d11_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD11 d11 d11_src vddio 0 sg13g2_buf_1
-VD12 d12_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD12 d12 d12_src vddio 0 sg13g2_buf_1
-VD13 d13_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD13 d13 d13_src vddio 0 sg13g2_buf_1
-VD14 d14_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
-XBD14 d14 d14_src vddio 0 sg13g2_buf_1
 VD15 d15_src 0 pwl(0 0 20.000n {0} 20.100n {vdd})
 XBD15 d15 d15_src vddio 0 sg13g2_buf_1
 
@@ -135,7 +107,7 @@ VTRIM2 trim2_src 0 pwl(0 0)
 XBTRIM2 trim2 trim2_src vddio 0 sg13g2_buf_1
 
 * critical column and the shared periphery as transistors
-XSEQ clk rst_n en we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sae pre_n wl_en rd wen a_q3 a_q2 a_q1 a_q0 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 vdd 0 sequencer_column
+XSEQ clk rst_n en we a3 a2 a1 a0 d15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae pre_n wl_en rd wen a_q3 a_q2 a_q1 a_q0 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 vdd 0 sequencer_column
 XDEC a_q3 a_q2 a_q1 a_q0 wl_en pre_n sae_wl dwl_en_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 XSG rd pre_n dwl_en_n trim2 trim1 trim0 sae_wl sae sae_n vdd_sg 0 sae_gen
 VSG vdd_sg vdd 0
@@ -209,7 +181,11 @@ VGUIDE guide 0 pwl(
 + 51.875n 0m 51.900n 1m 51.925n 0m 51.950n 1m 51.975n 0m 52.000n 1m 52.025n 0m 52.050n 1m
 + 52.075n 0m 52.100n 1m 52.125n 0m 52.150n 1m 52.175n 0m 52.200n 1m 52.225n 0m 52.250n 1m
 + 52.275n 0m 52.300n 1m 52.325n 0m 52.350n 1m 52.375n 0m 52.400n 1m 52.425n 0m 52.450n 1m
-+ 52.475n 0m 52.500n 1m 52.525n 0m 52.550n 1m 52.575n 0m 52.600n 1m 70.200n 0m 70.225n 1m
++ 52.475n 0m 52.500n 1m 52.525n 0m 52.550n 1m 52.575n 0m 52.600n 1m 52.625n 0m 52.650n 1m
++ 52.675n 0m 52.700n 1m 52.725n 0m 52.750n 1m 52.775n 0m 52.800n 1m 52.825n 0m 52.850n 1m
++ 52.875n 0m 52.900n 1m 52.925n 0m 52.950n 1m 52.975n 0m 53.000n 1m 53.025n 0m 53.050n 1m
++ 53.075n 0m 53.100n 1m 53.125n 0m 53.150n 1m 53.175n 0m 53.200n 1m 53.225n 0m 53.250n 1m
++ 53.275n 0m 53.300n 1m 53.325n 0m 53.350n 1m 53.375n 0m 53.400n 1m 70.200n 0m 70.225n 1m
 + 70.250n 0m 70.275n 1m 70.300n 0m 70.325n 1m 70.350n 0m 70.375n 1m 70.400n 0m 70.425n 1m
 + 70.450n 0m 70.475n 1m 70.500n 0m 70.525n 1m 70.550n 0m 70.575n 1m 70.600n 0m 70.625n 1m
 + 70.650n 0m 70.675n 1m 70.700n 0m 70.725n 1m 70.750n 0m 70.775n 1m 70.800n 0m 70.825n 1m
@@ -221,7 +197,11 @@ VGUIDE guide 0 pwl(
 + 71.850n 0m 71.875n 1m 71.900n 0m 71.925n 1m 71.950n 0m 71.975n 1m 72.000n 0m 72.025n 1m
 + 72.050n 0m 72.075n 1m 72.100n 0m 72.125n 1m 72.150n 0m 72.175n 1m 72.200n 0m 72.225n 1m
 + 72.250n 0m 72.275n 1m 72.300n 0m 72.325n 1m 72.350n 0m 72.375n 1m 72.400n 0m 72.425n 1m
-+ 72.450n 0m 72.475n 1m 72.500n 0m 72.525n 1m 72.550n 0m 72.575n 1m
++ 72.450n 0m 72.475n 1m 72.500n 0m 72.525n 1m 72.550n 0m 72.575n 1m 72.600n 0m 72.625n 1m
++ 72.650n 0m 72.675n 1m 72.700n 0m 72.725n 1m 72.750n 0m 72.775n 1m 72.800n 0m 72.825n 1m
++ 72.850n 0m 72.875n 1m 72.900n 0m 72.925n 1m 72.950n 0m 72.975n 1m 73.000n 0m 73.025n 1m
++ 73.050n 0m 73.075n 1m 73.100n 0m 73.125n 1m 73.150n 0m 73.175n 1m 73.200n 0m 73.225n 1m
++ 73.250n 0m 73.275n 1m 73.300n 0m 73.325n 1m 73.350n 0m 73.375n 1m
 + )
 RGUIDE guide 0 1meg
 

@@ -89,8 +89,10 @@ First review
    * - 10
      - A stuck predecoder input aliased rows of equal checkerboard data.
      - medium
-     - ``pattern_full`` writes a distinct, address-coded word to every row. ``pattern``
-       writes word 0 and then words 1, 2, 4, 8 and 15 with opposite data.
+     - ``pattern_full`` writes a distinct, address-coded word to every row, in four decks
+       of four words, and for every address bit one deck holds two words that differ in
+       that bit alone. ``pattern`` writes word 0 and then words 1, 2, 4, 8 and 15 with
+       opposite data.
      - Both pattern rows. The planted predecoder fault is pending.
    * - 11
      - WL_EN could beat the old predecode term and pulse the old row.

@@ -254,5 +254,81 @@ about 1400 iterations each take 9 to 12 minutes alone at 25 to 33 ms an iteratio
 16 writes about 900 iterations each on top. The corners other than tt, the mismatch
 samples at ss, the offset bench and the column slice's own benches were not rerun.
 
-The same measurements found that the guide window ends 2.6 ns after the clock edge, while
-SAE rises about 2.8 ns after it at ss, so the slow corner's sensing was not guided.
+Guide window at ss
+------------------
+
+The window of 25 ps corners ended 2.6 ns after the clock edge, while SAE rises about
+2.8 ns after it at ss, so the slow corner's sensing ran on ngspice's own steps. The
+testbed is the cycles deck at ss as ``signoff sim signoff/sram16x16.toml cycles --corner
+ss`` wrote it on 797a3d1, stopped at 91 ns and run with plain ngspice after one change at
+a time. The figures are those of the first read (30 ns edge), and the reference takes a
+corner every 5 ps to 3.4 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - Iterations
+     - Split (mV)
+     - SAE (ps)
+     - Q (ps)
+   * - 5 ps corners, 0.2 to 3.4 ns (reference)
+     - 19230
+     - 460.8
+     - 2840.4
+     - 3345.5
+   * - 25 ps corners, 0.2 to 2.6 ns (before)
+     - 7079
+     - 451.3
+     - 2846.0
+     - 3357.9
+   * - 25 ps corners, 0.2 to 3.0 ns
+     - 7284
+     - 458.2
+     - 2842.8
+     - 3354.2
+   * - 25 ps corners, 0.2 to 3.4 ns (taken)
+     - 7592
+     - 458.2
+     - 2842.8
+     - 3349.3
+   * - 50 ps corners to 1.0 ns, then 25 ps to 3.4 ns
+     - 7223
+     - 453.2
+     - 2843.7
+     - 3350.1
+   * - no guide, ``trtol=1``
+     - 9314
+     - 453.5
+     - 2860.0
+     - 3368.1
+   * - no guide, ``reltol=1e-4``
+     - 4931
+     - 420.8
+     - 2917.4
+     - 3430.6
+
+The decks now take 25 ps corners from 0.2 to 3.4 ns after every read's edge, which
+covers Q at ss and costs 7% more iterations in this deck. Coarser corners early in the
+window lose 5 mV of split, since the wordline's rise sets how long the cells discharge,
+and ngspice's own error control, even tightened, puts SAE 20 to 77 ps late.
+
+Full pattern in four parts
+--------------------------
+
+One deck of the full pattern (16 writes, then 16 guided reads) cannot run under 12
+minutes, because each read of the whole macro takes about a minute at 25 to 33 ms an
+iteration. The pattern is therefore split into four decks of four words each, and
+``simtrimsram.parts`` runs them side by side as one command bench, each ngspice run on its
+own thread, and prints the sum of their ``bits_correct``. Each part writes its four words
+and then reads them, with the other twelve rows holding their start states. For every
+address bit one part holds two words that differ in that bit alone (words 0 and 1, 0 and
+2, 0 and 4, 3 and 11), so a decoder that aliases two rows still loses a word. The parts
+take the sign-off's netlist of the column slice (extracted, or the schematic with
+``--schematic``) in place of the deck's own include, as signoff does for a deck.
+
+``signoff sim signoff/sram16x16.toml pattern_full --corner tt`` with the 3.4 ns guide
+window ran each of the four parts in 6.2 minutes, with 64 bits right in each and 256 in
+all. The cycles deck at ss, with the same window and the 15 unused data input buffers of
+the reduced circuit left out (its data pins tied low), ran in 7.6 minutes with 20 reads
+right.
