@@ -27,8 +27,17 @@ INPUT_SAMPLE = SAE_START
 TRIAL_SAMPLE = 2.5e-9
 STOP = 2.6e-9
 
-# Hold the time step to 5 ps, since 20 ps moved the trip point by 3 mV at vcm 1.2 V
+# Hold the time step to 5 ps from just before the release until Q and the latch have sat at a
+# rail for 100 ps with SAE low. Steps of 10 and 20 ps moved the trip point by up to 0.07 and
+# 0.14 mV, enough to turn a trial lying that close to it. Near the trip point at vcm 0.3 V the
+# latch is still resolving 0.6 ns after SAE has fallen, so the end of the window is found by
+# polling every 10 time points. Outside the window ngspice's own limit (a fiftieth of the run)
+# applies.
 MAX_STEP = 5e-12
+QUIET_END = 0.15e-9
+HOLD_TIME = 100e-12
+POLL_POINTS = 10
+RAIL = 0.1
 
 # Bitline source: 100 ohm and the release switches settle the column within 0.2 ns
 SOURCE_OHMS = 100
@@ -230,25 +239,30 @@ def mismatch_probe(netlist, cell=CELL):
 
 
 class SpiceComparator:
-    """The cell in one ngspice session, one transient a trial."""
+    """The cell in one ngspice session, one transient a trial.
 
-    def __init__(self, ngspice, vdd, probe):
+    Given circuits, a loaded circuit for each start state, a trial only alters the bitline
+    sources, which saves the reset (a parse of the deck and the kit's libraries) that a trial
+    takes otherwise.
+    """
+
+    def __init__(self, ngspice, vdd, probe, circuits=None, vcm=None):
         self.ngspice = ngspice
         self.vdd = vdd
         self.probe = probe
+        self.circuits = circuits
+        self.vcm = vcm
         self.trials = 0
         self.mismatch = None
         self.inputs = []
         self.common_modes = []
 
     def __call__(self, trial, start):
-        self.ngspice.command(f"alterparam trial={trial!r}")
-        self.ngspice.command(f"alterparam start={int(start)}")
-        self.ngspice.command("reset")
+        self.prepare(trial, start)
         self.check_mismatch()
 
         # Simulate, then read the input as SAE starts and Q before and after the pulse
-        self.ngspice.command("run")
+        self.simulate()
         self.trials += 1
         times = self.ngspice.vector("time")
         q = self.ngspice.vector(Q_NODE)
@@ -267,14 +281,69 @@ class SpiceComparator:
                               "the operating point did not hold the latch, or the output polarity is swapped")
         return trial_q
 
+    def prepare(self, trial, start):
+        if self.circuits:
+            self.ngspice.command(f"setcirc {self.circuits[bool(start)]}")
+            self.ngspice.command(f"alter vbl dc = {self.vcm + trial / 2!r}")
+            self.ngspice.command(f"alter vblb dc = {self.vcm - trial / 2!r}")
+        else:
+            self.ngspice.command(f"alterparam trial={trial!r}")
+            self.ngspice.command(f"alterparam start={int(start)}")
+            self.ngspice.command("reset")
+
+    def simulate(self):
+        # ngspice keeps its largest step for a whole run but reads nostepsizelimit again on each
+        # resume, so the run is paused where the step limit changes. A stop at a time lands on a
+        # breakpoint, so the polls stop after a count of points instead.
+        ngspice = self.ngspice
+
+        # Step freely through the operating point before the release
+        ngspice.command("set nostepsizelimit")
+        ngspice.command(f"stop when time > {QUIET_END!r}")
+        ngspice.command("run")
+        ngspice.command("delete all")
+
+        # Hold the step through the pulse and until the latch has held Q with SAE low
+        ngspice.command("unset nostepsizelimit")
+        ngspice.command(f"stop when time > {SAE_START + SAE_WIDTH + EDGE!r}")
+        ngspice.command("resume")
+        ngspice.command("delete all")
+        while not self.finished() and not self.latch_held():
+            ngspice.command(f"stop after {len(ngspice.vector('time')) + POLL_POINTS}")
+            ngspice.command("resume")
+            ngspice.command("delete all")
+
+        # Step freely to the end
+        if not self.finished():
+            ngspice.command("set nostepsizelimit")
+            ngspice.command("resume")
+        ngspice.command("unset nostepsizelimit")
+
+    def finished(self):
+        return self.ngspice.vector("time")[-1] >= STOP * (1 - 1e-6)
+
+    def latch_held(self):
+        """Return True once SAE is low and Q and the latch have sat at a rail for HOLD_TIME."""
+        times = self.ngspice.vector("time")
+        recent = times >= times[-1] - HOLD_TIME
+        low, high = RAIL * self.vdd, (1 - RAIL) * self.vdd
+        if np.any(self.ngspice.vector("sae")[recent] > low):
+            return False
+        for node in (Q_NODE, f"xdut.{LATCH_NODE}"):
+            values = self.ngspice.vector(node)[recent]
+            if not (np.all(values <= low) or np.all(values >= high)):
+                return False
+        return True
+
     def check_mismatch(self):
-        # Compare one device's draw after every reset, since a redrawn sample is a new die
+        # Compare one device's draw in every trial, since a redrawn sample or a circuit with
+        # another draw is a new die
         self.ngspice.command(f"let mismatch_probe = {self.probe}")
         value = float(self.ngspice.vector("mismatch_probe")[0])
         if self.mismatch is None:
             self.mismatch = value
         elif value != self.mismatch:
-            raise OffsetError("the mismatch sample changed across a reset")
+            raise OffsetError("the mismatch sample changed between trials")
 
 
 def bitline_offset(source_offset, inputs):
@@ -378,14 +447,17 @@ def run(span, steps, column, cell=CELL, bitline_ff=BITLINE_FF, sae_load_ff=SAE_L
     with open("offset.sp", "w", encoding="utf-8") as stream:
         stream.write(bench_deck(header, netlist, kit_cells, vcm, column, cell, bitline_ff, sae_load_ff, sae_n_load_ff))
 
-    # Load the circuit once for every trial
+    # Load the circuit once for each start state; ngspice numbers its circuits from the newest
     start = time.process_time()
     with open("ngspice.log", "w", encoding="utf-8") as log:
         ngspice = Ngspice(log=log)
         ngspice.source_init(init)
         ngspice.command("set num_threads=1")
         ngspice.command("source offset.sp")
-        comparator = SpiceComparator(ngspice, vdd, probe)
+        ngspice.command("source offset.sp")
+        ngspice.command("alterparam start=1")
+        ngspice.command("reset")
+        comparator = SpiceComparator(ngspice, vdd, probe, {True: 1, False: 2}, vcm)
 
         def report(text):
             print(text, file=sys.stderr, flush=True)

@@ -1,5 +1,6 @@
 """Offset bisection tests on synthetic comparators"""
 
+import numpy as np
 import pytest
 
 from simtrimsram import offset
@@ -176,6 +177,55 @@ def test_release_comes_before_the_evaluating_pulse():
     assert offset.INPUT_SAMPLE == pytest.approx(offset.SAE_START)
     assert offset.TRIAL_SAMPLE > offset.SAE_START + offset.SAE_WIDTH + offset.EDGE
     assert offset.STOP > offset.TRIAL_SAMPLE
+
+
+def test_step_is_held_from_before_the_release():
+    assert offset.QUIET_END < offset.RELEASE
+    assert offset.HOLD_TIME >= 20 * offset.MAX_STEP
+
+
+class Session:
+    """Stands in for ngspice: records commands and serves the vectors of a transient so far."""
+
+    def __init__(self, **vectors):
+        self.vectors = vectors
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def vector(self, name):
+        return np.asarray(self.vectors[name], dtype=float)
+
+
+def transient(sae, q, latch, stop=2.0e-9):
+    times = np.arange(1.8e-9, stop + 1e-15, offset.MAX_STEP)
+    return Session(time=times, sae=[sae(t) for t in times], q=[q(t) for t in times],
+                   **{f"xdut.{offset.LATCH_NODE}": [latch(t) for t in times]})
+
+
+def test_latch_held_once_q_sits_at_a_rail_with_sae_low():
+    session = transient(sae=lambda t: 0.0, q=lambda t: 1.19, latch=lambda t: 1.2)
+    assert offset.SpiceComparator(session, 1.2, None).latch_held()
+
+
+@pytest.mark.parametrize("sae, q, latch", [
+    (lambda t: 1.2 if t < 1.95e-9 else 0.0, lambda t: 1.2, lambda t: 1.2),
+    (lambda t: 0.0, lambda t: 0.0 if t < 1.95e-9 else 1.2, lambda t: 1.2),
+    (lambda t: 0.0, lambda t: 0.0, lambda t: 0.6),
+])
+def test_latch_not_held_while_sae_or_q_moves(sae, q, latch):
+    session = transient(sae, q, latch)
+    assert not offset.SpiceComparator(session, 1.2, None).latch_held()
+
+
+def test_trial_alters_the_sources_of_the_start_state_circuit():
+    session = Session()
+    comparator = offset.SpiceComparator(session, 1.2, None, {True: 1, False: 2}, 0.6)
+    comparator.prepare(0.01, True)
+    comparator.prepare(-0.01, False)
+    assert session.commands == ["setcirc 1", "alter vbl dc = 0.605", "alter vblb dc = 0.595",
+                                "setcirc 2", "alter vbl dc = 0.595", "alter vblb dc = 0.605"]
 
 
 def test_probe_names_flat_kit_device(tmp_path):
