@@ -256,3 +256,103 @@ samples at ss, the offset bench and the column slice's own benches were not reru
 
 The same measurements found that the guide window ends 2.6 ns after the clock edge, while
 SAE rises about 2.8 ns after it at ss, so the slow corner's sensing was not guided.
+
+Offset bench
+------------
+
+The offset bench (``simtrimsram.offset``) bisects each sample in one ngspice session, with
+12 to 20 transients of 2.6 ns, and the sign-off runs it 150 times. Every trial used to
+reset the circuit, which parses the deck and the kit's libraries again (about 0.13 s), and
+then ran the whole 2.6 ns at the 5 ps largest step, which is 554 time points. As in the
+macro decks, the transistors' evaluation takes about 90% of a transient, so the time points
+set the run time.
+
+The bench now loads the deck twice, once for each start state of the latch, and a trial
+only alters the two bitline sources of the circuit it needs. The step is held to 5 ps from
+0.15 ns, just before the release, through the pulse and on until SAE is low and Q and QL
+have sat within 10% of a rail for 100 ps. Before and after that window ngspice takes steps
+of up to a fiftieth of the run (52 ps). ngspice keeps its largest step for a whole run but
+reads ``nostepsizelimit`` again on each resume, so the bench pauses the run where the limit
+changes. A trial at vcm 1.2 V now takes 423 time points.
+
+The window ends when the latch has settled rather than at a fixed time. At vcm 0.3 V a
+trial near the trip point leaves the NOR3 outputs less than 0.3 V apart when SAE falls, and
+the latch then resolves on its own as late as 2.45 ns, just before Q is read at 2.5 ns.
+
+The table gives the bench's own CPU time a run ("N transients in X s of CPU time") and the
+offsets of samples 1 to 6, from ``signoff sim signoff/sram16x16.toml offset --corner tt
+--samples 6 --at vcm=V -j 3`` on 797a3d1 (before) and on 6f145ea (after). At 0.3, 0.9 and
+1.2 V the two were run three times each, one after the other, and the CPU time is the mean.
+The offsets were the same in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - vcm (V)
+     - CPU a run (s)
+     - Offsets of samples 1 to 6 (mV)
+   * - before
+     - 0.3
+     - 15.9
+     - 5.137, 4.341, -20.142, -4.440, 1.977, 16.151
+   * - after
+     - 0.3
+     - 11.9
+     - 5.137, 4.341, -20.142, -4.440, 1.977, 16.151
+   * - before
+     - 0.9
+     - 12.2
+     - 2.954, -4.656, -1.251, 13.294, 1.270, -8.831
+   * - after
+     - 0.9
+     - 8.7
+     - 2.954, -4.656, -1.251, 13.294, 1.270, -8.831
+   * - before
+     - 1.2
+     - 13.7
+     - 1.147, -7.702, 5.333, 20.951, 6.933, -19.821
+   * - after
+     - 1.2
+     - 9.9
+     - 1.147, -7.702, 5.333, 20.951, 6.933, -19.821
+
+The whole row (``--samples 30`` at all five common modes, 150 runs) took 35.2 CPU-minutes
+by the bench's own count before and 25.9 after. One of the 150 offsets moved, by 0.002 mV
+(sample 17 at 0.6 V, through the straight-line fit of the bitlines, with the same bracket),
+and the sigma at every common mode printed the same.
+
+The variants below were measured on the same samples with a copy of the bench and were not
+taken. All but the last load one circuit for each start state, and the CPU share is against
+the bench before the change on the same cases. Where the result names a trip point, it was
+bisected to 0.2 uV from each start state on samples 2 and 6 at 1.2 V, 3 and 6 at 0.3 V, and
+3 and 4 at 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - CPU against before
+     - Result
+   * - window ending at 2.0 ns
+     - 0.67
+     - trip points within 0.6 uV, but steps of 52 ps while the latch resolves at 0.3 V
+   * - window ending while SAE is high, once both stages and the latch sit at a rail
+     - 0.69
+     - the 30 offsets of the six-sample runs unchanged, but the bench would need the
+       amplifier's internal node names
+   * - 10 ps throughout
+     - 0.67
+     - trip points moved by up to 0.07 mV
+   * - 20 ps throughout
+     - 0.54
+     - trip points moved by up to 0.14 mV
+   * - KLU, or saving only Q and the bitlines
+     - 1.0
+     - no gain
+
+The search repeats no trial, since its cache already answers every second request for an
+input and start state. With either larger step, a trial lying within that distance of the
+trip point would read the other way and move the printed offset by a bisection step, so the
+5 ps step stays. The row still takes more than 20 CPU-minutes, because the window from the
+release to the fall of SAE alone holds about 340 steps of 5 ps.
