@@ -8,7 +8,7 @@ LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAF_CELLS)))
 DECKS := pattern_full_1 pattern_full_2 pattern_full_3 pattern_full_4 pattern read read_mismatch cycles trim_step wordline standby lowcm energy pattern_short_high pattern_short_low
 
-.PHONY: all netlists check-decks test signoff check typical offset-budget energy crossings clock-times clean
+.PHONY: all netlists check-decks test signoff check typical offset-budget energy crossings clock-times offset-sweep lowcm-samples clean
 
 all: netlists check-sequencer check-decks layout rules
 
@@ -76,6 +76,14 @@ crossings: all
 		$(SIGNOFF) sim signoff/crossings/colslice.toml write_read --corner $$corner \
 			--out build/crossings/colslice-write_read-$$corner || exit 1; \
 	done
+
+# Offset sigma over a fine common-mode grid, 30 samples at tt, outside CI
+offset-sweep: all
+	$(SIGNOFF) sim signoff/sweeps/sram16x16.toml offset --corner tt --samples 30 -j 2 --out build/sweeps/offset
+
+# Low common-mode slice reads on 30 mismatch samples at tt, outside CI
+lowcm-samples: all
+	$(SIGNOFF) sim signoff/sweeps/sram16x16.toml lowcm --corner tt --samples 30 -j 2 --out build/sweeps/lowcm
 
 clean:
 	rm -rf build
