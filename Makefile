@@ -8,7 +8,7 @@ LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAF_CELLS)))
 DECKS := pattern_full_1 pattern_full_2 pattern_full_3 pattern_full_4 pattern read read_mismatch cycles trim_step wordline standby lowcm energy pattern_short_high pattern_short_low
 
-.PHONY: all netlists check-decks test signoff check typical offset-budget energy crossings clock-times offset-sweep lowcm-samples clean
+.PHONY: all netlists check-decks test signoff check typical offset-budget energy crossings clock-times offset-sweep lowcm-samples trim-splits plots clean
 
 all: netlists check-sequencer check-decks layout rules
 
@@ -84,6 +84,17 @@ offset-sweep: all
 # Low common-mode slice reads on 30 mismatch samples at tt, outside CI
 lowcm-samples: all
 	$(SIGNOFF) sim signoff/sweeps/sram16x16.toml lowcm --corner tt --samples 30 -j 2 --out build/sweeps/lowcm
+
+# Split at SAE for every trim code at the five corners, outside CI
+trim-splits: all
+	$(SIGNOFF) sim signoff/sram16x16.toml trim_step --corner tt,ss,ff,sf,fs -j 1 --out build/sweeps/trim_step
+
+# Datasheet plots from the last sign-off run and the sweeps above
+plots:
+	$(PYTHON) -m pip install -q -r requirements-plots.txt
+	$(PYTHON) scripts/plots.py --signoff build/signoff/sram16x16/spec/values.csv \
+		--sweep build/sweeps/offset/spec/values.csv --trim build/sweeps/trim_step/spec/trim_step \
+		--run "$(RUN)"
 
 clean:
 	rm -rf build

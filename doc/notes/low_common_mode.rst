@@ -11,5 +11,14 @@ Cause: at 1.08 V, 0.6 V lies where the NAND3 and NOR3 stages hand over, and neit
 resolved 75 mV within the strobe.
 
 The present stack order reads 6 of 6 at tt and ss. A run at ff (1.32 V, 85 C) outside CI
-reads 4 of 6, so the handover at the fast corner is open on the pending list. The sizing
-of the opposing input devices, which set the handover, is the place to work.
+on an earlier amplifier read 4 of 6. With the resized amplifier, ``signoff sim
+signoff/sram16x16.toml lowcm --corner ff`` on b5fe783 reads 6 of 6, and the crossing
+corners read 6 of 6 as well (note on the crossing corners).
+
+Mismatch samples
+----------------
+
+``make lowcm-samples`` runs the bench on 30 fixed-seed mismatch samples at tt
+(``signoff/sweeps/sram16x16.toml``, row ``lowcm_samples``). On b5fe783 every sample read 6
+of 6, in 13.8 CPU-minutes (0.7 minutes for the longest run). The run at ss and 0 C without
+mismatch is in the crossing corners.
