@@ -60,26 +60,32 @@ def main():
     # Compile without specify blocks: Icarus rejects the cells' ifnone paths
     runner = get_runner("icarus")
     print(f"logic: compiling {args.top} in {out}", file=sys.stderr, flush=True)
-    runner.build(
-        sources=design_sources(args.top),
-        hdl_toplevel=args.top,
-        build_dir=out,
-        build_args=["-gno-specify"],
-        timescale=("1ns", "1ps"),
-        always=True,
-        log_file=out / "build.log",
-    )
+    try:
+        runner.build(
+            sources=design_sources(args.top),
+            hdl_toplevel=args.top,
+            build_dir=out,
+            build_args=["-gno-specify"],
+            timescale=("1ns", "1ps"),
+            always=True,
+            log_file=out / "build.log",
+        )
+    except RuntimeError as error:
+        raise SystemExit(f"logic: compilation failed ({error}), see {out / 'build.log'}")
 
     print(f"logic: running the tests, log in {out / 'test.log'}", file=sys.stderr, flush=True)
-    runner.test(
-        test_module="sequencer_bench",
-        hdl_toplevel=args.top,
-        build_dir=out,
-        test_dir=out,
-        results_xml=str(results),
-        extra_env={"PYTHONPATH": os.pathsep.join([str(BENCH_DIR), os.environ.get("PYTHONPATH", "")])},
-        log_file=out / "test.log",
-    )
+    try:
+        runner.test(
+            test_module="sequencer_bench",
+            hdl_toplevel=args.top,
+            build_dir=out,
+            test_dir=out,
+            results_xml=str(results),
+            extra_env={"PYTHONPATH": os.pathsep.join([str(BENCH_DIR), os.environ.get("PYTHONPATH", "")])},
+            log_file=out / "test.log",
+        )
+    except RuntimeError as error:
+        raise SystemExit(f"logic: the simulation stopped ({error}), see {out / 'test.log'}")
 
     if not results.is_file():
         raise SystemExit(f"logic: the simulation wrote no {results}")

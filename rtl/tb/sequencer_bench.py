@@ -6,6 +6,7 @@ from dataclasses import dataclass
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 PERIOD_NS = 20
 SAE_DELAY_NS = 2.0
@@ -130,6 +131,8 @@ class Bench:
         cocotb.start_soon(Clock(dut.CLK, PERIOD_NS, unit="ns").start(start_high=False))
         await Timer(PERIOD_NS / 4, unit="ns")
         self.check_known("reset")
+        for name in self.outputs:
+            cocotb.start_soon(self.watch(name))
         await self.release_reset()
 
     async def release_reset(self):
@@ -142,8 +145,16 @@ class Bench:
         self.apply(idle())
         self.dut.RST_N.value = 1
 
+    async def watch(self, name):
+        # Catch an unknown output between the sample points too
+        handle = getattr(self.dut, name)
+        while True:
+            await handle.value_change
+            if not is_known(handle):
+                self.error(f"{name} is {bits(handle)} at {get_sim_time('ns'):.3f} ns")
+
     async def sense_enable(self):
-        # Stand in for sae_gen: a pulse after the WL_EN of every read
+        # Stand in for sae_gen with a pulse after the WL_EN of every read
         dut = self.dut
         while True:
             await RisingEdge(dut.WL_EN)
@@ -200,7 +211,7 @@ class Bench:
             self.cycle += 1
             self.model.clock(operation)
 
-            # Move every input while CLK is high, well after the edge and again late
+            # Move every input twice while CLK is high, 0.2 ns after the edge and 1 ns before it falls
             if move_inputs:
                 await Timer(0.2, unit="ns")
                 self.apply(idle(random.getrandbits(1)) if random.getrandbits(1) else read(random.getrandbits(4)))
