@@ -244,6 +244,10 @@ async def new_bench(dut):
     random.seed(SEED)
     bench = Bench(dut)
     await bench.start()
+
+    # Fill the array first, so that no read returns a word that was never written
+    if bench.macro:
+        await bench.run(write(address, random.getrandbits(16)) for address in range(16))
     return bench
 
 
@@ -295,9 +299,9 @@ async def single_write(dut):
 async def enable_low(dut):
     """EN low with WE low and high changes nothing, whatever A and D do."""
     bench = await new_bench(dut)
-    await bench.run([write(7, 0x1234), read(7)])
+    await bench.run([write(3, 0x0F0F), write(7, 0x1234), read(3)])
     await bench.run(idle(random.getrandbits(1)) for _ in range(16))
-    await bench.run([read(7)])
+    await bench.run([read(3), read(7)])
     bench.finish()
 
 
