@@ -14,6 +14,7 @@ all: netlists check-sequencer check-decks layout rules
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
+include flow/Makefile.inc
 
 # Netlist the leaf schematics
 netlists: $(NETLISTS)
