@@ -118,6 +118,20 @@ clock-high and clock-low times at ss and sf (both outside CI, results in the des
     make crossings
     make clock-times
 
+Run the longer sweeps outside CI: the offset over a fine common-mode grid and the low
+common-mode reads on 30 mismatch samples (`signoff/sweeps/sram16x16.toml`), and the split of
+every trim code at the five corners. `make plots` then draws the datasheet's plots from the
+last sign-off run and these sweeps, with the runs named in `RUN`:
+
+    make offset-sweep lowcm-samples trim-splits
+    make plots RUN="..."
+
+Run the sequencer's cocotb bench in Icarus and its stock OpenROAD flow (both are also
+command benches of the sign-off):
+
+    make logic
+    make flow
+
 Run the tests (build from source, pytest, then `signoff run` on every configuration in
 `signoff/`, and print the open items). CI calls this through `.ci/run`, which first checks
 the tools and installs the Python packages of `requirements.txt` in `build/venv`:
@@ -130,13 +144,14 @@ the tools and installs the Python packages of `requirements.txt` in `build/venv`
 |---|---|
 | `xschem/` | Leaf cells as schematics, netlisted by `xschem/netlist.sh` into `build/xschem/` |
 | `spice/` | Hand-written blocks (`colslice`, `row_decoder`, `sae_gen`, `sram16x16`) and the generated `sequencer.spice` |
-| `rtl/` | The sequencer in SystemVerilog, its Yosys script, the converter to SPICE, and scripts for its energy by cell group and its WE setup |
+| `rtl/` | The sequencer in SystemVerilog, its Yosys script, the converter to SPICE, scripts for its energy by cell group and its WE setup, and its cocotb bench (`rtl/tb/`) |
+| `flow/` | The sequencer's flow script, configuration and constraints for the stock OpenROAD flow |
 | `trim/` | The trim code table, read through the corner parameter `trim_row` |
 | `layout/` | The column slice in KLayout Python, the project's rule script (LU.b and wide-metal spacing) and the layout plot |
 | `benches/` | ngspice decks; the macro decks are written by `benches/make_decks.py` |
-| `scripts/` | The offset budget, the column loads of the extracted slice and the CPU table |
-| `simtrimsram/` | Python product code: raw-file reader, offset bisection, bitline split, read SNM |
-| `signoff/` | The configuration, the locked limits, the pending list, and the crossing corners for `make crossings` |
+| `scripts/` | The offset budget, the column loads of the extracted slice, the CPU table, the datasheet's row table and its plots |
+| `simtrimsram/` | Python product code: raw-file reader, offset bisection, bitline split, read SNM, and the runner of bench decks side by side |
+| `signoff/` | The configuration, the locked limits, the pending list, the crossing corners for `make crossings` and the sweeps |
 | `tests/` | pytest cases, `tests/cases/` for inputs written here, `tests/faults/` for the planted faults |
 | `doc/` | Design review table, design notes, CPU time |
 
