@@ -32,3 +32,4 @@ sign-off run, unless a note names that run. The CI figures are in the README.
    bitline_floor
    clock_times
    sequencer_energy
+   offset_sweep
