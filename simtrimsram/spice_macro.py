@@ -81,6 +81,24 @@ def decide(volts, vdd):
     return None
 
 
+def words_from_levels(values, reads):
+    """Return the words read and the undecided bits as (read, bit, volts)."""
+    vdd = values["vddnow"]
+    words, undecided = [], []
+    for read, (_, _, expected) in enumerate(reads):
+        word = 0
+        for bit in range(trim.WORD_BITS):
+            volts = values[strobe_name(read, bit)]
+            value = decide(volts, vdd)
+            if value is None:
+                # Count a level between the thresholds as wrong, so it can never pass a read
+                value = 1 - ((expected >> bit) & 1)
+                undecided.append((read, bit, volts))
+            word |= value << bit
+        words.append(word)
+    return words, undecided
+
+
 class SpiceMacro:
     """The whole macro as simulated under signoff, one ngspice run a call of run()."""
 
@@ -142,21 +160,7 @@ class SpiceMacro:
 
         # Strobed Q levels to words
         names = ["vddnow"] + [strobe_name(read, bit) for read in range(len(reads)) for bit in range(trim.WORD_BITS)]
-        values = parts.read_log(str(folder / "run.log"), names)
-        vdd = values["vddnow"]
-        words = []
-        self.undecided = []
-        for read, (_, address, expected) in enumerate(reads):
-            word = 0
-            for bit in range(trim.WORD_BITS):
-                volts = values[strobe_name(read, bit)]
-                value = decide(volts, vdd)
-                if value is None:
-                    # Count a level between the thresholds as wrong, so it can never pass a read
-                    value = 1 - ((expected >> bit) & 1)
-                    self.undecided.append((read, bit, volts))
-                word |= value << bit
-            words.append(word)
+        words, self.undecided = words_from_levels(parts.read_log(str(folder / "run.log"), names), reads)
         return words
 
 
