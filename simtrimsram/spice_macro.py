@@ -158,7 +158,7 @@ class SpiceMacro:
         if code_returned != 0:
             raise parts.PartsError(f"ngspice exited with {code_returned} in {folder}")
 
-        # Strobed Q levels to words
+        # Turn the strobed Q levels into words
         names = ["vddnow"] + [strobe_name(read, bit) for read in range(len(reads)) for bit in range(trim.WORD_BITS)]
         words, self.undecided = words_from_levels(parts.read_log(str(folder / "run.log"), names), reads)
         return words

@@ -8,7 +8,7 @@ WORD_BITS = 16
 WORD_MASK = (1 << WORD_BITS) - 1
 GUARD_STEPS = 2
 
-# Conditions the procedure is defined at
+# Supply and temperature of the trim
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
 
@@ -116,7 +116,7 @@ def trim(macro, report=print_progress):
             first_clean = code
             break
 
-    # Add the guard steps; a result past the table is a reject, never a clamp
+    # Add the guard steps, and reject a result past the table rather than clamp it
     if first_clean is None:
         raise TrimError(f"no trim code from {CODES[0]} to {CODES[-1]} reads both patterns clean")
     result = first_clean + GUARD_STEPS
