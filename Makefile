@@ -15,6 +15,8 @@ all: netlists check-sequencer check-decks layout rules
 include rtl/Makefile.inc
 include layout/Makefile.inc
 include flow/Makefile.inc
+include model/Makefile.inc
+include trim/Makefile.inc
 
 # Netlist the leaf schematics
 netlists: $(NETLISTS)
