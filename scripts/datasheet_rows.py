@@ -27,6 +27,10 @@ SOURCES = {
 }
 
 
+BEGIN = "<!-- rows from scripts/datasheet_rows.py -->"
+END = "<!-- end of rows -->"
+
+
 def rows_of(config_path, seen=None):
     """Every [[spec]] row of a configuration and the files it includes, in order."""
     seen = seen or set()
@@ -83,6 +87,7 @@ def main():
     parser.add_argument("--config", default="signoff/sram16x16.toml")
     parser.add_argument("--run", required=True, help="the run that made the values, named in the table's heading")
     parser.add_argument("--out", default="doc/datasheet_rows.rst")
+    parser.add_argument("--readme", help="README whose table between the markers is replaced")
     args = parser.parse_args()
 
     values = read_values(args.values)
@@ -131,6 +136,21 @@ def main():
     lines.append("")
     pathlib.Path(args.out).write_text("\n".join(lines) + "\n", encoding="utf-8")
     print(f"datasheet_rows: {len(rows_of(args.config))} rows written to {args.out}, {len(missing)} not measured")
+
+    # Put the same table into the README between its markers
+    if args.readme:
+        readme = pathlib.Path(args.readme)
+        text = readme.read_text(encoding="utf-8")
+        if text.count(BEGIN) != 1 or text.count(END) != 1:
+            sys.exit(f"datasheet_rows: {readme} needs one {BEGIN} and one {END}")
+        head, rest = text.split(BEGIN)
+        _, tail = rest.split(END)
+        table = ["| Row | Limit | Worst (where) | Range | Status | Source |", "|---|---|---|---|---|---|"]
+        for index in range(14, len(lines) - 1, 6):
+            cells = [lines[index + k].split("- ", 1)[1] if "- " in lines[index + k] else "" for k in range(6)]
+            table.append("| " + " | ".join(cell.replace("``", "`") for cell in cells) + " |")
+        readme.write_text(head + BEGIN + "\n" + "\n".join(table) + "\n" + END + tail, encoding="utf-8")
+        print(f"datasheet_rows: README table written to {readme}")
 
 
 if __name__ == "__main__":

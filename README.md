@@ -54,41 +54,8 @@ the sense amplifier's offset comes from its schematic with the slice's loads. No
 comes from the model yet, and the read rows use the hand-set trim code 2, not a trimmed
 code.
 
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| Whole macro, 256 bits written and read at tt (`function_typical`) | 256 | 256 | met |
-| Short pattern at every corner (`function_corners`) | 32 | 32 at each | met |
-| Read access, clock to the last Q bit (`read_access`) | 4.0 ns | 1.50 (ff) to 3.37 ns (ss) | met |
-| Read access, stretch | 3.0 ns | 3.37 ns (ss) | missed at ss |
-| Bitline split at sense enable (`bitline_split`) | 75 mV | 384 (ff) to 433 mV | met with code 2 |
-| Sense amplifier offset sigma, 30 samples at tt (`sense_offset`) | 15 mV | 9.9 (0.3 V), 6.0 (0.45 V), 6.2 (0.6 V), 8.3 (0.9 V), 12.8 mV (1.2 V) | met on the schematic |
-| Offset, stretch | 8 mV | 12.8 mV (1.2 V) | missed at 0.3, 0.9 and 1.2 V |
-| Read SNM (`read_snm`) | 150 mV | 183 (fs) to 257 mV (sf) | met |
-| Twenty write and read cycles on the critical row and column (`write_read_cycles`) | 20 | 20 at each | met |
-| Standby current at ff (`standby_current`) | 1 uA | 0.56 uA | met |
-| Read energy at tt (`read_energy`) | 6 pJ | 7.86 pJ | missed, pending |
-| Trim step, least and largest (`trim_step_min`, `trim_step_max`) | 40 to 60 mV | 46.6 and 58.8 mV | met |
-| Model agreement, logic bench, flow | | not built | pending |
-
-Rows of the design review (table in the design review document), every corner unless named:
-
-| Row | Bound | Figure |
-|---|---|---|
-| Q kept through a write (`write_keeps_q`) | 16 bits | 16 |
-| Read right after a write, D at the complement (`read_after_write`) | 16 bits | 16 |
-| Precharge returns after the wordline and WEN of a write (`precharge_after_write`) | 0 ps or more | 326 (sf) to 464 ps |
-| Far wordline falls after SAE_WL (`sae_closes_wordline`) | 150 ps | 65 (ff) to 149 ps (ss) |
-| Lowest bitline in a read (`bitline_floor`) | 0.6 V | 0.539 (ss), 0.540 (fs) and 0.572 (sf) to 0.708 V (pending) |
-| Deselected wordline peak, 0000 and 1111 alternating (`deselected_wordline`) | 0.2 V | 0.0004 to 0.0007 V |
-| Q bits crossing mid-rail when one word is read twice (`same_data_read`) | 0 | 0 |
-| Whole macro with mismatch, 3 samples at tt and ss (`read_mismatch`) | 0 bits | 0 |
-| The same, Q crossings on a repeated read (`same_data_read_mismatch`) | 0 | 0 |
-| Far wordline peak at code 0 (`wordline_peak`) | 0.9 VDD | 1.022 to 1.047 VDD |
-| SAE_WL after the far wordline's 90% point (`wordline_settled`) | 0 ps | 31.5 (ff) to 164.5 ps |
-| SAE and SAE_N after the row has closed (`sense_after_close`) | 0 ps | 141.2 (ff) to 310.7 ps |
-| Split at code 2 (`code2_split`) | 75 mV | 386 (fs) to 424 mV |
-| Slice reads at 0.3, 0.45 and 0.6 V common mode, tt and ss (`low_common_mode_read`) | 6 | 6 at each |
-| Drawn slice alone, writes and reads at tt, ss and ff (`slice_write_read`) | 4 | 4 at each |
+<!-- rows from scripts/datasheet_rows.py -->
+<!-- end of rows -->
 
 The drawn column slice measures 33.35 by 152.11 um (5073 um2) with zero DRC errors and an
 LVS match. The sign-off took 37.4 minutes on 8 cores and 263 CPU-minutes by the run times
