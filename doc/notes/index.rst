@@ -33,3 +33,4 @@ sign-off run, unless a note names that run. The CI figures are in the README.
    clock_times
    sequencer_energy
    offset_sweep
+   model
