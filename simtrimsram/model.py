@@ -580,7 +580,17 @@ def trip(comparator, alters, low, high, steps):
         raise ModelError(f"the trip point lies outside {low * 1e3:+.1f} to {high * 1e3:+.1f} mV with {alters}")
     for _ in range(steps):
         middle = 0.5 * (low + high)
-        if decide(middle):
+
+        # Stop where Q is still undecided at the sample, since that input lies within a
+        # fraction of a millivolt of the trip point.
+        try:
+            above = decide(middle)
+        except offset.OffsetError as error:
+            if "undecided" not in str(error):
+                raise
+            comparator.ngspice.command("destroy all")
+            return middle
+        if above:
             high = middle
         else:
             low = middle

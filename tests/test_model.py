@@ -165,6 +165,38 @@ def test_last_crossing_skips_a_glitch():
         model.last_crossing(times, np.ones(6), 0.5, before=5.0)
 
 
+class FakeComparator:
+    """Q high above a trip point; undecided within a band around it."""
+
+    def __init__(self, trip_point, band=0.0):
+        self.trip_point = trip_point
+        self.band = band
+        self.ngspice = self
+        self.alters = ()
+
+    def command(self, text):
+        pass
+
+    def __call__(self, value, start):
+        if abs(value - self.trip_point) < self.band:
+            raise model.offset.OffsetError("Q is undecided at 0.6 V")
+        return value > self.trip_point
+
+
+@pytest.mark.parametrize("trip_point", [-0.0123, 0.0311])
+def test_trip_bisects_to_the_trip_point(trip_point):
+    assert model.trip(FakeComparator(trip_point), [], -0.1, 0.1, 12) == pytest.approx(trip_point, abs=1e-4)
+
+
+def test_trip_stops_where_q_is_undecided():
+    assert model.trip(FakeComparator(0.02, band=0.005), [], -0.1, 0.1, 12) == pytest.approx(0.02, abs=0.005)
+
+
+def test_trip_rejects_a_trip_point_outside_the_window():
+    with pytest.raises(model.ModelError, match="outside"):
+        model.trip(FakeComparator(0.2), [], -0.1, 0.1, 12)
+
+
 @pytest.mark.skipif(not ICARUS, reason="needs iverilog, vvp and PDK_ROOT")
 class TestModelMacro:
 

@@ -125,12 +125,27 @@ table's code (row 15 over a Q that holds the complement), and the same read on t
      - 6.2%
      - 427.7 mV
      - 426.8 mV
+   * - ss
+     - 2
+     - 3.198 ns
+     - 3.412 ns
+     - 6.3%
+     - 425.4 mV
+     - 425.1 mV
 
 The fit at tt gave a far wordline 780 ps after WL_EN, a wordline rise of 307 ps, a cell
 current of 82.6 uA on 49.0 fF of bitline, SAE 1.281 to 1.494 ns after WL_EN at codes 0 to
 7, an amplifier tau of 26.7 ps, a Q buffer delay of 49 ps and an offset sigma of 10.3 mV.
 These figures come from ``signoff sim signoff/sram16x16.toml model --corner tt`` (run
-folder ``build/helper/model_tt3``, branch model). The specification allows 15%. An earlier
+folder ``build/helper/model_tt3``, branch model) and the same command at ss
+(``build/helper/model_ss2``). The specification allows 15% at tt.
+
+The model is early by the same kind of gap at both corners, and the whole gap lies after
+SAE. The reads run and the transistor read are the same circuit at the same code, so SAE
+comes 1.676 ns after the clock edge in both at tt. From there the macro takes 418 ps to Q,
+and the schematic amplifier's run takes 288 ps at the same input. At ss the two figures
+are 691 and 477 ps. The drawn amplifier inside the extracted slice and the SAE_N driver of
+sae_gen are the likely causes, and neither was run on its own. An earlier
 fit of the amplifier over 2 to 410 mV gave a tau of 119 ps in place of about 33 ps and
 put the model 11.1% early, so the fit range matters.
 
@@ -147,3 +162,44 @@ production trim on ``simtrimsram.model.ModelMacro``, and prints ``trim.code`` an
 ``trim.codes_differing`` (1 when the code differs from the table's row for that process).
 ``make trim-table`` runs it at every process and writes ``trim/codes.spice`` from the
 picked codes with ``python3 -m simtrimsram.model table``.
+
+In the run of ``make trim-table`` on branch model, every process read both patterns clean
+at code 0, so the trim returned code 2 everywhere and the table kept its codes. The split
+at code 0 lies at least 25 offset sigmas above zero at every process, far from the region where
+the trim has work to do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process (1.2 V, 27 C)
+     - Model split at code 0
+     - Offset sigma
+     - Amplifier tau
+     - Trimmed code
+   * - tt
+     - 326.8 mV
+     - 10.3 mV
+     - 26.7 ps
+     - 2
+   * - ss
+     - 367.1 mV
+     - 9.6 mV
+     - 41.8 ps
+     - 2
+   * - ff
+     - 283.8 mV
+     - 11.1 mV
+     - 25.4 ps
+     - 2
+   * - sf
+     - 317.3 mV
+     - 10.3 mV
+     - 26.0 ps
+     - 2
+   * - fs
+     - 325.1 mV
+     - 10.2 mV
+     - 28.2 ps
+     - 2
+
+Each trim run takes about 4 minutes of wall time on two cores, about 8 CPU-minutes.
