@@ -45,7 +45,7 @@ Parameters
 You pass the parameters to the model in a text file, one name and value per line in SI
 units (``+params=PATH``), and the seed of the offsets with ``+seed=N`` (1 if omitted). A
 missing or unknown name stops the run with a fatal error. ``python3 -m simtrimsram.model``
-fits every parameter at one corner from three block runs. Nothing is typed in by hand.
+fits every parameter at one corner from two block runs. Nothing is typed in by hand.
 
 .. list-table::
    :header-rows: 1
@@ -88,15 +88,16 @@ The runs are the following:
 
 - The reads run is the reduced circuit of the transistor benches (the critical row and
   column, the others as loads) with the extracted slice. It reads row 15 at codes 0 to 7 in
-  one deck, and about 4 minutes of one core.
+  one deck, which takes about 4 minutes on one core.
 - The sense run is the schematic amplifier in the offset bench's circuit (column load,
   SAE drivers and the other columns' SAE load), one ngspice session. The higher bitline
   stays at VDD, as in a read. The delay is fitted from 20 mV up, because below about 10 mV
   the NAND3 stage leaves the decision to the slower path and the delay jumps by more than
-  300 ps. Below 20 mV the law runs short, so a small input is judged by its sign.
-- The offset sigma takes 23 bisections in the same session. Each threshold in the offset
-  budget's device list, and the current factor of its six largest devices, is moved by
-  three of its own sigmas, and the trip point's shift over three is that device's share (times
+  300 ps. Below 20 mV the law gives too short a delay, so a small input is in effect judged by
+  its sign alone.
+- The offset sigma takes 23 bisections in the same session, besides the one without
+  mismatch. Each threshold in the offset budget's device list, and the current factor of
+  the six devices that the budget lists for it, is moved by three of its own sigmas, and the trip point's shift over three is that device's share (times
   the square root of two for a mirrored pair). The sigma is the root-sum-square of the shares.
   The sense run takes about 4 minutes.
 
@@ -132,22 +133,30 @@ table's code (row 15 over a Q that holds the complement), and the same read on t
      - 6.3%
      - 425.4 mV
      - 425.1 mV
+   * - ff
+     - 2
+     - 1.375 ns
+     - 1.496 ns
+     - 8.1%
+     - 386.8 mV
+     - 380.7 mV
 
 The fit at tt gave a far wordline 780 ps after WL_EN, a wordline rise of 307 ps, a cell
 current of 82.6 uA on 49.0 fF of bitline, SAE 1.281 to 1.494 ns after WL_EN at codes 0 to
 7, an amplifier tau of 26.7 ps, a Q buffer delay of 49 ps and an offset sigma of 10.3 mV.
 These figures come from ``signoff sim signoff/sram16x16.toml model --corner tt`` (run
 folder ``build/helper/model_tt3``, branch model) and the same command at ss
-(``build/helper/model_ss2``). The specification allows 15% at tt.
+(``build/helper/model_ss2``) and ff (``build/helper/model_ff1``). The specification
+allows 15% at tt.
 
-The model is early by the same kind of gap at both corners, and the whole gap lies after
-SAE. The reads run and the transistor read are the same circuit at the same code, so SAE
-comes 1.676 ns after the clock edge in both at tt. From there the macro takes 418 ps to Q,
-and the schematic amplifier's run takes 288 ps at the same input. At ss the two figures
-are 691 and 477 ps. The drawn amplifier inside the extracted slice and the SAE_N driver of
-sae_gen are the likely causes, and neither was run on its own. An earlier
-fit of the amplifier over 2 to 410 mV gave a tau of 119 ps in place of about 33 ps and
-put the model 11.1% early, so the fit range matters.
+The model is early at every corner, and the whole gap lies after SAE. The reads run and
+the transistor read are the same circuit at the same code, so SAE comes 1.676 ns after the
+clock edge in both at tt. From there the macro takes 418 ps to Q, and the schematic
+amplifier's run takes 288 ps at the same input. The two figures are 691 and 477 ps at ss,
+and 319 and 198 ps at ff. The drawn amplifier inside the extracted slice and the SAE_N
+driver of sae_gen are the likely causes, and neither was run on its own. An earlier fit of
+the amplifier over 2 to 410 mV gave a tau of 119 ps in place of 26.7 ps and put the model
+11.1% early at tt, so the fit range matters.
 
 The core takes the precharge as released for the whole read, because the sequencer
 releases it with RD, so PRE_N does not enter the equations. The amplifier's delay and
