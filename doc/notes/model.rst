@@ -160,8 +160,8 @@ the amplifier over 2 to 410 mV gave a tau of 119 ps in place of 26.7 ps and put 
 
 The core takes the precharge as released for the whole read, because the sequencer
 releases it with RD, so PRE_N does not enter the equations. The amplifier's delay and
-offset sigma come from its schematic. The drawn amplifier exists
-only inside the extracted slice, and its own delay is part of the transistor read alone.
+offset sigma come from its schematic. The drawn amplifier exists only inside the extracted
+slice, and its own delay is part of the transistor read alone.
 
 Trim on the model
 -----------------
@@ -172,10 +172,10 @@ production trim on ``simtrimsram.model.ModelMacro``, and prints ``trim.code`` an
 ``make trim-table`` runs it at every process and writes ``trim/codes.spice`` from the
 picked codes with ``python3 -m simtrimsram.model table``.
 
-In the run of ``make trim-table`` on branch model, every process read both patterns clean
-at code 0, so the trim returned code 2 everywhere and the table kept its codes. The split
-at code 0 lies at least 25 offset sigmas above zero at every process, far from the region where
-the trim has work to do.
+In one run of ``make trim-table``, every process read both patterns clean at code 0, so
+the trim returned code 2 everywhere and the table kept its codes. The split at code 0 lies
+at least 25 offset sigmas above zero at every process, far from the region where the trim
+has work to do.
 
 .. list-table::
    :header-rows: 1
