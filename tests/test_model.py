@@ -1,15 +1,11 @@
 """Model fit and model runs"""
 
 import math
-import os
-import shutil
 
 import numpy as np
 import pytest
 
 from simtrimsram import model
-
-ICARUS = shutil.which("iverilog") and shutil.which("vvp") and os.environ.get("PDK_ROOT")
 
 
 def reads_figures(slope=1.0e9, wordline=0.3e-9, first=0.37e-9, step=0.05e-9, rise=0.05e-9):
@@ -197,7 +193,6 @@ def test_trip_rejects_a_trip_point_outside_the_window():
         model.trip(FakeComparator(0.2), [], -0.1, 0.1, 12)
 
 
-@pytest.mark.skipif(not ICARUS, reason="needs iverilog, vvp and PDK_ROOT")
 class TestModelMacro:
 
     def macro(self, tmp_path, seed=1, **changes):
