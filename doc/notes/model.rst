@@ -145,7 +145,7 @@ The fit at tt gave a far wordline 780 ps after WL_EN, a wordline rise of 307 ps,
 current of 82.6 uA on 49.0 fF of bitline, SAE 1.281 to 1.494 ns after WL_EN at codes 0 to
 7, an amplifier tau of 26.7 ps, a Q buffer delay of 49 ps and an offset sigma of 10.3 mV.
 These figures come from ``signoff sim signoff/sram16x16.toml model --corner tt`` (run
-folder ``build/helper/model_tt3``, branch model) and the same command at ss
+folder ``build/helper/model_tt4``, branch model) and the same command at ss
 (``build/helper/model_ss2``) and ff (``build/helper/model_ff1``). The specification
 allows 15% at tt.
 
