@@ -8,7 +8,7 @@ LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAF_CELLS)))
 DECKS := pattern_full_1 pattern_full_2 pattern_full_3 pattern_full_4 pattern read read_mismatch cycles trim_step wordline standby lowcm energy pattern_short_high pattern_short_low
 
-.PHONY: all netlists check-decks test signoff check typical offset-budget energy crossings clock-times offset-sweep lowcm-samples trim-splits plots clean
+.PHONY: all netlists check-decks test signoff check typical offset-budget energy crossings clock-times offset-sweep lowcm-samples trim-splits plots input-timing clean
 
 all: netlists check-sequencer check-decks layout rules
 
@@ -91,6 +91,10 @@ lowcm-samples: all
 # Split at SAE for every trim code at the five corners, outside CI
 trim-splits: all
 	$(SIGNOFF) sim signoff/sram16x16.toml trim_step --corner tt,ss,ff,sf,fs -j 1 --out build/sweeps/trim_step
+
+# Setup and hold of A, D, WE and EN at the five corners, outside CI
+input-timing: all
+	$(SIGNOFF) sim signoff/sram16x16.toml input_timing --corner tt,ss,ff,sf,fs -j 3 --out build/input-timing
 
 # Datasheet plots from the last sign-off run and the sweeps above
 plots:

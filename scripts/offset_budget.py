@@ -5,46 +5,21 @@ import argparse
 import math
 import multiprocessing
 import os
-import re
 import sys
 import tempfile
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from simtrimsram import offset  # noqa: E402
+from simtrimsram import model, offset  # noqa: E402
 from simtrimsram.ngspice import Ngspice  # noqa: E402
 
 KIT_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 
-# Kit mismatch coefficients: threshold in V um and current factor in um, over sqrt(W L)
-THRESHOLD = {"sg13_lv_nmos": 0.0039, "sg13_lv_pmos": 0.0022}
-CURRENT_FACTOR = {"sg13_lv_nmos": 0.005, "sg13_lv_pmos": 0.0033}
-
-# Side 1 of each mirrored pair; the pair's share is sqrt(2) times one device's
-DEVICES = ["xa1", "xb1", "xpb1", "xpc1", "xpa1", "xqa1", "xqb1", "xqc1", "xma1", "xmb1", "xmc1", "xnr1",
-           "xin1n", "xin1p", "xip1n", "xip1p"]
-COMMON = ["xc1"]
-CURRENT_FACTOR_DEVICES = ["xa1", "xb1", "xpb1", "xqa1", "xqb1", "xmb1"]
+# Kit mismatch coefficients and the amplifier's devices, as the model's fit takes them
+THRESHOLD, CURRENT_FACTOR = model.THRESHOLD, model.CURRENT_FACTOR
+DEVICES, COMMON = model.PAIRED_DEVICES, model.SHARED_DEVICES
+CURRENT_FACTOR_DEVICES = model.CURRENT_FACTOR_DEVICES
 COMMON_MODES = [0.3, 0.45, 0.6, 0.9, 1.2]
-
-
-def devices_of(netlist, cell):
-    """Return {instance: (model, w_um, l_um)} of the cell's kit devices."""
-    found, inside = {}, False
-    with open(netlist, encoding="utf-8") as stream:
-        for line in stream:
-            words = line.split()
-            if not words:
-                continue
-            if words[0].lower() == ".subckt":
-                inside = len(words) > 1 and words[1].lower() == cell
-            elif words[0].lower().startswith(".ends"):
-                inside = False
-            elif inside and words[0][0] in "xX" and len(words) > 5 and words[5] in THRESHOLD:
-                width = float(re.search(r"w=([\d.]+)u", line).group(1))
-                length = float(re.search(r"l=([\d.]+)u", line).group(1))
-                found[words[0].lower()] = (words[5], width, length)
-    return found
 
 
 class Shifted(offset.SpiceComparator):
@@ -84,7 +59,7 @@ def budget_at(job):
     kit_cells = offset.find_kit_cells(netlist)
     with open(deck, "w", encoding="utf-8") as stream:
         stream.write(offset.bench_deck(header, netlist, kit_cells, vcm, column))
-    devices = devices_of(netlist, offset.CELL)
+    devices = model.device_sizes(netlist, offset.CELL)
 
     # Load the deck once, then bisect with one device moved at a time
     os.chdir(folder)
