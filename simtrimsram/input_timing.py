@@ -147,7 +147,7 @@ def run_corner(report):
     for name in INPUTS:
         points = [capture_point(folder, header, cells, sequencer, vdd, name, old, report) for old in (0, 1)]
 
-        # A move before the latest capture point is taken at this edge, one after the earliest is not
+        # Both edges take a move up to the earlier capture point, and neither takes one after the later
         figures[f"{name.lower()}_setup_ps"] = -min(points)
         figures[f"{name.lower()}_hold_ps"] = max(points)
     return figures
