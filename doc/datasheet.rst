@@ -142,9 +142,17 @@ Timing
      - 4 ns
      - pattern bench at ss and sf, in the design note on the clock times
 
-The setup and hold times of A, D, WE and EN are those of the sequencer's input registers
-and its data clock gate at the slow and fast corners, from the sequencer's timing in the
-flow (``flow`` bench). Where that bench is not built yet, the pending list says so.
+The setup and hold times of A, D, WE and EN below come from ``make input-timing``, which
+runs the sequencer's transistors alone (the kit cells of ``spice/sequencer.spice``) with its
+inputs and clock through kit buffers, as in the macro benches. For each input and each
+direction of its move, a bisection finds the latest move, measured from CLK at the pins,
+that the register still takes at this edge. A positive setup time means the input must
+arrive that long before CLK, and a negative hold time means it may change that long before
+CLK. A0 and D0 are judged on their registers and stand for their buses, whose bits have the
+same cells and loads. WE is judged on the write toggle and EN on the read toggle, which
+start the cycle.
+
+.. include:: input_timing_rows.rst
 
 Trim
 ----
@@ -156,6 +164,40 @@ which the checkerboard and its inverse read clean at the strobe, and adds two gu
 A code above 7 fails the die. The code that the trim picks on the model for each process is
 the table that the transistor benches use across supply and temperature
 (``trim/codes.spice``).
+
+The table's code comes from the trim on the real-number model (``make trim-table``), which
+picked code 2 at every process, because code 0 already reads clean with a split of 284 to
+367 mV against an offset sigma of 9.6 to 11.1 mV (design note on the model). The trim on the
+transistors at tt (``make trim-transistors``) picked code 2 as well, after one code and 32
+reads in 52 CPU-minutes (design note on the trim and the March pattern).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Trim code
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+
+The split at sense enable grows by 40 to 57 mV a code at the five corners, from 287 to
+333 mV at code 0 to 614 to 682 mV at code 7 (``make trim-splits`` on b5fe783,
+``doc/plots/split_trim.png``).
+
+Model
+-----
+
+The real-number SystemVerilog model (``model/sram16x16_model.sv``) has the macro's pins and
+runs in Icarus. Its parameters come from block runs at each corner, and it gives the
+access time and the split of each read. At tt it reads in 1.964 ns against 2.094 ns on the
+transistors (6.2%, limit 15%), with splits of 427.7 and 426.8 mV (design note on the model).
 
 Area
 ----
