@@ -115,4 +115,5 @@ comments, not the decks. The CPU time is that of the ngspice runs.
 
 In both runs every Q bit that read 1 stood at 1.200 V at the strobe and every bit that read
 0 within 5 uV of ground, so the reads are decided with the full swing of Q and not near a
-threshold. Only code 0 was simulated, since the procedure stops at the first clean code.
+threshold. The trim simulated code 0 alone, since the procedure stops at the first clean
+code.
