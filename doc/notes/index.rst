@@ -34,3 +34,4 @@ sign-off run, unless a note names that run. The CI figures are in the README.
    sequencer_energy
    offset_sweep
    model
+   trim_and_march

@@ -32,9 +32,9 @@ every cell.
 Running it
 ----------
 
-The targets are in ``trim/Makefile.inc``. Until the top Makefile includes it, add
-``-f Makefile -f trim/Makefile.inc`` to the make command. Both run at tt
-and take one to two hours of CPU on one core each, so they are not part of CI.
+The targets are in ``trim/Makefile.inc``, which the top Makefile includes (the runs below
+were made before it did, with ``-f Makefile -f trim/Makefile.inc``). Both run at tt and
+take one to two hours of CPU on one core each, so they are not part of CI.
 
 .. list-table::
    :header-rows: 1
