@@ -22,7 +22,7 @@ SOURCES = {
     "standby": "schematic bitcells and precharge",
     "model": "real-number model against the critical row and column",
     "trim": "real-number model",
-    "logic": "sequencer RTL and model in Icarus",
+    "logic": "sequencer RTL in Icarus against a cycle model",
     "flow": "sequencer through the OpenROAD flow",
 }
 

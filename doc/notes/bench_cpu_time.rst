@@ -432,3 +432,15 @@ input and start state. With either larger step, a trial lying within that distan
 trip point would read the other way and move the printed offset by a bisection step, so the
 5 ps step stays. The row still takes more than 20 CPU-minutes, because the window from the
 release to the fall of SAE alone holds about 340 steps of 5 ps.
+
+Sign-off run of 56b6e45
+-----------------------
+
+The clean-clone run of 56b6e45 took 32.1 minutes of wall time and 209 CPU-minutes of user
+time for the whole of ``.ci/run``. The sign-off started its benches in the order of the
+rows, not of the ``[[bench]]`` entries: the five pattern runs, the full pattern's four
+parts and two read runs together at the start (eleven ngspice runs on eight cores, which
+stretched the pattern at ss to 11.4 minutes), and the five cycles runs of 7 to 9 minutes
+only 17 minutes in, behind the reads and the 150 offset runs. The last runs to end were
+the cycles runs and the mismatch reads at ss, about 35 minutes after the start of the
+sign-off's simulations. The table of the run is ``doc/cpu_time.rst``.
