@@ -442,5 +442,5 @@ rows, not of the ``[[bench]]`` entries: the five pattern runs, the full pattern'
 parts and two read runs together at the start (eleven ngspice runs on eight cores, which
 stretched the pattern at ss to 11.4 minutes), and the five cycles runs of 7 to 9 minutes
 only 17 minutes in, behind the reads and the 150 offset runs. The last runs to end were
-the cycles runs and the mismatch reads at ss, about 35 minutes after the start of the
-sign-off's simulations. The table of the run is ``doc/cpu_time.rst``.
+the mismatch reads at ss, 28 minutes after the first simulations started, and the two
+planted faults took about two minutes more. The table of the run is ``doc/cpu_time.rst``.
