@@ -213,6 +213,21 @@ start-up row applies. RST_N sets the sequencer idle at power-up, and every bench
 reset. ngspice's devices make no noise in transient, so the noise of the clocked circuits
 is not simulated. The sense amplifier's offset is simulated with the kit's mismatch models.
 
+Plots
+-----
+
+The plots are drawn by ``make plots`` (``scripts/plots.py``) from the sign-off run of
+56b6e45 (access time), ``make offset-sweep`` on b5fe783 (offset) and ``make trim-splits`` on
+b5fe783 (split), and the layout by ``layout/plot_layout.py``.
+
+.. image:: plots/access_corners.png
+
+.. image:: plots/offset_sigma.png
+
+.. image:: plots/split_trim.png
+
+.. image:: plots/colslice_layout.png
+
 Figures
 -------
 
