@@ -144,10 +144,10 @@ table's code (row 15 over a Q that holds the complement), and the same read on t
 The fit at tt gave a far wordline 780 ps after WL_EN, a wordline rise of 307 ps, a cell
 current of 82.6 uA on 49.0 fF of bitline, SAE 1.281 to 1.494 ns after WL_EN at codes 0 to
 7, an amplifier tau of 26.7 ps, a Q buffer delay of 49 ps and an offset sigma of 10.3 mV.
-These figures come from ``signoff sim signoff/sram16x16.toml model --corner tt`` (run
-folder ``build/helper/model_tt4``, branch model) and the same command at ss
-(``build/helper/model_ss2``) and ff (``build/helper/model_ff1``). The specification
-allows 15% at tt.
+These figures come from ``signoff sim signoff/sram16x16.toml model --corner tt``, and the
+ss and ff rows from the same command at those corners, all run before the model was merged
+at 6b35df8. The clean-clone sign-off run of 56b6e45 gave the same 6.2% at tt. The
+specification allows 15% at tt.
 
 The model is early at every corner, and the whole gap lies after SAE. The reads run and
 the transistor read are the same circuit at the same code, so SAE comes 1.676 ns after the
