@@ -45,9 +45,9 @@ module testbench;
             if (kind == "write" && count == 3) begin
                 WE = 1'b1;
                 D = word;
-            end else if (kind == "read" && count == 2) begin
+            end else if (kind == "read" && count == 3) begin
                 WE = 1'b0;
-                D = ~D;
+                D = ~word;
             end else
                 $fatal(1, "testbench: %0s: bad vector line starting %0s", path, kind);
         end

@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-from simtrimsram.parts import PartsError, environment, kit_cells
+from simtrimsram.parts import PartsError, environment, kit_cells, signoff_init, write_init
 
 EDGE_NS = 0.1
 FIRST_EDGE_NS = 10.0
@@ -135,13 +135,7 @@ def run_corner(report):
     if not os.path.isfile(sequencer):
         raise TimingError(f"{sequencer} is missing")
     cells = kit_cells()
-    init = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
-    if not os.path.isfile(init):
-        raise TimingError("SPICE_USERINIT_DIR holds no .spiceinit, so the kit's models would not load")
-    with open(init, encoding="utf-8") as stream:
-        text = stream.read()
-    with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as stream:
-        stream.write(text + "\nset num_threads=1\n")
+    write_init(folder, signoff_init())
 
     figures = {}
     for name in INPUTS:

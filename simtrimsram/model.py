@@ -1,12 +1,10 @@
 """Real-number model parameters and runs"""
 
 import argparse
-import importlib.util
 import math
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -261,6 +259,10 @@ class ModelMacro:
             raise ModelError(f"trim code {code} outside 0 to 7")
         lines = []
         expected = 0
+
+        # The core's words start at zero; a read line carries the word the row holds, so the
+        # testbench can put its complement on D
+        stored = [0] * 16
         for operation in operations:
             if operation[0] == "write" and len(operation) == 3:
                 _, address, word = operation
@@ -269,12 +271,14 @@ class ModelMacro:
                 lines.append(f"write {address:x} {word:04x}")
             elif operation[0] == "read" and len(operation) == 2:
                 address = operation[1]
-                lines.append(f"read {address:x}")
+                lines.append(f"read {address:x} {stored[address % 16]:04x}")
                 expected += 1
             else:
                 raise ModelError(f"unknown operation {operation!r}")
             if not 0 <= address < 16:
                 raise ModelError(f"address {address} outside 0 to 15")
+            if operation[0] == "write":
+                stored[address] = word
         self.runs += 1
         vectors = os.path.join(self.folder, f"vectors{self.runs}.txt")
         with open(vectors, "w", encoding="utf-8") as stream:
@@ -307,17 +311,9 @@ class ModelMacro:
 
 # Block runs
 
-def deck_writer():
-    """The deck functions of benches/make_decks.py, so the model's runs build the reduced circuit the same way."""
-    spec = importlib.util.spec_from_file_location("make_decks", ROOT / "benches" / "make_decks.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def reads_deck():
     """Reads of the critical row at codes 0 to 7, with a bitcell on its own for the read current."""
-    decks = deck_writer()
+    decks = parts.deck_writer()
     word = decks.checkerboard_word(CRITICAL_ROW)
     cycles = [decks.Cycle("read", CRITICAL_ROW, word, trim=code, pins=decks.complement(word)) for code in CODES]
     column = CRITICAL_COLUMN
@@ -360,7 +356,7 @@ def reads_deck():
 
 def read_deck():
     """One read of the critical row at the table's code, Q starting at the complement."""
-    decks = deck_writer()
+    decks = parts.deck_writer()
     word = decks.checkerboard_word(CRITICAL_ROW)
     cycles = [decks.read_against(CRITICAL_ROW, word)]
     column = CRITICAL_COLUMN
@@ -412,9 +408,7 @@ class Runs:
             stream.write(text)
         with open(os.path.join(part, "run.sp"), "w", encoding="utf-8") as stream:
             stream.write(parts.assemble(source, str(ROOT), self.header, self.netlist, self.cells))
-        shutil.copy(self.init, os.path.join(part, ".spiceinit"))
-        with open(os.path.join(part, ".spiceinit"), "a", encoding="utf-8") as stream:
-            stream.write("\nset num_threads=1\n")
+        parts.write_init(part, self.init)
         log = open(os.path.join(part, "run.log"), "w", encoding="utf-8")
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=part, stdout=log, stderr=subprocess.STDOUT,
                                    env=dict(os.environ, SPICE_USERINIT_DIR=part))
@@ -661,7 +655,7 @@ def compare_command():
     path, _, read = fit_corner(folder, header, netlist, vdd, compare=True)
 
     # The same read on the model: row 15 over a Q that holds the complement
-    decks = deck_writer()
+    decks = parts.deck_writer()
     word = decks.checkerboard_word(CRITICAL_ROW)
     operations = [("write", 0, decks.complement(word)), ("write", CRITICAL_ROW, word), ("read", 0),
                   ("read", CRITICAL_ROW)]

@@ -2,9 +2,10 @@
 
 import argparse
 import glob
+import importlib.util
 import os
+import pathlib
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -84,6 +85,31 @@ def read_log(log_path, figures):
     return values
 
 
+def deck_writer():
+    """benches/make_decks.py as a module, so that a command builds its decks as the deck benches are built."""
+    path = pathlib.Path(__file__).resolve().parent.parent / "benches" / "make_decks.py"
+    spec = importlib.util.spec_from_file_location("make_decks", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def signoff_init():
+    """signoff's .spiceinit for this run, which loads the kit's compiled models."""
+    init = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
+    if not os.path.isfile(init):
+        raise PartsError("SPICE_USERINIT_DIR holds no .spiceinit, so the kit's models would not load")
+    return init
+
+
+def write_init(folder, init):
+    """Copy a .spiceinit into a run folder, with one thread a run."""
+    with open(init, encoding="utf-8") as stream:
+        text = stream.read()
+    with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as stream:
+        stream.write(text + "\nset num_threads=1\n")
+
+
 def run(decks, figures, cell_globs):
     folder = environment("SIGNOFF_DIR")
     header = os.path.abspath(environment("SIGNOFF_HEADER"))
@@ -96,9 +122,7 @@ def run(decks, figures, cell_globs):
     if not cells:
         raise PartsError(f"no leaf cell netlist matches {' '.join(cell_globs)}")
     cells.append(kit_cells())
-    init = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
-    if not os.path.isfile(init):
-        raise PartsError("SPICE_USERINIT_DIR holds no .spiceinit, so the kit's models would not load")
+    init = signoff_init()
 
     # Write each part into its own folder, one thread a run
     jobs = []
@@ -107,9 +131,7 @@ def run(decks, figures, cell_globs):
         os.makedirs(part, exist_ok=True)
         with open(os.path.join(part, "run.sp"), "w", encoding="utf-8") as stream:
             stream.write(assemble(deck, root, header, netlist, cells))
-        shutil.copy(init, os.path.join(part, ".spiceinit"))
-        with open(os.path.join(part, ".spiceinit"), "a", encoding="utf-8") as stream:
-            stream.write("\nset num_threads=1\n")
+        write_init(part, init)
         jobs.append((deck, part))
 
     # Start every part, then wait for all

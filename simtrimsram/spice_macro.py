@@ -2,11 +2,9 @@
 
 import argparse
 import glob
-import importlib.util
 import os
 import pathlib
 import resource
-import shutil
 import subprocess
 import sys
 import time
@@ -20,14 +18,7 @@ HIGH_FRACTION = 0.8
 LOW_FRACTION = 0.2
 
 
-def load_make_decks():
-    spec = importlib.util.spec_from_file_location("make_decks", ROOT / "benches" / "make_decks.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-make_decks = load_make_decks()
+make_decks = parts.deck_writer()
 
 
 def start_word(address):
@@ -134,14 +125,10 @@ class SpiceMacro:
         deck_path.write_text(text)
 
         # Assemble under the sign-off netlist, one thread a run
-        init = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
-        if not os.path.isfile(init):
-            raise parts.PartsError("SPICE_USERINIT_DIR holds no .spiceinit, so the kit's models would not load")
+        init = parts.signoff_init()
         (folder / "run.sp").write_text(parts.assemble(str(deck_path), self.root, self.header, self.netlist,
                                                       self.cells))
-        shutil.copy(init, folder / ".spiceinit")
-        with open(folder / ".spiceinit", "a", encoding="utf-8") as stream:
-            stream.write("\nset num_threads=1\n")
+        parts.write_init(str(folder), init)
 
         # Run and time it
         self.report(f"macro: run {self.runs}, code {code}, {len(operations)} cycles in {folder}")

@@ -37,7 +37,7 @@ def test_a_missing_spiceinit_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_VDD"):
         monkeypatch.setenv(name, "1.2" if name == "SIGNOFF_VDD" else "/tmp")
     monkeypatch.setenv("SPICE_USERINIT_DIR", "/nonexistent")
-    with pytest.raises(input_timing.TimingError, match="spiceinit"):
+    with pytest.raises(input_timing.PartsError, match="spiceinit"):
         input_timing.run_corner(lambda text: None)
 
 
