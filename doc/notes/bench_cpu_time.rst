@@ -323,7 +323,11 @@ iteration. The pattern is therefore split into four decks of four words each, an
 own thread, and prints the sum of their ``bits_correct``. Each part writes its four words
 and then reads them, with the other twelve rows holding their start states. For every
 address bit one part holds two words that differ in that bit alone (words 0 and 1, 0 and
-2, 0 and 4, 3 and 11), so a decoder that aliases two rows still loses a word. The parts
+2, 0 and 4, 3 and 11), so a decoder that aliases two rows still loses a word. The first
+split took words k, k+4, k+8 and k+12 into part k. Its parts differ only in A3 and A2, so
+a stuck A0 or A1 would have sent each part's writes and reads to the same aliased rows
+and every part would have read back clean. The words were regrouped before any sign-off
+run, and a test of the deck writer now checks both properties. The parts
 take the sign-off's netlist of the column slice (extracted, or the schematic with
 ``--schematic``) in place of the deck's own include, as signoff does for a deck.
 
