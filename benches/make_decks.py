@@ -412,8 +412,10 @@ def pattern(clock_high_ns=PERIOD_NS / 2, name="pattern"):
         raise ValueError(f"clock high time {clock_high_ns} ns does not fit the {PERIOD_NS} ns period")
     data = PATTERN_WORD
     inverse = ~data & 0xFFFF
-    cycles = [Cycle("write", 0, data)]
-    cycles += [Cycle("write", w, inverse) for w in (1, 2, 4, 8, 15)]
+
+    # Two words of opposite data at the two ends of the decoder. The full pattern at tt
+    # writes pairs of words that differ in one address bit, so aliasing rows are caught there.
+    cycles = [Cycle("write", 0, data), Cycle("write", 15, inverse)]
     cycles += [read_against(0, data), Cycle("write", 1, inverse), read_against(15, inverse)]
     control = bit_checks(read_checks(cycles), "bits_correct") + ["print bits_correct"]
 
@@ -424,7 +426,7 @@ def pattern(clock_high_ns=PERIOD_NS / 2, name="pattern"):
     control += ["print rewrite_bits_correct"]
 
     # Q must still hold word 0 at the end of the write that follows its read
-    hold_index = 7
+    hold_index = 3
     hold_checks = [(edge(hold_index) + PERIOD_NS - 1.0, b, (data >> b) & 1) for b in range(16)]
     control += bit_checks(hold_checks, "q_kept_bits", tag="qh") + ["print q_kept_bits"]
 
@@ -445,22 +447,20 @@ def pattern(clock_high_ns=PERIOD_NS / 2, name="pattern"):
                 stop_ns=after_last_strobe(cycles), clock_high_ns=clock_high_ns)
 
 
-READ_WORD = 0x5AC3
+def checkerboard_word(row):
+    return sum(((row + column) % 2) << column for column in range(16))
 
 
 def read():
+    """Reads from the start checkerboard, so no write cycle is simulated.
+
+    Writes and the read right after a write are the pattern benches' part. The Q latches
+    start opposite to word 15, so every bit moves in the first read.
+    """
     c = CRITICAL_COLUMN
-    data = READ_WORD
-    inverse = ~data & 0xFFFF
-    cycles = [
-        Cycle("write", 15, data),
-        Cycle("write", 0, inverse),
-        read_against(0, inverse),
-        read_against(15, data),
-        read_against(15, data),
-        read_against(0, inverse),
-    ]
-    access, repeat, back = 3, 4, 5
+    data, inverse = checkerboard_word(15), checkerboard_word(0)
+    cycles = [read_against(15, data), read_against(15, data), read_against(0, inverse)]
+    access, repeat, back = 0, 1, 2
     t_access = edge(access)
     t_repeat = edge(repeat)
     t_back = edge(back)
@@ -552,11 +552,8 @@ def read():
         "v(vdd)", "v(clk)", "vdd#branch", "v(xdut.sae)", "v(xdut.sae_wl)", "v(xdut.wl0)", "v(xdut.wl15)",
         f"v(xdut.bl{c})", f"v(xdut.blb{c})",
     ]
-    return deck("read bench (written by benches/make_decks.py)", cycles, saves, control)
-
-
-def checkerboard_word(row):
-    return sum(((row + column) % 2) << column for column in range(16))
+    return deck("read bench (written by benches/make_decks.py)", cycles, saves, control,
+                q_start=complement(data))
 
 
 def read_mismatch():

@@ -706,6 +706,35 @@ def table_command(runs, output):
     report(f"wrote {output}")
 
 
+def dies_command(runs, count, first_seed):
+    """Run the trim on fixed-seed dies of the model fitted by one trim bench run."""
+    from simtrimsram import trim
+
+    paths = sorted(pathlib.Path(runs).rglob("model_params.txt"))
+    if len(paths) != 1:
+        raise ModelError(f"expected one model_params.txt under {runs}, found {len(paths)}")
+    if count < 1:
+        raise ModelError(f"die count {count} is not positive")
+    report(f"trim on {count} dies of {paths[0]}, seeds {first_seed} to {first_seed + count - 1}")
+    first_clean = {}
+    for seed in range(first_seed, first_seed + count):
+        macro = ModelMacro(paths[0], seed=seed)
+        try:
+            code = trim.trim(macro, report=lambda line: None)
+        except trim.TrimError as error:
+            first_clean[seed] = None
+            report(f"die {seed}: no trimmed code ({error})")
+            continue
+        first_clean[seed] = code - trim.GUARD_STEPS
+        report(f"die {seed}: first clean code {first_clean[seed]}, trimmed code {code}")
+
+    # Tally the first clean codes
+    for code in sorted(set(first_clean.values()), key=lambda value: 99 if value is None else value):
+        dies = [seed for seed, value in first_clean.items() if value == code]
+        label = "no trimmed code" if code is None else f"first clean code {code}"
+        print(f"{label}: {len(dies)} dies ({', '.join(map(str, dies))})")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m simtrimsram.model",
                                      description="Fit the real-number model from block runs and run it.")
@@ -715,12 +744,18 @@ def main(argv=None):
     table = commands.add_parser("table", help="write the trim table from the trim bench's run folders")
     table.add_argument("runs", help="folder holding the trim runs of every process")
     table.add_argument("--output", default=str(ROOT / "trim" / "codes.spice"))
+    dies = commands.add_parser("dies", help="trim fixed-seed dies of the model from one trim bench run")
+    dies.add_argument("runs", help="run folder of the trim bench at one process")
+    dies.add_argument("--count", type=int, default=30, help="number of dies (default 30)")
+    dies.add_argument("--first-seed", type=int, default=1, help="seed of the first die (default 1)")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "compare":
             compare_command()
         elif arguments.command == "trim":
             trim_command()
+        elif arguments.command == "dies":
+            dies_command(arguments.runs, arguments.count, arguments.first_seed)
         else:
             table_command(arguments.runs, arguments.output)
     except (ModelError, offset.OffsetError, parts.PartsError, NgspiceError, OSError, ValueError) as error:

@@ -247,3 +247,29 @@ class TestModelMacro:
             macro.run(0, [("erase", 0)])
         with pytest.raises(model.ModelError, match="outside"):
             macro.run(9, [("read", 0)])
+
+
+class TestDies:
+
+    def folder(self, tmp_path, **changes):
+        run = tmp_path / "trim" / "tt"
+        run.mkdir(parents=True)
+        model.write_parameters(run / "model_params.txt", parameters(**changes))
+        return tmp_path / "trim"
+
+    def test_clean_dies_start_at_code_zero(self, tmp_path, capsys):
+        print("three dies with a negligible offset: every one reads clean at code 0")
+        model.dies_command(self.folder(tmp_path, sigma_offset=1e-6), 3, 1)
+        assert "first clean code 0: 3 dies (1, 2, 3)" in capsys.readouterr().out
+
+    def test_a_large_offset_moves_the_first_clean_code(self, tmp_path, capsys):
+        print("a 20 mV offset sigma: some die needs more than code 0")
+        model.dies_command(self.folder(tmp_path, sigma_offset=0.02), 4, 1)
+        lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("first clean code")]
+        assert lines and not all(line.startswith("first clean code 0:") for line in lines)
+
+    def test_needs_one_parameter_file(self, tmp_path):
+        with pytest.raises(model.ModelError, match="found 0"):
+            model.dies_command(tmp_path, 3, 1)
+        with pytest.raises(model.ModelError, match="not positive"):
+            model.dies_command(self.folder(tmp_path), 0, 1)
