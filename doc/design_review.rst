@@ -279,3 +279,82 @@ change, who ran each case below on that netlist.
      - none shown
      -
      - Rows ``low_common_mode_read`` and ``same_data_read``.
+
+Review of the drawn macro
+-------------------------
+
+The landed macro with its drawn and extracted slice was read as netlists and notes, run at
+held-out mismatch seeds, and read by one more reviewer who had no part in it. The macro
+read with 0 wrong bits on those draws. The cases below concern the cost of its timing and
+two analyses that the project's own figures contradicted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - Code 0 gave 287 to 333 mV of split at the five corners against an offset sigma of
+       11 to 13 mV, so the trim stopped at code 0 and returned code 2 on every die. The
+       rows followed the dummy wordline by a fixed lead of plain inverters, set at ff, and
+       stayed open about 190 ps longer at ss.
+     - high
+     - The dummy row is a row of the array in every part that sets its rise (the rows'
+       own enable, a select gate like the row NAND2, the row driver and a row's load), so
+       the replica starts as the far wordline arrives, with no lead (note on the sense
+       timing).
+     - Rows ``code0_split`` at tt, ``code2_split``, ``wordline_peak``,
+       ``wordline_settled`` and ``sense_after_close`` at every corner, ``trim_step_min``
+       and ``trim_step_max`` at tt, ``read_access_stretch`` at every corner, and ``make
+       trim-table trim-dies`` (the trim on 30 model dies at tt).
+   * - 21
+     - The read energy note blamed the SAE load on the shared NAND3 clock device, which
+       the offset budget gives 0.00 mV at every common mode, and the budget table came from
+       an older amplifier.
+     - high
+     - The budget is regenerated on the amplifier as it is, and the devices that carry no
+       offset (shared tail, latch, stage-output inverters, Q buffer, SAE and SAE_N
+       drivers) are sized to the least that meets the read at ss (note on the read
+       energy).
+     - Row ``read_energy``; ``make offset-budget``.
+   * - 22
+     - The bitline floor note blamed a lead that could not grow; at ss the floor came from
+       the split of the guard steps, and the mismatch figures at tt were left out.
+     - medium
+     - The timing of case 20. The note on the bitline floor is rewritten from the new
+       figures.
+     - Row ``bitline_floor`` at every corner, and ``read_mismatch`` with its samples.
+   * - 23
+     - The offset was not measured at the top of its range at ff, where VDD is 1.32 V:
+       16.26 mV at vcm 1.32 V.
+     - high
+     - The NAND3 stage's cross-coupled NMOS and PMOS are larger (note on the sense
+       amplifier offset budget).
+     - Row ``offset_at_vdd``: 30 samples at ss and ff with vcm at the corner's VDD.
+   * - 24
+     - The offset row said extracted and was measured on the amplifier's schematic with
+       the slice's loads as capacitors.
+     - high
+     - The amplifier is a cell of its own in the slice's layout, and the offset bench
+       simulates its extraction on the column's loads.
+     - Row ``sense_offset`` on the extracted amplifier.
+   * - 25
+     - The sign-off took 209 CPU-minutes, too many for a 2-core machine within CI's 120
+       minutes.
+     - high
+     - The read bench reads from the start checkerboard in three reads, the pattern
+       bench writes the two words its row needs, and the sense-enable generator lost its
+       dummy amplifier and its unused replica cells (note on bench CPU time).
+     - ``doc/cpu_time.rst`` from the clean-clone run, with the estimate for 2 cores.
+   * - 26
+     - The drawn slice gave the amplifier a systematic offset of up to 64 mV: BL and BLB
+       had unequal wire and coupled mostly to one side's inner nets.
+     - high
+     - The slice is redrawn so that each bitline sees its own side as the other does
+       (note on the symmetric slice).
+     - Row ``offset_nominal``: the trip point of the drawn slice without mismatch at the
+       five common modes, at tt and ff.
