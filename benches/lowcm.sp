@@ -53,7 +53,7 @@ XCLSAE_N sae_n 0 cparasitic c=128.6f
 .ic v(xcol4.xsa_ql)=0 v(xcol4.xsa_qb)={vdd}
 .ic v(bl5)=0.5625 v(blb5)=0.6375
 .ic v(xcol5.xsa_ql)={vdd} v(xcol5.xsa_qb)=0
-.ic v(xsg.rbl)={vdd} v(xsg.dbl)={vdd}
+.ic v(xsg.rbl)={vdd}
 
 .option method=gear reltol=1e-3
 .tran 0.03n 16n

@@ -158,8 +158,8 @@ def storage_states(prefix, columns, q_start=0):
                                      (row + column) % 2))
         lines.append(latch_state(slice_net(slice_path, "xsa.ql"), slice_net(slice_path, "xsa.qb"),
                                  (q_start >> column) & 1))
-    lines.append("* replica bitlines precharged, so no sense enable fires at the start")
-    lines.append(f".ic v({prefix}xsg.rbl)={{vdd}} v({prefix}xsg.dbl)={{vdd}}")
+    lines.append("* replica bitline precharged, so no sense enable fires at the start")
+    lines.append(f".ic v({prefix}xsg.rbl)={{vdd}}")
     lines.append("")
     return lines
 
@@ -785,7 +785,7 @@ def lowcm():
     for net, key in [("pre_n", "PRE_N"), ("sae", "SAE"), ("sae_n", "SAE_N")]:
         lines.append(f"XCL{key} {net} 0 cparasitic c={COLUMN_LOAD_FF[key] * (16 - len(cases)):.1f}f")
     # The operating point holds these values, so every other node starts settled.
-    ics.append(".ic v(xsg.rbl)={vdd} v(xsg.dbl)={vdd}")
+    ics.append(".ic v(xsg.rbl)={vdd}")
     lines += [""] + ics + ["", OPTIONS, f".tran {READ_STEP_NS}n 16n",
                            ".save " + " ".join(f"v(q{i})" for i in range(len(cases))) + " v(vdd)",
                            ".control", "run", "meas tran vddnow find v(vdd) at=2n", "let reads_correct = 0"]

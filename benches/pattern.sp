@@ -380,8 +380,8 @@ CLQ15 q15 0 10f
 .ic v(xdut.xcol15.xcell14_q)={vdd} v(xdut.xcol15.xcell14_qb)=0
 .ic v(xdut.xcol15.xcell15_q)=0 v(xdut.xcol15.xcell15_qb)={vdd}
 .ic v(xdut.xcol15.xsa_ql)=0 v(xdut.xcol15.xsa_qb)={vdd}
-* replica bitlines precharged, so no sense enable fires at the start
-.ic v(xdut.xsg.rbl)={vdd} v(xdut.xsg.dbl)={vdd}
+* replica bitline precharged, so no sense enable fires at the start
+.ic v(xdut.xsg.rbl)={vdd}
 
 * time-step guide, not connected to the circuit
 VGUIDE guide 0 pwl(

@@ -1,5 +1,5 @@
 * Row decoder
-.subckt row_decoder A_Q3 A_Q2 A_Q1 A_Q0 WL_EN PRE_N SAE DWL_EN_N WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+.subckt row_decoder A_Q3 A_Q2 A_Q1 A_Q0 WL_EN PRE_N SAE EN_N WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 
 * address complements
 XIA0 A_Q0 AN0 VDD VSS dec_inv
@@ -29,40 +29,14 @@ XIH3 PHN3 PH3 VDD VSS dec_inv
 
 * Enable path. Four inverters match the predecoder, so the old row never
 * glitches. The NAND2 holds the rows until the precharge is off, because
-* PRE_N rises about 60 ps after WL_EN in a read.
+* PRE_N rises about 60 ps after WL_EN in a read. EN_N also enables the dummy
+* row in sae_gen, so the replica starts with the rows and never ahead of them.
 XE1 WL_EN EN1 VDD VSS dec_inv
 XE2 EN1 EN2 VDD VSS dec_inv
 XE3 EN2 EN3 VDD VSS dec_inv
 XE4 EN3 EN4 VDD VSS dec_inv
 XEG EN4 PRE_N EN_G VDD VSS dec_nand2
-XE5 EN_G EN5 VDD VSS dec_inv
-
-* Dummy wordline enable. It skips the four inverters, because the dummy row
-* has no address to wait for, and the lead below is four inverters shorter
-* to match, so the whole read starts four inverters earlier.
-XDG WL_EN PRE_N DWL_G VDD VSS dec_nand2
-XD1 DWL_G DWL_EN VDD VSS dec_inv
-XD2 DWL_EN DWL_EN_N VDD VSS dec_inv
-
-* Replica lead. The dummy wordline in sae_gen starts from DWL_EN_N, and the
-* rows follow it by the detector and SAE driver delay, less the margin that
-* lets the far wordline reach 90% of VDD before SAE_WL at code 0. The lead is
-* plain inverters, because a long-channel or MIM-loaded stage slows less than
-* the replica cell at ff and closes the rising row there. Only the rise is
-* delayed. The NAND2 releases the rows with EN5, because a slow release would
-* reopen the row when SAE_WL falls. Besides the enable's own four inverters,
-* which the dummy wordline skips, six more put SAE_WL 31 ps after the far
-* wordline's 90% point at ff, the corner where the replica gains most on the
-* lead. One of them is 4 um wide to load its driver, because two more plain
-* inverters left 3 ps at ff.
-XL1 EN5 L1 VDD VSS dec_inv
-XL2 L1 L2 VDD VSS dec_inv
-XL3 L2 L3 VDD VSS mid_inv
-XL4 L3 L4 VDD VSS dec_inv
-XL5 L4 L5 VDD VSS dec_inv
-XL6 L5 L6 VDD VSS dec_inv
-XLG EN5 L6 EN_L VDD VSS dec_nand2
-XE7 EN_L EN7 VDD VSS mid_inv
+XE7 EN_G EN7 VDD VSS mid_inv
 XE8 EN7 EN_N VDD VSS drv_inv
 
 * row select and wordline drivers

@@ -1,55 +1,40 @@
 * Sense-enable generator
 .subckt sae_gen RD PRE_N DWL_EN_N TRIM2 TRIM1 TRIM0 SAE_WL SAE SAE_N VDD VSS
 
-* Dummy wordline. It starts from the rows' own enable path, a fixed lead ahead
-* of the rows (DWL_EN_N), and only in a read (RD).
-XIRD RD RD_N VDD VSS dec_inv
-XDWD RD_N DWL_EN_N SAE_WL DWL VDD VSS wl_driver
+* Dummy row. It is a row of the array in every part that sets its rise: the
+* rows' own enable (DWL_EN_N is EN_N of the row decoder), a select gate like
+* the row NAND2, the row driver, and the load of sixteen drawn columns. Its
+* select is RD, so it opens only in a read.
+XDS RD RD DSEL_N VDD VSS dec_nand2
+XDWD DSEL_N DWL_EN_N SAE_WL DWL VDD VSS wl_driver
 * wire of 16 drawn columns of wordline (3.45 fF each in the extracted slice)
 XCDWL DWL VSS cparasitic c=55f
 
-* Replica column. Three cells pull RBL to mid-rail 210 ps after DWL rises at
-* tt. One cell took 520 ps, and its slow edge made the detector lag 88 ps at
-* tt but only 23 ps at ff, so SAE_WL had to come about 60 ps after the far
-* wordline's 90% point at tt to stay after it at ff. Sixteen cells load RBL,
-* as in a real column, and sixteen gates load DWL.
+* Replica column. All sixteen cells of the dummy row pull RBL, which carries
+* only the cells, the trim switches, its precharge and the detector, so that
+* the detector trips as the far wordline reaches 90% of VDD (10 ps after it
+* at tt). A real column's wire, amplifier and off cells on RBL delayed SAE_WL
+* by 40 ps at tt, about 65 mV of split at code 0.
 XRC0 RBL DWL VDD VSS replica_cell
 XRC1 RBL DWL VDD VSS replica_cell
 XRC2 RBL DWL VDD VSS replica_cell
-XRC3 DBL DWL VDD VSS replica_cell
-XRC4 DBL DWL VDD VSS replica_cell
-XRC5 DBL DWL VDD VSS replica_cell
-XRC6 DBL DWL VDD VSS replica_cell
-XRC7 DBL DWL VDD VSS replica_cell
-XRC8 DBL DWL VDD VSS replica_cell
-XRC9 DBL DWL VDD VSS replica_cell
-XRC10 DBL DWL VDD VSS replica_cell
-XRC11 DBL DWL VDD VSS replica_cell
-XRC12 DBL DWL VDD VSS replica_cell
-XRC13 DBL DWL VDD VSS replica_cell
-XRC14 DBL DWL VDD VSS replica_cell
-XRC15 DBL DWL VDD VSS replica_cell
-XRO1 RBL VSS VDD VSS replica_cell
-XRO2 RBL VSS VDD VSS replica_cell
-XRO3 RBL VSS VDD VSS replica_cell
-XRO4 RBL VSS VDD VSS replica_cell
-XRO5 RBL VSS VDD VSS replica_cell
-XRO6 RBL VSS VDD VSS replica_cell
-XRO7 RBL VSS VDD VSS replica_cell
-XRO8 RBL VSS VDD VSS replica_cell
-XRO9 RBL VSS VDD VSS replica_cell
-XRO10 RBL VSS VDD VSS replica_cell
-XRO11 RBL VSS VDD VSS replica_cell
-XRO12 RBL VSS VDD VSS replica_cell
-XRO13 RBL VSS VDD VSS replica_cell
+XRC3 RBL DWL VDD VSS replica_cell
+XRC4 RBL DWL VDD VSS replica_cell
+XRC5 RBL DWL VDD VSS replica_cell
+XRC6 RBL DWL VDD VSS replica_cell
+XRC7 RBL DWL VDD VSS replica_cell
+XRC8 RBL DWL VDD VSS replica_cell
+XRC9 RBL DWL VDD VSS replica_cell
+XRC10 RBL DWL VDD VSS replica_cell
+XRC11 RBL DWL VDD VSS replica_cell
+XRC12 RBL DWL VDD VSS replica_cell
+XRC13 RBL DWL VDD VSS replica_cell
+XRC14 RBL DWL VDD VSS replica_cell
+XRC15 RBL DWL VDD VSS replica_cell
 XRPRE RBL RBL PRE_N VDD precharge
-XDPRE DBL DBL PRE_N VDD precharge
-XRSA RBL VDD VSS VDD RSA_Q VDD VSS sense_amp
-* wire of a drawn bitline, the mean of BL and BLB in the extracted slice
-XCRBL RBL VSS cparasitic c=25f
 
-* Binary-weighted trim load. One unit (trim_load, about 9 fF) adds 46 to 59 mV
-* of split at tt against three cells.
+* Binary-weighted trim load. One unit (trim_load, about 60 fF) adds about
+* 50 mV of split at tt against sixteen cells.
 XTI0 TRIM0 TRIM0_N VDD VSS dec_inv
 XTI1 TRIM1 TRIM1_N VDD VSS dec_inv
 XTI2 TRIM2 TRIM2_N VDD VSS dec_inv
@@ -61,24 +46,32 @@ XT2B RBL TRIM2_N VDD VSS trim_load
 XT2C RBL TRIM2_N VDD VSS trim_load
 XT2D RBL TRIM2_N VDD VSS trim_load
 
-* detector and pulse timer
+* Detector and SAE_WL driver. SAE_WL closes the rows and the dummy row, and
+* stays high until the precharge refills RBL.
 XDET RBL DET VDD VSS det_inv
-XDL1 DET DL1 VDD VSS delay_inv
-XDL2 DL1 DL2 VDD VSS delay_inv
-XDL3 DL2 DL3 VDD VSS delay_inv
-XDL4 DL3 DL4 VDD VSS delay_inv
-XDL5 DL4 DET_DLY_N VDD VSS delay_inv
-XPG DET DET_DLY_N PULSE_N VDD VSS dec_nand2
+XW1 DET W1 VDD VSS drv_inv
+XW2 W1 SAE_WL VDD VSS sae_inv
 
-* SAE drivers. SAE_WL closes the wordlines. SAE and SAE_N wait for the dummy
-* wordline to fall as well, because the sense amplifier kicks its inputs by up
-* to 400 mV as it resolves, and SAE_N couples into BLB, so either one would be
-* written back into a row that is still open.
-XS1 PULSE_N S1 VDD VSS dec_inv
-XS2 S1 S2 VDD VSS mid_inv
-XS3 S2 SAE_WL VDD VSS drv_inv
-XDI DWL DWL_N VDD VSS dec_inv
-XSE SAE_WL DWL_N SENSE_N VDD VSS dec_nand2
+* Pulse timer. SAE lasts three long-channel stages after SAE_WL, 1.2 ns at
+* tt and 1.9 ns at ss, so that it ends before the precharge returns at the
+* least clock-high time.
+XDL1 SAE_WL DL1 VDD VSS delay_inv
+XDL2 DL1 DL2 VDD VSS delay_inv
+XDL3 DL2 DET_DLY_N VDD VSS delay_inv
+XPG SAE_WL DET_DLY_N PULSE_N VDD VSS dec_nand2
+XPI PULSE_N PULSE VDD VSS dec_inv
+
+* SAE drivers. SAE and SAE_N wait for the dummy row to fall as well, because
+* the sense amplifier kicks its inputs by up to 400 mV as it resolves, and
+* SAE_N couples into BLB, so either one would be written back into a row that
+* is still open. The sense gate is four NAND2s side by side, because one
+* took 160 ps to pull down the two predrivers at ss.
+XDI1 DWL DWL_N VDD VSS dec_inv
+XDI2 DWL DWL_N VDD VSS dec_inv
+XSE1 PULSE DWL_N SENSE_N VDD VSS dec_nand2
+XSE2 PULSE DWL_N SENSE_N VDD VSS dec_nand2
+XSE3 PULSE DWL_N SENSE_N VDD VSS dec_nand2
+XSE4 PULSE DWL_N SENSE_N VDD VSS dec_nand2
 XS4 SENSE_N S4 VDD VSS mid_inv
 XS5 S4 S5 VDD VSS drv_inv
 XS6 S5 SAE VDD VSS sae_inv

@@ -5,8 +5,10 @@ V {}
 S {}
 E {}
 T {Replica bitline detector} -440 -320 0 0 0.5 0.5 {}
-T {strong pull-up lifts the
-threshold to about 0.7 V} -90 -100 0 0 0.2 0.2 {}
+T {6 um pull-up lifts the threshold
+and lifts DET within 40 ps of the
+replica bitline at tt into the
+SAE_WL predriver} -90 -100 0 0 0.2 0.2 {}
 T {weak pull-down} -90 60 0 0 0.2 0.2 {}
 N -180 -140 -180 -80 {}
 N -180 80 -180 140 {}
@@ -22,7 +24,7 @@ C {ipin.sym} -420 -260 0 0 {name=p1 lab=A}
 C {opin.sym} -420 -230 0 0 {name=p2 lab=Y}
 C {iopin.sym} -420 -200 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -420 -170 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -80 0 0 {name=P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -80 0 0 {name=P l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 80 0 0 {name=N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -140 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -180 140 0 0 {name=l2 sig_type=std_logic lab=VSS}

@@ -9,7 +9,7 @@ T {NOR3 of select, enable and SAE,
 small, so that EN_N and SAE
 carry little gate load} 60 -20 0 0 0.2 0.2 {}
 T {0.5 um for select and enable,
-3 um for SAE, which
+4 um for SAE, which
 starts the close} 60 510 0 0 0.2 0.2 {}
 T {fan-out of two into the output
 stage, NMOS at 3u for the rise} 960 -60 0 0 0.2 0.2 {}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 280 470 0 0 {name=l18 sig_type=std_logic lab=EN_N}
 C {lab_pin.sym} 320 500 0 0 {name=l19 sig_type=std_logic lab=VSS}
 N 320 470 360 470 {}
 C {lab_pin.sym} 360 470 2 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 470 0 0 {name=NA l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 470 0 0 {name=NA l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 440 0 0 {name=l21 sig_type=std_logic lab=X}
 C {lab_pin.sym} 580 470 0 0 {name=l22 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 620 500 0 0 {name=l23 sig_type=std_logic lab=VSS}
