@@ -33,18 +33,40 @@ XRC14 RBL DWL VDD VSS replica_cell
 XRC15 RBL DWL VDD VSS replica_cell
 XRPRE RBL RBL PRE_N VDD precharge
 
-* Binary-weighted trim load. One unit (trim_load, about 60 fF) adds about
-* 50 mV of split at tt against sixteen cells.
+* Trim load in quarter units (trim_load, about 15 fF each), four for bit 0,
+* eight for bit 1 and fifteen for bit 2. A unit added to RBL slows its edge
+* and so the detector as well, so sixteen units for bit 2 made the step from
+* code 3 to 4 67 mV at tt against 45 mV for the other steps.
 XTI0 TRIM0 TRIM0_N VDD VSS dec_inv
 XTI1 TRIM1 TRIM1_N VDD VSS dec_inv
 XTI2 TRIM2 TRIM2_N VDD VSS dec_inv
-XT0 RBL TRIM0_N VDD VSS trim_load
-XT1A RBL TRIM1_N VDD VSS trim_load
-XT1B RBL TRIM1_N VDD VSS trim_load
-XT2A RBL TRIM2_N VDD VSS trim_load
-XT2B RBL TRIM2_N VDD VSS trim_load
-XT2C RBL TRIM2_N VDD VSS trim_load
-XT2D RBL TRIM2_N VDD VSS trim_load
+XT0_0 RBL TRIM0_N VDD VSS trim_load
+XT0_1 RBL TRIM0_N VDD VSS trim_load
+XT0_2 RBL TRIM0_N VDD VSS trim_load
+XT0_3 RBL TRIM0_N VDD VSS trim_load
+XT1_0 RBL TRIM1_N VDD VSS trim_load
+XT1_1 RBL TRIM1_N VDD VSS trim_load
+XT1_2 RBL TRIM1_N VDD VSS trim_load
+XT1_3 RBL TRIM1_N VDD VSS trim_load
+XT1_4 RBL TRIM1_N VDD VSS trim_load
+XT1_5 RBL TRIM1_N VDD VSS trim_load
+XT1_6 RBL TRIM1_N VDD VSS trim_load
+XT1_7 RBL TRIM1_N VDD VSS trim_load
+XT2_0 RBL TRIM2_N VDD VSS trim_load
+XT2_1 RBL TRIM2_N VDD VSS trim_load
+XT2_2 RBL TRIM2_N VDD VSS trim_load
+XT2_3 RBL TRIM2_N VDD VSS trim_load
+XT2_4 RBL TRIM2_N VDD VSS trim_load
+XT2_5 RBL TRIM2_N VDD VSS trim_load
+XT2_6 RBL TRIM2_N VDD VSS trim_load
+XT2_7 RBL TRIM2_N VDD VSS trim_load
+XT2_8 RBL TRIM2_N VDD VSS trim_load
+XT2_9 RBL TRIM2_N VDD VSS trim_load
+XT2_10 RBL TRIM2_N VDD VSS trim_load
+XT2_11 RBL TRIM2_N VDD VSS trim_load
+XT2_12 RBL TRIM2_N VDD VSS trim_load
+XT2_13 RBL TRIM2_N VDD VSS trim_load
+XT2_14 RBL TRIM2_N VDD VSS trim_load
 
 * Detector and SAE_WL driver. SAE_WL closes the rows and the dummy row, and
 * stays high until the precharge refills RBL.
