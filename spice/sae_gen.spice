@@ -12,9 +12,9 @@ XCDWL DWL VSS cparasitic c=55f
 
 * Replica column. All sixteen cells of the dummy row pull RBL, which carries
 * only the cells, the trim switches, its precharge and the detector, so that
-* the detector trips as the far wordline reaches 90% of VDD (10 ps after it
+* the detector trips as the far wordline reaches 90% of VDD (9 ps after it
 * at tt). A real column's wire, amplifier and off cells on RBL delayed SAE_WL
-* by 40 ps at tt, about 65 mV of split at code 0.
+* by 34 ps at tt, 57 mV of split at code 0.
 XRC0 RBL DWL VDD VSS replica_cell
 XRC1 RBL DWL VDD VSS replica_cell
 XRC2 RBL DWL VDD VSS replica_cell
@@ -36,7 +36,7 @@ XRPRE RBL RBL PRE_N VDD precharge
 * Trim load in quarter units (trim_load, about 15 fF each), four for bit 0,
 * eight for bit 1 and fifteen for bit 2. A unit added to RBL slows its edge
 * and so the detector as well, so sixteen units for bit 2 made the step from
-* code 3 to 4 67 mV at tt against 45 mV for the other steps.
+* code 3 to 4 67 mV at tt, the others 45 to 58 mV.
 XTI0 TRIM0 TRIM0_N VDD VSS dec_inv
 XTI1 TRIM1 TRIM1_N VDD VSS dec_inv
 XTI2 TRIM2 TRIM2_N VDD VSS dec_inv
@@ -74,9 +74,10 @@ XDET RBL DET VDD VSS det_inv
 XW1 DET W1 VDD VSS drv_inv
 XW2 W1 SAE_WL VDD VSS sae_inv
 
-* Pulse timer. SAE lasts three long-channel stages after SAE_WL, 1.2 ns at
-* tt and 1.9 ns at ss, so that it ends before the precharge returns at the
-* least clock-high time.
+* Pulse timer. SAE lasts 1.2 ns at tt and 1.9 ns at ss, and falls 4.1 ns
+* after the clock edge at ss, so that it ends before the precharge returns
+* at the least clock-high time (4.0 ns, and PRE_N falls 1.1 ns after the
+* clock at ss). Five stages held SAE until 5.7 ns at ss.
 XDL1 SAE_WL DL1 VDD VSS delay_inv
 XDL2 DL1 DL2 VDD VSS delay_inv
 XDL3 DL2 DET_DLY_N VDD VSS delay_inv
@@ -86,17 +87,20 @@ XPI PULSE_N PULSE VDD VSS dec_inv
 * SAE drivers. SAE and SAE_N wait for the dummy row to fall as well, because
 * the sense amplifier kicks its inputs by up to 400 mV as it resolves, and
 * SAE_N couples into BLB, so either one would be written back into a row that
-* is still open. The sense gate is four NAND2s side by side, because one
-* took 160 ps to pull down the two predrivers at ss.
+* is still open. The sense gate is four NAND2s side by side, which take
+* 19 ps off the 159 ps from the dummy wordline's fall to SENSE_N at ss.
 XDI1 DWL DWL_N VDD VSS dec_inv
 XDI2 DWL DWL_N VDD VSS dec_inv
 XSE1 PULSE DWL_N SENSE_N VDD VSS dec_nand2
 XSE2 PULSE DWL_N SENSE_N VDD VSS dec_nand2
 XSE3 PULSE DWL_N SENSE_N VDD VSS dec_nand2
 XSE4 PULSE DWL_N SENSE_N VDD VSS dec_nand2
+* The SAE chain is sized for the amplifier of the amp branch (tail 4/0.13 um,
+* about 10.5 fF of SAE a column). With it, SAE rises at ss 35 ps sooner than
+* with sae_inv and the 27.1 fF of the amplifier before it.
 XS4 SENSE_N S4 VDD VSS mid_inv
-XS5 S4 S5 VDD VSS drv_inv
-XS6 S5 SAE VDD VSS sae_inv
+XS5 S4 S5 VDD VSS mid_inv
+XS6 S5 SAE VDD VSS drv_inv
 XSN1 SENSE_N SN1 VDD VSS mid_inv
 XSN2 SN1 SAE_N VDD VSS drv_inv
 .ends sae_gen

@@ -158,3 +158,11 @@ point at tt so that it still comes after it at ff, and this adds about 70 mV at 
 the sensitivities above, two more lead inverters would bring SAE_WL about 20 ps ahead of
 the far wordline's 90% point at ff. A finer lead step or a faster wordline fall would be
 needed to go lower.
+
+Later change
+------------
+
+The lead and the three-cell replica were replaced by a dummy row that rises with the
+rows and sixteen replica cells on a replica bitline that carries no column load (see
+Sense timing from the dummy row). The split at code 0 is now set by the detector and
+SAE_WL driver delay after the far wordline settles, not by a lead tuned at ff.

@@ -14,3 +14,10 @@ neither enable moves until it is low. The wordline bench prints the time from th
 wordline falling below 10% of VDD to the first movement of SAE (10%) or SAE_N (90%),
 at codes 0 and 2. With the schematic slice it is 160 ps at tt and 114 ps at ff
 (``signoff sim signoff/sram16x16.toml wordline --corner tt --schematic``).
+
+SAE and SAE_N now start from a NAND of the SAE pulse and the inverted dummy wordline, and
+the dummy row is a copy of a row driven by the rows' own enable. The sense gate is four
+dec_nand2 side by side. ``signoff sim signoff/sram16x16.toml wordline --corner C`` on
+1bc05df gives 161.6 ps at tt, 255.9 ps at ss and 111.9 ps at ff from the far wordline
+below 10% to the first movement of SAE or SAE_N (196.5 ps at tt and 311.0 ps at ss on
+c33b3d4).

@@ -36,3 +36,12 @@ then took 7 fF off each bitline, so each step grew by about a sixth. The trim un
 a 2.45 um square MIM behind the same switch, and ``signoff sim signoff/sram16x16.toml
 trim_step --corner tt`` on 8c21a12 gives splits of 327, 373, 428, 479, 536, 585, 637 and
 683 mV at codes 0 to 7, steps of 46.1 to 57.3 mV.
+
+With the dummy row and sixteen replica cells (see Sense timing from the dummy row), a
+unit must be about six times larger. One, two and four units of a 6.3 um square MIM
+behind a 6 um switch gave steps of 45.2 to 66.7 mV (``signoff sim
+signoff/sram16x16.toml trim_step --corner tt`` on 5ae1343), the large one from code 3
+to 4. Each unit slows the replica bitline's edge and so the detector as well, so the
+four-unit bit weighed about 4.5 units. The trim load is now in quarter units (a 3.15 um
+square MIM behind a 1.5 um switch), four for bit 0, eight for bit 1 and fifteen for bit
+2. The same run on 1bc05df gives steps of 45.2 to 58.1 mV.

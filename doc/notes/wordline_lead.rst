@@ -9,3 +9,8 @@ replica's lead had become longer than the enable path's.
 
 Fix: the lead was tuned in steps of two inverters (about 60 ps) until code 0 gave about
 15 mV at tt. Code 0 must always open the row, so the lead is never tuned below that.
+
+The lead has since been removed. The dummy row rises together with the rows from their
+own enable, and SAE_WL follows the far wordline by the replica, detector and driver
+delay alone (see Sense timing from the dummy row). A dummy row that closes through its
+own wl_driver cannot clear a read before the rows open, because it opens with them.

@@ -29,3 +29,8 @@ Outside CI, the same bench at ff, 1.32 V and 0 C
 gave a far wordline peak of 1.054 VDD at code 0, SAE_WL 72.6 ps after its 90% point, and
 a split of 973 mV at code 2. The same run on the extracted slice stopped at its operating
 point with 'timestep too small' at the clock input buffer of the bench.
+
+The lead described here is gone. The dummy row now shares EN_N with the rows, and the
+far wordline reaches 90% of VDD before SAE_WL at every corner by construction, 84 ps
+before it at ff, 1.32 V and 0 C, the closest case (see Sense timing from the dummy row,
+section Results).

@@ -1,0 +1,341 @@
+Sense timing from the dummy row
+===============================
+
+The sense enable is timed by a dummy row that rises together with the rows. The row
+decoder's enable (EN_N) drives both the sixteen row drivers and the dummy row in
+sae_gen, so the replica waits behind PRE_N exactly as long as the rows do, and no gate
+stands between the two. The dummy row has a select gate like the row NAND2 (both inputs
+on RD, so it opens only in a read), the row's wl_driver and the wordline load of sixteen
+drawn columns (sixteen replica cells and 55 fF of wire). Its rise matches the far
+wordline's within 8 ps at the 90% point at tt and ss.
+
+All sixteen cells of the dummy row pull the replica bitline (RBL). RBL carries only the
+cells, the trim switches, its precharge and the detector. The detector drives SAE_WL
+through two inverters, and SAE_WL closes the rows and the dummy row through the NOR3 of
+every wl_driver. SAE and SAE_N start from a NAND of the SAE pulse and the inverted dummy
+wordline, so neither moves while the far wordline is above 10% of VDD. SAE_WL stays high
+until the precharge refills RBL, and SAE ends after a timer of three long-channel stages.
+
+.. list-table:: Sizes
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Reason
+   * - replica cells on RBL
+     - 16, as the bitcell
+     - RBL trips as the far wordline reaches 90% of VDD
+   * - trim unit (trim_load)
+     - 3.15 um square MIM, 1.5 um PMOS switch
+     - a quarter step, 4, 8 and 15 units for bits 0, 1 and 2
+   * - detector (det_inv)
+     - PMOS 6 um, NMOS 0.3 um
+     - high threshold, DET rises 42 ps after RBL's mid-rail point at tt
+   * - SAE_WL driver
+     - drv_inv, then sae_inv
+     - 17 wl_driver gates (about 120 um) on SAE_WL
+   * - SAE input of wl_driver (NA)
+     - 4 um
+     - pulls the NOR3 output down at the start of the close
+   * - sense gate
+     - four dec_nand2 side by side
+     - 140 ps from the dummy wordline's fall to SENSE_N at ss, 159 ps with one
+   * - SAE and SAE_N drivers
+     - mid_inv, drv_inv, sae_inv and mid_inv, drv_inv
+     - as before, for 27.1 fF of SAE and 12.9 fF of SAE_N a column (434 and 206 fF);
+       the read at ss ends 56 ps inside 3.0 ns, so no stage was made smaller
+   * - pulse timer
+     - three delay_inv
+     - SAE high 1.2 ns at tt and 1.9 ns at ss, and low 4.1 ns after the edge at ss,
+       before the precharge returns at the least clock-high time (five stages: 5.7 ns)
+
+The driver sizes are set for the amplifier on main (c33b3d4), whose SAE load is 27.1 fF
+and SAE_N load 12.9 fF a column. The amplifier branch had not changed the amplifier when
+this note was written.
+
+Choice of the replica start
+---------------------------
+
+A replica cell at the far end of each row puts one cell on RBL in a read, the one on the
+selected row. One cell took about 520 ps to pull a drawn RBL to mid-rail at tt (see
+Replica retuned for the drawn slice, section Cause), so SAE_WL would come several hundred
+picoseconds after the far wordline settles. More cells per row would add their gates to
+every row. The dummy row lets all sixteen cells of one row pull RBL at once, for the
+load of one extra row. These runs of the wordline deck at tt (plain ngspice on the deck
+that ``signoff sim signoff/sram16x16.toml wordline --corner tt`` wrote on c33b3d4, with
+the blocks edited and more nodes saved) show the cell count:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica bitline
+     - Path from DET to SAE_WL
+     - RBL mid-rail after the far wordline's 50% point (ps)
+     - SAE_WL after the far wordline's 90% point (ps)
+     - Split at code 0 (mV)
+   * - 3 cells, column load (as before)
+     - pulse NAND2 and three inverters
+     - 188
+     - 421
+     - 888
+   * - 8 cells, column load
+     - pulse NAND2 and three inverters
+     - 94
+     - 249
+     - 625
+   * - 16 cells, column load
+     - drv_inv, sae_inv
+     - 63
+     - 153
+     - 463
+   * - 16 cells, cells and detector only
+     - mid_inv, drv_inv
+     - 39
+     - 122
+     - 419
+
+The pulse NAND2 left the SAE_WL path, because the timer now ends SAE and not SAE_WL.
+
+Results
+-------
+
+Each row comes from ``signoff sim signoff/sram16x16.toml wordline --corner C`` on
+1bc05df, where C is the corner in the first column. The row ff, 0 C comes from
+``signoff sim signoff/crossings/sram16x16.toml wordline --corner ff_cold``. The energy is
+what sae_gen draws in the code 2 read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Far wordline peak (VDD)
+     - SAE_WL after 90% (ps)
+     - Sense after close (ps)
+     - Split at code 0 (mV)
+     - Split at code 2 (mV)
+     - sae_gen energy (pJ)
+   * - tt
+     - 1.039
+     - 124.7
+     - 161.6
+     - 404.8
+     - 504.8
+     - 2.45
+   * - ss
+     - 1.042
+     - 203.1
+     - 255.9
+     - 347.5
+     - 445.5
+     - 2.00
+   * - ff
+     - 1.034
+     - 86.8
+     - 111.9
+     - 403.7
+     - 520.3
+     - 3.10
+   * - sf
+     - 1.056
+     - 165.8
+     - 200.2
+     - 323.3
+     - 419.3
+     - 1.95
+   * - fs
+     - 1.037
+     - 157.4
+     - 209.2
+     - 386.9
+     - 476.7
+     - 1.98
+   * - ff, 0 C
+     - 1.039
+     - 83.5
+     - 108.1
+     - 432.9
+     - 550.7
+     - 2.99
+
+The same bench on c33b3d4 gave 326.6 mV at code 0, 424.4 mV at code 2, SAE_WL 67.5 ps
+after the 90% point, SAE 196.5 ps after the close and 2.11 pJ at tt, and 333.0 mV,
+424.8 mV, 164.2 ps, 311.0 ps and 1.75 pJ at ss.
+
+The trim_step bench at tt (``signoff sim signoff/sram16x16.toml trim_step --corner tt``
+on 1bc05df) gives these splits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Split (mV)
+     - 404.9
+     - 451.0
+     - 509.0
+     - 562.0
+     - 619.5
+     - 664.6
+     - 718.0
+     - 765.5
+   * - Step (mV)
+     -
+     - 46.1
+     - 58.1
+     - 53.0
+     - 57.5
+     - 45.2
+     - 53.3
+     - 47.5
+
+Read
+----
+
+The read bench at code 2, the trim table's code, comes from ``signoff sim
+signoff/sram16x16.toml read --corner C`` on 1bc05df. The code 0 rows are plain ngspice
+runs of the same decks with the trim code set to 0, and their split from the bench's own
+post-processing (``simtrimsram.split``). Every read gave 64 of 64 bits right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Access (ns)
+     - Split at SAE (mV)
+     - Lowest bitline (V)
+     - Read energy (pJ)
+     - SAE_WL to far wordline fall (ps)
+   * - tt, 2
+     - 1.840
+     - 512.7
+     - 0.551
+     - 8.18
+     - 79.2
+   * - ss, 2
+     - 2.944
+     - 455.6
+     - 0.517
+     - 6.27
+     - 124.4
+   * - tt, 0
+     - 1.782
+     - 401.5
+     - 0.641
+     - 7.86
+     - 79.8
+   * - ss, 0
+     - 2.847
+     - 354.7
+     - 0.602
+     - 6.09
+     - 124.4
+READ_MORE
+
+Steps of a read
+---------------
+
+The steps below come from the code 0 read of the wordline deck (word 15, the reduced
+circuit of the read bench), run by plain ngspice with more nodes saved. The decks are the
+ones that ``signoff sim signoff/sram16x16.toml wordline --corner C`` wrote on c33b3d4
+(before) and on 1bc05df (after). The wordline deck holds the critical row and column as
+transistors and the other columns as loads, so its steps are close to the read bench's
+but not the same. The access times are the read bench's, in the section above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (ps from the clock edge, split in mV)
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - PRE_N rises
+     - 401
+     - 419
+     - 635
+     - 662
+   * - Dummy wordline 50%
+     - 763
+     - 868
+     - 1216
+     - 1373
+   * - Far wordline 50%
+     - 1117
+     - 867
+     - 1765
+     - 1372
+   * - Far wordline 90%
+     - 1162 (40)
+     - 912 (40)
+     - 1838 (30)
+     - 1445 (31)
+   * - Replica bitline mid-rail
+     - 951
+     - 920
+     - 1541
+     - 1465
+   * - DET rises
+     - 1018
+     - 963
+     - 1670
+     - 1533
+   * - SAE_WL rises
+     - 1229 (164)
+     - 1037 (274)
+     - 2002 (195)
+     - 1648 (235)
+   * - Far wordline falls 50%
+     - 1324 (327)
+     - 1117 (407)
+     - 2154 (333)
+     - 1775 (348)
+   * - Far wordline below 10%
+     - 1340
+     - 1134
+     - 2179
+     - 1800
+   * - SAE_N starts (90%)
+     - 1537
+     - 1295
+     - 2490
+     - 2056
+   * - SAE rises
+     - 1617 (327)
+     - 1373 (405)
+     - 2619 (333)
+     - 2181 (348)
+   * - SAE falls
+     - 3678
+     - 2586
+     - 5738
+     - 4061
+
+
+Limits
+------
+
+The code0_split row (200 mV or less at tt) is not met. With the replica started by the
+far wordline, SAE_WL can come no sooner than the detector and its driver allow after
+RBL trips, and the row then takes three stages of wl_driver to close. At tt RBL crosses
+mid-rail 8 ps after the far wordline's 90% point, DET rises 43 ps later, SAE_WL 74 ps
+after DET, and the far wordline falls through 50% 80 ps after SAE_WL. The row is open
+205 ps past its 90% point, at about 1.8 mV/ps. For 200 mV at tt, the time from the 90%
+point to the row's fall would have to be under about 90 ps. The lead of the old design
+started the replica about 350 ps ahead of the rows, which hid this delay at tt and left
+190 ps too much at ss (design review, case 20).
+
+An active-low SAE_WL that enters the second stage of wl_driver as a NAND2 would close the
+row in two stages in place of three, with a NOR2 as the first stage. It was tried on the
+wordline deck at tt (second stage 3 um PMOS and 5 um series NMOS on SAE_WL, SAE_WL driven
+by one drv_inv from the detector). SAE_WL then fell in 94 ps (10 to 90%), the row fell
+130 ps after it, and the split at code 0 grew to 476 mV, because the seventeen NAND2
+inputs are a larger load on one driver than the NOR3 inputs. A replica that trips ahead
+of the far wordline needs a lead, and a lead of logic does not track the replica cell
+across the corners.
