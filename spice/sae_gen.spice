@@ -96,10 +96,11 @@ XSE2 PULSE DWL_N SENSE_N VDD VSS dec_nand2
 XSE3 PULSE DWL_N SENSE_N VDD VSS dec_nand2
 XSE4 PULSE DWL_N SENSE_N VDD VSS dec_nand2
 * The SAE chain is sized for the amplifier of the amp branch (tail 4/0.13 um,
-* about 10.5 fF of SAE a column). With it, SAE rises at ss 35 ps sooner than
-* with sae_inv and the 27.1 fF of the amplifier before it.
+* about 10.5 fF of SAE a column). Two mid_inv before the last stage slowed
+* SAE's edge so far that the amplifier moved the bitlines before SAE's 50%
+* point, and the trim steps at tt spread to 39.9 to 61.2 mV.
 XS4 SENSE_N S4 VDD VSS mid_inv
-XS5 S4 S5 VDD VSS mid_inv
+XS5 S4 S5 VDD VSS drv_inv
 XS6 S5 SAE VDD VSS drv_inv
 XSN1 SENSE_N SN1 VDD VSS mid_inv
 XSN2 SN1 SAE_N VDD VSS drv_inv

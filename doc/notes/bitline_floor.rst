@@ -27,8 +27,23 @@ the same read.
      - 455.6
      - 0.623
      - 0.517
+   * - ff
+     - 511.2
+     - 0.786
+     - 0.608
+   * - sf
+     - 421.4
+     - 0.662
+     - 0.550
+   * - fs
+     - 482.2
+     - 0.586
+     - 0.469
 
-READ_CORNERS
+The clean-clone sign-off run of 56b6e45, with the lead of inverters, gave 0.619 V at tt,
+0.539 V at ss, 0.707 V at ff, 0.572 V at sf and 0.540 V at fs. At code 0 the same read
+bench decks, run by plain ngspice with the trim code set to 0, give 0.641 V at tt and
+0.602 V at ss.
 
 Cause
 -----
@@ -45,5 +60,5 @@ The split at code 2 is two trim steps above the split at code 0, and the split a
 is set by the time that the row stays open after the far wordline reaches 90% of VDD (see
 Sense timing from the dummy row, section Limits). With the dummy row that rises with the
 rows, the split at code 2 is 505 mV at tt and 445 mV at ss in the wordline bench, against
-424 and 425 mV with the lead of inverters that it replaced (c33b3d4). The row is on the
-pending list until the row closes sooner after its 90% point.
+424 and 425 mV with the lead of inverters that it replaced (c33b3d4). The row is not met
+until the row closes sooner after its 90% point.

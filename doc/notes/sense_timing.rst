@@ -40,18 +40,27 @@ until the precharge refills RBL, and SAE ends after a timer of three long-channe
    * - sense gate
      - four dec_nand2 side by side
      - 140 ps from the dummy wordline's fall to SENSE_N at ss, 159 ps with one
-   * - SAE and SAE_N drivers
-     - mid_inv, drv_inv, sae_inv and mid_inv, drv_inv
-     - as before, for 27.1 fF of SAE and 12.9 fF of SAE_N a column (434 and 206 fF);
-       the read at ss ends 56 ps inside 3.0 ns, so no stage was made smaller
+   * - SAE driver
+     - mid_inv, mid_inv, drv_inv
+     - about 10.5 fF of SAE a column with the amplifier of the amp branch (168 fF)
+   * - SAE_N driver
+     - mid_inv, drv_inv
+     - 12.9 fF of SAE_N a column (206 fF), as before
    * - pulse timer
      - three delay_inv
      - SAE high 1.2 ns at tt and 1.9 ns at ss, and low 4.1 ns after the edge at ss,
        before the precharge returns at the least clock-high time (five stages: 5.7 ns)
 
-The driver sizes are set for the amplifier on main (c33b3d4), whose SAE load is 27.1 fF
-and SAE_N load 12.9 fF a column. The amplifier branch had not changed the amplifier when
-this note was written.
+The SAE chain is sized for the amplifier of the amp branch (1e8f34d), whose shared tail
+device is 4/0.13 um in place of 8/0.24 um. On the schematic at tt its SAE pin takes the
+charge of 9.8 fF from 0 to 1.2 V, against 26.4 fF for the amplifier on main, so a drawn
+column should load SAE with about 10.5 fF in place of the 27.1 fF measured on the drawn
+slice. SAE_N's load does not change. On the wordline deck at ss with the other fifteen
+columns' SAE load set to 10.5 fF each, this chain raises SAE 35 ps sooner than the chain
+of mid_inv, drv_inv and sae_inv did with 27.1 fF, and sae_gen draws 1.56 pJ in place of
+1.67 pJ with the larger chain on the same load. The benches still carry the amplifier
+and the column loads of main, so their SAE comes later than it will with the amplifier
+of the amp branch.
 
 Choice of the replica start
 ---------------------------
@@ -199,7 +208,8 @@ Read
 ----
 
 The read bench at code 2, the trim table's code, comes from ``signoff sim
-signoff/sram16x16.toml read --corner C`` on 1bc05df. The code 0 rows are plain ngspice
+signoff/sram16x16.toml read --corner C`` on 1bc05df, which had the SAE chain sized for
+the amplifier on main. The code 0 rows are plain ngspice
 runs of the same decks with the trim code set to 0, and their split from the bench's own
 post-processing (``simtrimsram.split``). Every read gave 64 of 64 bits right.
 
@@ -236,7 +246,51 @@ post-processing (``simtrimsram.split``). Every read gave 64 of 64 bits right.
      - 0.602
      - 6.09
      - 124.4
-READ_MORE
+   * - ff, 2
+     - 1.331
+     - 511.2
+     - 0.608
+     - 12.22
+     - 56.3
+   * - sf, 2
+     - 2.274
+     - 421.4
+     - 0.550
+     - 6.28
+     - 99.3
+   * - fs, 2
+     - 2.376
+     - 482.2
+     - 0.469
+     - 6.73
+     - 99.5
+
+With the SAE chain sized for the amplifier of the amp branch but the amplifier and loads
+of main in the benches (``signoff sim signoff/sram16x16.toml read --corner C`` on
+a18ff5e), SAE comes later and the read takes longer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Access (ns)
+     - Split at SAE (mV)
+     - Lowest bitline (V)
+     - Read energy (pJ)
+   * - tt, 2
+     - 1.860
+     - 491.2
+     - 0.549
+     - 7.98
+   * - ss, 2
+     - 2.980
+     - 450.5
+     - 0.517
+     - 6.13
+
+The clean-clone sign-off run of 56b6e45 gave, at code 2, an access of 3.372 ns at ss and
+a read energy of 7.82 pJ at tt. The design review gives the code 0 reads of c33b3d4 as
+324 mV and 2.034 ns at tt and 331 mV and 3.282 ns at ss (case 20).
 
 Steps of a read
 ---------------
@@ -339,3 +393,10 @@ by one drv_inv from the detector). SAE_WL then fell in 94 ps (10 to 90%), the ro
 inputs are a larger load on one driver than the NOR3 inputs. A replica that trips ahead
 of the far wordline needs a lead, and a lead of logic does not track the replica cell
 across the corners.
+
+SAE still starts 163 ps after the far wordline falls below 10% at tt and 258 ps at ss
+(a18ff5e), against 197 and 311 ps before. At ss the dummy wordline's inverter and the
+sense gate take 116 ps after the far wordline is below 10%, and SAE_N's two stages 140
+ps more (wordline deck with more nodes saved, 1bc05df). The inverter trips near half of
+VDD on the falling dummy wordline, so a lower threshold there would take out part of
+the first figure.
