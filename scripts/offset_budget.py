@@ -5,6 +5,7 @@ import argparse
 import math
 import multiprocessing
 import os
+import subprocess
 import sys
 import tempfile
 
@@ -45,16 +46,23 @@ def trip(ngspice, vdd, alters, span, steps):
     return offset.bitline_offset(source, comparator.inputs)[0]
 
 
+# Process, supply and temperature of each corner the budget can run at
+CORNERS = {"tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 27),
+           "ss": ("mos_ss", "res_wcs", "cap_wcs", 1.08, 85),
+           "ff": ("mos_ff", "res_bcs", "cap_bcs", 1.32, 85)}
+
+
 def budget_at(job):
-    vcm, root, netlist, column, span, steps = job
+    vcm, corner, root, netlist, column, span, steps = job
+    mos, res, cap, vdd, temp = CORNERS[corner]
     pdk_root = os.environ["PDK_ROOT"]
     models = os.path.join(pdk_root, KIT_MODELS)
-    folder = tempfile.mkdtemp(prefix=f"budget_{vcm}_")
+    folder = tempfile.mkdtemp(prefix=f"budget_{corner}_{vcm}_")
     header = os.path.join(folder, "header.spice")
     with open(header, "w", encoding="utf-8") as stream:
-        stream.write(f"* tt without mismatch\n.lib {models}/cornerMOSlv.lib mos_tt\n"
-                     f".lib {models}/cornerRES.lib res_typ\n.lib {models}/cornerCAP.lib cap_typ\n"
-                     ".temp 27\n.param vdd=1.2\n")
+        stream.write(f"* {corner} without mismatch\n.lib {models}/cornerMOSlv.lib {mos}\n"
+                     f".lib {models}/cornerRES.lib {res}\n.lib {models}/cornerCAP.lib {cap}\n"
+                     f".temp {temp}\n.param vdd={vdd}\n")
     deck = os.path.join(folder, "offset.sp")
     kit_cells = offset.find_kit_cells(netlist)
     with open(deck, "w", encoding="utf-8") as stream:
@@ -69,8 +77,8 @@ def budget_at(job):
         ngspice.source_init(offset.find_init())
         ngspice.command("set num_threads=1")
         ngspice.command("source offset.sp")
-        base = trip(ngspice, 1.2, [], span, steps)
-        print(f"budget: vcm {vcm} V, nominal trip {base * 1e3:+.2f} mV", flush=True)
+        base = trip(ngspice, vdd, [], span, steps)
+        print(f"budget: {corner}, vcm {vcm} V, nominal trip {base * 1e3:+.2f} mV", flush=True)
         for name in DEVICES + COMMON + [f"{name}:beta" for name in CURRENT_FACTOR_DEVICES]:
             device, _, kind = name.partition(":")
             model, width, length = devices[device]
@@ -81,49 +89,68 @@ def budget_at(job):
             else:
                 sigma = THRESHOLD[model] / area
                 command = f"alter @n.xdut.{device}.n{model}[delvto]={3 * sigma!r}"
-            moved = trip(ngspice, 1.2, [command], span, steps)
+            moved = trip(ngspice, vdd, [command], span, steps)
             share = abs(moved - base) / 3
             pair = share if device in COMMON else share * math.sqrt(2)
             rows.append((name, model, width, length, sigma, (moved - base) / (3 * sigma), pair))
-            print(f"budget: vcm {vcm} V, {name} {width}/{length} um, share of the pair {pair * 1e3:.2f} mV", flush=True)
+            print(f"budget: {corner}, vcm {vcm} V, {name} {width}/{length} um, share of the pair {pair * 1e3:.2f} mV", flush=True)
     return vcm, rows
+
+
+def describe_run(argv):
+    """Return the command and the commit it ran on, for the table's first line."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return f"{' '.join(argv)} outside a git tree"
+    return f"{' '.join(argv)} on {commit}{' with uncommitted changes' if dirty else ''}"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", default="build/xschem/sense_amp.spice")
     parser.add_argument("--column", nargs="+", default=["build/xschem/precharge.spice", "build/xschem/write_driver.spice"])
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt", help="process, supply and temperature (default tt)")
+    parser.add_argument("--vcm", type=float, nargs="+", default=COMMON_MODES, help="common modes in V")
     parser.add_argument("--span-mv", type=float, default=60.0)
     parser.add_argument("--steps", type=int, default=8)
-    parser.add_argument("--jobs", type=int, default=5)
+    parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/offset_budget.rst")
     arguments = parser.parse_args()
     if not os.environ.get("PDK_ROOT"):
         sys.exit("offset_budget: PDK_ROOT is not set")
+    run = describe_run(["scripts/offset_budget.py"] + sys.argv[1:])
     root = os.getcwd()
     netlist = os.path.abspath(arguments.netlist)
     column = [os.path.abspath(path) for path in arguments.column]
     offset.check_column(column)
-    jobs = [(vcm, root, netlist, column, arguments.span_mv * 1e-3, arguments.steps) for vcm in COMMON_MODES]
+    common_modes = arguments.vcm
+    jobs = [(vcm, arguments.corner, root, netlist, column, arguments.span_mv * 1e-3, arguments.steps)
+            for vcm in common_modes]
     with multiprocessing.Pool(arguments.jobs) as pool:
         results = dict(pool.map(budget_at, jobs))
 
     # Write the table: each pair's share in mV and the root-sum-square at each common mode
-    names = [row[0] for row in results[COMMON_MODES[0]]]
-    lines = [f".. Generated by scripts/offset_budget.py from {arguments.netlist}, do not edit.", "",
+    names = [row[0] for row in results[common_modes[0]]]
+    vdd = CORNERS[arguments.corner][3]
+    lines = [f".. Generated by {run}, do not edit.", "",
+             f"Corner {arguments.corner} at {vdd} V without mismatch, shares of each pair in mV.", "",
              ".. list-table::", "   :header-rows: 1", "",
-             "   * - Device (W/L in um)", "     - Sigma"] + [f"     - {vcm} V" for vcm in COMMON_MODES]
+             "   * - Device (W/L in um)", "     - Sigma"] + [f"     - {vcm} V" for vcm in common_modes]
     for index, name in enumerate(names):
-        _, model, width, length, sigma, _, _ = results[COMMON_MODES[0]][index]
+        _, model, width, length, sigma, _, _ = results[common_modes[0]][index]
         unit = "%" if name.endswith(":beta") else "mV"
         value = sigma * 100 if unit == "%" else sigma * 1e3
         lines.append(f"   * - {name.replace(':beta', ' current factor')} ({width:g}/{length:g})")
         lines.append(f"     - {value:.2f} {unit}")
-        for vcm in COMMON_MODES:
+        for vcm in common_modes:
             lines.append(f"     - {results[vcm][index][6] * 1e3:.2f}")
     lines.append("   * - Root-sum-square")
     lines.append("     -")
-    for vcm in COMMON_MODES:
+    for vcm in common_modes:
         total = math.sqrt(sum(row[6] ** 2 for row in results[vcm]))
         lines.append(f"     - {total * 1e3:.1f}")
     os.makedirs(os.path.dirname(os.path.abspath(arguments.out)), exist_ok=True)
