@@ -81,18 +81,18 @@ def budget_at(job):
         print(f"budget: {corner}, vcm {vcm} V, nominal trip {base * 1e3:+.2f} mV", flush=True)
         for name in DEVICES + COMMON + [f"{name}:beta" for name in CURRENT_FACTOR_DEVICES]:
             device, _, kind = name.partition(":")
-            model, width, length = devices[device]
+            device_model, width, length = devices[device]
             area = math.sqrt(width * length)
             if kind:
-                sigma = CURRENT_FACTOR[model] / area
-                command = f"alter @n.xdut.{device}.n{model}[factuo]={1 + 3 * sigma!r}"
+                sigma = CURRENT_FACTOR[device_model] / area
+                command = f"alter @n.xdut.{device}.n{device_model}[factuo]={1 + 3 * sigma!r}"
             else:
-                sigma = THRESHOLD[model] / area
-                command = f"alter @n.xdut.{device}.n{model}[delvto]={3 * sigma!r}"
+                sigma = THRESHOLD[device_model] / area
+                command = f"alter @n.xdut.{device}.n{device_model}[delvto]={3 * sigma!r}"
             moved = trip(ngspice, vdd, [command], span, steps)
             share = abs(moved - base) / 3
             pair = share if device in COMMON else share * math.sqrt(2)
-            rows.append((name, model, width, length, sigma, (moved - base) / (3 * sigma), pair))
+            rows.append((name, device_model, width, length, sigma, (moved - base) / (3 * sigma), pair))
             print(f"budget: {corner}, vcm {vcm} V, {name} {width}/{length} um, share of the pair {pair * 1e3:.2f} mV", flush=True)
     return vcm, rows
 
@@ -141,7 +141,7 @@ def main():
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Device (W/L in um)", "     - Sigma"] + [f"     - {vcm} V" for vcm in common_modes]
     for index, name in enumerate(names):
-        _, model, width, length, sigma, _, _ = results[common_modes[0]][index]
+        _, _, width, length, sigma, _, _ = results[common_modes[0]][index]
         unit = "%" if name.endswith(":beta") else "mV"
         value = sigma * 100 if unit == "%" else sigma * 1e3
         lines.append(f"   * - {name.replace(':beta', ' current factor')} ({width:g}/{length:g})")
