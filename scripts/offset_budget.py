@@ -23,19 +23,15 @@ CURRENT_FACTOR_DEVICES = model.CURRENT_FACTOR_DEVICES
 COMMON_MODES = [0.3, 0.45, 0.6, 0.9, 1.2]
 
 
-class Shifted(offset.SpiceComparator):
-    """A comparator whose devices are altered after every reset."""
-
-    alters = ()
+class Unwatched(offset.SpiceComparator):
+    """A comparator without mismatch, whose devices the budget moves between trips."""
 
     def check_mismatch(self):
-        for command in self.alters:
-            self.ngspice.command(command)
+        pass
 
 
-def trip(ngspice, vdd, alters, span, steps):
-    comparator = Shifted(ngspice, vdd, None)
-    comparator.alters = alters
+def trip(comparator, span, steps):
+    comparator.inputs = []
 
     def opposite(value):
         return comparator(value, value <= 0)
@@ -44,6 +40,13 @@ def trip(ngspice, vdd, alters, span, steps):
     low, high = offset.bisect(opposite, span, steps)
     source = 0.5 * (low + high)
     return offset.bitline_offset(source, comparator.inputs)[0]
+
+
+def alter_both(ngspice, parameter, value):
+    # Move the device in the circuit of each start state
+    for circuit in (1, 2):
+        ngspice.command(f"setcirc {circuit}")
+        ngspice.command(f"alter {parameter}={value!r}")
 
 
 # Process, supply and temperature of each corner the budget can run at
@@ -69,7 +72,7 @@ def budget_at(job):
         stream.write(offset.bench_deck(header, netlist, kit_cells, vcm, column))
     devices = model.device_sizes(netlist, offset.CELL)
 
-    # Load the deck once, then bisect with one device moved at a time
+    # Load one circuit for each start state, then bisect with one device moved at a time
     os.chdir(folder)
     rows = []
     with open(os.path.join(folder, "ngspice.log"), "w", encoding="utf-8") as log:
@@ -77,7 +80,11 @@ def budget_at(job):
         ngspice.source_init(offset.find_init())
         ngspice.command("set num_threads=1")
         ngspice.command("source offset.sp")
-        base = trip(ngspice, vdd, [], span, steps)
+        ngspice.command("source offset.sp")
+        ngspice.command("alterparam start=1")
+        ngspice.command("reset")
+        comparator = Unwatched(ngspice, vdd, None, {True: 1, False: 2}, vcm)
+        base = trip(comparator, span, steps)
         print(f"budget: {corner}, vcm {vcm} V, nominal trip {base * 1e3:+.2f} mV", flush=True)
         for name in DEVICES + COMMON + [f"{name}:beta" for name in CURRENT_FACTOR_DEVICES]:
             device, _, kind = name.partition(":")
@@ -85,15 +92,21 @@ def budget_at(job):
             area = math.sqrt(width * length)
             if kind:
                 sigma = CURRENT_FACTOR[device_model] / area
-                command = f"alter @n.xdut.{device}.n{device_model}[factuo]={1 + 3 * sigma!r}"
+                parameter = f"@n.xdut.{device}.n{device_model}[factuo]"
             else:
                 sigma = THRESHOLD[device_model] / area
-                command = f"alter @n.xdut.{device}.n{device_model}[delvto]={3 * sigma!r}"
-            moved = trip(ngspice, vdd, [command], span, steps)
+                parameter = f"@n.xdut.{device}.n{device_model}[delvto]"
+            ngspice.command(f"let budget_default = {parameter}")
+            default = float(ngspice.vector("budget_default")[0])
+            shift = default * (1 + 3 * sigma) if kind else default + 3 * sigma
+            alter_both(ngspice, parameter, shift)
+            moved = trip(comparator, span, steps)
+            alter_both(ngspice, parameter, default)
             share = abs(moved - base) / 3
             pair = share if device in COMMON else share * math.sqrt(2)
             rows.append((name, device_model, width, length, sigma, (moved - base) / (3 * sigma), pair))
-            print(f"budget: {corner}, vcm {vcm} V, {name} {width}/{length} um, share of the pair {pair * 1e3:.2f} mV", flush=True)
+            print(f"budget: {corner}, vcm {vcm} V, {name} {width}/{length} um, share of the pair {pair * 1e3:.2f} mV",
+                  flush=True)
     return vcm, rows
 
 

@@ -422,14 +422,23 @@ def check_column(column):
         raise OffsetError(f"the column netlists hold no {' or '.join(sorted(missing))}")
 
 
+def common_mode(vdd, at_vdd):
+    """Return the bitline common mode: the row's vcm, or the corner's own VDD."""
+    if not at_vdd:
+        return float(environment("SIGNOFF_VCM", "the row needs at = {vcm = [...]}"))
+    if os.environ.get("SIGNOFF_VCM"):
+        raise OffsetError("the row sets vcm, while --vcm-at-vdd takes the common mode from VDD")
+    return vdd
+
+
 def run(span, steps, column, cell=CELL, bitline_ff=BITLINE_FF, sae_load_ff=SAE_LOAD_FF,
-        sae_n_load_ff=SAE_N_LOAD_FF):
+        sae_n_load_ff=SAE_N_LOAD_FF, at_vdd=False):
     folder = environment("SIGNOFF_DIR")
     header = os.path.abspath(environment("SIGNOFF_HEADER"))
     netlist = os.path.abspath(environment("SIGNOFF_NETLIST"))
     try:
         vdd = float(environment("SIGNOFF_VDD"))
-        vcm = float(environment("SIGNOFF_VCM", "the row needs at = {vcm = [...]}"))
+        vcm = common_mode(vdd, at_vdd)
     except ValueError as error:
         raise OffsetError(f"bad supply or common mode: {error}") from error
     for path in (header, netlist):
@@ -480,6 +489,8 @@ def main(argv=None):
     )
     parser.add_argument("--span-mv", type=float, default=100.0, help="bisection range, +- (default 100)")
     parser.add_argument("--steps", type=int, default=10, help="bisection steps (default 10)")
+    parser.add_argument("--vcm-at-vdd", action="store_true",
+                        help="take the common mode from the corner's VDD instead of the row's vcm")
     parser.add_argument("--cell", default=CELL, help=f"sense amplifier cell (default {CELL})")
     parser.add_argument("--column", nargs="+", default=[], metavar="NETLIST",
                         help="netlists of the precharge and write driver on the bitlines")
@@ -493,7 +504,8 @@ def main(argv=None):
 
     try:
         offset = run(arguments.span_mv * 1e-3, arguments.steps, arguments.column,
-                     arguments.cell, arguments.bitline_ff, arguments.sae_load_ff, arguments.sae_n_load_ff)
+                     arguments.cell, arguments.bitline_ff, arguments.sae_load_ff, arguments.sae_n_load_ff,
+                     arguments.vcm_at_vdd)
     except (OffsetError, NgspiceError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1

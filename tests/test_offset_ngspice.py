@@ -47,7 +47,7 @@ def comparator(trip, swapped=False, control="SAE", shift=0.0):
     return COMPARATOR.format(plus=plus, minus=minus, trip=trip, control=control, shift=shift)
 
 
-def run_bench(tmp_path, netlist, vcm="0.6", extra=()):
+def run_bench(tmp_path, netlist, vcm="0.6", extra=(), vdd="1.2"):
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set"
     folder = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -56,7 +56,7 @@ def run_bench(tmp_path, netlist, vcm="0.6", extra=()):
     assert capacitors.is_file(), f"{capacitors} is missing"
 
     header = tmp_path / "header.spice"
-    header.write_text(f"* tt\n.lib {models} mos_tt\n.lib {capacitors} cap_typ\n.option seed=1\n.temp 27\n.param vdd=1.2\n")
+    header.write_text(f"* tt\n.lib {models} mos_tt\n.lib {capacitors} cap_typ\n.option seed=1\n.temp 27\n.param vdd={vdd}\n")
     cells = tmp_path / "cells.spice"
     cells.write_text(netlist)
     column = tmp_path / "column.spice"
@@ -68,7 +68,7 @@ def run_bench(tmp_path, netlist, vcm="0.6", extra=()):
         SIGNOFF_DIR=str(tmp_path),
         SIGNOFF_HEADER=str(header),
         SIGNOFF_NETLIST=str(cells),
-        SIGNOFF_VDD="1.2",
+        SIGNOFF_VDD=vdd,
         SIGNOFF_VCM=vcm,
         SIGNOFF_SEED="",
     )
@@ -149,3 +149,18 @@ def test_missing_column_fails(tmp_path):
     result = run_bench(tmp_path, comparator(0.005), extra=["--column", str(tmp_path / "nothing.spice")])
     assert result.returncode != 0
     assert "nothing.spice is missing" in result.stderr
+
+
+def test_common_mode_taken_from_vdd(tmp_path):
+    result = run_bench(tmp_path, comparator(0.0047), vcm="", extra=["--vcm-at-vdd"], vdd="1.32")
+    assert result.returncode == 0, result.stderr
+    assert "offset at common mode 1.320 V, VDD 1.320 V" in result.stderr
+    assert offset_mv(result) == pytest.approx(4.7, abs=1.3 * 100 / 2**10)
+    assert ".param bl_cm=1.32 " in (tmp_path / "offset.sp").read_text()
+
+
+def test_common_mode_from_vdd_refuses_a_row_vcm(tmp_path):
+    result = run_bench(tmp_path, comparator(0.0047), vcm="0.6", extra=["--vcm-at-vdd"])
+    assert result.returncode != 0
+    assert "takes the common mode from VDD" in result.stderr
+    assert "offset_mv" not in result.stdout
