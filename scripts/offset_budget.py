@@ -7,7 +7,10 @@ import multiprocessing
 import os
 import subprocess
 import sys
+import re
 import tempfile
+
+import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
@@ -21,6 +24,7 @@ THRESHOLD, CURRENT_FACTOR = model.THRESHOLD, model.CURRENT_FACTOR
 DEVICES, COMMON = model.PAIRED_DEVICES, model.SHARED_DEVICES
 CURRENT_FACTOR_DEVICES = model.CURRENT_FACTOR_DEVICES
 COMMON_MODES = [0.3, 0.45, 0.6, 0.9, 1.2]
+LATCH_OUTPUT = "qb"
 
 
 class Unwatched(offset.SpiceComparator):
@@ -57,19 +61,8 @@ CORNERS = {"tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 27),
 
 def budget_at(job):
     vcm, corner, root, netlist, column, span, steps = job
-    mos, res, cap, vdd, temp = CORNERS[corner]
-    pdk_root = os.environ["PDK_ROOT"]
-    models = os.path.join(pdk_root, KIT_MODELS)
     folder = tempfile.mkdtemp(prefix=f"budget_{corner}_{vcm}_")
-    header = os.path.join(folder, "header.spice")
-    with open(header, "w", encoding="utf-8") as stream:
-        stream.write(f"* {corner} without mismatch\n.lib {models}/cornerMOSlv.lib {mos}\n"
-                     f".lib {models}/cornerRES.lib {res}\n.lib {models}/cornerCAP.lib {cap}\n"
-                     f".temp {temp}\n.param vdd={vdd}\n")
-    deck = os.path.join(folder, "offset.sp")
-    kit_cells = offset.find_kit_cells(netlist)
-    with open(deck, "w", encoding="utf-8") as stream:
-        stream.write(offset.bench_deck(header, netlist, kit_cells, vcm, column))
+    vdd = write_deck(folder, corner, netlist, column, vcm)
     devices = model.device_sizes(netlist, offset.CELL)
 
     # Load one circuit for each start state, then bisect with one device moved at a time
@@ -110,6 +103,74 @@ def budget_at(job):
     return vcm, rows
 
 
+def write_deck(folder, corner, netlist, column, vcm, q_load=False):
+    """Write the offset bench deck without mismatch at the corner, optionally with Q loaded as in the macro."""
+    mos, res, cap, vdd, temp = CORNERS[corner]
+    models = os.path.join(os.environ["PDK_ROOT"], KIT_MODELS)
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w", encoding="utf-8") as stream:
+        stream.write(f"* {corner} without mismatch\n.lib {models}/cornerMOSlv.lib {mos}\n"
+                     f".lib {models}/cornerRES.lib {res}\n.lib {models}/cornerCAP.lib {cap}\n"
+                     f".temp {temp}\n.param vdd={vdd}\n")
+    deck = offset.bench_deck(header, netlist, offset.find_kit_cells(netlist), vcm, column)
+    if q_load:
+        instance = re.search(r"^XDUT .*$", deck, re.MULTILINE)
+        deck = (deck[:instance.end()] + f"\nXLQ qload {offset.Q_NODE} vdd vss sg13g2_buf_1\n"
+                f"CLQ {offset.Q_NODE} vss 10f" + deck[instance.end():])
+    with open(os.path.join(folder, "offset.sp"), "w", encoding="utf-8") as stream:
+        stream.write(deck)
+    return vdd
+
+
+def crossing(times, signal, level, after):
+    for index in range(1, len(times)):
+        if times[index] <= after or (signal[index] >= level) == (signal[index - 1] >= level):
+            continue
+        fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+        return float(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return None
+
+
+def delays(corner, netlist, column, splits):
+    """Print SAE to QB and QB to Q for each split, with the higher bitline at VDD as in a read."""
+    folder = tempfile.mkdtemp(prefix=f"delay_{corner}_")
+    vdd = write_deck(folder, corner, netlist, column, CORNERS[corner][3], q_load=True)
+    os.chdir(folder)
+    rows = []
+    with open(os.path.join(folder, "ngspice.log"), "w", encoding="utf-8") as log:
+        ngspice = Ngspice(log=log)
+        ngspice.source_init(offset.find_init())
+        ngspice.command("set num_threads=1")
+        ngspice.command("source offset.sp")
+        for split in splits:
+            for sign in (1, -1):
+                # Start from the opposite answer, as a read of the complement leaves the latch
+                ngspice.command(f"alterparam bl_cm={vdd - split / 2!r}")
+                ngspice.command(f"alterparam trial={sign * split!r}")
+                ngspice.command(f"alterparam start={int(sign < 0)}")
+                ngspice.command("reset")
+                ngspice.command("run")
+                times = ngspice.vector("time")
+                sae = ngspice.vector("sae")
+                latch = ngspice.vector(f"xdut.{LATCH_OUTPUT}")
+                q = ngspice.vector(offset.Q_NODE)
+                seen = float(np.interp(offset.INPUT_SAMPLE, times, ngspice.vector("bl") - ngspice.vector("blb")))
+                ngspice.command("destroy all")
+                t_sae = crossing(times, sae, vdd / 2, 0.0)
+                t_latch = crossing(times, latch, vdd / 2, t_sae)
+                t_q = crossing(times, q, vdd / 2, t_sae)
+                edge = "rises" if sign > 0 else "falls"
+                if t_q is None or t_latch is None or (q[-1] > vdd / 2) != (sign > 0):
+                    print(f"delay: {corner}, {seen * 1e3:+.1f} mV at SAE, Q never {edge[:-1]}s", flush=True)
+                    rows.append((seen, edge, None, None))
+                    continue
+                rows.append((seen, edge, t_latch - t_sae, t_q - t_latch))
+                print(f"delay: {corner}, {seen * 1e3:+.1f} mV at SAE, Q {edge}: SAE to QB "
+                      f"{(t_latch - t_sae) * 1e12:.0f} ps, QB to Q {(t_q - t_latch) * 1e12:.0f} ps, "
+                      f"SAE to Q {(t_q - t_sae) * 1e12:.0f} ps", flush=True)
+    return rows
+
+
 def describe_run(argv):
     """Return the command and the commit it ran on, for the table's first line."""
     try:
@@ -128,6 +189,8 @@ def main():
     parser.add_argument("--column", nargs="+", default=["build/xschem/precharge.spice", "build/xschem/write_driver.spice"])
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt", help="process, supply and temperature (default tt)")
     parser.add_argument("--vcm", type=float, nargs="+", default=COMMON_MODES, help="common modes in V")
+    parser.add_argument("--delay-mv", type=float, nargs="+",
+                        help="measure SAE to Q at these splits instead of the budget")
     parser.add_argument("--span-mv", type=float, default=60.0)
     parser.add_argument("--steps", type=int, default=8)
     parser.add_argument("--jobs", type=int, default=2)
@@ -140,10 +203,14 @@ def main():
     netlist = os.path.abspath(arguments.netlist)
     column = [os.path.abspath(path) for path in arguments.column]
     offset.check_column(column)
+    if arguments.delay_mv:
+        print(f"delay: {run}", flush=True)
+        delays(arguments.corner, netlist, column, [split * 1e-3 for split in arguments.delay_mv])
+        return
     common_modes = arguments.vcm
     jobs = [(vcm, arguments.corner, root, netlist, column, arguments.span_mv * 1e-3, arguments.steps)
             for vcm in common_modes]
-    with multiprocessing.Pool(arguments.jobs) as pool:
+    with multiprocessing.Pool(arguments.jobs, maxtasksperchild=1) as pool:
         results = dict(pool.map(budget_at, jobs))
 
     # Write the table: each pair's share in mV and the root-sum-square at each common mode
