@@ -60,7 +60,7 @@ CORNERS = {"tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 27),
 
 
 def budget_at(job):
-    vcm, corner, root, netlist, column, span, steps = job
+    vcm, corner, names, netlist, column, span, steps = job
     folder = tempfile.mkdtemp(prefix=f"budget_{corner}_{vcm}_")
     vdd = write_deck(folder, corner, netlist, column, vcm)
     devices = model.device_sizes(netlist, offset.CELL)
@@ -79,7 +79,7 @@ def budget_at(job):
         comparator = Unwatched(ngspice, vdd, None, {True: 1, False: 2}, vcm)
         base = trip(comparator, span, steps)
         print(f"budget: {corner}, vcm {vcm} V, nominal trip {base * 1e3:+.2f} mV", flush=True)
-        for name in DEVICES + COMMON + [f"{name}:beta" for name in CURRENT_FACTOR_DEVICES]:
+        for name in names:
             device, _, kind = name.partition(":")
             device_model, width, length = devices[device]
             area = math.sqrt(width * length)
@@ -171,6 +171,48 @@ def delays(corner, netlist, column, splits):
     return rows
 
 
+def loads(corner, netlist, split=0.1):
+    """Print the charge into SAE and SAE_N of one amplifier in a read, as capacitance at VDD."""
+    folder = tempfile.mkdtemp(prefix=f"loads_{corner}_")
+    vdd = write_deck(folder, corner, netlist, [], 0.0)
+    header = os.path.join(folder, "header.spice")
+    kit_cells = offset.find_kit_cells(netlist)
+    includes = "\n".join(f".include {path}" for path in [header, netlist] + ([kit_cells] if kit_cells else []))
+    with open(os.path.join(folder, "loads.sp"), "w", encoding="utf-8") as stream:
+        stream.write(f"""sense enable load of {offset.CELL}
+{includes}
+VDD vdd 0 {{vdd}}
+VBL bl 0 {{vdd}}
+VBLB blb 0 {{vdd - {split!r}}}
+VSAE sae 0 PWL(0 0 1n 0 1.05n {{vdd}} 3n {{vdd}} 3.05n 0)
+VSAEN sae_n 0 PWL(0 {{vdd}} 1n {{vdd}} 1.05n 0 3n 0 3.05n {{vdd}})
+XDUT bl blb sae sae_n q vdd 0 {offset.CELL}
+.options method=gear reltol=1e-4
+.tran 2p 5n
+.end
+""")
+    os.chdir(folder)
+    with open(os.path.join(folder, "ngspice.log"), "w", encoding="utf-8") as log:
+        ngspice = Ngspice(log=log)
+        ngspice.source_init(offset.find_init())
+        ngspice.command("set num_threads=1")
+        ngspice.command("source loads.sp")
+        ngspice.command("run")
+        times = ngspice.vector("time")
+        found = {}
+        for name, source in (("SAE", "vsae"), ("SAE_N", "vsaen")):
+            current = ngspice.vector(f"{source}#branch")
+
+            # Take the charge of the edge that pulls the net to VDD
+            start, stop = (0.9e-9, 2.9e-9) if name == "SAE" else (2.9e-9, 4.9e-9)
+            window = (times >= start) & (times <= stop)
+            charge = -float(np.trapz(current[window], times[window]))
+            found[name] = charge / vdd
+            print(f"loads: {corner}, {name} {charge / vdd * 1e15:.1f} fF a column from its charge at {vdd} V",
+                  flush=True)
+    return found
+
+
 def describe_run(argv):
     """Return the command and the commit it ran on, for the table's first line."""
     try:
@@ -191,6 +233,8 @@ def main():
     parser.add_argument("--vcm", type=float, nargs="+", default=COMMON_MODES, help="common modes in V")
     parser.add_argument("--delay-mv", type=float, nargs="+",
                         help="measure SAE to Q at these splits instead of the budget")
+    parser.add_argument("--devices", nargs="+", help="only these devices (NAME or NAME:beta), while sizing")
+    parser.add_argument("--loads", action="store_true", help="measure the SAE and SAE_N load instead of the budget")
     parser.add_argument("--span-mv", type=float, default=60.0)
     parser.add_argument("--steps", type=int, default=8)
     parser.add_argument("--jobs", type=int, default=2)
@@ -199,16 +243,20 @@ def main():
     if not os.environ.get("PDK_ROOT"):
         sys.exit("offset_budget: PDK_ROOT is not set")
     run = describe_run(["scripts/offset_budget.py"] + sys.argv[1:])
-    root = os.getcwd()
     netlist = os.path.abspath(arguments.netlist)
     column = [os.path.abspath(path) for path in arguments.column]
     offset.check_column(column)
+    if arguments.loads:
+        print(f"loads: {run}", flush=True)
+        loads(arguments.corner, netlist)
+        return
     if arguments.delay_mv:
         print(f"delay: {run}", flush=True)
         delays(arguments.corner, netlist, column, [split * 1e-3 for split in arguments.delay_mv])
         return
     common_modes = arguments.vcm
-    jobs = [(vcm, arguments.corner, root, netlist, column, arguments.span_mv * 1e-3, arguments.steps)
+    names = arguments.devices or DEVICES + COMMON + [f"{name}:beta" for name in CURRENT_FACTOR_DEVICES]
+    jobs = [(vcm, arguments.corner, names, netlist, column, arguments.span_mv * 1e-3, arguments.steps)
             for vcm in common_modes]
     with multiprocessing.Pool(arguments.jobs, maxtasksperchild=1) as pool:
         results = dict(pool.map(budget_at, jobs))
