@@ -114,9 +114,11 @@ def write_deck(folder, corner, netlist, column, vcm, q_load=False):
                      f".temp {temp}\n.param vdd={vdd}\n")
     deck = offset.bench_deck(header, netlist, offset.find_kit_cells(netlist), vcm, column)
     if q_load:
+        # Feed the amplifier through an ammeter and load Q with a kit buffer input and 10 fF
         instance = re.search(r"^XDUT .*$", deck, re.MULTILINE)
-        deck = (deck[:instance.end()] + f"\nXLQ qload {offset.Q_NODE} vdd vss sg13g2_buf_1\n"
-                f"CLQ {offset.Q_NODE} vss 10f" + deck[instance.end():])
+        amplifier = instance.group(0).replace(" vdd vss ", " vdd_dut vss ")
+        deck = (deck[:instance.start()] + f"VMDUT vdd vdd_dut 0\n{amplifier}\n"
+                f"XLQ qload {offset.Q_NODE} vdd vss sg13g2_buf_1\nCLQ {offset.Q_NODE} vss 10f" + deck[instance.end():])
     with open(os.path.join(folder, "offset.sp"), "w", encoding="utf-8") as stream:
         stream.write(deck)
     return vdd
@@ -154,6 +156,9 @@ def delays(corner, netlist, column, splits):
                 sae = ngspice.vector("sae")
                 latch = ngspice.vector(f"xdut.{LATCH_OUTPUT}")
                 q = ngspice.vector(offset.Q_NODE)
+                supply = ngspice.vector("vmdut#branch")
+                window = times >= offset.RELEASE
+                energy = float(np.trapezoid(supply[window], times[window])) * vdd
                 seen = float(np.interp(offset.INPUT_SAMPLE, times, ngspice.vector("bl") - ngspice.vector("blb")))
                 ngspice.command("destroy all")
                 t_sae = crossing(times, sae, vdd / 2, 0.0)
@@ -164,10 +169,10 @@ def delays(corner, netlist, column, splits):
                     print(f"delay: {corner}, {seen * 1e3:+.1f} mV at SAE, Q never {edge[:-1]}s", flush=True)
                     rows.append((seen, edge, None, None))
                     continue
-                rows.append((seen, edge, t_latch - t_sae, t_q - t_latch))
+                rows.append((seen, edge, t_latch - t_sae, t_q - t_latch, energy))
                 print(f"delay: {corner}, {seen * 1e3:+.1f} mV at SAE, Q {edge}: SAE to QB "
                       f"{(t_latch - t_sae) * 1e12:.0f} ps, QB to Q {(t_q - t_latch) * 1e12:.0f} ps, "
-                      f"SAE to Q {(t_q - t_sae) * 1e12:.0f} ps", flush=True)
+                      f"SAE to Q {(t_q - t_sae) * 1e12:.0f} ps, amplifier supply {energy * 1e15:.0f} fJ", flush=True)
     return rows
 
 
@@ -206,7 +211,7 @@ XDUT bl blb sae sae_n q vdd 0 {offset.CELL}
             # Take the charge of the edge that pulls the net to VDD
             start, stop = (0.9e-9, 2.9e-9) if name == "SAE" else (2.9e-9, 4.9e-9)
             window = (times >= start) & (times <= stop)
-            charge = -float(np.trapz(current[window], times[window]))
+            charge = -float(np.trapezoid(current[window], times[window]))
             found[name] = charge / vdd
             print(f"loads: {corner}, {name} {charge / vdd * 1e15:.1f} fF a column from its charge at {vdd} V",
                   flush=True)
