@@ -274,3 +274,14 @@ def test_bitline_offset_refuses_a_bent_release():
 def test_bitline_offset_needs_two_trials():
     with pytest.raises(OffsetError, match="too few"):
         offset.bitline_offset(0.0, [(0.1, 0.1), (0.1, 0.1)])
+
+
+def test_common_mode_follows_the_row_or_vdd(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VCM", "0.45")
+    assert offset.common_mode(1.32, False) == pytest.approx(0.45)
+    with pytest.raises(OffsetError, match="takes the common mode from VDD"):
+        offset.common_mode(1.32, True)
+    monkeypatch.delenv("SIGNOFF_VCM")
+    assert offset.common_mode(1.08, True) == pytest.approx(1.08)
+    with pytest.raises(OffsetError, match="SIGNOFF_VCM"):
+        offset.common_mode(1.08, False)
