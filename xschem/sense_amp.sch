@@ -9,16 +9,17 @@ T {NAND3 pair} -80 -200 0 0 0.5 0.5 {}
 T {NOR3 pair} -80 600 0 0 0.5 0.5 {}
 T {opposing input, small and long
 to limit offset at the handover} 30 40 0 0 0.2 0.2 {}
-T {cross-coupled pull-up, 2.8/0.4. The
-long channel leaves the NMOS pair to
-regenerate, which halves its share at
-VDD (budget 2.0 mV at ff, 1.32 V)} 330 40 0 0 0.2 0.2 {}
+T {cross-coupled pull-up, 4/0.2, strong,
+so the stage regenerates at ss with
+bitlines at VDD. At 2.8/0.4 its share
+halved, but near the trip point the
+outputs hung until SAE fell} 330 40 0 0 0.2 0.2 {}
 T {precharges the output, small,
 so SAE kicks little charge onto
 the output as it rises} 630 40 0 0 0.2 0.2 {}
 T {cross-coupled, regeneration. Next to
 the output, so it waits until the input
-below has set the split; 2.4 um2, since
+below has set the split; 3.2 um2, since
 its mismatch leads at the top of the
 common-mode range} 160 175 0 0 0.2 0.2 {}
 T {input, 1.2 um2, long enough to stay
@@ -30,16 +31,17 @@ low, so the clock and cross-coupled
 devices never race the input at SAE} 640 215 0 0 0.2 0.2 {}
 T {opposing input, small and long
 to limit offset at the handover} 1030 40 0 0 0.2 0.2 {}
-T {cross-coupled pull-up, 2.8/0.4. The
-long channel leaves the NMOS pair to
-regenerate, which halves its share at
-VDD (budget 2.0 mV at ff, 1.32 V)} 1330 40 0 0 0.2 0.2 {}
+T {cross-coupled pull-up, 4/0.2, strong,
+so the stage regenerates at ss with
+bitlines at VDD. At 2.8/0.4 its share
+halved, but near the trip point the
+outputs hung until SAE fell} 1330 40 0 0 0.2 0.2 {}
 T {precharges the output, small,
 so SAE kicks little charge onto
 the output as it rises} 1630 40 0 0 0.2 0.2 {}
 T {cross-coupled, regeneration. Next to
 the output, so it waits until the input
-below has set the split; 2.4 um2, since
+below has set the split; 3.2 um2, since
 its mismatch leads at the top of the
 common-mode range} 1160 175 0 0 0.2 0.2 {}
 T {input, 1.2 um2, long enough to stay
@@ -476,13 +478,13 @@ C {iopin.sym} -380 -50 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -380 -20 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=PA1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=BL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=PB1 l=0.4u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=PB1 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 0 0 0 {name=l2 sig_type=std_logic lab=N2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=PC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 0 0 0 {name=l3 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 20 -70 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 90 2 0 {name=l5 sig_type=std_logic lab=N1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 190 0 0 {name=B1 l=0.4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 190 0 0 {name=B1 l=0.4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 190 2 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 190 0 0 {name=l7 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 20 260 0 0 {name=l8 sig_type=std_logic lab=B1}
@@ -493,13 +495,13 @@ C {lab_pin.sym} 520 160 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 230 0 0 {name=l16 sig_type=std_logic lab=SAE}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=PA2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 0 0 0 {name=l17 sig_type=std_logic lab=BLB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=PB2 l=0.4u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=PB2 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 sig_type=std_logic lab=N1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=PC2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 0 0 0 {name=l19 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 1020 -70 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 90 2 0 {name=l21 sig_type=std_logic lab=N2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 190 0 0 {name=B2 l=0.4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 190 0 0 {name=B2 l=0.4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 190 2 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 960 190 0 0 {name=l23 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1020 260 0 0 {name=l24 sig_type=std_logic lab=B2}
