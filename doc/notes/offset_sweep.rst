@@ -39,13 +39,14 @@ point).
      - 19.27
 
 The sigma is least where the NOR3 and NAND3 stages hand over (0.5 V), and it grows toward
-both rails. Above VDD it passes the 15 mV limit: 15.9 mV at 1.25 V and 19.3 mV at 1.3 V,
+both rails. Above 1.2 V it passes the 15 mV limit: 15.9 mV at 1.25 V and 19.3 mV at 1.3 V,
 where the NAND3 input devices are driven harder than the clock and cross-coupled devices
-that set the current. A read does not sense there. The read bench prints the common mode at
+that set the current. These points lie above VDD at tt, but not at ff, where VDD is
+1.32 V and the specification's range reaches it. The read bench prints the common mode at
 SAE, and its highest value over the reads of a bench was 0.99 V at tt, 0.86 V at ss and
-1.11 V at ff in the clean-clone run of 2f47f6a, because the row stays open until the
-bitlines have split by 300 mV or more at every code. The sweep's rows above VDD are
-therefore outside the specification's range of 0.3 V to VDD, and they are kept as a record,
-not as a limit.
+1.11 V at ff in the clean-clone run of 2f47f6a. The offset at each corner's own VDD is now
+the row ``offset_at_vdd`` (note on the sense amplifier offset at the read's common mode),
+and the cross-coupled NMOS and PMOS of the NAND3 stage were resized for it on 1e8f34d. The
+sweep above was run on the amplifier before that change and has not been rerun.
 
 The 390 runs took about 45 minutes on two cores of a shared machine.

@@ -37,10 +37,10 @@ area (threshold 3.9 mV um for NMOS and 2.2 mV um for PMOS, current factor 0.5% u
 0.33% um, over the square root of the gate area). The sensitivity is the shift of the trip
 point when that device alone is moved by three sigma, bisected in the bench above at tt
 without mismatch. A mirrored pair counts as the square root of 2 times one device. The
-table below was made by ``make offset-budget`` (``scripts/offset_budget.py``, which
-writes ``build/offset_budget.rst``) on attempt 5's schematic, with a bisection step of
-0.23 mV, so a share of 0.24 mV or less is one step. Its root-sum-square is 10 mV or less
-at every common mode.
+table below is written by ``make offset-budget`` (``scripts/offset_budget.py``, which
+writes ``build/offset_budget.rst``), and its first line names the command and the commit
+it ran on. It shows the amplifier of the last section. With a bisection step of 0.23 mV at
+the pair, a share of 0.24 mV or less is one step.
 
 .. include:: sense_amp_offset_budget.rst
 
@@ -155,3 +155,177 @@ Review of the change
 The shared clock device and the removed inner precharge were reviewed by a reviewer with
 no part in the change, on attempt 3's netlist. Its findings and their rows are in the
 design review table, under "Review of the sense amplifier change".
+
+Offset at the top of the range
+------------------------------
+
+The range of the offset row runs from 0.3 V to VDD, and VDD is 1.32 V at ff. The
+``sense_offset`` row stops at 1.2 V, and 30 samples at ff with the bitlines at 1.32 V gave
+16.26 mV (design review, case 23). The row ``offset_at_vdd`` closes that gap. Its bench
+``offset_vdd`` is the offset bench with ``--vcm-at-vdd``, which takes the common mode from
+the corner's own supply (``SIGNOFF_VDD``) instead of the row's ``vcm``, and it holds 30
+samples at ss (1.08 V) and ff (1.32 V) to a 15 mV sigma. The release through the column's
+load, the bisection by a count of steps and its polarity checks are those of the offset
+bench. At ff the bitlines sit at 1.369 V as SAE starts.
+
+Sizing
+~~~~~~
+
+At the top of the range the input devices are driven hard, and the NAND3 stage's
+cross-coupled NMOS (XB1, XB2) and PMOS (XPB1, XPB2) share the budget with the inputs. The
+candidates below were compared with ``scripts/offset_budget.py --corner ff --vcm 1.32
+--devices xa1 xb1 xpb1 xin1p xin1n xa1:beta xb1:beta xpb1:beta`` on copies of the netlist
+with the sizes in the table (runs on 509e957 to 8a7e3d2). The first five rows keep the
+other devices as they were; the last three have the new tail and output stage. The sum is
+the root-sum-square of the eight shares, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - XB1 (um)
+     - XPB1 (um)
+     - Other change
+     - XA1
+     - XB1
+     - XPB1
+     - XA1 current factor
+     - Sum
+   * - 4/0.4
+     - 2.8/0.2
+     - none (before)
+     - 5.91
+     - 6.97
+     - 5.63
+     - 3.83
+     - 12.0
+   * - 4/0.4
+     - 2.8/0.2
+     - tail 4/0.13
+     - 5.92
+     - 7.27
+     - 5.91
+     - 3.86
+     - 12.4
+   * - 8/0.4
+     - 2.8/0.2
+     -
+     - 5.91
+     - 4.06
+     - 5.19
+     - 3.16
+     - 9.8
+   * - 4/0.4
+     - 2.8/0.4
+     -
+     - 5.91
+     - 9.22
+     - 2.03
+     - 4.05
+     - 12.5
+   * - 8/0.4
+     - 2.8/0.4
+     -
+     - 5.91
+     - 5.19
+     - 2.03
+     - 3.61
+     - 9.2
+   * - 6/0.4
+     - 2.8/0.4
+     - first sizing (7cf36e3)
+     - 5.91
+     - 6.31
+     - 2.03
+     - 3.83
+     - 10.0
+   * - 6/0.4
+     - 4/0.3
+     -
+     - 5.92
+     - 5.91
+     - 3.18
+     - 3.86
+     - 10.2
+   * - 8/0.4
+     - 4/0.2
+     - this design (1e8f34d)
+     - 5.92
+     - 4.09
+     - 5.23
+     - 3.41
+     - 10.0
+
+A wider cross-coupled NMOS lowers both its own share and the PMOS share. A longer PMOS
+halves its own share but raises the NMOS share, because the NMOS pair then regenerates on
+its own. The shared tail carries no offset, and at 4/0.13 it moves no share by more than
+one bisection step.
+
+The first sizing (7cf36e3) met the row at ff with 12.71 mV (``signoff sim
+signoff/sram16x16.toml offset_vdd --corner ff --samples 30 --seed 1``, the draw of the
+review), but at ss 11 of 30 samples stopped with Q undecided. In sample 10002 at -3.1 mV
+both NAND3 outputs fell to about 0.45 V, where the cross-coupled NMOS barely conducts,
+and hung there 0.3 V apart until SAE fell. Both stage-output inverters had tripped, so
+neither set nor reset fired, and the latch then followed the order in which the two
+outputs recovered. The slow regeneration came from the long PMOS. With the PMOS at 2.8/0.2
+and the NMOS at 8/0.4, those 11 samples resolved, but 3 of the default draw's 30 at ss
+still hung. With the PMOS at 4/0.2 every sample resolved. The amplifier as it was before
+the change resolved the 9 of those samples that were tried with it.
+
+Result
+~~~~~~
+
+The table gives the sigma and the mean of 30 fixed-seed samples of this design (1e8f34d)
+on the schematic, from ``signoff sim signoff/sram16x16.toml offset_vdd --corner ss
+--samples 30`` and the same at ff (``offset_at_vdd``), and from ``signoff sim
+signoff/sram16x16.toml offset --corner tt --samples 30`` (``sense_offset``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common mode (V)
+     - Sigma (mV)
+     - Mean (mV)
+     - Limit (mV)
+   * - ss
+     - 1.08 (VDD)
+     - 9.97
+     - +1.18
+     - 15
+   * - ff
+     - 1.32 (VDD)
+     - 14.00
+     - +1.20
+     - 15
+   * - tt
+     - 0.3
+     - 10.00
+     - -1.67
+     - 15
+   * - tt
+     - 0.45
+     - 9.27
+     - -0.31
+     - 15
+   * - tt
+     - 0.6
+     - 6.90
+     - +1.56
+     - 15
+   * - tt
+     - 0.9
+     - 7.89
+     - +1.44
+     - 15
+   * - tt
+     - 1.2
+     - 10.43
+     - +1.38
+     - 15
+
+At ff the row holds with 1.0 mV to spare on the schematic. At tt the sigma fell at 0.9 and
+1.2 V (8.3 and 12.8 mV before, on 8c21a12) and rose at 0.45 V (6.0 mV before), where
+both stages decide and the stronger cross-coupled PMOS holds the NAND3 outputs up longer.
+The 8 mV stretch row is missed at 0.3, 0.45 and 1.2 V. The extracted amplifier
+(design review, case 24) and the slice's systematic offset (case 26) are not in these
+figures.
