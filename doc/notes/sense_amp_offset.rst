@@ -324,8 +324,14 @@ signoff/sram16x16.toml offset --corner tt --samples 30`` (``sense_offset``).
      - 15
 
 At ff the row holds with 1.0 mV to spare on the schematic. At tt the sigma fell at 0.9 and
-1.2 V (8.3 and 12.8 mV before, on 8c21a12) and rose at 0.45 V (6.0 mV before), where
-both stages decide and the stronger cross-coupled PMOS holds the NAND3 outputs up longer.
-The 8 mV stretch row is missed at 0.3, 0.45 and 1.2 V. The extracted amplifier
+1.2 V (8.3 and 12.8 mV before, on 8c21a12) and rose at 0.45 V (6.0 mV before). The
+budget shows why. At 0.45 V the NAND3 input's share fell from 5.7 to 0.2 mV, because the
+smaller tail and the stronger cross-coupled PMOS keep that stage from deciding there, and
+the NOR3 stage's weak input and cross-coupled NMOS (XMA1, XMB1) now decide alone with 7.8
+mV each. The budget's root-sum-square went from 11.8, 6.8, 6.0, 7.2 and 10.6 mV at the
+five common modes (on bfec0ca, the amplifier before the change) to 11.8, 11.8, 6.9, 6.7
+and 8.5 mV, and at ff with 1.32 V from 12.0 to 10.0 mV (``scripts/offset_budget.py
+--corner ff --vcm 1.32`` on bfec0ca and 33dbbb8). The 8 mV stretch row is missed at 0.3,
+0.45 and 1.2 V. The extracted amplifier
 (design review, case 24) and the slice's systematic offset (case 26) are not in these
 figures.
