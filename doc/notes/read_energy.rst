@@ -1,102 +1,117 @@
-Read energy with the drawn slice
-================================
+Read energy
+===========
 
-The read energy is specified at 6 pJ for one 16-bit read at tt. The schematic first cut
-drew 5.84 pJ. With the extracted slice in place it draws 9.04 pJ (read bench at tt, local
-sign-off run of 8500003), so the row is on the pending list.
+The read energy is specified at 6 pJ for one 16-bit read at tt, 1.2 V and 27 C. The
+macro with the drawn slice draws 7.82 pJ, so the row is on the pending list.
 
 Energy by block
 ---------------
 
 The energy bench (``make energy``, deck ``benches/energy.sp``) runs the reduced macro with
-one ammeter in the supply of each block. The other 15 columns are loads of the blocks that
-drive them, so their wordline, precharge and sense-enable charge is counted in those
-blocks, and the column's own energy is counted 16 times, as the mean of a read of ones and
-a read of zeros. The figures below come from ``signoff sim signoff/sram16x16.toml energy
---corner tt`` on 9c578ac.
+one ammeter in the supply of each block. The other 15 columns are capacitors on the nets
+that drive them (406.5 fF on SAE and 192.9 fF on SAE_N), so their wordline, precharge and
+sense-enable charge is counted in the driving block, and the critical column's own energy
+is counted 16 times, as the mean of a read of ones and a read of zeros. The column is the
+extracted slice, whose amplifier is drawn with the sizes from before the change below.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - Energy of a read (pJ)
-     - Share
-   * - sequencer and clock buffer
-     - 1.38
-     - 15%
+     - Drawn slice (pJ)
+     - With the new SAE load (pJ)
+   * - sequencer and clock buffers
+     - 0.858
+     - 0.858
    * - row decoder and wordline
-     - 0.60
-     - 7%
-   * - sense-enable generator (replica, trim, SAE and SAE_N into 16 columns)
-     - 2.24
-     - 25%
+     - 0.632
+     - 0.632
+   * - sense-enable generator (replica, trim, SAE and SAE_N drivers and their load)
+     - 2.109
+     - 1.742
    * - 16 columns (bitlines, precharge, write driver, sense amplifier and Q)
-     - 4.84
-     - 53%
+     - 4.224
+     - 4.177
    * - sum
-     - 9.07
-     -
+     - 7.824
+     - 7.409
 
-The read bench on the whole macro gives 9.29 pJ at tt on the same tree
-(``signoff sim signoff/sram16x16.toml read --corner tt``), 2% above the sum.
+The first column comes from ``make energy`` (``signoff sim signoff/sram16x16.toml energy
+--corner tt``) on 33dbbb8. The second is a what-if: the same deck, run with plain ngspice,
+with the other 15 columns' SAE load at 157.5 fF, the new amplifier's (next section). The
+critical column and the SAE driver chain are unchanged in it.
 
-Where it goes
--------------
+Sense-enable load
+-----------------
 
-A column draws 0.30 pJ a read. Restoring the split of about 350 mV at SAE on a bitline of
-about 42 fF takes about 18 fJ, and the amplifier's kickback adds to that on both bitlines
-by an amount that was not measured. Most of the rest is the sense amplifier and Q. In the
-first drawing each of its inner nets carried 10 to 15 fF of extracted wire (note on the
-slice's wire load), against 2 to 5 fF of gate, and a read swings the NAND3 output, two
-stage-output inverters and the latch on one side at least.
+SAE drives the shared NAND3 clock device (XC1) and the two output precharge devices
+(XPC1, XPC2) of each amplifier. SAE_N drives the NOR3 clock devices (XQC1, XQC2), the NOR3
+output clamps (XMC1, XMC2) and the inner-node clamps (XNR1, XNR2). The offset budget gives
+XC1 no share at any common mode, as a shared device must, so its size serves the speed of
+the NAND3 stage alone. At 8/0.24 um it was nearly all of SAE's load. It is now 4/0.13 um,
+a quarter of the area, which adds about 25 ps from SAE to Q at tt and 50 ps at ss.
 
-In the sense-enable generator, SAE and SAE_N drive 32.2 and 17.2 fF in each column
-(``scripts/column_load.py``), most of it the shared NAND3 clock device (8/0.24 um) and the
-wire, which is about 1.1 pJ a read by that charge. The replica's dummy wordline and
-bitline hold about 90 fF and 50 fF, about 0.15 pJ a read.
-
-Attempts
---------
+The load a column was measured from the charge that each net draws as it is pulled to
+VDD during a read (``scripts/offset_budget.py --loads`` on 33dbbb8, tt, schematic
+amplifier, and the same with the netlist of ee8e45e for the amplifier before).
 
 .. list-table::
    :header-rows: 1
 
-   * - Attempt
-     - Read energy at tt (pJ)
-     - Run
-   * - none, the replica as set for the estimated bitline
-     - 10.39
-     - read bench at tt on 3de437d
-   * - 1: the replica retuned for the drawn bitline, split at SAE from 756 to about 350 mV
-     - 9.04
-     - local sign-off run of 8500003
-   * - (sense amplifier and Q buffer widened for ss, 9c578ac)
-     - 9.29
-     - clean-clone sign-off run of a1aa23b
-   * - 2: the amplifier redrawn with about half its inner wire, SAE and SAE_N loads down
-       from 32.2 and 17.1 fF to 27.1 and 12.9 fF a column (with the ss changes of the note
-       on the slow-corner read, which added a larger SAE driver)
-     - 8.75
-     - ``signoff sim signoff/sram16x16.toml read --corner tt`` on 9e5a302
-   * - 3: the sequencer's write data clocked only in a write (note on the sequencer's
-       read energy)
-     - 7.86
-     - the same command on c4333c9
+   * - Net
+     - Schematic before (fF)
+     - Schematic after (fF)
+     - Extracted slice before (fF)
+     - Expected with the slice's wire (fF)
+   * - SAE
+     - 26.3
+     - 9.7
+     - 27.1
+     - 10.5
+   * - SAE_N
+     - 9.3
+     - 9.3
+     - 12.9
+     - 12.9
 
-After attempt 3 the energy bench (``signoff sim signoff/sram16x16.toml energy --corner
-tt`` on c4333c9) gives 0.86 pJ for the sequencer and clock buffers, 0.63 pJ for the row
-decoder, 2.11 pJ for the sense-enable generator and 4.18 pJ for the 16 columns, 7.78 pJ in
-all.
+The extracted figures come from ``scripts/column_load.py`` on the drawn slice, and the
+last column adds their difference from the schematic (0.8 fF on SAE and 3.6 fF on SAE_N,
+the wire) to the new amplifier. Sixteen columns then load SAE with about 168 fF instead of
+434 fF, and the other 15 with 157.5 fF. The SAE driver chain in sae_gen was sized for the
+old load, and a chain matched to the new one draws less again, which the what-if above
+leaves out.
+
+Sense amplifier
+---------------
+
+A read swings the NAND3 output of the losing side from VDD to ground and back, and pulls
+the other output down by part of that. Each of those outputs carries the gates of the
+other side's cross-coupled pair, which the offset budget sizes. To hold the offset at ff
+with 1.32 V on the bitlines (note on the sense amplifier offset), the cross-coupled NMOS
+went from 4/0.4 to 8/0.4 um and the PMOS from 2.8/0.2 to 4/0.2 um, which adds 1.84 um2
+of gate to each NAND3 output. The devices that carry no offset were cut back to what the
+read at ss needs: the latch stacks from 3 and 2 um to 1.5 and 1 um, the true-polarity
+inverters from 0.9/0.45 to 0.45/0.3 um, and the Q buffer from 3/1.5 to 1.5/0.75 um. The
+first stage-output inverters stay as they were, since the budget gives them up to 5.8 mV
+at 0.3 V.
+
+The amplifier's own supply energy in one read was measured on the offset bench's setup
+with a Q load of a kit buffer input and 10 fF, the higher bitline at VDD and the latch
+first holding the opposite answer (``scripts/offset_budget.py --corner tt --delay-mv 75
+150 300`` on 33dbbb8, and the same with the netlist of ee8e45e). At a split of 158 mV it
+is 171 and 189 fJ before, for the two answers, and 177 and 195 fJ after. Runs of the same
+bench on copies of the netlist put the larger cross-coupled pair at about 35 fJ a read and
+the smaller output stage at about 29 fJ less, so the new amplifier draws 6 fJ a read more
+than the old one, about 0.1 pJ for 16 columns.
 
 Analysis
 --------
 
-The row misses by 1.9 pJ. The columns draw 0.26 pJ each, most of it in the sense
-amplifier's inner nets, its stage-output inverters and Q, which a read must swing, and in
-restoring a split of about 430 mV. SAE and SAE_N carry 40 fF a column, 0.9 pJ a read for
-the 16 columns, set by the shared NAND3 clock device that the offset budget sizes. The
-split is set by the lead that ff needs (note on the bitline floor), and halving it would
-save about 0.2 pJ. Reaching 6 pJ needs a smaller amplifier, which the offset row does not
-allow at this size, or a sense enable that reaches only the columns being read, which a
-16-bit word does not have. The row stays on the pending list with its best figure, 7.86
-pJ.
+With the new SAE load and the new amplifier the read comes to about 7.5 pJ (7.41 pJ from
+the what-if and 0.1 pJ for the amplifiers), 1.5 pJ over the row. The columns draw 4.2 pJ,
+of which the amplifiers alone draw about 3 pJ (186 fJ each), most of it on the NAND3
+outputs, whose gate load the offset at VDD sets. The sense-enable generator draws 1.7 to
+2.1 pJ, of which the SAE and SAE_N loads take about 0.5 pJ after the change. The
+remainder is the sequencer, decoder and replica. Matching the SAE driver chain to the new
+load, and the drawn amplifier's inner wire, are the next steps on this row. The amplifier
+cannot give up the gate on its NAND3 outputs without missing the offset row at ff.
