@@ -19,9 +19,9 @@ so SAE kicks little charge onto
 the output as it rises} 630 40 0 0 0.2 0.2 {}
 T {cross-coupled, regeneration. Next to
 the output, so it waits until the input
-below has set the split; 3.2 um2, since
-its mismatch leads at the top of the
-common-mode range} 160 175 0 0 0.2 0.2 {}
+below has set the split; 3.2 um2 for the
+offset with the bitlines at VDD, where
+it shares the budget with the input} 160 175 0 0 0.2 0.2 {}
 T {input, 1.2 um2, long enough to stay
 in saturation while the tail current
 splits between the two sides} 160 315 0 0 0.2 0.2 {}
@@ -41,9 +41,9 @@ so SAE kicks little charge onto
 the output as it rises} 1630 40 0 0 0.2 0.2 {}
 T {cross-coupled, regeneration. Next to
 the output, so it waits until the input
-below has set the split; 3.2 um2, since
-its mismatch leads at the top of the
-common-mode range} 1160 175 0 0 0.2 0.2 {}
+below has set the split; 3.2 um2 for the
+offset with the bitlines at VDD, where
+it shares the budget with the input} 1160 175 0 0 0.2 0.2 {}
 T {input, 1.2 um2, long enough to stay
 in saturation while the tail current
 splits between the two sides} 1160 315 0 0 0.2 0.2 {}
