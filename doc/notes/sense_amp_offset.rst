@@ -332,6 +332,42 @@ mV each. The budget's root-sum-square went from 11.8, 6.8, 6.0, 7.2 and 10.6 mV 
 five common modes (on bfec0ca, the amplifier before the change) to 11.8, 11.8, 6.9, 6.7
 and 8.5 mV, and at ff with 1.32 V from 12.0 to 10.0 mV (``scripts/offset_budget.py
 --corner ff --vcm 1.32`` on bfec0ca and 33dbbb8). The 8 mV stretch row is missed at 0.3,
-0.45 and 1.2 V. The extracted amplifier
-(design review, case 24) and the slice's systematic offset (case 26) are not in these
-figures.
+0.45 and 1.2 V. The extracted amplifier (design review, case 24) and the slice's
+systematic offset (case 26) are not in these figures.
+
+Speed at ss
+~~~~~~~~~~~
+
+The devices that carry no offset were cut back at the same time: the shared tail to 4/0.13
+um (it sets most of SAE's load, note on the read energy), the latch stacks to 1.5 and 1 um,
+the true-polarity inverters to 0.45/0.3 um and the Q buffer to 1.5/0.75 um. The table
+gives SAE to Q on the offset bench's setup at ss, with Q loaded by a kit buffer input and
+10 fF, the higher bitline at VDD and the latch first holding the opposite answer
+(``scripts/offset_budget.py --corner ss --delay-mv 75 150 300`` on 8a7e3d2 for the
+amplifier before and on 33dbbb8 after). Each cell gives Q rising, then Q falling, in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Split at SAE (mV)
+     - SAE to Q before
+     - SAE to Q after
+     - QB to Q after
+   * - 79
+     - 560, 706
+     - 615, 786
+     - 107, 136
+   * - 158
+     - 511, 654
+     - 584, 738
+     - 107, 132
+   * - 320
+     - 475, 617
+     - 558, 710
+     - 107, 132
+
+The read at ss gave an access time of 3.38 ns against the 4.0 ns strobe on 7b43074 (note
+on the slow-corner read), so the 55 to 95 ps added here leave about 0.5 ns. The Q buffer
+stays inside its 0.20 ns at ss. The amplifier and latch took 0.40 to 0.61 ns at ss before
+the change and 0.45 to 0.65 ns after, against 0.30 ns in the architecture's budget, which
+neither meets.
