@@ -269,7 +269,9 @@ neither set nor reset fired, and the latch then followed the order in which the 
 outputs recovered. The slow regeneration came from the long PMOS. With the PMOS at 2.8/0.2
 and the NMOS at 8/0.4, those 11 samples resolved, but 3 of the default draw's 30 at ss
 still hung. With the PMOS at 4/0.2 every sample resolved. The amplifier as it was before
-the change resolved the 9 of those samples that were tried with it.
+the change resolved the 9 of those samples that were tried with it. A PMOS of 5.6/0.28 um,
+as strong as 4/0.2 um with twice the area, brings the budget at ff down to 9.0 mV, but one
+of the three samples that hung at ss hung again, so it was not kept.
 
 Result
 ~~~~~~
@@ -323,7 +325,9 @@ signoff/sram16x16.toml offset --corner tt --samples 30`` (``sense_offset``).
      - +1.38
      - 15
 
-At ff the row holds with 1.0 mV to spare on the schematic. At tt the sigma fell at 0.9 and
+At ff the row holds with 1.0 mV to spare on the schematic. The same 30 draws with the
+amplifier before the change give 16.06 mV (mean +1.02 mV), and the draw of the review
+(``--seed 1``) gives 14.30 mV (mean -2.90 mV) against 16.26 mV before. At tt the sigma fell at 0.9 and
 1.2 V (8.3 and 12.8 mV before, on 8c21a12) and rose at 0.45 V (6.0 mV before). The
 budget shows why. At 0.45 V the NAND3 input's share fell from 5.7 to 0.2 mV, because the
 smaller tail and the stronger cross-coupled PMOS keep that stage from deciding there, and
