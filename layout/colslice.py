@@ -18,19 +18,21 @@ WORDS = 16
 BITCELL = [
     ("ptap", "VSS"),
     ("XAXL", "nmos", 0.3, 0.13, "Q", "WL", "BL"),
-    ("XPDL", "nmos", 0.6, 0.13, "Q", "QB", "VSS"),
+    ("XPDL", "nmos", 0.6, 0.13, "VSS", "QB", "Q"),
+    ("XPUL", "pmos", 0.15, 0.2, "VDD", "QB", "Q"),
     ("ntap", "VDD"),
-    ("XPUL", "pmos", 0.15, 0.2, "Q", "QB", "VDD"),
     ("XPUR", "pmos", 0.15, 0.2, "QB", "Q", "VDD"),
     ("XPDR", "nmos", 0.6, 0.13, "QB", "Q", "VSS"),
     ("XAXR", "nmos", 0.3, 0.13, "BLB", "WL", "QB"),
+    ("ptap", "VSS"),
 ]
 
 PRECHARGE = [[
     ("ntap", "VDD"),
     ("XPL", "pmos", 1.0, 0.13, "BL", "PRE_N", "VDD"),
     ("XEQ", "pmos", 0.5, 0.13, "BLB", "PRE_N", "BL"),
-    ("XPR", "pmos", 1.0, 0.13, "BLB", "PRE_N", "VDD"),
+    ("XPR", "pmos", 1.0, 0.13, "VDD", "PRE_N", "BLB"),
+    ("ntap", "VDD"),
 ]]
 
 WRITE_DRIVER = [[
@@ -44,8 +46,8 @@ WRITE_DRIVER = [[
     ("ptap", "VSS"),
 ], [
     ("ntap", "VDD"),
-    ("XPXL", "pmos", 0.5, 0.13, "BL", "BLB", "PL"),
-    ("XPEL", "pmos", 0.5, 0.13, "PL", "WENB", "VDD"),
+    ("XPXL", "pmos", 0.5, 0.13, "PL", "BLB", "BL"),
+    ("XPEL", "pmos", 0.5, 0.13, "VDD", "WENB", "PL"),
     ("XIN", "pmos", 0.6, 0.13, "DB", "D", "VDD"),
     ("XIW", "pmos", 0.6, 0.13, "WENB", "WEN", "VDD"),
     ("XPER", "pmos", 0.5, 0.13, "PR", "WENB", "VDD"),
@@ -69,7 +71,8 @@ SENSE_AMP = [[
     ("XQB1", "pmos", 2.0, 0.13, "E1", "P2", "F1"),
     ("DQA1", "pmos", 2.0, 0.5, "VDD", "VDD", "VDD"),
     ("XQA1", "pmos", 2.0, 0.5, "P1", "BL", "E1"),
-    ("XQA2", "pmos", 2.0, 0.5, "P2", "BLB", "E2"),
+    ("DQA3", "pmos", 2.0, 0.5, "VDD", "VDD", "VDD"),
+    ("XQA2", "pmos", 2.0, 0.5, "E2", "BLB", "P2"),
     ("DQA2", "pmos", 2.0, 0.5, "VDD", "VDD", "VDD"),
     ("XQB2", "pmos", 2.0, 0.13, "F2", "P1", "E2"),
     ("XQC2", "pmos", 2.0, 0.13, "VDD", "SAE_N", "F2"),
@@ -85,7 +88,8 @@ SENSE_AMP = [[
     ("XNR1", "nmos", 0.3, 0.13, "E1", "SAE_N", "VSS"),
     ("DMA1", "nmos", 0.15, 1.0, "VSS", "VSS", "VSS"),
     ("XMA1", "nmos", 0.15, 1.0, "P1", "BL", "VSS"),
-    ("XMA2", "nmos", 0.15, 1.0, "P2", "BLB", "VSS"),
+    ("DMA3", "nmos", 0.15, 1.0, "VSS", "VSS", "VSS"),
+    ("XMA2", "nmos", 0.15, 1.0, "VSS", "BLB", "P2"),
     ("DMA2", "nmos", 0.15, 1.0, "VSS", "VSS", "VSS"),
     ("XNR2", "nmos", 0.3, 0.13, "VSS", "SAE_N", "E2"),
     ("XMB2", "nmos", 0.3, 1.0, "P2", "P1", "VSS"),
@@ -133,7 +137,8 @@ SENSE_AMP = [[
     ("XPB1", "pmos", 2.8, 0.2, "VDD", "N2", "N1"),
     ("DPA1", "pmos", 0.15, 1.0, "VDD", "VDD", "VDD"),
     ("XPA1", "pmos", 0.15, 1.0, "N1", "BL", "VDD"),
-    ("XPA2", "pmos", 0.15, 1.0, "N2", "BLB", "VDD"),
+    ("DPA3", "pmos", 0.15, 1.0, "VDD", "VDD", "VDD"),
+    ("XPA2", "pmos", 0.15, 1.0, "VDD", "BLB", "N2"),
     ("DPA2", "pmos", 0.15, 1.0, "VDD", "VDD", "VDD"),
     ("XPB2", "pmos", 2.8, 0.2, "N2", "N1", "VDD"),
     ("XPC2", "pmos", 0.3, 0.13, "VDD", "SAE", "N2"),
@@ -145,12 +150,15 @@ SENSE_AMP = [[
     ("XIN1TN", "nmos", 0.45, 0.13, "VSS", "N1B", "N1T"),
     ("XIN1N", "nmos", 0.45, 0.13, "N1B", "N1", "VSS"),
     ("XC1", "nmos", 4.0, 0.24, "TAIL", "SAE", "VSS"),
+    ("DB1", "nmos", 4.0, 0.4, "VSS", "VSS", "VSS"),
     ("XB1", "nmos", 4.0, 0.4, "B1", "N2", "N1"),
     ("DA1", "nmos", 2.0, 0.6, "VSS", "VSS", "VSS"),
     ("XA1", "nmos", 2.0, 0.6, "B1", "BL", "TAIL"),
-    ("XA2", "nmos", 2.0, 0.6, "B2", "BLB", "TAIL"),
+    ("DA3", "nmos", 2.0, 0.6, "VSS", "VSS", "VSS"),
+    ("XA2", "nmos", 2.0, 0.6, "TAIL", "BLB", "B2"),
     ("DA2", "nmos", 2.0, 0.6, "VSS", "VSS", "VSS"),
-    ("XB2", "nmos", 4.0, 0.4, "B2", "N1", "N2"),
+    ("XB2", "nmos", 4.0, 0.4, "N2", "N1", "B2"),
+    ("DB2", "nmos", 4.0, 0.4, "VSS", "VSS", "VSS"),
     ("XC2", "nmos", 4.0, 0.24, "VSS", "SAE", "TAIL"),
     ("XIN2N", "nmos", 0.45, 0.13, "VSS", "N2", "N2B"),
     ("XIN2TN", "nmos", 0.45, 0.13, "N2T", "N2B", "VSS"),
@@ -191,7 +199,9 @@ INNER = 660           # device top to the first track over the devices
 # Tie actives (w, l) in nm. These are the smallest that meet the kit's active and pSD
 # areas (Act.d, pSD.k) and its nBuLay width (NBL.a), which the ntap1 PCell draws.
 TIES = {"ptap": (400, 600), "ntap": (1000, 600)}
-GLOBAL = {"BL", "BLB", "VDD", "VSS", *PORTS}
+TWIST = 450           # half the length of the crossover where a twisted pair changes levels
+SHIELD = "SHIELD"        # supply track over the bitlines in a channel, on the lower row's dummy gates
+GLOBAL = {"BL", "BLB", "VDD", "VSS", SHIELD, *PORTS}
 
 
 def nm(value):
@@ -252,7 +262,8 @@ def pack(spans, first=(), pull=None):
     def fits(level, low, high):
         return level >= len(levels) or all(high + PITCH <= start or end + PITCH <= low for start, end in levels[level])
 
-    for net in sorted(spans, key=lambda name: (name not in first, spans[name][0])):
+    first = list(first)
+    for net in sorted(spans, key=lambda name: (first.index(name) if name in first else len(first), spans[name][0])):
         if net in assigned:
             continue
         group = [net] + [MIRROR[net]] if MIRROR.get(net) in spans and MIRROR[net] not in assigned else [net]
@@ -269,6 +280,52 @@ def pack(spans, first=(), pull=None):
             assigned[name] = level
     if pull:
         improve(spans, assigned, len(levels), set(first), pull)
+    return assigned, len(levels)
+
+
+def pack_mirrored(spans, first=(), shields=None):
+    """Levels of tracks whose spans are mirror images about the middle, so that every level is a
+    mirror image too. Mirrored nets share a level where their spans leave a free pitch, and take
+    two neighbouring levels where they overlap. The nets in first are packed first, in order.
+    With shields, a name for a supply track, the pairs that overlap are stacked right above
+    the first nets, each between two shield tracks, so that both nets of a pair have the other
+    on one side and a shield on the other. Returns {net: level} and the count."""
+    levels, assigned, first, stacked = [], {}, list(first), set()
+    if shields:
+        crossing = sorted({tuple(sorted((net, MIRROR[net]))) for net in spans if MIRROR.get(net) in spans
+                           and not (spans[net][1] + PITCH <= spans[MIRROR[net]][0]
+                                    or spans[MIRROR[net]][1] + PITCH <= spans[net][0])})
+        low = min(spans[net][0] for net in [*first, *sum(crossing, ())])
+        high = max(spans[net][1] for net in [*first, *sum(crossing, ())])
+        spans[shields] = (min(low, spans[shields][0]), max(high, spans[shields][1]))
+        for index, pair in enumerate(crossing):
+            spans[f"{shields}:{index}"] = spans[shields]
+            first += [*pair, f"{shields}:{index}"]
+            stacked |= set(pair)
+
+    def fits(level, low, high):
+        return level >= len(levels) or all(high + PITCH <= start or end + PITCH <= low for start, end in levels[level])
+
+    for net in sorted(spans, key=lambda name: (first.index(name) if name in first else len(first), spans[name][0], name)):
+        if net in assigned:
+            continue
+        mirror = MIRROR.get(net)
+        if mirror in spans and mirror not in assigned and net not in stacked:
+            (low, high), (other_low, other_high) = spans[net], spans[mirror]
+            apart = high + PITCH <= other_low or other_high + PITCH <= low
+            units = [[net, mirror]] if apart else [sorted((net, mirror))]
+            units = units if apart else [[units[0][0]], [units[0][1]]]
+        else:
+            units = [[net]]
+        level = 0
+        while not all(fits(level + step, *spans[name]) for step, unit in enumerate(units) for name in unit):
+            level += 1
+        while len(levels) < level + len(units):
+            levels.append([])
+        for step, unit in enumerate(units):
+            for name in unit:
+                levels[level + step].append(spans[name])
+                assigned[name] = level + step
     return assigned, len(levels)
 
 
@@ -339,7 +396,7 @@ class Row:
         self.shift = 0
         if centre is not None:
             xs = [x for points in self.terminals.values() for x, _ in points]
-            self.shift = (centre - (min(xs) + max(xs)) // 2) // 10 * 10
+            self.shift = (centre - (min(xs) + max(xs)) // 2) // 5 * 5
 
     @staticmethod
     def net(name, scope):
@@ -352,6 +409,7 @@ class Row:
         drawer, cell = self.drawer, self.cell
         cursor, self.top, wells, in_well = 0, 0, [], False
         self.joined, last_drain = set(), None
+        self.dummy_gates = []
 
         # A row with a rail lines its devices up at the top, so that every gate and via is near
         # its channel, and has all its source and drain vias at the top
@@ -386,6 +444,12 @@ class Row:
                     # Bridge at the shorter device's jog, from strip to strip
                     jog = min(last_drain[4], (active.top + lift - 320, active.top + lift))
                     drawer.box(cell, "Metal1", last_drain[1] - 430, jog[0], cursor + 430, jog[1])
+
+                # A bridged joint takes its via midway between the strips, where the row's
+                # mirror image puts it too
+                if entry[2] != last_drain[3] and entry[6] != self.rail:
+                    points = self.terminals[self.net(entry[6], scope)]
+                    points[-1] = ((last_drain[1] + cursor) // 2, points[-1][1])
             last_drain = None
 
             # Leave room where the row enters or leaves a well
@@ -444,6 +508,8 @@ class Row:
             drawer.square(cell, "GatPoly", gate_x, gate_y, 300)
             drawer.square(cell, "Cont", gate_x, gate_y, 160)
             if entry[5] == self.rail:
+                if entry[0].startswith("D"):
+                    self.dummy_gates.append((gate_x, gate_y))
                 drawer.square(cell, "Metal1", gate_x, gate_y, 320)
                 drawer.box(cell, "Metal1", origin + left.left, left.top - 10, origin + left.right, gate_y)
                 drawer.box(cell, "Metal1", origin + left.left, gate_y - 160, gate_x, gate_y + 160)
@@ -477,7 +543,7 @@ class Row:
             self.rail_span = (metal.left, metal.right)
             drawer.box(cell, "Metal1", metal.left, RAIL[0], metal.right, RAIL[1])
 
-    def route(self, risers, reach, margin=MARGIN, pitch=PITCH):
+    def route(self, risers, reach, margin=MARGIN, pitch=PITCH, axis=None):
         """Stubs and tracks. A net's track runs on to its riser, with a via, or to its x in
         reach, where only a label meets it. A bitline terminal right under its spine gets a
         stack of vias instead. Returns {net: track y}."""
@@ -500,10 +566,29 @@ class Row:
                 drawer.stack(cell, x, y)
             if len(xs) > 1:
                 low, high = min(xs), max(xs)
+
+                # Mirror every other track about the bitlines' middle, so that both spines cross it
+                if axis is not None and net not in ("BL", "BLB"):
+                    middle = axis - self.shift
+                    low, high = min(low, 2 * middle - high), max(high, 2 * middle - low)
                 spans[net] = (low, max(high, low + 450), stubs)   # Metal3 area (M3.d)
 
+        # Bitline tracks that overlap run the same length between two VSS tracks, so each has the
+        # other bitline on one side and VSS on the other
+        first = []
+        if axis is not None and "BL" in spans and "BLB" in spans \
+                and not (spans["BL"][1] + PITCH <= spans["BLB"][0] or spans["BLB"][1] + PITCH <= spans["BL"][0]):
+            middle = axis - self.shift
+            reach = max(max(abs(spans[net][index] - middle) for index in (0, 1)) for net in ("BL", "BLB"))
+            for net in ("BL", "BLB"):
+                spans[net] = (middle - reach, middle + reach, spans[net][2])
+            for shield in ("VSS", "VSS'"):
+                if shield not in spans:
+                    spans[shield] = (risers["VSS"], 2 * middle - risers["VSS"], [])
+            first = ["VSS", "BL", "BLB", "VSS'"]
+
         # Tracks, stubs to them, and a via where a riser meets them
-        levels, count = pack(spans)
+        levels, count = pack(spans, first=first)
         self.tracks = {}
         for name, level in levels.items():
             low, high, stubs = spans[name]
@@ -512,8 +597,11 @@ class Row:
             for x, start in stubs:
                 drawer.box(cell, "Metal2", x - WIRE // 2, start - END, x + WIRE // 2, y + END)
                 drawer.square(cell, "Via2", x, y, 190)
-            if name in risers:
-                drawer.square(cell, "Via3", risers[name], y, 190)
+            supply = name.rstrip("'")
+            if supply in risers:
+                drawer.square(cell, "Via3", risers[supply], y, 190)
+            if axis is not None and supply in SUPPLIES:
+                drawer.square(cell, "Via3", 2 * (axis - self.shift) - risers[supply], y, 190)
         self.bottom = JOG[0] - margin
         self.height = self.top + 450 + (count - 1) * pitch + END + margin - self.bottom
         return self.tracks
@@ -531,13 +619,21 @@ class Pair:
         for row in (lower, upper):
             for net, terminals in row.terminals.items():
                 self.points.setdefault(net, []).extend((x + row.shift, y, row) for x, y in terminals)
+        if "BL" in self.points and len(lower.dummy_gates) > 1:
+            self.points[SHIELD] = [(x + lower.shift, y, lower) for x, y in lower.dummy_gates]
 
-    def plan(self, index, spines, links, reach, pitch=SENSE_PITCH):
+    def plan(self, index, spines, links, reach, middle, pitch=SENSE_PITCH):
         """Track levels, with each track running on to its spine, its riser or its x in reach.
         The bitlines take the lowest level, under every stub of the flipped row. A riser from
         the pair below pulls its track down, and one to the pair above pulls it up. A net that
         comes up from the pair below at another x crosses over on a track above the lower
         row's devices."""
+        for net in [net for net in self.points if net.startswith(SHIELD + ":")]:
+            del self.points[net]
+        self.middle = middle
+        if SHIELD in self.points:
+            # The middle dummy's stub would block the crossover of the twisted pairs
+            self.points[SHIELD] = [point for point in self.points[SHIELD] if abs(point[0] - middle) > 2 * TWIST]
         self.spines = {net: x for net, x in spines.items() if net in self.points}
         self.risers, crossings = {}, {}
         for net, (below, low_x, high_x) in links.items():
@@ -554,6 +650,18 @@ class Pair:
                     continue
                 raise ValueError(f"{net} has one terminal and nowhere to go in {self.cell.name}")
             self.spans[net] = (min(xs), max(max(xs), min(xs) + 450))
+
+        # The shield covers both bitline tracks and everything between them, on the level above
+        if SHIELD in self.spans:
+            covered = [self.spans[net][index] for net in ("BL", "BLB", SHIELD) for index in (0, 1)]
+            self.spans[SHIELD] = (min(covered), max(covered))
+
+        # Every track runs as far as its mirror image, so the two halves carry the same wire
+        mirrored = {}
+        for net, (low, high) in self.spans.items():
+            partner = MIRROR[net] if MIRROR.get(net) in self.spans else net
+            mirrored[net] = (min(low, 2 * middle - self.spans[partner][1]), max(high, 2 * middle - self.spans[partner][0]))
+        self.spans = mirrored
         pull = {net: sum(1 if row is self.lower else -1 for _, _, row in terminals) for net, terminals in self.points.items()}
         for net, (below, _, _) in links.items():
             if net in pull:
@@ -565,10 +673,10 @@ class Pair:
         self.inner, self.crossings = {}, {}
         for row in (self.lower, self.upper):
             local = {net: self.spans[net] for net in self.spans
-                     if net not in ends_at and all(other is row for _, _, other in self.points[net])}
+                     if net not in ends_at and net != SHIELD and all(other is row for _, _, other in self.points[net])}
             room = (row.line - INNER - self.bottom_rail - 540) // pitch + 1
             over = crossings if row is self.lower else {}
-            for net, level in pack(local | over)[0].items():
+            for net, level in pack_mirrored(local | over)[0].items():
                 y = row.line - INNER - level * pitch
                 if net in over:
                     if level >= room:
@@ -578,19 +686,54 @@ class Pair:
                     self.inner[net] = (row, y)
 
         channel = {net: span for net, span in self.spans.items() if net not in self.inner}
-        levels, count = pack(channel, first=spines, pull=pull)
+        first = list(self.spines) + ([SHIELD] if SHIELD in channel else [])
+        levels, count = pack_mirrored(channel, first=first, shields=SHIELD if SHIELD in channel else None)
+        for net in levels:
+            if net.startswith(SHIELD):
+                self.spans[net], self.points[net] = channel[net], self.points[SHIELD]
+
+        # A pair stacked between shields swaps its levels at the middle, so each net spends
+        # half its length on either level
+        self.twisted = {}
+        if SHIELD in channel:
+            for net, level in levels.items():
+                mirror = MIRROR.get(net)
+                if mirror in levels and levels[mirror] == level + 1:
+                    self.twisted[net], self.twisted[mirror] = (level, level + 1), (level + 1, level)
         self.tracks = {net: self.lower.top + CHANNEL_GAP[0] + level * pitch for net, level in levels.items()}
+        self.twisted = {net: tuple(self.lower.top + CHANNEL_GAP[0] + level * pitch for level in pair)
+                        for net, pair in self.twisted.items()}
         self.upper_y = self.lower.top + self.upper.top + sum(CHANNEL_GAP) + (count - 1) * pitch
         self.top_rail = self.upper_y - self.bottom_rail
 
     def at(self, row, y):
         return y if row is self.lower else self.upper_y - y
 
+    def level(self, net, x):
+        """Track y of a net at x, on its own side of a twist"""
+        if net in self.twisted:
+            return self.twisted[net][0 if x < self.middle else 1]
+        return self.tracks[net]
+
     def stubs(self):
         """Metal4 stubs of the upper row: (net, x, low, high)"""
-        return [(net, x, self.tracks[net] - END, self.at(row, y) + END)
+        return [(net, x, self.level(net, x) - END, self.at(row, y) + END)
                 for net, terminals in self.points.items() if net in self.tracks
                 for x, y, row in terminals if row is self.upper]
+
+    def twist(self, net):
+        """Both halves of a twisted track and its crossover: Metal2 for the net that climbs to
+        the right, Metal4 for its mirror, which descends"""
+        drawer, cell, middle = self.drawer, self.cell, self.middle
+        (low, high), (left, right) = self.spans[net], self.twisted[net]
+        drawer.box(cell, "Metal3", low - END, left - WIRE // 2, middle - TWIST + END, left + WIRE // 2)
+        drawer.box(cell, "Metal3", middle + TWIST - END, right - WIRE // 2, high + END, right + WIRE // 2)
+        metal, via = ("Metal2", "Via2") if right > left else ("Metal4", "Via3")
+        between = (left + right) // 2
+        for x, y in ((middle - TWIST, left), (middle + TWIST, right)):
+            drawer.square(cell, via, x, y, 190)
+            drawer.box(cell, metal, x - WIRE // 2, min(y, between) - END, x + WIRE // 2, max(y, between) + END)
+        drawer.box(cell, metal, middle - TWIST - WIRE // 2, between - WIRE // 2, middle + TWIST + WIRE // 2, between + WIRE // 2)
 
     def draw(self):
         drawer, cell, lower, upper = self.drawer, self.cell, self.lower, self.upper
@@ -599,8 +742,12 @@ class Pair:
 
         for net, y in self.tracks.items():
             low, high = self.spans[net]
-            drawer.box(cell, "Metal3", low - END, y - WIRE // 2, high + END, y + WIRE // 2)
+            if net in self.twisted:
+                self.twist(net)
+            else:
+                drawer.box(cell, "Metal3", low - END, y - WIRE // 2, high + END, y + WIRE // 2)
             for x, own_y, row in self.points[net]:
+                y = self.level(net, x)
                 if row is lower:
                     drawer.via1(cell, x, own_y)
                     drawer.box(cell, "Metal2", x - WIRE // 2, own_y - END, x + WIRE // 2, y + END)
@@ -613,8 +760,19 @@ class Pair:
                 for metal, via in (("Metal2", "Via2"), ("Metal3", "Via3")):
                     drawer.square(cell, metal, x, terminal, PAD)
                     drawer.square(cell, via, x, terminal, 190)
+                if net in self.spines:
+                    # Reach a bitline gate of the flipped row from its spine on Metal5. A stub
+                    # down through the channel would run beside the other input's drain stub,
+                    # since the input pair keeps one orientation.
+                    drawer.square(cell, "Metal4", x, terminal, PAD)
+                    drawer.square(cell, "Via4", x, terminal, 190)
+                    spine = self.spines[net]
+                    drawer.box(cell, "Metal5", min(x, spine) - END, terminal - WIRE // 2,
+                               max(x, spine) + END, terminal + WIRE // 2)
+                    continue
                 drawer.box(cell, "Metal4", x - WIRE // 2, y - END, x + WIRE // 2, terminal + END)
                 drawer.square(cell, "Via3", x, y, 190)
+            y = self.tracks[net]
             if net in self.risers:
                 drawer.square(cell, "Via3", self.risers[net], y, 190)
             if net in self.spines:
@@ -684,7 +842,7 @@ def link(pairs, spines, ports, middle):
             low_x, high_x = low[picked[net][0]], high[picked[net][1]]
             links[net] = (index, low_x, low_x if abs(high_x - low_x) < 2 * RISER_SPACE else high_x)
         for index, pair in enumerate(pairs):
-            pair.plan(index, spines, links, ports)
+            pair.plan(index, spines, links, ports, middle)
         clash = None
         for net, (index, low_x, high_x) in links.items():
             bottom, top = pairs[index].tracks[net] - END, pairs[index + 1].tracks[net] + END
@@ -730,10 +888,10 @@ def main():
     risers = {net: nm(x) for net, (x, _) in SUPPLIES.items()}
     risers |= {"BL": bitcell.terminals["BL"][0][0], "BLB": bitcell.terminals["BLB"][0][0]}
     ports = {port: nm(PORT_X) - index * 800 for index, port in enumerate(PORTS)}
-    bitcell.route(risers, {"xcell_WL": nm(PORT_X)}, CELL_MARGIN)
+    middle = (risers["BL"] + risers["BLB"]) // 2
+    bitcell.route(risers, {"xcell_WL": nm(PORT_X)}, CELL_MARGIN, axis=middle)
 
     # Sense amplifier in three pairs of facing rows, each row on its own supply rail
-    middle = (risers["BL"] + risers["BLB"]) // 2
     sense = [Row(drawer, f"xsa_row{index}", table, "xsa", middle,
                  rail="VDD" if any(entry[1] == "pmos" for entry in table) else "VSS")
              for index, table in enumerate(SENSE_AMP)]
@@ -748,7 +906,8 @@ def main():
     rows = [Row(drawer, f"{prefix}_row{index}", table, prefix, middle)
             for prefix, block in PERIPHERY for index, table in enumerate(block)]
     everywhere = (0, len(rows))
-    taken = [(x, everywhere) for x in list(risers.values()) + list(ports.values())]
+    mirrored = {net: 2 * middle - nm(x) for net, (x, _) in SUPPLIES.items()}
+    taken = [(x, everywhere) for x in list(risers.values()) + list(ports.values()) + list(mirrored.values())]
     shared = {}
     for index, row in enumerate(rows):
         for net in row.terminals:
@@ -777,7 +936,8 @@ def main():
             inner[net], inner[mirror] = middle + side * distance, middle - side * distance
             taken += [(inner[net], span), (inner[mirror], span)]
             continue
-        x, step = median // PITCH * PITCH, 0
+        # A riser of one net alone starts at the middle, as far from both spines as it can be
+        x, step = middle, 0
         while not free(x, span):
             step += 1
             x += PITCH * step * (-1) ** step
@@ -785,7 +945,7 @@ def main():
         taken.append((x, span))
     lone = {port: x for port, x in ports.items() if len([row for row in rows if port in row.terminals]) < 2}
     for row in rows:
-        row.route(risers | inner | {port: x for port, x in ports.items() if port not in lone}, lone)
+        row.route(risers | inner | {port: x for port, x in ports.items() if port not in lone}, lone, axis=middle)
 
     # Stack the pairs on their shared rails, then the rows and the array
     y, offsets = MARGIN - RAIL[0], []
@@ -822,7 +982,8 @@ def main():
     riser(drawer, bitcell.cell, risers["BL"], bitcell.bottom + END, bitcell.bottom + bitcell.height - END)
     riser(drawer, bitcell.cell, risers["BLB"], bitcell.bottom + END, bitcell.bottom + bitcell.height - END)
     for net, (x, width) in SUPPLIES.items():
-        riser(drawer, bitcell.cell, nm(x), bitcell.bottom + END, bitcell.bottom + bitcell.height - END, nm(width))
+        for spine in (nm(x), 2 * middle - nm(x)):
+            riser(drawer, bitcell.cell, spine, bitcell.bottom + END, bitcell.bottom + bitcell.height - END, nm(width))
 
     # Bitline spines through the periphery. They cross the sense amplifier on Metal5, clear of
     # the Metal4 stubs of its flipped rows.
@@ -840,6 +1001,7 @@ def main():
     for (net, (x, width)), jog in zip(SUPPLIES.items(), (2100, 700)):
         old, new, width, y = nm(x), nm(SENSE_SUPPLIES[net]), nm(width), sense_top + jog
         riser(drawer, top, old, y - width // 2, array_bottom - END, width)
+        riser(drawer, top, 2 * middle - old, y - width // 2, array_bottom - END, width)
         drawer.box(top, "Metal5", new - width // 2, END, new + width // 2, y + width // 2)
         drawer.box(top, "Metal5", min(old, new) - width // 2, y - width // 2, max(old, new) + width // 2, y + width // 2)
         for dx in (-250, 250):
