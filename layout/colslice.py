@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit_layers import KitError, kit_layers  # noqa: E402
 
 OUTPUT = os.environ.get("COLSLICE_GDS", "build/layout/colslice.gds")
+AMPLIFIER_OUTPUT = os.environ.get("SENSE_AMP_GDS", os.path.join(os.path.dirname(OUTPUT) or ".", "sense_amp.gds"))
 WORDS = 16
 
 # Device rows: (name, kind, w um, l um, drain, gate, source), or a tie ("ptap", net) or
@@ -287,9 +288,10 @@ def pack_mirrored(spans, first=(), shields=None):
     """Levels of tracks whose spans are mirror images about the middle, so that every level is a
     mirror image too. Mirrored nets share a level where their spans leave a free pitch, and take
     two neighbouring levels where they overlap. The nets in first are packed first, in order.
-    With shields, a name for a supply track, the pairs that overlap are stacked right above
-    the first nets, each between two shield tracks, so that both nets of a pair have the other
-    on one side and a shield on the other. Returns {net: level} and the count."""
+    With shields, the name of the supply track over the bitlines, that track is widened over
+    the pairs that overlap. One net of each such pair goes right above it, and the other on a
+    level of its own above all the rest, so that the two never run side by side. Returns
+    {net: level} and the count."""
     levels, assigned, first, stacked = [], {}, list(first), set()
     if shields:
         crossing = sorted({tuple(sorted((net, MIRROR[net]))) for net in spans if MIRROR.get(net) in spans
@@ -298,19 +300,17 @@ def pack_mirrored(spans, first=(), shields=None):
         low = min(spans[net][0] for net in [*first, *sum(crossing, ())])
         high = max(spans[net][1] for net in [*first, *sum(crossing, ())])
         spans[shields] = (min(low, spans[shields][0]), max(high, spans[shields][1]))
-        for index, pair in enumerate(crossing):
-            spans[f"{shields}:{index}"] = spans[shields]
-            first += [*pair, f"{shields}:{index}"]
-            stacked |= set(pair)
+        first += [pair[0] for pair in crossing]
+        stacked = {pair[1] for pair in crossing}
 
     def fits(level, low, high):
         return level >= len(levels) or all(high + PITCH <= start or end + PITCH <= low for start, end in levels[level])
 
     for net in sorted(spans, key=lambda name: (first.index(name) if name in first else len(first), spans[name][0], name)):
-        if net in assigned:
+        if net in assigned or net in stacked:
             continue
         mirror = MIRROR.get(net)
-        if mirror in spans and mirror not in assigned and net not in stacked:
+        if mirror in spans and mirror not in assigned and mirror not in stacked:
             (low, high), (other_low, other_high) = spans[net], spans[mirror]
             apart = high + PITCH <= other_low or other_high + PITCH <= low
             units = [[net, mirror]] if apart else [sorted((net, mirror))]
@@ -326,6 +326,9 @@ def pack_mirrored(spans, first=(), shields=None):
             for name in unit:
                 levels[level + step].append(spans[name])
                 assigned[name] = level + step
+    for net in sorted(stacked):
+        assigned[net] = len(levels)
+        levels.append([spans[net]])
     return assigned, len(levels)
 
 
@@ -502,17 +505,20 @@ class Row:
             if not tied[1]:
                 drawer.box(cell, "Metal1", drain_x - 80, jog[0], drain_x + 510, jog[1])
 
-            # Gate contact above the active. A dummy's gate joins its source strip on Metal1.
+            # Gate contact above the active. A dummy's gate joins both its strips on Metal1, so
+            # that it is its own mirror image.
             gate_x, gate_y = origin + poly.center().x, active.top + GATE_RISE
             drawer.box(cell, "GatPoly", origin + poly.left, poly.top - 10, origin + poly.right, gate_y)
             drawer.square(cell, "GatPoly", gate_x, gate_y, 300)
             drawer.square(cell, "Cont", gate_x, gate_y, 160)
             if entry[5] == self.rail:
+                strips = (left, right) if entry[0].startswith("D") else (left,)
                 if entry[0].startswith("D"):
                     self.dummy_gates.append((gate_x, gate_y))
                 drawer.square(cell, "Metal1", gate_x, gate_y, 320)
-                drawer.box(cell, "Metal1", origin + left.left, left.top - 10, origin + left.right, gate_y)
-                drawer.box(cell, "Metal1", origin + left.left, gate_y - 160, gate_x, gate_y + 160)
+                for strip in strips:
+                    drawer.box(cell, "Metal1", origin + strip.left, strip.top - 10, origin + strip.right, gate_y)
+                drawer.box(cell, "Metal1", origin + left.left, gate_y - 160, max(gate_x, origin + strips[-1].right), gate_y + 160)
             else:
                 self.add(entry[5], gate_x, gate_y, scope)
             if not tied[1]:
@@ -692,14 +698,14 @@ class Pair:
             if net.startswith(SHIELD):
                 self.spans[net], self.points[net] = channel[net], self.points[SHIELD]
 
-        # A pair stacked between shields swaps its levels at the middle, so each net spends
-        # half its length on either level
+        # A stacked pair swaps its levels at the middle, across the levels between them, so each
+        # net spends half its length on either level
         self.twisted = {}
         if SHIELD in channel:
             for net, level in levels.items():
                 mirror = MIRROR.get(net)
-                if mirror in levels and levels[mirror] == level + 1:
-                    self.twisted[net], self.twisted[mirror] = (level, level + 1), (level + 1, level)
+                if mirror in levels and levels[mirror] >= level + 2:
+                    self.twisted[net], self.twisted[mirror] = (level, levels[mirror]), (levels[mirror], level)
         self.tracks = {net: self.lower.top + CHANNEL_GAP[0] + level * pitch for net, level in levels.items()}
         self.twisted = {net: tuple(self.lower.top + CHANNEL_GAP[0] + level * pitch for level in pair)
                         for net, pair in self.twisted.items()}
@@ -722,18 +728,25 @@ class Pair:
                 for x, y, row in terminals if row is self.upper]
 
     def twist(self, net):
-        """Both halves of a twisted track and its crossover: Metal2 for the net that climbs to
-        the right, Metal4 for its mirror, which descends"""
+        """Both halves of a twisted track and its crossover. Each vertical of the crossover runs
+        on Metal2 and Metal4 alike, so both nets carry the same wire on each layer. The bridge
+        between the verticals is Metal2 for the net that climbs to the right and Metal4 for its
+        mirror, and the other layer stops short of the other net's bridge."""
         drawer, cell, middle = self.drawer, self.cell, self.middle
         (low, high), (left, right) = self.spans[net], self.twisted[net]
         drawer.box(cell, "Metal3", low - END, left - WIRE // 2, middle - TWIST + END, left + WIRE // 2)
         drawer.box(cell, "Metal3", middle + TWIST - END, right - WIRE // 2, high + END, right + WIRE // 2)
-        metal, via = ("Metal2", "Via2") if right > left else ("Metal4", "Via3")
+        bridge, other = ("Metal2", "Metal4") if right > left else ("Metal4", "Metal2")
         between = (left + right) // 2
         for x, y in ((middle - TWIST, left), (middle + TWIST, right)):
-            drawer.square(cell, via, x, y, 190)
-            drawer.box(cell, metal, x - WIRE // 2, min(y, between) - END, x + WIRE // 2, max(y, between) + END)
-        drawer.box(cell, metal, middle - TWIST - WIRE // 2, between - WIRE // 2, middle + TWIST + WIRE // 2, between + WIRE // 2)
+            drawer.square(cell, "Via2", x, y, 190)
+            drawer.square(cell, "Via3", x, y, 190)
+            below = y < between
+            drawer.box(cell, bridge, x - WIRE // 2, y - END if below else between - WIRE // 2,
+                       x + WIRE // 2, between + WIRE // 2 if below else y + END)
+            drawer.box(cell, other, x - WIRE // 2, y - END if below else between + 2 * WIRE,
+                       x + WIRE // 2, between - 2 * WIRE if below else y + END)
+        drawer.box(cell, bridge, middle - TWIST - WIRE // 2, between - WIRE // 2, middle + TWIST + WIRE // 2, between + WIRE // 2)
 
     def draw(self):
         drawer, cell, lower, upper = self.drawer, self.cell, self.lower, self.upper
@@ -882,6 +895,7 @@ def main():
     layout.technology_name = "sg13g2"
     drawer = Drawer(layout)
     top = layout.create_cell("colslice")
+    amplifier = layout.create_cell("sense_amp")
 
     # Bitcell, with its bitlines on spines right over the access devices
     bitcell = Row(drawer, "bitcell", BITCELL, "xcell")
@@ -952,21 +966,22 @@ def main():
     for index, pair in enumerate(pairs):
         if index:
             y += pairs[index - 1].top_rail - pair.bottom_rail
-        top.insert(pya.CellInstArray(pair.cell.cell_index(), pya.Trans(0, y)))
+        amplifier.insert(pya.CellInstArray(pair.cell.cell_index(), pya.Trans(0, y)))
         offsets.append(y)
     sense_top = y + pairs[-1].top_rail + RAIL[1] - pairs[-1].bottom_rail + MARGIN
     for net, (index, low_x, high_x) in links.items():
         low, high = offsets[index] + pairs[index].tracks[net], offsets[index + 1] + pairs[index + 1].tracks[net]
         if net in pairs[index + 1].crossings:
             across = offsets[index + 1] + pairs[index + 1].crossings[net][1]
-            riser(drawer, top, low_x, low, across)
-            riser(drawer, top, high_x, across, high)
+            riser(drawer, amplifier, low_x, low, across)
+            riser(drawer, amplifier, high_x, across, high)
         else:
-            riser(drawer, top, low_x, low, high)
+            riser(drawer, amplifier, low_x, low, high)
     for port, x in ports.items():
         for pair, offset in zip(pairs, offsets):
             if port in pair.tracks:
-                drawer.label(top, "Metal3", port, x, offset + pair.tracks[port])
+                for cell in (top, amplifier):
+                    drawer.label(cell, "Metal3", port, x, offset + pair.tracks[port])
 
     y, placed = sense_top, []
     for row in rows:
@@ -990,10 +1005,11 @@ def main():
     for net, x in spines.items():
         low = min(offset + pair.tracks[net] for pair, offset in zip(pairs, offsets) if net in pair.tracks)
         riser(drawer, top, x, sense_top, array_bottom - END)
-        drawer.box(top, "Metal5", x - WIRE // 2, low - 200, x + WIRE // 2, sense_top + 200)
+        drawer.box(amplifier, "Metal5", x - WIRE // 2, low - 200, x + WIRE // 2, sense_top + 200)
         for metal in ("Metal4", "Metal5"):
-            drawer.square(top, metal, x, sense_top, 400)
-        drawer.square(top, "Via4", x, sense_top, 190)
+            drawer.square(amplifier, metal, x, sense_top, 400)
+        drawer.square(amplifier, "Via4", x, sense_top, 190)
+        drawer.label(amplifier, "Metal5", net, x, sense_top)
         drawer.label(top, "Metal4", net, x, (sense_top + array_bottom) // 2)
 
     # The supply spines continue on Metal5 over the sense amplifier, at its left edge, where
@@ -1002,7 +1018,9 @@ def main():
         old, new, width, y = nm(x), nm(SENSE_SUPPLIES[net]), nm(width), sense_top + jog
         riser(drawer, top, old, y - width // 2, array_bottom - END, width)
         riser(drawer, top, 2 * middle - old, y - width // 2, array_bottom - END, width)
-        drawer.box(top, "Metal5", new - width // 2, END, new + width // 2, y + width // 2)
+        drawer.box(amplifier, "Metal5", new - width // 2, END, new + width // 2, sense_top)
+        drawer.box(top, "Metal5", new - width // 2, sense_top, new + width // 2, y + width // 2)
+        drawer.label(amplifier, "Metal5", net, new, sense_top // 2)
         drawer.box(top, "Metal5", min(old, new) - width // 2, y - width // 2, max(old, new) + width // 2, y + width // 2)
         for dx in (-250, 250):
             for dy in (-250, 250):
@@ -1018,10 +1036,16 @@ def main():
             if port in row.tracks:
                 drawer.label(top, "Metal3", port, x, row.tracks[port] + shift)
 
+    top.insert(pya.CellInstArray(amplifier.cell_index(), pya.Trans()))
     os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
     layout.write(OUTPUT)
+
+    # The amplifier alone, exactly as placed, with the bitlines over it up to its top edge
+    options = pya.SaveLayoutOptions()
+    options.select_cell(amplifier.cell_index())
+    layout.write(AMPLIFIER_OUTPUT, options)
     box = top.dbbox()
-    print(f"colslice: wrote {OUTPUT}, {box.width():.2f} x {box.height():.2f} um, "
+    print(f"colslice: wrote {OUTPUT} and {AMPLIFIER_OUTPUT}, {box.width():.2f} x {box.height():.2f} um, "
           f"{len(links)} nets rising between sense amplifier pairs, {len(inner)} risers between periphery rows")
 
 

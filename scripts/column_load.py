@@ -45,12 +45,49 @@ print load_ff
 """
 
 
+def read_capacitors(path):
+    """Return {(net, net): farads} of an extracted netlist, both nets in lower case"""
+    pairs = {}
+    with open(path, encoding="utf-8", errors="replace") as stream:
+        for line in stream:
+            words = line.split()
+            if len(words) != 4 or words[0][0] not in "Cc":
+                continue
+            try:
+                value = float(words[3].rstrip("fF")) * (1e-15 if words[3][-1] in "fF" else 1.0)
+            except ValueError:
+                sys.exit(f"column_load: {path} has a capacitor with no value: {line.strip()}")
+            key = tuple(sorted((words[1].lower(), words[2].lower())))
+            pairs[key] = pairs.get(key, 0.0) + value
+    if not pairs:
+        sys.exit(f"column_load: {path} holds no capacitors")
+    return pairs
+
+
+def couplings(path, nets, count):
+    """Print each net's wire capacitance and its largest couplings"""
+    pairs = read_capacitors(path)
+    for net in nets:
+        own = {(b if a == net.lower() else a): value for (a, b), value in pairs.items() if net.lower() in (a, b)}
+        if not own:
+            sys.exit(f"column_load: {net} has no capacitance in {path}")
+        print(f"{net}: {sum(own.values()) * 1e15:.2f} fF")
+        for other, value in sorted(own.items(), key=lambda item: -item[1])[:count]:
+            print(f"  {other:14s} {value * 1e15:6.3f} fF")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlists", nargs="+", help="colslice and the cells it needs")
     parser.add_argument("--models", default="tt", help="kit MOS corner")
     parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--couplings", nargs="+", metavar="NET",
+                        help="print these nets' wire capacitance and largest couplings from the first netlist instead")
+    parser.add_argument("--count", type=int, default=12, help="couplings to print a net (default 12)")
     args = parser.parse_args()
+    if args.couplings:
+        couplings(args.netlists[0], args.couplings, args.count)
+        return
 
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     models = kit / "ihp-sg13g2/libs.tech/ngspice/models"
