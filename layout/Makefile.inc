@@ -2,16 +2,17 @@
 
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+SENSE_AMP_SCH ?= xschem/sense_amp.sch
 
 .PHONY: layout rules layout-plot
 
 layout: build/layout/colslice.gds
 
-# Draw the slice with the kit's PCells
-build/layout/colslice.gds: layout/colslice.py layout/kit_layers.py
+# Draw the slice and its amplifier with the kit's PCells, at the amplifier schematic's sizes
+build/layout/colslice.gds: layout/colslice.py layout/kit_layers.py $(SENSE_AMP_SCH)
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set"; exit 1; }
 	@mkdir -p build/layout
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/colslice.py
+	SENSE_AMP_SCH=$(SENSE_AMP_SCH) KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/colslice.py
 
 # Latch-up tie distance and wide-metal spacing, in KLayout's own Python
 rules: build/layout/colslice.gds

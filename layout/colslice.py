@@ -1,6 +1,7 @@
 # Column slice layout
 
 import os
+import re
 import statistics
 import sys
 
@@ -11,6 +12,7 @@ from kit_layers import KitError, kit_layers  # noqa: E402
 
 OUTPUT = os.environ.get("COLSLICE_GDS", "build/layout/colslice.gds")
 AMPLIFIER_OUTPUT = os.environ.get("SENSE_AMP_GDS", os.path.join(os.path.dirname(OUTPUT) or ".", "sense_amp.gds"))
+AMPLIFIER_SCHEMATIC = os.environ.get("SENSE_AMP_SCH", "xschem/sense_amp.sch")
 WORDS = 16
 
 # Device rows: (name, kind, w um, l um, drain, gate, source), or a tie ("ptap", net) or
@@ -56,115 +58,156 @@ WRITE_DRIVER = [[
     ("ntap", "VDD"),
 ]]
 
-# Sense amplifier, from xschem/sense_amp.sch, in six rows from the bottom, which face each
-# other in pairs: the NOR3 stage, the output gates and the NAND3 stage. Each row is the
-# mirror image of itself about the bitline spines' middle, so the right-hand devices list
-# their source first. The input pairs keep one orientation and sit between dummies of their
-# own size (D*), which the LVS drops. XB1 and XB2 share one orientation too. The inverters
-# after each first-stage node sit at the ends of that stage's rows, with their supply
-# terminals between them. Each output gate lists the inputs from its own side first, so the
-# inputs from the far side cross over the shortest way.
-SENSE_AMP = [[
+# Sense amplifier in six rows from the bottom, which face each other in pairs: the NOR3
+# stage, the output gates and the NAND3 stage. Entries are (name, kind, drain, gate, source),
+# and every size comes from the amplifier's schematic. Each row is the mirror image of
+# itself about the bitline spines' middle, so the right-hand devices list their source
+# first, the input pairs and XB1 and XB2 included. Each input device and XB1 and XB2 sit
+# between dummies of their own size (D*, sized as the device X*1), which the LVS drops. The
+# inverters after each first-stage node sit at the ends of that stage's rows, with their
+# supply terminals between them. Each output gate lists the inputs from its own side first,
+# so the inputs from the far side cross over the shortest way.
+SENSE_ORDER = [[
     ("ntap", "VDD"),
-    ("XIP1TP", "pmos", 0.9, 0.13, "VDD", "P1B", "P1T"),
-    ("XIP1P", "pmos", 0.9, 0.13, "P1B", "P1", "VDD"),
-    ("XQC1", "pmos", 2.0, 0.13, "F1", "SAE_N", "VDD"),
-    ("XQB1", "pmos", 2.0, 0.13, "E1", "P2", "F1"),
-    ("DQA1", "pmos", 2.0, 0.5, "VDD", "VDD", "VDD"),
-    ("XQA1", "pmos", 2.0, 0.5, "P1", "BL", "E1"),
-    ("DQA3", "pmos", 2.0, 0.5, "VDD", "VDD", "VDD"),
-    ("XQA2", "pmos", 2.0, 0.5, "E2", "BLB", "P2"),
-    ("DQA2", "pmos", 2.0, 0.5, "VDD", "VDD", "VDD"),
-    ("XQB2", "pmos", 2.0, 0.13, "F2", "P1", "E2"),
-    ("XQC2", "pmos", 2.0, 0.13, "VDD", "SAE_N", "F2"),
-    ("XIP2P", "pmos", 0.9, 0.13, "VDD", "P2", "P2B"),
-    ("XIP2TP", "pmos", 0.9, 0.13, "P2T", "P2B", "VDD"),
-    ("ntap", "VDD"),
-], [
-    ("ptap", "VSS"),
-    ("XIP1TN", "nmos", 0.45, 0.13, "VSS", "P1B", "P1T"),
-    ("XIP1N", "nmos", 1.35, 0.13, "P1B", "P1", "VSS"),
-    ("XMC1", "nmos", 0.3, 0.13, "P1", "SAE_N", "VSS"),
-    ("XMB1", "nmos", 0.3, 1.0, "VSS", "P2", "P1"),
-    ("XNR1", "nmos", 0.3, 0.13, "E1", "SAE_N", "VSS"),
-    ("DMA1", "nmos", 0.15, 1.0, "VSS", "VSS", "VSS"),
-    ("XMA1", "nmos", 0.15, 1.0, "P1", "BL", "VSS"),
-    ("DMA3", "nmos", 0.15, 1.0, "VSS", "VSS", "VSS"),
-    ("XMA2", "nmos", 0.15, 1.0, "VSS", "BLB", "P2"),
-    ("DMA2", "nmos", 0.15, 1.0, "VSS", "VSS", "VSS"),
-    ("XNR2", "nmos", 0.3, 0.13, "VSS", "SAE_N", "E2"),
-    ("XMB2", "nmos", 0.3, 1.0, "P2", "P1", "VSS"),
-    ("XMC2", "nmos", 0.3, 0.13, "VSS", "SAE_N", "P2"),
-    ("XIP2N", "nmos", 1.35, 0.13, "VSS", "P2", "P2B"),
-    ("XIP2TN", "nmos", 0.45, 0.13, "P2T", "P2B", "VSS"),
-    ("ptap", "VSS"),
-], [
-    ("ptap", "VSS"),
-    ("XS2B", "nmos", 2.0, 0.13, "S2", "P1B", "VSS"),
-    ("XS2A", "nmos", 2.0, 0.13, "QB", "P2T", "S2"),
-    ("XS1A", "nmos", 2.0, 0.13, "S1", "N1B", "QB"),
-    ("XS1B", "nmos", 2.0, 0.13, "VSS", "N2T", "S1"),
-    ("XSQ", "nmos", 0.3, 0.13, "QB", "QL", "VSS"),
-    ("ptap", "VSS"),
-    ("XON", "nmos", 1.5, 0.13, "Q", "QB", "VSS"),
-    ("ptap", "VSS"),
-    ("XRQ", "nmos", 0.3, 0.13, "VSS", "QB", "QL"),
-    ("XR1B", "nmos", 2.0, 0.13, "R1", "N1T", "VSS"),
-    ("XR1A", "nmos", 2.0, 0.13, "QL", "N2B", "R1"),
-    ("XR2A", "nmos", 2.0, 0.13, "R2", "P1T", "QL"),
-    ("XR2B", "nmos", 2.0, 0.13, "VSS", "P2B", "R2"),
-    ("ptap", "VSS"),
-], [
-    ("ntap", "VDD"),
-    ("XT2B", "pmos", 3.0, 0.13, "T1", "P1B", "T2"),
-    ("XT1A", "pmos", 3.0, 0.13, "VDD", "N1B", "T1"),
-    ("XT1B", "pmos", 3.0, 0.13, "T1", "N2T", "VDD"),
-    ("XT2A", "pmos", 3.0, 0.13, "T2", "P2T", "T1"),
-    ("XTQ", "pmos", 3.0, 0.13, "QB", "QL", "T2"),
-    ("ntap", "VDD"),
-    ("XOP", "pmos", 3.0, 0.13, "Q", "QB", "VDD"),
-    ("ntap", "VDD"),
-    ("XUQ", "pmos", 3.0, 0.13, "U2", "QB", "QL"),
-    ("XU2A", "pmos", 3.0, 0.13, "U1", "P1T", "U2"),
-    ("XU1B", "pmos", 3.0, 0.13, "VDD", "N1T", "U1"),
-    ("XU1A", "pmos", 3.0, 0.13, "U1", "N2B", "VDD"),
-    ("XU2B", "pmos", 3.0, 0.13, "U2", "P2B", "U1"),
-    ("ntap", "VDD"),
-], [
-    ("ntap", "VDD"),
-    ("XIN1TP", "pmos", 0.9, 0.13, "VDD", "N1B", "N1T"),
-    ("XIN1P", "pmos", 2.7, 0.13, "N1B", "N1", "VDD"),
-    ("XPC1", "pmos", 0.3, 0.13, "N1", "SAE", "VDD"),
-    ("XPB1", "pmos", 2.8, 0.2, "VDD", "N2", "N1"),
-    ("DPA1", "pmos", 0.15, 1.0, "VDD", "VDD", "VDD"),
-    ("XPA1", "pmos", 0.15, 1.0, "N1", "BL", "VDD"),
-    ("DPA3", "pmos", 0.15, 1.0, "VDD", "VDD", "VDD"),
-    ("XPA2", "pmos", 0.15, 1.0, "VDD", "BLB", "N2"),
-    ("DPA2", "pmos", 0.15, 1.0, "VDD", "VDD", "VDD"),
-    ("XPB2", "pmos", 2.8, 0.2, "N2", "N1", "VDD"),
-    ("XPC2", "pmos", 0.3, 0.13, "VDD", "SAE", "N2"),
-    ("XIN2P", "pmos", 2.7, 0.13, "VDD", "N2", "N2B"),
-    ("XIN2TP", "pmos", 0.9, 0.13, "N2T", "N2B", "VDD"),
+    ("XIP1TP", "pmos", "VDD", "P1B", "P1T"),
+    ("XIP1P", "pmos", "P1B", "P1", "VDD"),
+    ("XQC1", "pmos", "F1", "SAE_N", "VDD"),
+    ("XQB1", "pmos", "E1", "P2", "F1"),
+    ("DQA1", "pmos", "VDD", "VDD", "VDD"),
+    ("XQA1", "pmos", "P1", "BL", "E1"),
+    ("DQA3", "pmos", "VDD", "VDD", "VDD"),
+    ("XQA2", "pmos", "E2", "BLB", "P2"),
+    ("DQA2", "pmos", "VDD", "VDD", "VDD"),
+    ("XQB2", "pmos", "F2", "P1", "E2"),
+    ("XQC2", "pmos", "VDD", "SAE_N", "F2"),
+    ("XIP2P", "pmos", "VDD", "P2", "P2B"),
+    ("XIP2TP", "pmos", "P2T", "P2B", "VDD"),
     ("ntap", "VDD"),
 ], [
     ("ptap", "VSS"),
-    ("XIN1TN", "nmos", 0.45, 0.13, "VSS", "N1B", "N1T"),
-    ("XIN1N", "nmos", 0.45, 0.13, "N1B", "N1", "VSS"),
-    ("XC1", "nmos", 4.0, 0.24, "TAIL", "SAE", "VSS"),
-    ("DB1", "nmos", 4.0, 0.4, "VSS", "VSS", "VSS"),
-    ("XB1", "nmos", 4.0, 0.4, "B1", "N2", "N1"),
-    ("DA1", "nmos", 2.0, 0.6, "VSS", "VSS", "VSS"),
-    ("XA1", "nmos", 2.0, 0.6, "B1", "BL", "TAIL"),
-    ("DA3", "nmos", 2.0, 0.6, "VSS", "VSS", "VSS"),
-    ("XA2", "nmos", 2.0, 0.6, "TAIL", "BLB", "B2"),
-    ("DA2", "nmos", 2.0, 0.6, "VSS", "VSS", "VSS"),
-    ("XB2", "nmos", 4.0, 0.4, "N2", "N1", "B2"),
-    ("DB2", "nmos", 4.0, 0.4, "VSS", "VSS", "VSS"),
-    ("XC2", "nmos", 4.0, 0.24, "VSS", "SAE", "TAIL"),
-    ("XIN2N", "nmos", 0.45, 0.13, "VSS", "N2", "N2B"),
-    ("XIN2TN", "nmos", 0.45, 0.13, "N2T", "N2B", "VSS"),
+    ("XIP1TN", "nmos", "VSS", "P1B", "P1T"),
+    ("XIP1N", "nmos", "P1B", "P1", "VSS"),
+    ("XMC1", "nmos", "P1", "SAE_N", "VSS"),
+    ("XMB1", "nmos", "VSS", "P2", "P1"),
+    ("XNR1", "nmos", "E1", "SAE_N", "VSS"),
+    ("DMA1", "nmos", "VSS", "VSS", "VSS"),
+    ("XMA1", "nmos", "P1", "BL", "VSS"),
+    ("DMA3", "nmos", "VSS", "VSS", "VSS"),
+    ("XMA2", "nmos", "VSS", "BLB", "P2"),
+    ("DMA2", "nmos", "VSS", "VSS", "VSS"),
+    ("XNR2", "nmos", "VSS", "SAE_N", "E2"),
+    ("XMB2", "nmos", "P2", "P1", "VSS"),
+    ("XMC2", "nmos", "VSS", "SAE_N", "P2"),
+    ("XIP2N", "nmos", "VSS", "P2", "P2B"),
+    ("XIP2TN", "nmos", "P2T", "P2B", "VSS"),
+    ("ptap", "VSS"),
+], [
+    ("ptap", "VSS"),
+    ("XS2B", "nmos", "S2", "P1B", "VSS"),
+    ("XS2A", "nmos", "QB", "P2T", "S2"),
+    ("XS1A", "nmos", "S1", "N1B", "QB"),
+    ("XS1B", "nmos", "VSS", "N2T", "S1"),
+    ("XSQ", "nmos", "QB", "QL", "VSS"),
+    ("ptap", "VSS"),
+    ("XON", "nmos", "Q", "QB", "VSS"),
+    ("ptap", "VSS"),
+    ("XRQ", "nmos", "VSS", "QB", "QL"),
+    ("XR1B", "nmos", "R1", "N1T", "VSS"),
+    ("XR1A", "nmos", "QL", "N2B", "R1"),
+    ("XR2A", "nmos", "R2", "P1T", "QL"),
+    ("XR2B", "nmos", "VSS", "P2B", "R2"),
+    ("ptap", "VSS"),
+], [
+    ("ntap", "VDD"),
+    ("XT2B", "pmos", "T1", "P1B", "T2"),
+    ("XT1A", "pmos", "VDD", "N1B", "T1"),
+    ("XT1B", "pmos", "T1", "N2T", "VDD"),
+    ("XT2A", "pmos", "T2", "P2T", "T1"),
+    ("XTQ", "pmos", "QB", "QL", "T2"),
+    ("ntap", "VDD"),
+    ("XOP", "pmos", "Q", "QB", "VDD"),
+    ("ntap", "VDD"),
+    ("XUQ", "pmos", "U2", "QB", "QL"),
+    ("XU2A", "pmos", "U1", "P1T", "U2"),
+    ("XU1B", "pmos", "VDD", "N1T", "U1"),
+    ("XU1A", "pmos", "U1", "N2B", "VDD"),
+    ("XU2B", "pmos", "U2", "P2B", "U1"),
+    ("ntap", "VDD"),
+], [
+    ("ntap", "VDD"),
+    ("XIN1TP", "pmos", "VDD", "N1B", "N1T"),
+    ("XIN1P", "pmos", "N1B", "N1", "VDD"),
+    ("XPC1", "pmos", "N1", "SAE", "VDD"),
+    ("XPB1", "pmos", "VDD", "N2", "N1"),
+    ("DPA1", "pmos", "VDD", "VDD", "VDD"),
+    ("XPA1", "pmos", "N1", "BL", "VDD"),
+    ("DPA3", "pmos", "VDD", "VDD", "VDD"),
+    ("XPA2", "pmos", "VDD", "BLB", "N2"),
+    ("DPA2", "pmos", "VDD", "VDD", "VDD"),
+    ("XPB2", "pmos", "N2", "N1", "VDD"),
+    ("XPC2", "pmos", "VDD", "SAE", "N2"),
+    ("XIN2P", "pmos", "VDD", "N2", "N2B"),
+    ("XIN2TP", "pmos", "N2T", "N2B", "VDD"),
+    ("ntap", "VDD"),
+], [
+    ("ptap", "VSS"),
+    ("XIN1TN", "nmos", "VSS", "N1B", "N1T"),
+    ("XIN1N", "nmos", "N1B", "N1", "VSS"),
+    ("XC1", "nmos", "TAIL", "SAE", "VSS"),
+    ("DB1", "nmos", "VSS", "VSS", "VSS"),
+    ("XB1", "nmos", "B1", "N2", "N1"),
+    ("DA1", "nmos", "VSS", "VSS", "VSS"),
+    ("XA1", "nmos", "B1", "BL", "TAIL"),
+    ("DA3", "nmos", "VSS", "VSS", "VSS"),
+    ("XA2", "nmos", "TAIL", "BLB", "B2"),
+    ("DA2", "nmos", "VSS", "VSS", "VSS"),
+    ("XB2", "nmos", "N2", "N1", "B2"),
+    ("DB2", "nmos", "VSS", "VSS", "VSS"),
+    ("XC2", "nmos", "VSS", "SAE", "TAIL"),
+    ("XIN2N", "nmos", "VSS", "N2", "N2B"),
+    ("XIN2TN", "nmos", "N2T", "N2B", "VSS"),
     ("ptap", "VSS"),
 ]]
+
+
+# The tail device is drawn as two halves, one on each side, so that its row stays its own
+# mirror image
+HALVES = {"XC1", "XC2"}
+
+
+def schematic_sizes(path):
+    """Return {instance: (w um, l um)} of the kit MOS in an xschem schematic."""
+    if not os.path.isfile(path):
+        raise KitError(f"the amplifier's schematic {path} does not exist")
+    sizes = {}
+    for line in open(path, encoding="utf-8"):
+        if line.startswith("C {sg13g2_pr/sg13_lv_"):
+            fields = dict(re.findall(r"(\w+)=(\S+?)(?=[\s}])", line))
+            sizes["X" + fields["name"]] = (float(fields["w"].rstrip("u")), float(fields["l"].rstrip("u")))
+    return sizes
+
+
+def sized(order, sizes):
+    """The amplifier's rows with each device's width and length, a dummy's from its X*1 device."""
+    rows = []
+    for row in order:
+        rows.append([])
+        for entry in row:
+            if entry[0] in ("ptap", "ntap"):
+                rows[-1].append(entry)
+                continue
+            source = f"X{entry[0][1:-1]}1" if entry[0].startswith("D") or entry[0] in HALVES else entry[0]
+            if source not in sizes:
+                raise KitError(f"{source} is not in the amplifier's schematic")
+            width, length = sizes[source]
+            rows[-1].append((entry[0], entry[1], width / 2 if entry[0] in HALVES else width, length, *entry[2:]))
+    missing = set(sizes) - {entry[0] for row in order for entry in row}
+    if missing:
+        raise KitError(f"the drawing has no place for {', '.join(sorted(missing))}")
+    return rows
+
+
+SENSE_AMP = sized(SENSE_ORDER, schematic_sizes(AMPLIFIER_SCHEMATIC))
 
 # Nets of the two halves, whose risers and tracks mirror each other
 MIRRORED = [("BL", "BLB"), ("xsa_N1", "xsa_N2"), ("xsa_P1", "xsa_P2"), ("xsa_N1B", "xsa_N2B"),
@@ -1020,7 +1063,7 @@ def main():
         riser(drawer, top, 2 * middle - old, y - width // 2, array_bottom - END, width)
         drawer.box(amplifier, "Metal5", new - width // 2, END, new + width // 2, sense_top)
         drawer.box(top, "Metal5", new - width // 2, sense_top, new + width // 2, y + width // 2)
-        drawer.label(amplifier, "Metal5", net, new, sense_top // 2)
+        drawer.label(amplifier, "Metal5", net, new, sense_top * (2 if net == "VDD" else 1) // 3)
         drawer.box(top, "Metal5", min(old, new) - width // 2, y - width // 2, max(old, new) + width // 2, y + width // 2)
         for dx in (-250, 250):
             for dy in (-250, 250):
