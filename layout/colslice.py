@@ -428,13 +428,22 @@ def improve(spans, assigned, count, fixed, pull):
                 break
 
 
+class NoRoom(ValueError):
+    """A crossing found no room over a row's devices."""
+
+    def __init__(self, row):
+        super().__init__(f"no room to cross over {row.cell.name}")
+        self.row = row
+
+
 class Row:
     """One row of devices in its own cell, with Metal3 tracks above it. A row with a rail ties
     its taps and supply terminals to a Metal1 rail below the devices instead, and leaves its
     tracks to a Pair."""
 
-    def __init__(self, drawer, name, table, scope, centre=None, rail=None):
+    def __init__(self, drawer, name, table, scope, centre=None, rail=None, least_line=0, deep=False):
         self.drawer, self.cell, self.table, self.rail = drawer, drawer.layout.create_cell(name), table, rail
+        self.least_line, self.deep = least_line, deep
         self.terminals = {}    # net: [(x, y)], in the row's own coordinates
         self.place(scope)
 
@@ -459,8 +468,8 @@ class Row:
 
         # A row with a rail lines its devices up at the top, so that every gate and via is near
         # its channel, and has all its source and drain vias at the top
-        self.line = max(drawer.device(entry).bbox_per_layer(drawer.index["Activ.drawing"]).top
-                        for entry in self.table if entry[0] not in TIES)
+        self.line = max([drawer.device(entry).bbox_per_layer(drawer.index["Activ.drawing"]).top
+                         for entry in self.table if entry[0] not in TIES] + [self.least_line])
         for entry in self.table:
             well_entry = entry[0] == "ntap" or entry[1] == "pmos"
             if entry[0] not in TIES:
@@ -577,11 +586,13 @@ class Row:
         # One well over each run of PMOS and ntaps
         tall = max([drawer.device(entry).bbox_per_layer(drawer.index["Activ.drawing"]).top
                     for entry in self.table if entry[1] == "pmos"] + [TIES["ntap"][1]])
+        if self.rail and any(entry[1] == "pmos" for entry in self.table):
+            tall = self.line
 
         # The kit's deck puts nBuLay under a well 3 um or more across. Such a well reaches
         # 1.3 um past its ntaps, so the ntap's own nBuLay lies inside that and leaves no
         # neck under the 1 um width of NBL.a.
-        deep = tall + 620 >= 3000
+        deep = tall + 620 >= 3000 or self.deep
         for edges in wells:
             grow = 1060 if deep else 0
             drawer.box(cell, "NWell", min(edges) - grow, -1300 if deep else -310, max(edges) + grow, tall + 310)
@@ -729,7 +740,7 @@ class Pair:
                 y = row.line - INNER - level * pitch
                 if net in over:
                     if level >= room:
-                        raise ValueError(f"no room for {net} to cross over {row.cell.name}")
+                        raise NoRoom(row)
                     self.crossings[net] = (over[net], y)
                 elif level < room:
                     self.inner[net] = (row, y)
@@ -949,13 +960,36 @@ def main():
     bitcell.route(risers, {"xcell_WL": nm(PORT_X)}, CELL_MARGIN, axis=middle)
 
     # Sense amplifier in three pairs of facing rows, each row on its own supply rail
-    sense = [Row(drawer, f"xsa_row{index}", table, "xsa", middle,
-                 rail="VDD" if any(entry[1] == "pmos" for entry in table) else "VSS")
-             for index, table in enumerate(SENSE_AMP)]
-    pairs = [Pair(drawer, f"xsa_pair{index}", sense[2 * index], sense[2 * index + 1])
-             for index in range(len(sense) // 2)]
+    # Two well rows on one rail both take the deep well when either needs it, since their
+    # wells would otherwise end too close to each other across the rail (NW.b)
+    deep = [any(entry[1] == "pmos" for entry in table)
+            and max(drawer.device(entry).bbox_per_layer(drawer.index["Activ.drawing"]).top
+                    for entry in table if entry[1] == "pmos") + 620 >= 3000 for table in SENSE_AMP]
+    for lower in range(1, len(deep) - 1, 2):
+        wells = [any(entry[1] == "pmos" for entry in SENSE_AMP[index]) for index in (lower, lower + 1)]
+        if all(wells):
+            deep[lower] = deep[lower + 1] = deep[lower] or deep[lower + 1]
+
+    # A row of short devices rises one pitch at a time until the crossings over it fit
+    lines = [0] * len(SENSE_AMP)
     spines = {net: risers[net] for net in ("BL", "BLB")}
-    links = link(pairs, spines, ports, middle)
+    while True:
+        sense = [Row(drawer, f"xsa_row{index}", table, "xsa", middle,
+                     rail="VDD" if any(entry[1] == "pmos" for entry in table) else "VSS", least_line=lines[index],
+                     deep=deep[index])
+                 for index, table in enumerate(SENSE_AMP)]
+        pairs = [Pair(drawer, f"xsa_pair{index}", sense[2 * index], sense[2 * index + 1])
+                 for index in range(len(sense) // 2)]
+        try:
+            links = link(pairs, spines, ports, middle)
+            break
+        except NoRoom as error:
+            index = sense.index(error.row)
+            if lines[index] > 10 * SENSE_PITCH:
+                raise
+            lines[index] = max(lines[index], error.row.line) + SENSE_PITCH
+            for cell in [row.cell for row in sense] + [pair.cell for pair in pairs]:
+                layout.delete_cell(cell.cell_index())
     for pair in pairs:
         pair.draw()
 
