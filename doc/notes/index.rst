@@ -35,3 +35,4 @@ sign-off run, unless a note names that run. The CI figures are in the README.
    offset_sweep
    model
    trim_and_march
+   layout_symmetry

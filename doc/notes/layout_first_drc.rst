@@ -45,3 +45,21 @@ edge, and joins it with the nBuLay that the ntap1 PCell draws 0.24 um around its
 The two overlapped in a strip 0.48 um by 0.15 um, and the joint shape failed NBL.a (8
 errors). A well of that height now reaches 1.3 um past its ntaps, down and to the sides,
 so each ntap's own nBuLay lies wholly inside the generated one.
+
+Crossover and bitline jog enclosures
+------------------------------------
+
+The first run of the kit's deck on the symmetric drawing (note on the symmetric drawing of
+the slice) gave three rules with errors: V2.c1 (2), M4.c1 (2) and M5.c1 (4). The verticals
+of each twisted pair's crossover and the Metal5 jogs that reach the bitline gates of the
+flipped rows ended 0.1 um past their via centres, which leaves 5 nm of endcap enclosure. Every
+such end now reaches 0.15 um past its via, as the tracks do.
+
+Wells on a shared rail
+----------------------
+
+With the amplifier sizes of branch ``amp`` (its XT, XU, XS and XR devices at half their
+width), the output gates' PMOS row no longer needed the deep well, while the NAND3 row on the
+other side of their shared VDD rail still did. The deep well reaches 1.3 um past its row's
+edge and the plain one 0.31 um, so the two stopped 0.39 um apart across the rail: NW.b (12)
+and NBL.b (4). Two well rows on one rail now both take the deep well when either needs it.

@@ -316,3 +316,6 @@ down and the fourth takes it up. The fifth floorplan with the old sizes (the run
    * - Sixth
      - 0.64 ns
      - 0.47 ns
+
+The seventh floorplan, which draws the two halves of the slice as mirror images in their
+wiring too, is described in the note on the symmetric drawing of the column slice.
