@@ -295,12 +295,10 @@ class Drawer:
             self.square(cell, via, x, y, 190)
 
 
-def pack(spans, first=(), pull=None):
+def pack(spans, first=()):
     """Levels of the tracks, lowest first, where their spans leave a free pitch. Mirrored nets
     share a level where they can, so their neighbours match. The nets in first are packed
-    before the others and stay there. With pull, {net: how many more stubs reach it from below
-    than from above}, the other nets then move or swap levels while that shortens the stubs.
-    Returns {net: level} and the count."""
+    before the others, in order. Returns {net: level} and the count."""
     levels, assigned = [], {}
 
     def fits(level, low, high):
@@ -322,8 +320,6 @@ def pack(spans, first=(), pull=None):
         for name in group:
             levels[level].append(spans[name][:2])
             assigned[name] = level
-    if pull:
-        improve(spans, assigned, len(levels), set(first), pull)
     return assigned, len(levels)
 
 
@@ -373,59 +369,6 @@ def pack_mirrored(spans, first=(), shields=None):
         assigned[net] = len(levels)
         levels.append([spans[net]])
     return assigned, len(levels)
-
-
-def improve(spans, assigned, count, fixed, pull):
-    """Move nets, or pairs that share a level, or swap them, while that shortens the stubs or
-    parts tracks that run side by side. Neighbouring tracks of a mirrored pair cost twice, since
-    their nets swing apart."""
-    def clear(names, level, moved=()):
-        return all(spans[other][1] + PITCH <= spans[name][0] or spans[name][1] + PITCH <= spans[other][0]
-                   for name in names for other, at in assigned.items()
-                   if at == level and other not in names and other not in moved)
-
-    def cost():
-        total = sum(pull[net] * level for net, level in assigned.items()) * SENSE_PITCH
-        for net, level in assigned.items():
-            for other, at in assigned.items():
-                if net < other and abs(level - at) == 1:
-                    beside = min(spans[net][1], spans[other][1]) - max(spans[net][0], spans[other][0])
-                    total += max(0, beside) * (2 if MIRROR.get(net) == other else 1) // 3
-        return total
-
-    def unit(net):
-        mirror = MIRROR.get(net)
-        return (net, mirror) if mirror in assigned and assigned[mirror] == assigned[net] else (net,)
-
-    def move(changes):
-        before = {name: assigned[name] for name in changes}
-        old = cost()
-        assigned.update(changes)
-        if cost() < old:
-            return True
-        assigned.update(before)
-        return False
-
-    moved = True
-    while moved:
-        moved = False
-        units = sorted({unit(net) for net in assigned if net not in fixed})
-        for names in units:
-            here = assigned[names[0]]
-            for level in range(count):
-                if level != here and clear(names, level) and move(dict.fromkeys(names, level)):
-                    moved = True
-                    break
-            if moved:
-                break
-            for others in units:
-                there = assigned[others[0]]
-                if there != here and clear(names, there, others) and clear(others, here, names) \
-                        and move(dict.fromkeys(names, there) | dict.fromkeys(others, here)):
-                    moved = True
-                    break
-            if moved:
-                break
 
 
 class NoRoom(ValueError):
@@ -684,10 +627,9 @@ class Pair:
 
     def plan(self, index, spines, links, reach, middle, pitch=SENSE_PITCH):
         """Track levels, with each track running on to its spine, its riser or its x in reach.
-        The bitlines take the lowest level, under every stub of the flipped row. A riser from
-        the pair below pulls its track down, and one to the pair above pulls it up. A net that
-        comes up from the pair below at another x crosses over on a track above the lower
-        row's devices."""
+        The bitlines take the lowest level, with the shield over them. A net that comes up
+        from the pair below at another x crosses over on a track above the lower row's
+        devices."""
         for net in [net for net in self.points if net.startswith(SHIELD + ":")]:
             del self.points[net]
         self.middle = middle
@@ -722,10 +664,6 @@ class Pair:
             partner = MIRROR[net] if MIRROR.get(net) in self.spans else net
             mirrored[net] = (min(low, 2 * middle - self.spans[partner][1]), max(high, 2 * middle - self.spans[partner][0]))
         self.spans = mirrored
-        pull = {net: sum(1 if row is self.lower else -1 for _, _, row in terminals) for net, terminals in self.points.items()}
-        for net, (below, _, _) in links.items():
-            if net in pull:
-                pull[net] += 1 if below < index else -1
 
         # A net of one row alone runs over that row's devices, where its stubs stay short and
         # it takes no level in the channel. The crossings share the lower row's room, which
