@@ -1,6 +1,7 @@
 # Column slice layout
 
 import os
+import re
 import statistics
 import sys
 
@@ -10,6 +11,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit_layers import KitError, kit_layers  # noqa: E402
 
 OUTPUT = os.environ.get("COLSLICE_GDS", "build/layout/colslice.gds")
+AMPLIFIER_OUTPUT = os.environ.get("SENSE_AMP_GDS", os.path.join(os.path.dirname(OUTPUT) or ".", "sense_amp.gds"))
+AMPLIFIER_SCHEMATIC = os.environ.get("SENSE_AMP_SCH", "xschem/sense_amp.sch")
 WORDS = 16
 
 # Device rows: (name, kind, w um, l um, drain, gate, source), or a tie ("ptap", net) or
@@ -18,19 +21,21 @@ WORDS = 16
 BITCELL = [
     ("ptap", "VSS"),
     ("XAXL", "nmos", 0.3, 0.13, "Q", "WL", "BL"),
-    ("XPDL", "nmos", 0.6, 0.13, "Q", "QB", "VSS"),
+    ("XPDL", "nmos", 0.6, 0.13, "VSS", "QB", "Q"),
+    ("XPUL", "pmos", 0.15, 0.2, "VDD", "QB", "Q"),
     ("ntap", "VDD"),
-    ("XPUL", "pmos", 0.15, 0.2, "Q", "QB", "VDD"),
     ("XPUR", "pmos", 0.15, 0.2, "QB", "Q", "VDD"),
     ("XPDR", "nmos", 0.6, 0.13, "QB", "Q", "VSS"),
     ("XAXR", "nmos", 0.3, 0.13, "BLB", "WL", "QB"),
+    ("ptap", "VSS"),
 ]
 
 PRECHARGE = [[
     ("ntap", "VDD"),
     ("XPL", "pmos", 1.0, 0.13, "BL", "PRE_N", "VDD"),
     ("XEQ", "pmos", 0.5, 0.13, "BLB", "PRE_N", "BL"),
-    ("XPR", "pmos", 1.0, 0.13, "BLB", "PRE_N", "VDD"),
+    ("XPR", "pmos", 1.0, 0.13, "VDD", "PRE_N", "BLB"),
+    ("ntap", "VDD"),
 ]]
 
 WRITE_DRIVER = [[
@@ -44,8 +49,8 @@ WRITE_DRIVER = [[
     ("ptap", "VSS"),
 ], [
     ("ntap", "VDD"),
-    ("XPXL", "pmos", 0.5, 0.13, "BL", "BLB", "PL"),
-    ("XPEL", "pmos", 0.5, 0.13, "PL", "WENB", "VDD"),
+    ("XPXL", "pmos", 0.5, 0.13, "PL", "BLB", "BL"),
+    ("XPEL", "pmos", 0.5, 0.13, "VDD", "WENB", "PL"),
     ("XIN", "pmos", 0.6, 0.13, "DB", "D", "VDD"),
     ("XIW", "pmos", 0.6, 0.13, "WENB", "WEN", "VDD"),
     ("XPER", "pmos", 0.5, 0.13, "PR", "WENB", "VDD"),
@@ -53,109 +58,156 @@ WRITE_DRIVER = [[
     ("ntap", "VDD"),
 ]]
 
-# Sense amplifier, from xschem/sense_amp.sch, in six rows from the bottom, which face each
-# other in pairs: the NOR3 stage, the output gates and the NAND3 stage. Each row is the
-# mirror image of itself about the bitline spines' middle, so the right-hand devices list
-# their source first. The input pairs keep one orientation and sit between dummies of their
-# own size (D*), which the LVS drops. XB1 and XB2 share one orientation too. The inverters
-# after each first-stage node sit at the ends of that stage's rows, with their supply
-# terminals between them. Each output gate lists the inputs from its own side first, so the
-# inputs from the far side cross over the shortest way.
-SENSE_AMP = [[
+# Sense amplifier in six rows from the bottom, which face each other in pairs: the NOR3
+# stage, the output gates and the NAND3 stage. Entries are (name, kind, drain, gate, source),
+# and every size comes from the amplifier's schematic. Each row is the mirror image of
+# itself about the bitline spines' middle, so the right-hand devices list their source
+# first, the input pairs and XB1 and XB2 included. Each input device and XB1 and XB2 sit
+# between dummies of their own size (D*, sized as the device X*1), which the LVS drops. The
+# inverters after each first-stage node sit at the ends of that stage's rows, with their
+# supply terminals between them. Each output gate lists the inputs from its own side first,
+# so the inputs from the far side cross over the shortest way.
+SENSE_ORDER = [[
     ("ntap", "VDD"),
-    ("XIP1TP", "pmos", 0.9, 0.13, "VDD", "P1B", "P1T"),
-    ("XIP1P", "pmos", 0.9, 0.13, "P1B", "P1", "VDD"),
-    ("XQC1", "pmos", 2.0, 0.13, "F1", "SAE_N", "VDD"),
-    ("XQB1", "pmos", 2.0, 0.13, "E1", "P2", "F1"),
-    ("DQA1", "pmos", 2.0, 0.5, "VDD", "VDD", "VDD"),
-    ("XQA1", "pmos", 2.0, 0.5, "P1", "BL", "E1"),
-    ("XQA2", "pmos", 2.0, 0.5, "P2", "BLB", "E2"),
-    ("DQA2", "pmos", 2.0, 0.5, "VDD", "VDD", "VDD"),
-    ("XQB2", "pmos", 2.0, 0.13, "F2", "P1", "E2"),
-    ("XQC2", "pmos", 2.0, 0.13, "VDD", "SAE_N", "F2"),
-    ("XIP2P", "pmos", 0.9, 0.13, "VDD", "P2", "P2B"),
-    ("XIP2TP", "pmos", 0.9, 0.13, "P2T", "P2B", "VDD"),
-    ("ntap", "VDD"),
-], [
-    ("ptap", "VSS"),
-    ("XIP1TN", "nmos", 0.45, 0.13, "VSS", "P1B", "P1T"),
-    ("XIP1N", "nmos", 1.35, 0.13, "P1B", "P1", "VSS"),
-    ("XMC1", "nmos", 0.3, 0.13, "P1", "SAE_N", "VSS"),
-    ("XMB1", "nmos", 0.3, 1.0, "VSS", "P2", "P1"),
-    ("XNR1", "nmos", 0.3, 0.13, "E1", "SAE_N", "VSS"),
-    ("DMA1", "nmos", 0.15, 1.0, "VSS", "VSS", "VSS"),
-    ("XMA1", "nmos", 0.15, 1.0, "P1", "BL", "VSS"),
-    ("XMA2", "nmos", 0.15, 1.0, "P2", "BLB", "VSS"),
-    ("DMA2", "nmos", 0.15, 1.0, "VSS", "VSS", "VSS"),
-    ("XNR2", "nmos", 0.3, 0.13, "VSS", "SAE_N", "E2"),
-    ("XMB2", "nmos", 0.3, 1.0, "P2", "P1", "VSS"),
-    ("XMC2", "nmos", 0.3, 0.13, "VSS", "SAE_N", "P2"),
-    ("XIP2N", "nmos", 1.35, 0.13, "VSS", "P2", "P2B"),
-    ("XIP2TN", "nmos", 0.45, 0.13, "P2T", "P2B", "VSS"),
-    ("ptap", "VSS"),
-], [
-    ("ptap", "VSS"),
-    ("XS2B", "nmos", 2.0, 0.13, "S2", "P1B", "VSS"),
-    ("XS2A", "nmos", 2.0, 0.13, "QB", "P2T", "S2"),
-    ("XS1A", "nmos", 2.0, 0.13, "S1", "N1B", "QB"),
-    ("XS1B", "nmos", 2.0, 0.13, "VSS", "N2T", "S1"),
-    ("XSQ", "nmos", 0.3, 0.13, "QB", "QL", "VSS"),
-    ("ptap", "VSS"),
-    ("XON", "nmos", 1.5, 0.13, "Q", "QB", "VSS"),
-    ("ptap", "VSS"),
-    ("XRQ", "nmos", 0.3, 0.13, "VSS", "QB", "QL"),
-    ("XR1B", "nmos", 2.0, 0.13, "R1", "N1T", "VSS"),
-    ("XR1A", "nmos", 2.0, 0.13, "QL", "N2B", "R1"),
-    ("XR2A", "nmos", 2.0, 0.13, "R2", "P1T", "QL"),
-    ("XR2B", "nmos", 2.0, 0.13, "VSS", "P2B", "R2"),
-    ("ptap", "VSS"),
-], [
-    ("ntap", "VDD"),
-    ("XT2B", "pmos", 3.0, 0.13, "T1", "P1B", "T2"),
-    ("XT1A", "pmos", 3.0, 0.13, "VDD", "N1B", "T1"),
-    ("XT1B", "pmos", 3.0, 0.13, "T1", "N2T", "VDD"),
-    ("XT2A", "pmos", 3.0, 0.13, "T2", "P2T", "T1"),
-    ("XTQ", "pmos", 3.0, 0.13, "QB", "QL", "T2"),
-    ("ntap", "VDD"),
-    ("XOP", "pmos", 3.0, 0.13, "Q", "QB", "VDD"),
-    ("ntap", "VDD"),
-    ("XUQ", "pmos", 3.0, 0.13, "U2", "QB", "QL"),
-    ("XU2A", "pmos", 3.0, 0.13, "U1", "P1T", "U2"),
-    ("XU1B", "pmos", 3.0, 0.13, "VDD", "N1T", "U1"),
-    ("XU1A", "pmos", 3.0, 0.13, "U1", "N2B", "VDD"),
-    ("XU2B", "pmos", 3.0, 0.13, "U2", "P2B", "U1"),
-    ("ntap", "VDD"),
-], [
-    ("ntap", "VDD"),
-    ("XIN1TP", "pmos", 0.9, 0.13, "VDD", "N1B", "N1T"),
-    ("XIN1P", "pmos", 2.7, 0.13, "N1B", "N1", "VDD"),
-    ("XPC1", "pmos", 0.3, 0.13, "N1", "SAE", "VDD"),
-    ("XPB1", "pmos", 2.8, 0.2, "VDD", "N2", "N1"),
-    ("DPA1", "pmos", 0.15, 1.0, "VDD", "VDD", "VDD"),
-    ("XPA1", "pmos", 0.15, 1.0, "N1", "BL", "VDD"),
-    ("XPA2", "pmos", 0.15, 1.0, "N2", "BLB", "VDD"),
-    ("DPA2", "pmos", 0.15, 1.0, "VDD", "VDD", "VDD"),
-    ("XPB2", "pmos", 2.8, 0.2, "N2", "N1", "VDD"),
-    ("XPC2", "pmos", 0.3, 0.13, "VDD", "SAE", "N2"),
-    ("XIN2P", "pmos", 2.7, 0.13, "VDD", "N2", "N2B"),
-    ("XIN2TP", "pmos", 0.9, 0.13, "N2T", "N2B", "VDD"),
+    ("XIP1TP", "pmos", "VDD", "P1B", "P1T"),
+    ("XIP1P", "pmos", "P1B", "P1", "VDD"),
+    ("XQC1", "pmos", "F1", "SAE_N", "VDD"),
+    ("XQB1", "pmos", "E1", "P2", "F1"),
+    ("DQA1", "pmos", "VDD", "VDD", "VDD"),
+    ("XQA1", "pmos", "P1", "BL", "E1"),
+    ("DQA3", "pmos", "VDD", "VDD", "VDD"),
+    ("XQA2", "pmos", "E2", "BLB", "P2"),
+    ("DQA2", "pmos", "VDD", "VDD", "VDD"),
+    ("XQB2", "pmos", "F2", "P1", "E2"),
+    ("XQC2", "pmos", "VDD", "SAE_N", "F2"),
+    ("XIP2P", "pmos", "VDD", "P2", "P2B"),
+    ("XIP2TP", "pmos", "P2T", "P2B", "VDD"),
     ("ntap", "VDD"),
 ], [
     ("ptap", "VSS"),
-    ("XIN1TN", "nmos", 0.45, 0.13, "VSS", "N1B", "N1T"),
-    ("XIN1N", "nmos", 0.45, 0.13, "N1B", "N1", "VSS"),
-    ("XC1", "nmos", 4.0, 0.24, "TAIL", "SAE", "VSS"),
-    ("XB1", "nmos", 4.0, 0.4, "B1", "N2", "N1"),
-    ("DA1", "nmos", 2.0, 0.6, "VSS", "VSS", "VSS"),
-    ("XA1", "nmos", 2.0, 0.6, "B1", "BL", "TAIL"),
-    ("XA2", "nmos", 2.0, 0.6, "B2", "BLB", "TAIL"),
-    ("DA2", "nmos", 2.0, 0.6, "VSS", "VSS", "VSS"),
-    ("XB2", "nmos", 4.0, 0.4, "B2", "N1", "N2"),
-    ("XC2", "nmos", 4.0, 0.24, "VSS", "SAE", "TAIL"),
-    ("XIN2N", "nmos", 0.45, 0.13, "VSS", "N2", "N2B"),
-    ("XIN2TN", "nmos", 0.45, 0.13, "N2T", "N2B", "VSS"),
+    ("XIP1TN", "nmos", "VSS", "P1B", "P1T"),
+    ("XIP1N", "nmos", "P1B", "P1", "VSS"),
+    ("XMC1", "nmos", "P1", "SAE_N", "VSS"),
+    ("XMB1", "nmos", "VSS", "P2", "P1"),
+    ("XNR1", "nmos", "E1", "SAE_N", "VSS"),
+    ("DMA1", "nmos", "VSS", "VSS", "VSS"),
+    ("XMA1", "nmos", "P1", "BL", "VSS"),
+    ("DMA3", "nmos", "VSS", "VSS", "VSS"),
+    ("XMA2", "nmos", "VSS", "BLB", "P2"),
+    ("DMA2", "nmos", "VSS", "VSS", "VSS"),
+    ("XNR2", "nmos", "VSS", "SAE_N", "E2"),
+    ("XMB2", "nmos", "P2", "P1", "VSS"),
+    ("XMC2", "nmos", "VSS", "SAE_N", "P2"),
+    ("XIP2N", "nmos", "VSS", "P2", "P2B"),
+    ("XIP2TN", "nmos", "P2T", "P2B", "VSS"),
+    ("ptap", "VSS"),
+], [
+    ("ptap", "VSS"),
+    ("XS2B", "nmos", "S2", "P1B", "VSS"),
+    ("XS2A", "nmos", "QB", "P2T", "S2"),
+    ("XS1A", "nmos", "S1", "N1B", "QB"),
+    ("XS1B", "nmos", "VSS", "N2T", "S1"),
+    ("XSQ", "nmos", "QB", "QL", "VSS"),
+    ("ptap", "VSS"),
+    ("XON", "nmos", "Q", "QB", "VSS"),
+    ("ptap", "VSS"),
+    ("XRQ", "nmos", "VSS", "QB", "QL"),
+    ("XR1B", "nmos", "R1", "N1T", "VSS"),
+    ("XR1A", "nmos", "QL", "N2B", "R1"),
+    ("XR2A", "nmos", "R2", "P1T", "QL"),
+    ("XR2B", "nmos", "VSS", "P2B", "R2"),
+    ("ptap", "VSS"),
+], [
+    ("ntap", "VDD"),
+    ("XT2B", "pmos", "T1", "P1B", "T2"),
+    ("XT1A", "pmos", "VDD", "N1B", "T1"),
+    ("XT1B", "pmos", "T1", "N2T", "VDD"),
+    ("XT2A", "pmos", "T2", "P2T", "T1"),
+    ("XTQ", "pmos", "QB", "QL", "T2"),
+    ("ntap", "VDD"),
+    ("XOP", "pmos", "Q", "QB", "VDD"),
+    ("ntap", "VDD"),
+    ("XUQ", "pmos", "U2", "QB", "QL"),
+    ("XU2A", "pmos", "U1", "P1T", "U2"),
+    ("XU1B", "pmos", "VDD", "N1T", "U1"),
+    ("XU1A", "pmos", "U1", "N2B", "VDD"),
+    ("XU2B", "pmos", "U2", "P2B", "U1"),
+    ("ntap", "VDD"),
+], [
+    ("ntap", "VDD"),
+    ("XIN1TP", "pmos", "VDD", "N1B", "N1T"),
+    ("XIN1P", "pmos", "N1B", "N1", "VDD"),
+    ("XPC1", "pmos", "N1", "SAE", "VDD"),
+    ("XPB1", "pmos", "VDD", "N2", "N1"),
+    ("DPA1", "pmos", "VDD", "VDD", "VDD"),
+    ("XPA1", "pmos", "N1", "BL", "VDD"),
+    ("DPA3", "pmos", "VDD", "VDD", "VDD"),
+    ("XPA2", "pmos", "VDD", "BLB", "N2"),
+    ("DPA2", "pmos", "VDD", "VDD", "VDD"),
+    ("XPB2", "pmos", "N2", "N1", "VDD"),
+    ("XPC2", "pmos", "VDD", "SAE", "N2"),
+    ("XIN2P", "pmos", "VDD", "N2", "N2B"),
+    ("XIN2TP", "pmos", "N2T", "N2B", "VDD"),
+    ("ntap", "VDD"),
+], [
+    ("ptap", "VSS"),
+    ("XIN1TN", "nmos", "VSS", "N1B", "N1T"),
+    ("XIN1N", "nmos", "N1B", "N1", "VSS"),
+    ("XC1", "nmos", "TAIL", "SAE", "VSS"),
+    ("DB1", "nmos", "VSS", "VSS", "VSS"),
+    ("XB1", "nmos", "B1", "N2", "N1"),
+    ("DA1", "nmos", "VSS", "VSS", "VSS"),
+    ("XA1", "nmos", "B1", "BL", "TAIL"),
+    ("DA3", "nmos", "VSS", "VSS", "VSS"),
+    ("XA2", "nmos", "TAIL", "BLB", "B2"),
+    ("DA2", "nmos", "VSS", "VSS", "VSS"),
+    ("XB2", "nmos", "N2", "N1", "B2"),
+    ("DB2", "nmos", "VSS", "VSS", "VSS"),
+    ("XC2", "nmos", "VSS", "SAE", "TAIL"),
+    ("XIN2N", "nmos", "VSS", "N2", "N2B"),
+    ("XIN2TN", "nmos", "N2T", "N2B", "VSS"),
     ("ptap", "VSS"),
 ]]
+
+
+# The tail device is drawn as two halves, one on each side, so that its row stays its own
+# mirror image
+HALVES = {"XC1", "XC2"}
+
+
+def schematic_sizes(path):
+    """Return {instance: (w um, l um)} of the kit MOS in an xschem schematic."""
+    if not os.path.isfile(path):
+        raise KitError(f"the amplifier's schematic {path} does not exist")
+    sizes = {}
+    for line in open(path, encoding="utf-8"):
+        if line.startswith("C {sg13g2_pr/sg13_lv_"):
+            fields = dict(re.findall(r"(\w+)=(\S+?)(?=[\s}])", line))
+            sizes["X" + fields["name"]] = (float(fields["w"].rstrip("u")), float(fields["l"].rstrip("u")))
+    return sizes
+
+
+def sized(order, sizes):
+    """The amplifier's rows with each device's width and length, a dummy's from its X*1 device."""
+    rows = []
+    for row in order:
+        rows.append([])
+        for entry in row:
+            if entry[0] in ("ptap", "ntap"):
+                rows[-1].append(entry)
+                continue
+            source = f"X{entry[0][1:-1]}1" if entry[0].startswith("D") or entry[0] in HALVES else entry[0]
+            if source not in sizes:
+                raise KitError(f"{source} is not in the amplifier's schematic")
+            width, length = sizes[source]
+            rows[-1].append((entry[0], entry[1], width / 2 if entry[0] in HALVES else width, length, *entry[2:]))
+    missing = set(sizes) - {entry[0] for row in order for entry in row}
+    if missing:
+        raise KitError(f"the drawing has no place for {', '.join(sorted(missing))}")
+    return rows
+
+
+SENSE_AMP = sized(SENSE_ORDER, schematic_sizes(AMPLIFIER_SCHEMATIC))
 
 # Nets of the two halves, whose risers and tracks mirror each other
 MIRRORED = [("BL", "BLB"), ("xsa_N1", "xsa_N2"), ("xsa_P1", "xsa_P2"), ("xsa_N1B", "xsa_N2B"),
@@ -191,7 +243,9 @@ INNER = 660           # device top to the first track over the devices
 # Tie actives (w, l) in nm. These are the smallest that meet the kit's active and pSD
 # areas (Act.d, pSD.k) and its nBuLay width (NBL.a), which the ntap1 PCell draws.
 TIES = {"ptap": (400, 600), "ntap": (1000, 600)}
-GLOBAL = {"BL", "BLB", "VDD", "VSS", *PORTS}
+TWIST = 450           # half the length of the crossover where a twisted pair changes levels
+SHIELD = "SHIELD"        # supply track over the bitlines in a channel, on the lower row's dummy gates
+GLOBAL = {"BL", "BLB", "VDD", "VSS", SHIELD, *PORTS}
 
 
 def nm(value):
@@ -241,18 +295,17 @@ class Drawer:
             self.square(cell, via, x, y, 190)
 
 
-def pack(spans, first=(), pull=None):
+def pack(spans, first=()):
     """Levels of the tracks, lowest first, where their spans leave a free pitch. Mirrored nets
     share a level where they can, so their neighbours match. The nets in first are packed
-    before the others and stay there. With pull, {net: how many more stubs reach it from below
-    than from above}, the other nets then move or swap levels while that shortens the stubs.
-    Returns {net: level} and the count."""
+    before the others, in order. Returns {net: level} and the count."""
     levels, assigned = [], {}
 
     def fits(level, low, high):
         return level >= len(levels) or all(high + PITCH <= start or end + PITCH <= low for start, end in levels[level])
 
-    for net in sorted(spans, key=lambda name: (name not in first, spans[name][0])):
+    first = list(first)
+    for net in sorted(spans, key=lambda name: (first.index(name) if name in first else len(first), spans[name][0])):
         if net in assigned:
             continue
         group = [net] + [MIRROR[net]] if MIRROR.get(net) in spans and MIRROR[net] not in assigned else [net]
@@ -267,62 +320,63 @@ def pack(spans, first=(), pull=None):
         for name in group:
             levels[level].append(spans[name][:2])
             assigned[name] = level
-    if pull:
-        improve(spans, assigned, len(levels), set(first), pull)
     return assigned, len(levels)
 
 
-def improve(spans, assigned, count, fixed, pull):
-    """Move nets, or pairs that share a level, or swap them, while that shortens the stubs or
-    parts tracks that run side by side. Neighbouring tracks of a mirrored pair cost twice, since
-    their nets swing apart."""
-    def clear(names, level, moved=()):
-        return all(spans[other][1] + PITCH <= spans[name][0] or spans[name][1] + PITCH <= spans[other][0]
-                   for name in names for other, at in assigned.items()
-                   if at == level and other not in names and other not in moved)
+def pack_mirrored(spans, first=(), shields=None):
+    """Levels of tracks whose spans are mirror images about the middle, so that every level is a
+    mirror image too. Mirrored nets share a level where their spans leave a free pitch, and take
+    two neighbouring levels where they overlap. The nets in first are packed first, in order.
+    With shields, the name of the supply track over the bitlines, that track is widened over
+    the pairs that overlap. One net of each such pair goes right above it, and the other on a
+    level of its own above all the rest, so that the two never run side by side. Returns
+    {net: level} and the count."""
+    levels, assigned, first, stacked = [], {}, list(first), set()
+    if shields:
+        crossing = sorted({tuple(sorted((net, MIRROR[net]))) for net in spans if MIRROR.get(net) in spans
+                           and not (spans[net][1] + PITCH <= spans[MIRROR[net]][0]
+                                    or spans[MIRROR[net]][1] + PITCH <= spans[net][0])})
+        low = min(spans[net][0] for net in [*first, *sum(crossing, ())])
+        high = max(spans[net][1] for net in [*first, *sum(crossing, ())])
+        spans[shields] = (min(low, spans[shields][0]), max(high, spans[shields][1]))
+        first += [pair[0] for pair in crossing]
+        stacked = {pair[1] for pair in crossing}
 
-    def cost():
-        total = sum(pull[net] * level for net, level in assigned.items()) * SENSE_PITCH
-        for net, level in assigned.items():
-            for other, at in assigned.items():
-                if net < other and abs(level - at) == 1:
-                    beside = min(spans[net][1], spans[other][1]) - max(spans[net][0], spans[other][0])
-                    total += max(0, beside) * (2 if MIRROR.get(net) == other else 1) // 3
-        return total
+    def fits(level, low, high):
+        return level >= len(levels) or all(high + PITCH <= start or end + PITCH <= low for start, end in levels[level])
 
-    def unit(net):
+    for net in sorted(spans, key=lambda name: (first.index(name) if name in first else len(first), spans[name][0], name)):
+        if net in assigned or net in stacked:
+            continue
         mirror = MIRROR.get(net)
-        return (net, mirror) if mirror in assigned and assigned[mirror] == assigned[net] else (net,)
+        if mirror in spans and mirror not in assigned and mirror not in stacked:
+            (low, high), (other_low, other_high) = spans[net], spans[mirror]
+            apart = high + PITCH <= other_low or other_high + PITCH <= low
+            units = [[net, mirror]] if apart else [sorted((net, mirror))]
+            units = units if apart else [[units[0][0]], [units[0][1]]]
+        else:
+            units = [[net]]
+        level = 0
+        while not all(fits(level + step, *spans[name]) for step, unit in enumerate(units) for name in unit):
+            level += 1
+        while len(levels) < level + len(units):
+            levels.append([])
+        for step, unit in enumerate(units):
+            for name in unit:
+                levels[level + step].append(spans[name])
+                assigned[name] = level + step
+    for net in sorted(stacked):
+        assigned[net] = len(levels)
+        levels.append([spans[net]])
+    return assigned, len(levels)
 
-    def move(changes):
-        before = {name: assigned[name] for name in changes}
-        old = cost()
-        assigned.update(changes)
-        if cost() < old:
-            return True
-        assigned.update(before)
-        return False
 
-    moved = True
-    while moved:
-        moved = False
-        units = sorted({unit(net) for net in assigned if net not in fixed})
-        for names in units:
-            here = assigned[names[0]]
-            for level in range(count):
-                if level != here and clear(names, level) and move(dict.fromkeys(names, level)):
-                    moved = True
-                    break
-            if moved:
-                break
-            for others in units:
-                there = assigned[others[0]]
-                if there != here and clear(names, there, others) and clear(others, here, names) \
-                        and move(dict.fromkeys(names, there) | dict.fromkeys(others, here)):
-                    moved = True
-                    break
-            if moved:
-                break
+class NoRoom(ValueError):
+    """A crossing found no room over a row's devices."""
+
+    def __init__(self, row):
+        super().__init__(f"no room to cross over {row.cell.name}")
+        self.row = row
 
 
 class Row:
@@ -330,8 +384,9 @@ class Row:
     its taps and supply terminals to a Metal1 rail below the devices instead, and leaves its
     tracks to a Pair."""
 
-    def __init__(self, drawer, name, table, scope, centre=None, rail=None):
+    def __init__(self, drawer, name, table, scope, centre=None, rail=None, least_line=0, deep=False):
         self.drawer, self.cell, self.table, self.rail = drawer, drawer.layout.create_cell(name), table, rail
+        self.least_line, self.deep = least_line, deep
         self.terminals = {}    # net: [(x, y)], in the row's own coordinates
         self.place(scope)
 
@@ -339,7 +394,7 @@ class Row:
         self.shift = 0
         if centre is not None:
             xs = [x for points in self.terminals.values() for x, _ in points]
-            self.shift = (centre - (min(xs) + max(xs)) // 2) // 10 * 10
+            self.shift = (centre - (min(xs) + max(xs)) // 2) // 5 * 5
 
     @staticmethod
     def net(name, scope):
@@ -352,11 +407,12 @@ class Row:
         drawer, cell = self.drawer, self.cell
         cursor, self.top, wells, in_well = 0, 0, [], False
         self.joined, last_drain = set(), None
+        self.dummy_gates = []
 
         # A row with a rail lines its devices up at the top, so that every gate and via is near
         # its channel, and has all its source and drain vias at the top
-        self.line = max(drawer.device(entry).bbox_per_layer(drawer.index["Activ.drawing"]).top
-                        for entry in self.table if entry[0] not in TIES)
+        self.line = max([drawer.device(entry).bbox_per_layer(drawer.index["Activ.drawing"]).top
+                         for entry in self.table if entry[0] not in TIES] + [self.least_line])
         for entry in self.table:
             well_entry = entry[0] == "ntap" or entry[1] == "pmos"
             if entry[0] not in TIES:
@@ -386,6 +442,12 @@ class Row:
                     # Bridge at the shorter device's jog, from strip to strip
                     jog = min(last_drain[4], (active.top + lift - 320, active.top + lift))
                     drawer.box(cell, "Metal1", last_drain[1] - 430, jog[0], cursor + 430, jog[1])
+
+                # A bridged joint takes its via midway between the strips, where the row's
+                # mirror image puts it too
+                if entry[2] != last_drain[3] and entry[6] != self.rail:
+                    points = self.terminals[self.net(entry[6], scope)]
+                    points[-1] = ((last_drain[1] + cursor) // 2, points[-1][1])
             last_drain = None
 
             # Leave room where the row enters or leaves a well
@@ -438,15 +500,20 @@ class Row:
             if not tied[1]:
                 drawer.box(cell, "Metal1", drain_x - 80, jog[0], drain_x + 510, jog[1])
 
-            # Gate contact above the active. A dummy's gate joins its source strip on Metal1.
+            # Gate contact above the active. A dummy's gate joins both its strips on Metal1, so
+            # that it is its own mirror image.
             gate_x, gate_y = origin + poly.center().x, active.top + GATE_RISE
             drawer.box(cell, "GatPoly", origin + poly.left, poly.top - 10, origin + poly.right, gate_y)
             drawer.square(cell, "GatPoly", gate_x, gate_y, 300)
             drawer.square(cell, "Cont", gate_x, gate_y, 160)
             if entry[5] == self.rail:
+                strips = (left, right) if entry[0].startswith("D") else (left,)
+                if entry[0].startswith("D"):
+                    self.dummy_gates.append((gate_x, gate_y))
                 drawer.square(cell, "Metal1", gate_x, gate_y, 320)
-                drawer.box(cell, "Metal1", origin + left.left, left.top - 10, origin + left.right, gate_y)
-                drawer.box(cell, "Metal1", origin + left.left, gate_y - 160, gate_x, gate_y + 160)
+                for strip in strips:
+                    drawer.box(cell, "Metal1", origin + strip.left, strip.top - 10, origin + strip.right, gate_y)
+                drawer.box(cell, "Metal1", origin + left.left, gate_y - 160, max(gate_x, origin + strips[-1].right), gate_y + 160)
             else:
                 self.add(entry[5], gate_x, gate_y, scope)
             if not tied[1]:
@@ -462,11 +529,13 @@ class Row:
         # One well over each run of PMOS and ntaps
         tall = max([drawer.device(entry).bbox_per_layer(drawer.index["Activ.drawing"]).top
                     for entry in self.table if entry[1] == "pmos"] + [TIES["ntap"][1]])
+        if self.rail and any(entry[1] == "pmos" for entry in self.table):
+            tall = self.line
 
         # The kit's deck puts nBuLay under a well 3 um or more across. Such a well reaches
         # 1.3 um past its ntaps, so the ntap's own nBuLay lies inside that and leaves no
         # neck under the 1 um width of NBL.a.
-        deep = tall + 620 >= 3000
+        deep = tall + 620 >= 3000 or self.deep
         for edges in wells:
             grow = 1060 if deep else 0
             drawer.box(cell, "NWell", min(edges) - grow, -1300 if deep else -310, max(edges) + grow, tall + 310)
@@ -477,7 +546,7 @@ class Row:
             self.rail_span = (metal.left, metal.right)
             drawer.box(cell, "Metal1", metal.left, RAIL[0], metal.right, RAIL[1])
 
-    def route(self, risers, reach, margin=MARGIN, pitch=PITCH):
+    def route(self, risers, reach, margin=MARGIN, pitch=PITCH, axis=None):
         """Stubs and tracks. A net's track runs on to its riser, with a via, or to its x in
         reach, where only a label meets it. A bitline terminal right under its spine gets a
         stack of vias instead. Returns {net: track y}."""
@@ -500,10 +569,29 @@ class Row:
                 drawer.stack(cell, x, y)
             if len(xs) > 1:
                 low, high = min(xs), max(xs)
+
+                # Mirror every other track about the bitlines' middle, so that both spines cross it
+                if axis is not None and net not in ("BL", "BLB"):
+                    middle = axis - self.shift
+                    low, high = min(low, 2 * middle - high), max(high, 2 * middle - low)
                 spans[net] = (low, max(high, low + 450), stubs)   # Metal3 area (M3.d)
 
+        # Bitline tracks that overlap run the same length between two VSS tracks, so each has the
+        # other bitline on one side and VSS on the other
+        first = []
+        if axis is not None and "BL" in spans and "BLB" in spans \
+                and not (spans["BL"][1] + PITCH <= spans["BLB"][0] or spans["BLB"][1] + PITCH <= spans["BL"][0]):
+            middle = axis - self.shift
+            reach = max(max(abs(spans[net][index] - middle) for index in (0, 1)) for net in ("BL", "BLB"))
+            for net in ("BL", "BLB"):
+                spans[net] = (middle - reach, middle + reach, spans[net][2])
+            for shield in ("VSS", "VSS'"):
+                if shield not in spans:
+                    spans[shield] = (risers["VSS"], 2 * middle - risers["VSS"], [])
+            first = ["VSS", "BL", "BLB", "VSS'"]
+
         # Tracks, stubs to them, and a via where a riser meets them
-        levels, count = pack(spans)
+        levels, count = pack(spans, first=first)
         self.tracks = {}
         for name, level in levels.items():
             low, high, stubs = spans[name]
@@ -512,8 +600,11 @@ class Row:
             for x, start in stubs:
                 drawer.box(cell, "Metal2", x - WIRE // 2, start - END, x + WIRE // 2, y + END)
                 drawer.square(cell, "Via2", x, y, 190)
-            if name in risers:
-                drawer.square(cell, "Via3", risers[name], y, 190)
+            supply = name.rstrip("'")
+            if supply in risers:
+                drawer.square(cell, "Via3", risers[supply], y, 190)
+            if axis is not None and supply in SUPPLIES:
+                drawer.square(cell, "Via3", 2 * (axis - self.shift) - risers[supply], y, 190)
         self.bottom = JOG[0] - margin
         self.height = self.top + 450 + (count - 1) * pitch + END + margin - self.bottom
         return self.tracks
@@ -531,13 +622,20 @@ class Pair:
         for row in (lower, upper):
             for net, terminals in row.terminals.items():
                 self.points.setdefault(net, []).extend((x + row.shift, y, row) for x, y in terminals)
+        if "BL" in self.points and len(lower.dummy_gates) > 1:
+            self.points[SHIELD] = [(x + lower.shift, y, lower) for x, y in lower.dummy_gates]
 
-    def plan(self, index, spines, links, reach, pitch=SENSE_PITCH):
+    def plan(self, index, spines, links, reach, middle, pitch=SENSE_PITCH):
         """Track levels, with each track running on to its spine, its riser or its x in reach.
-        The bitlines take the lowest level, under every stub of the flipped row. A riser from
-        the pair below pulls its track down, and one to the pair above pulls it up. A net that
-        comes up from the pair below at another x crosses over on a track above the lower
-        row's devices."""
+        The bitlines take the lowest level, with the shield over them. A net that comes up
+        from the pair below at another x crosses over on a track above the lower row's
+        devices."""
+        for net in [net for net in self.points if net.startswith(SHIELD + ":")]:
+            del self.points[net]
+        self.middle = middle
+        if SHIELD in self.points:
+            # The middle dummy's stub would block the crossover of the twisted pairs
+            self.points[SHIELD] = [point for point in self.points[SHIELD] if abs(point[0] - middle) > 2 * TWIST]
         self.spines = {net: x for net, x in spines.items() if net in self.points}
         self.risers, crossings = {}, {}
         for net, (below, low_x, high_x) in links.items():
@@ -554,10 +652,18 @@ class Pair:
                     continue
                 raise ValueError(f"{net} has one terminal and nowhere to go in {self.cell.name}")
             self.spans[net] = (min(xs), max(max(xs), min(xs) + 450))
-        pull = {net: sum(1 if row is self.lower else -1 for _, _, row in terminals) for net, terminals in self.points.items()}
-        for net, (below, _, _) in links.items():
-            if net in pull:
-                pull[net] += 1 if below < index else -1
+
+        # The shield covers both bitline tracks and everything between them, on the level above
+        if SHIELD in self.spans:
+            covered = [self.spans[net][index] for net in ("BL", "BLB", SHIELD) for index in (0, 1)]
+            self.spans[SHIELD] = (min(covered), max(covered))
+
+        # Every track runs as far as its mirror image, so the two halves carry the same wire
+        mirrored = {}
+        for net, (low, high) in self.spans.items():
+            partner = MIRROR[net] if MIRROR.get(net) in self.spans else net
+            mirrored[net] = (min(low, 2 * middle - self.spans[partner][1]), max(high, 2 * middle - self.spans[partner][0]))
+        self.spans = mirrored
 
         # A net of one row alone runs over that row's devices, where its stubs stay short and
         # it takes no level in the channel. The crossings share the lower row's room, which
@@ -565,32 +671,74 @@ class Pair:
         self.inner, self.crossings = {}, {}
         for row in (self.lower, self.upper):
             local = {net: self.spans[net] for net in self.spans
-                     if net not in ends_at and all(other is row for _, _, other in self.points[net])}
+                     if net not in ends_at and net != SHIELD and all(other is row for _, _, other in self.points[net])}
             room = (row.line - INNER - self.bottom_rail - 540) // pitch + 1
             over = crossings if row is self.lower else {}
-            for net, level in pack(local | over)[0].items():
+            for net, level in pack_mirrored(local | over)[0].items():
                 y = row.line - INNER - level * pitch
                 if net in over:
                     if level >= room:
-                        raise ValueError(f"no room for {net} to cross over {row.cell.name}")
+                        raise NoRoom(row)
                     self.crossings[net] = (over[net], y)
                 elif level < room:
                     self.inner[net] = (row, y)
 
         channel = {net: span for net, span in self.spans.items() if net not in self.inner}
-        levels, count = pack(channel, first=spines, pull=pull)
+        first = list(self.spines) + ([SHIELD] if SHIELD in channel else [])
+        levels, count = pack_mirrored(channel, first=first, shields=SHIELD if SHIELD in channel else None)
+        for net in levels:
+            if net.startswith(SHIELD):
+                self.spans[net], self.points[net] = channel[net], self.points[SHIELD]
+
+        # A stacked pair swaps its levels at the middle, across the levels between them, so each
+        # net spends half its length on either level
+        self.twisted = {}
+        if SHIELD in channel:
+            for net, level in levels.items():
+                mirror = MIRROR.get(net)
+                if mirror in levels and levels[mirror] >= level + 2:
+                    self.twisted[net], self.twisted[mirror] = (level, levels[mirror]), (levels[mirror], level)
         self.tracks = {net: self.lower.top + CHANNEL_GAP[0] + level * pitch for net, level in levels.items()}
+        self.twisted = {net: tuple(self.lower.top + CHANNEL_GAP[0] + level * pitch for level in pair)
+                        for net, pair in self.twisted.items()}
         self.upper_y = self.lower.top + self.upper.top + sum(CHANNEL_GAP) + (count - 1) * pitch
         self.top_rail = self.upper_y - self.bottom_rail
 
     def at(self, row, y):
         return y if row is self.lower else self.upper_y - y
 
+    def level(self, net, x):
+        """Track y of a net at x, on its own side of a twist"""
+        if net in self.twisted:
+            return self.twisted[net][0 if x < self.middle else 1]
+        return self.tracks[net]
+
     def stubs(self):
         """Metal4 stubs of the upper row: (net, x, low, high)"""
-        return [(net, x, self.tracks[net] - END, self.at(row, y) + END)
+        return [(net, x, self.level(net, x) - END, self.at(row, y) + END)
                 for net, terminals in self.points.items() if net in self.tracks
                 for x, y, row in terminals if row is self.upper]
+
+    def twist(self, net):
+        """Both halves of a twisted track and its crossover. Each vertical of the crossover runs
+        on Metal2 and Metal4 alike, so both nets carry the same wire on each layer. The bridge
+        between the verticals is Metal2 for the net that climbs to the right and Metal4 for its
+        mirror, and the other layer stops short of the other net's bridge."""
+        drawer, cell, middle = self.drawer, self.cell, self.middle
+        (low, high), (left, right) = self.spans[net], self.twisted[net]
+        drawer.box(cell, "Metal3", low - END, left - WIRE // 2, middle - TWIST + END, left + WIRE // 2)
+        drawer.box(cell, "Metal3", middle + TWIST - END, right - WIRE // 2, high + END, right + WIRE // 2)
+        bridge, other = ("Metal2", "Metal4") if right > left else ("Metal4", "Metal2")
+        between = (left + right) // 2
+        for x, y in ((middle - TWIST, left), (middle + TWIST, right)):
+            drawer.square(cell, "Via2", x, y, 190)
+            drawer.square(cell, "Via3", x, y, 190)
+            below = y < between
+            drawer.box(cell, bridge, x - WIRE // 2, y - END if below else between - WIRE // 2,
+                       x + WIRE // 2, between + WIRE // 2 if below else y + END)
+            drawer.box(cell, other, x - WIRE // 2, y - END if below else between + 2 * WIRE,
+                       x + WIRE // 2, between - 2 * WIRE if below else y + END)
+        drawer.box(cell, bridge, middle - TWIST - WIRE // 2, between - WIRE // 2, middle + TWIST + WIRE // 2, between + WIRE // 2)
 
     def draw(self):
         drawer, cell, lower, upper = self.drawer, self.cell, self.lower, self.upper
@@ -599,8 +747,12 @@ class Pair:
 
         for net, y in self.tracks.items():
             low, high = self.spans[net]
-            drawer.box(cell, "Metal3", low - END, y - WIRE // 2, high + END, y + WIRE // 2)
+            if net in self.twisted:
+                self.twist(net)
+            else:
+                drawer.box(cell, "Metal3", low - END, y - WIRE // 2, high + END, y + WIRE // 2)
             for x, own_y, row in self.points[net]:
+                y = self.level(net, x)
                 if row is lower:
                     drawer.via1(cell, x, own_y)
                     drawer.box(cell, "Metal2", x - WIRE // 2, own_y - END, x + WIRE // 2, y + END)
@@ -613,8 +765,19 @@ class Pair:
                 for metal, via in (("Metal2", "Via2"), ("Metal3", "Via3")):
                     drawer.square(cell, metal, x, terminal, PAD)
                     drawer.square(cell, via, x, terminal, 190)
+                if net in self.spines:
+                    # Reach a bitline gate of the flipped row from its spine on Metal5. A stub
+                    # down through the channel would run beside the other input's drain stub,
+                    # since the input pair keeps one orientation.
+                    drawer.square(cell, "Metal4", x, terminal, PAD)
+                    drawer.square(cell, "Via4", x, terminal, 190)
+                    spine = self.spines[net]
+                    drawer.box(cell, "Metal5", min(x, spine) - END, terminal - WIRE // 2,
+                               max(x, spine) + END, terminal + WIRE // 2)
+                    continue
                 drawer.box(cell, "Metal4", x - WIRE // 2, y - END, x + WIRE // 2, terminal + END)
                 drawer.square(cell, "Via3", x, y, 190)
+            y = self.tracks[net]
             if net in self.risers:
                 drawer.square(cell, "Via3", self.risers[net], y, 190)
             if net in self.spines:
@@ -684,7 +847,7 @@ def link(pairs, spines, ports, middle):
             low_x, high_x = low[picked[net][0]], high[picked[net][1]]
             links[net] = (index, low_x, low_x if abs(high_x - low_x) < 2 * RISER_SPACE else high_x)
         for index, pair in enumerate(pairs):
-            pair.plan(index, spines, links, ports)
+            pair.plan(index, spines, links, ports, middle)
         clash = None
         for net, (index, low_x, high_x) in links.items():
             bottom, top = pairs[index].tracks[net] - END, pairs[index + 1].tracks[net] + END
@@ -724,23 +887,47 @@ def main():
     layout.technology_name = "sg13g2"
     drawer = Drawer(layout)
     top = layout.create_cell("colslice")
+    amplifier = layout.create_cell("sense_amp")
 
     # Bitcell, with its bitlines on spines right over the access devices
     bitcell = Row(drawer, "bitcell", BITCELL, "xcell")
     risers = {net: nm(x) for net, (x, _) in SUPPLIES.items()}
     risers |= {"BL": bitcell.terminals["BL"][0][0], "BLB": bitcell.terminals["BLB"][0][0]}
     ports = {port: nm(PORT_X) - index * 800 for index, port in enumerate(PORTS)}
-    bitcell.route(risers, {"xcell_WL": nm(PORT_X)}, CELL_MARGIN)
+    middle = (risers["BL"] + risers["BLB"]) // 2
+    bitcell.route(risers, {"xcell_WL": nm(PORT_X)}, CELL_MARGIN, axis=middle)
 
     # Sense amplifier in three pairs of facing rows, each row on its own supply rail
-    middle = (risers["BL"] + risers["BLB"]) // 2
-    sense = [Row(drawer, f"xsa_row{index}", table, "xsa", middle,
-                 rail="VDD" if any(entry[1] == "pmos" for entry in table) else "VSS")
-             for index, table in enumerate(SENSE_AMP)]
-    pairs = [Pair(drawer, f"xsa_pair{index}", sense[2 * index], sense[2 * index + 1])
-             for index in range(len(sense) // 2)]
+    # Two well rows on one rail both take the deep well when either needs it, since their
+    # wells would otherwise end too close to each other across the rail (NW.b)
+    deep = [any(entry[1] == "pmos" for entry in table)
+            and max(drawer.device(entry).bbox_per_layer(drawer.index["Activ.drawing"]).top
+                    for entry in table if entry[1] == "pmos") + 620 >= 3000 for table in SENSE_AMP]
+    for lower in range(1, len(deep) - 1, 2):
+        wells = [any(entry[1] == "pmos" for entry in SENSE_AMP[index]) for index in (lower, lower + 1)]
+        if all(wells):
+            deep[lower] = deep[lower + 1] = deep[lower] or deep[lower + 1]
+
+    # A row of short devices rises one pitch at a time until the crossings over it fit
+    lines = [0] * len(SENSE_AMP)
     spines = {net: risers[net] for net in ("BL", "BLB")}
-    links = link(pairs, spines, ports, middle)
+    while True:
+        sense = [Row(drawer, f"xsa_row{index}", table, "xsa", middle,
+                     rail="VDD" if any(entry[1] == "pmos" for entry in table) else "VSS", least_line=lines[index],
+                     deep=deep[index])
+                 for index, table in enumerate(SENSE_AMP)]
+        pairs = [Pair(drawer, f"xsa_pair{index}", sense[2 * index], sense[2 * index + 1])
+                 for index in range(len(sense) // 2)]
+        try:
+            links = link(pairs, spines, ports, middle)
+            break
+        except NoRoom as error:
+            index = sense.index(error.row)
+            if lines[index] > 10 * SENSE_PITCH:
+                raise
+            lines[index] = max(lines[index], error.row.line) + SENSE_PITCH
+            for cell in [row.cell for row in sense] + [pair.cell for pair in pairs]:
+                layout.delete_cell(cell.cell_index())
     for pair in pairs:
         pair.draw()
 
@@ -748,7 +935,8 @@ def main():
     rows = [Row(drawer, f"{prefix}_row{index}", table, prefix, middle)
             for prefix, block in PERIPHERY for index, table in enumerate(block)]
     everywhere = (0, len(rows))
-    taken = [(x, everywhere) for x in list(risers.values()) + list(ports.values())]
+    mirrored = {net: 2 * middle - nm(x) for net, (x, _) in SUPPLIES.items()}
+    taken = [(x, everywhere) for x in list(risers.values()) + list(ports.values()) + list(mirrored.values())]
     shared = {}
     for index, row in enumerate(rows):
         for net in row.terminals:
@@ -777,7 +965,8 @@ def main():
             inner[net], inner[mirror] = middle + side * distance, middle - side * distance
             taken += [(inner[net], span), (inner[mirror], span)]
             continue
-        x, step = median // PITCH * PITCH, 0
+        # A riser of one net alone starts at the middle, as far from both spines as it can be
+        x, step = middle, 0
         while not free(x, span):
             step += 1
             x += PITCH * step * (-1) ** step
@@ -785,28 +974,29 @@ def main():
         taken.append((x, span))
     lone = {port: x for port, x in ports.items() if len([row for row in rows if port in row.terminals]) < 2}
     for row in rows:
-        row.route(risers | inner | {port: x for port, x in ports.items() if port not in lone}, lone)
+        row.route(risers | inner | {port: x for port, x in ports.items() if port not in lone}, lone, axis=middle)
 
     # Stack the pairs on their shared rails, then the rows and the array
     y, offsets = MARGIN - RAIL[0], []
     for index, pair in enumerate(pairs):
         if index:
             y += pairs[index - 1].top_rail - pair.bottom_rail
-        top.insert(pya.CellInstArray(pair.cell.cell_index(), pya.Trans(0, y)))
+        amplifier.insert(pya.CellInstArray(pair.cell.cell_index(), pya.Trans(0, y)))
         offsets.append(y)
     sense_top = y + pairs[-1].top_rail + RAIL[1] - pairs[-1].bottom_rail + MARGIN
     for net, (index, low_x, high_x) in links.items():
         low, high = offsets[index] + pairs[index].tracks[net], offsets[index + 1] + pairs[index + 1].tracks[net]
         if net in pairs[index + 1].crossings:
             across = offsets[index + 1] + pairs[index + 1].crossings[net][1]
-            riser(drawer, top, low_x, low, across)
-            riser(drawer, top, high_x, across, high)
+            riser(drawer, amplifier, low_x, low, across)
+            riser(drawer, amplifier, high_x, across, high)
         else:
-            riser(drawer, top, low_x, low, high)
+            riser(drawer, amplifier, low_x, low, high)
     for port, x in ports.items():
         for pair, offset in zip(pairs, offsets):
             if port in pair.tracks:
-                drawer.label(top, "Metal3", port, x, offset + pair.tracks[port])
+                for cell in (top, amplifier):
+                    drawer.label(cell, "Metal3", port, x, offset + pair.tracks[port])
 
     y, placed = sense_top, []
     for row in rows:
@@ -822,17 +1012,19 @@ def main():
     riser(drawer, bitcell.cell, risers["BL"], bitcell.bottom + END, bitcell.bottom + bitcell.height - END)
     riser(drawer, bitcell.cell, risers["BLB"], bitcell.bottom + END, bitcell.bottom + bitcell.height - END)
     for net, (x, width) in SUPPLIES.items():
-        riser(drawer, bitcell.cell, nm(x), bitcell.bottom + END, bitcell.bottom + bitcell.height - END, nm(width))
+        for spine in (nm(x), 2 * middle - nm(x)):
+            riser(drawer, bitcell.cell, spine, bitcell.bottom + END, bitcell.bottom + bitcell.height - END, nm(width))
 
     # Bitline spines through the periphery. They cross the sense amplifier on Metal5, clear of
     # the Metal4 stubs of its flipped rows.
     for net, x in spines.items():
         low = min(offset + pair.tracks[net] for pair, offset in zip(pairs, offsets) if net in pair.tracks)
         riser(drawer, top, x, sense_top, array_bottom - END)
-        drawer.box(top, "Metal5", x - WIRE // 2, low - 200, x + WIRE // 2, sense_top + 200)
+        drawer.box(amplifier, "Metal5", x - WIRE // 2, low - 200, x + WIRE // 2, sense_top + 200)
         for metal in ("Metal4", "Metal5"):
-            drawer.square(top, metal, x, sense_top, 400)
-        drawer.square(top, "Via4", x, sense_top, 190)
+            drawer.square(amplifier, metal, x, sense_top, 400)
+        drawer.square(amplifier, "Via4", x, sense_top, 190)
+        drawer.label(amplifier, "Metal5", net, x, sense_top)
         drawer.label(top, "Metal4", net, x, (sense_top + array_bottom) // 2)
 
     # The supply spines continue on Metal5 over the sense amplifier, at its left edge, where
@@ -840,7 +1032,10 @@ def main():
     for (net, (x, width)), jog in zip(SUPPLIES.items(), (2100, 700)):
         old, new, width, y = nm(x), nm(SENSE_SUPPLIES[net]), nm(width), sense_top + jog
         riser(drawer, top, old, y - width // 2, array_bottom - END, width)
-        drawer.box(top, "Metal5", new - width // 2, END, new + width // 2, y + width // 2)
+        riser(drawer, top, 2 * middle - old, y - width // 2, array_bottom - END, width)
+        drawer.box(amplifier, "Metal5", new - width // 2, END, new + width // 2, sense_top)
+        drawer.box(top, "Metal5", new - width // 2, sense_top, new + width // 2, y + width // 2)
+        drawer.label(amplifier, "Metal5", net, new, sense_top * (2 if net == "VDD" else 1) // 3)
         drawer.box(top, "Metal5", min(old, new) - width // 2, y - width // 2, max(old, new) + width // 2, y + width // 2)
         for dx in (-250, 250):
             for dy in (-250, 250):
@@ -856,10 +1051,16 @@ def main():
             if port in row.tracks:
                 drawer.label(top, "Metal3", port, x, row.tracks[port] + shift)
 
+    top.insert(pya.CellInstArray(amplifier.cell_index(), pya.Trans()))
     os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
     layout.write(OUTPUT)
+
+    # The amplifier alone, exactly as placed, with the bitlines over it up to its top edge
+    options = pya.SaveLayoutOptions()
+    options.select_cell(amplifier.cell_index())
+    layout.write(AMPLIFIER_OUTPUT, options)
     box = top.dbbox()
-    print(f"colslice: wrote {OUTPUT}, {box.width():.2f} x {box.height():.2f} um, "
+    print(f"colslice: wrote {OUTPUT} and {AMPLIFIER_OUTPUT}, {box.width():.2f} x {box.height():.2f} um, "
           f"{len(links)} nets rising between sense amplifier pairs, {len(inner)} risers between periphery rows")
 
 

@@ -36,3 +36,4 @@ sign-off run, unless a note names that run. The CI figures are in the README.
    model
    trim_and_march
    sense_timing
+   layout_symmetry
