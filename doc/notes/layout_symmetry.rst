@@ -243,3 +243,45 @@ COPY offset --corner tt --at vcm=1.2 -j 2`` on f41fa2b gives a sigma of 9.67 mV 
 row's 30 samples. In the same copy the slice benches still get colslice's own flat
 extraction, which holds its own drawing of the amplifier: ``slice_offset`` gives the same
 trip points there as in ``signoff/sram16x16.toml``.
+
+Amplifier sizes
+---------------
+
+The committed drawing takes its sizes from ``xschem/sense_amp.sch`` as it stands on this
+branch, the sizes of main. Branch ``amp`` at 64b31e7 doubles XB1 and XB2 (8/0.4) and
+widens XPB1 and XPB2 (4/0.2), halves the output gates, the latch and the output inverter,
+and draws the tail as 4/0.13. Drawn with that schematic (``make layout
+SENSE_AMP_SCH=...``, checked in a scratch copy of both configurations), the slice passes the
+kit's DRC and the LVS against that schematic, reads 4 of 4 at tt, ss and ff, and trips as
+below (``signoff sim COPY slice_offset --corner C -j 1``, the drawing at e876846).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common mode
+     - tt schematic
+     - tt drawn
+     - ff drawn
+   * - 0.3 V
+     - +3.2
+     - -9.8
+     - -5.6
+   * - 0.45 V
+     - +7.2
+     - +10.4
+     - -5.2
+   * - 0.6 V
+     - +1.6
+     - +1.8
+     - +0.7
+   * - 0.9 V
+     - +0.3
+     - +0.8
+     - +0.8
+   * - 1.2 V
+     - +0.5
+     - +1.2
+     - +1.4
+
+With those sizes the band at low common mode is wider: +10.1 and -9.7 mV at 0.45 V on the
+drawing at tt, and +6.9 and -6.2 mV on the schematic alone.
