@@ -6,7 +6,7 @@ S {}
 E {}
 T {Replica bitline detector} -440 -320 0 0 0.5 0.5 {}
 T {6 um pull-up lifts the threshold
-and lifts DET within 40 ps of the
+and lifts DET about 43 ps after the
 replica bitline at tt into the
 SAE_WL predriver} -90 -100 0 0 0.2 0.2 {}
 T {weak pull-down} -90 60 0 0 0.2 0.2 {}

@@ -18,6 +18,6 @@ at codes 0 and 2. With the schematic slice it is 160 ps at tt and 114 ps at ff
 SAE and SAE_N now start from a NAND of the SAE pulse and the inverted dummy wordline, and
 the dummy row is a copy of a row driven by the rows' own enable. The sense gate is four
 dec_nand2 side by side. ``signoff sim signoff/sram16x16.toml wordline --corner C`` on
-1bc05df gives 161.6 ps at tt, 255.9 ps at ss and 111.9 ps at ff from the far wordline
+61a4e73 gives 161.6 ps at tt, 255.9 ps at ss and 111.9 ps at ff from the far wordline
 below 10% to the first movement of SAE or SAE_N (196.5 ps at tt and 311.0 ps at ss on
 c33b3d4).

@@ -30,7 +30,7 @@ until the precharge refills RBL, and SAE ends after a timer of three long-channe
      - a quarter step, 4, 8 and 15 units for bits 0, 1 and 2
    * - detector (det_inv)
      - PMOS 6 um, NMOS 0.3 um
-     - high threshold, DET rises 42 ps after RBL's mid-rail point at tt
+     - high threshold, DET rises 43 ps after RBL's mid-rail point at tt
    * - SAE_WL driver
      - drv_inv, then sae_inv
      - 17 wl_driver gates (about 120 um) on SAE_WL
@@ -41,7 +41,7 @@ until the precharge refills RBL, and SAE ends after a timer of three long-channe
      - four dec_nand2 side by side
      - 140 ps from the dummy wordline's fall to SENSE_N at ss, 159 ps with one
    * - SAE driver
-     - mid_inv, mid_inv, drv_inv
+     - mid_inv, drv_inv, drv_inv
      - about 10.5 fF of SAE a column with the amplifier of the amp branch (168 fF)
    * - SAE_N driver
      - mid_inv, drv_inv
@@ -55,12 +55,42 @@ The SAE chain is sized for the amplifier of the amp branch (1e8f34d), whose shar
 device is 4/0.13 um in place of 8/0.24 um. On the schematic at tt its SAE pin takes the
 charge of 9.8 fF from 0 to 1.2 V, against 26.4 fF for the amplifier on main, so a drawn
 column should load SAE with about 10.5 fF in place of the 27.1 fF measured on the drawn
-slice. SAE_N's load does not change. On the wordline deck at ss with the other fifteen
-columns' SAE load set to 10.5 fF each, this chain raises SAE 35 ps sooner than the chain
-of mid_inv, drv_inv and sae_inv did with 27.1 fF, and sae_gen draws 1.56 pJ in place of
-1.67 pJ with the larger chain on the same load. The benches still carry the amplifier
-and the column loads of main, so their SAE comes later than it will with the amplifier
-of the amp branch.
+slice. SAE_N's load does not change. The first row below comes from ``signoff sim
+signoff/sram16x16.toml wordline --corner ss`` and ``trim_step --corner tt`` on 1bc05df,
+its SAE time from the same wordline deck run with more nodes saved.
+The others are plain ngspice runs of the decks that those commands wrote (wordline on
+1bc05df, trim_step on a18ff5e), with the other fifteen columns' SAE load set to 10.5 fF
+each and the SAE chain edited:
+
+.. list-table::
+   :header-rows: 1
+
+   * - SAE chain, SAE load a column
+     - SAE rises at ss (ps from the edge)
+     - sae_gen energy at ss (pJ)
+     - Trim steps at tt (mV)
+   * - mid_inv, drv_inv, sae_inv, 27.1 fF
+     - 2181
+     - 2.00
+     - 45.2 to 58.1
+   * - mid_inv, drv_inv, sae_inv, 10.5 fF
+     - 2137
+     - 1.67
+     - 47.0 to 58.1
+   * - mid_inv, drv_inv, drv_inv, 10.5 fF
+     - 2150
+     - 1.60
+     - 47.1 to 58.2
+   * - mid_inv, mid_inv, drv_inv, 10.5 fF
+     - 2146
+     - 1.56
+     - 44.0 to 61.2
+
+With two mid_inv the SAE edge is slow enough that the amplifier moves the bitlines
+before SAE's 50% point, and the trim steps spread past 60 mV. The chain of mid_inv and
+two drv_inv is the least of these that keeps the steps. The benches still carry the
+amplifier and the column loads of main, so in their runs below SAE comes later than it
+will with the amplifier of the amp branch.
 
 Choice of the replica start
 ---------------------------
@@ -109,9 +139,10 @@ Results
 -------
 
 Each row comes from ``signoff sim signoff/sram16x16.toml wordline --corner C`` on
-1bc05df, where C is the corner in the first column. The row ff, 0 C comes from
+61a4e73, where C is the corner in the first column. The row ff, 0 C comes from
 ``signoff sim signoff/crossings/sram16x16.toml wordline --corner ff_cold``. The energy is
-what sae_gen draws in the code 2 read.
+what sae_gen draws in the code 2 read. On 1bc05df, with the larger SAE chain, the split
+at code 0 was 404.8 mV at tt and the energy 2.45 pJ.
 
 .. list-table::
    :header-rows: 1
@@ -127,51 +158,52 @@ what sae_gen draws in the code 2 read.
      - 1.039
      - 124.7
      - 161.6
-     - 404.8
-     - 504.8
-     - 2.45
+     - 394.5
+     - 493.8
+     - 2.36
    * - ss
      - 1.042
      - 203.1
      - 255.9
-     - 347.5
-     - 445.5
-     - 2.00
+     - 343.7
+     - 437.6
+     - 1.91
    * - ff
      - 1.034
      - 86.8
      - 111.9
-     - 403.7
-     - 520.3
-     - 3.10
+     - 375.2
+     - 489.3
+     - 2.99
    * - sf
      - 1.056
      - 165.8
      - 200.2
-     - 323.3
-     - 419.3
-     - 1.95
+     - 322.0
+     - 417.6
+     - 1.88
    * - fs
      - 1.037
      - 157.4
-     - 209.2
-     - 386.9
-     - 476.7
-     - 1.98
+     - 209.3
+     - 363.8
+     - 452.0
+     - 1.90
    * - ff, 0 C
      - 1.039
      - 83.5
      - 108.1
-     - 432.9
-     - 550.7
-     - 2.99
+     - 415.5
+     - 524.9
+     - 2.88
 
 The same bench on c33b3d4 gave 326.6 mV at code 0, 424.4 mV at code 2, SAE_WL 67.5 ps
 after the 90% point, SAE 196.5 ps after the close and 2.11 pJ at tt, and 333.0 mV,
 424.8 mV, 164.2 ps, 311.0 ps and 1.75 pJ at ss.
 
 The trim_step bench at tt (``signoff sim signoff/sram16x16.toml trim_step --corner tt``
-on 1bc05df) gives these splits:
+on 61a4e73) gives these splits. With the other fifteen columns' SAE load at the amp
+branch's 10.5 fF (see the table of SAE chains above), the steps are 47.1 to 58.2 mV.
 
 .. list-table::
    :header-rows: 1
@@ -186,23 +218,23 @@ on 1bc05df) gives these splits:
      - 6
      - 7
    * - Split (mV)
-     - 404.9
-     - 451.0
-     - 509.0
-     - 562.0
-     - 619.5
-     - 664.6
-     - 718.0
-     - 765.5
+     - 394.6
+     - 435.1
+     - 494.6
+     - 545.0
+     - 601.4
+     - 648.8
+     - 701.1
+     - 745.5
    * - Step (mV)
      -
-     - 46.1
-     - 58.1
-     - 53.0
-     - 57.5
-     - 45.2
-     - 53.3
-     - 47.5
+     - 40.5
+     - 59.6
+     - 50.4
+     - 56.3
+     - 47.4
+     - 52.3
+     - 44.5
 
 Read
 ----
@@ -267,7 +299,7 @@ post-processing (``simtrimsram.split``). Every read gave 64 of 64 bits right.
 
 With the SAE chain sized for the amplifier of the amp branch but the amplifier and loads
 of main in the benches (``signoff sim signoff/sram16x16.toml read --corner C`` on
-a18ff5e), SAE comes later and the read takes longer:
+61a4e73), SAE comes later and the read takes longer. Every read gave 64 of 64 bits right.
 
 .. list-table::
    :header-rows: 1
@@ -278,15 +310,15 @@ a18ff5e), SAE comes later and the read takes longer:
      - Lowest bitline (V)
      - Read energy (pJ)
    * - tt, 2
-     - 1.860
-     - 491.2
+     - 1.863
+     - 493.9
      - 0.549
-     - 7.98
+     - 8.06
    * - ss, 2
-     - 2.980
-     - 450.5
-     - 0.517
-     - 6.13
+     - 2.983
+     - 451.5
+     - 0.514
+     - 6.23
 
 The clean-clone sign-off run of 56b6e45 gave, at code 2, an access of 3.372 ns at ss and
 a read energy of 7.82 pJ at tt. The design review gives the code 0 reads of c33b3d4 as
@@ -394,8 +426,8 @@ inputs are a larger load on one driver than the NOR3 inputs. A replica that trip
 of the far wordline needs a lead, and a lead of logic does not track the replica cell
 across the corners.
 
-SAE still starts 163 ps after the far wordline falls below 10% at tt and 258 ps at ss
-(a18ff5e), against 197 and 311 ps before. At ss the dummy wordline's inverter and the
+SAE still starts 162 ps after the far wordline falls below 10% at tt and 256 ps at ss
+(61a4e73), against 197 and 311 ps before. At ss the dummy wordline's inverter and the
 sense gate take 116 ps after the far wordline is below 10%, and SAE_N's two stages 140
 ps more (wordline deck with more nodes saved, 1bc05df). The inverter trips near half of
 VDD on the falling dummy wordline, so a lower threshold there would take out part of

@@ -44,4 +44,6 @@ signoff/sram16x16.toml trim_step --corner tt`` on 5ae1343), the large one from c
 to 4. Each unit slows the replica bitline's edge and so the detector as well, so the
 four-unit bit weighed about 4.5 units. The trim load is now in quarter units (a 3.15 um
 square MIM behind a 1.5 um switch), four for bit 0, eight for bit 1 and fifteen for bit
-2. The same run on 1bc05df gives steps of 45.2 to 58.1 mV.
+2. The same run on 1bc05df gives steps of 45.2 to 58.1 mV. On 61a4e73, whose SAE chain is
+sized for the amplifier of the amp branch while the bench still carries main's, it gives
+40.5 to 59.6 mV (see Sense timing from the dummy row, section Results).

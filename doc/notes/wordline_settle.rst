@@ -32,5 +32,5 @@ point with 'timestep too small' at the clock input buffer of the bench.
 
 The lead described here is gone. The dummy row now shares EN_N with the rows, and the
 far wordline reaches 90% of VDD before SAE_WL at every corner by construction, 84 ps
-before it at ff, 1.32 V and 0 C, the closest case (see Sense timing from the dummy row,
+before it at ff, 1.32 V and 0 C (61a4e73), the closest case (see Sense timing from the dummy row,
 section Results).
