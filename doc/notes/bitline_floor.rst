@@ -44,7 +44,8 @@ The clean-clone sign-off run of 56b6e45, with the lead of inverters, gave 0.619 
 0.539 V at ss, 0.707 V at ff, 0.572 V at sf and 0.540 V at fs. At code 0 the same read
 bench decks, run by plain ngspice with the trim code set to 0, give 0.641 V at tt and
 0.602 V at ss. On 61a4e73, whose SAE chain is sized for the amplifier of the amp branch,
-the read bench gives 0.549 V at tt and 0.514 V at ss.
+the read bench gives 0.549 V at tt, 0.514 V at ss, 0.608 V at ff, 0.546 V at sf and
+0.468 V at fs.
 
 Cause
 -----

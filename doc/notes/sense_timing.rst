@@ -299,7 +299,9 @@ post-processing (``simtrimsram.split``). Every read gave 64 of 64 bits right.
 
 With the SAE chain sized for the amplifier of the amp branch but the amplifier and loads
 of main in the benches (``signoff sim signoff/sram16x16.toml read --corner C`` on
-61a4e73), SAE comes later and the read takes longer. Every read gave 64 of 64 bits right.
+61a4e73), SAE comes later and the read takes longer. Every read gave 64 of 64 bits right,
+and ``signoff sim signoff/sram16x16.toml lowcm`` on the same commit reads 6 of 6 at tt
+and at ss with the shorter SAE pulse.
 
 .. list-table::
    :header-rows: 1
@@ -319,6 +321,21 @@ of main in the benches (``signoff sim signoff/sram16x16.toml read --corner C`` o
      - 451.5
      - 0.514
      - 6.23
+   * - ff, 2
+     - 1.345
+     - 462.4
+     - 0.608
+     - 12.04
+   * - sf, 2
+     - 2.299
+     - 421.0
+     - 0.546
+     - 6.19
+   * - fs, 2
+     - 2.409
+     - 444.5
+     - 0.468
+     - 6.60
 
 The clean-clone sign-off run of 56b6e45 gave, at code 2, an access of 3.372 ns at ss and
 a read energy of 7.82 pJ at tt. The design review gives the code 0 reads of c33b3d4 as
