@@ -44,13 +44,13 @@ SOURCE_OHMS = 100
 
 # Column load besides the sense amplifier, precharge and write driver: 16 cells (4.2 fF at
 # 1.15 V, from a transient of the bitcell schematic) and the bitline wire of the extracted
-# slice (26.0 fF on BL and 23.9 fF on BLB, 24.9 fF on each side here)
-BITLINE_FF = 29.1
+# slice (26.1 fF on BL and 26.2 fF on BLB)
+BITLINE_FF = 30.3
 
 # SAE and SAE_N of the 15 other columns, from the charge into one extracted slice
-# (scripts/column_load.py: 27.1 and 12.9 fF)
-SAE_LOAD_FF = 407
-SAE_N_LOAD_FF = 193
+# (scripts/column_load.py: 12.7 and 15.0 fF)
+SAE_LOAD_FF = 191
+SAE_N_LOAD_FF = 225
 
 Q_NODE = "q"
 LATCH_NODE = "ql"
