@@ -82,26 +82,26 @@ XSG rd pre_n dwl_en_n trim2 trim1 trim0 sae_wl sae sae_n vdd_sg 0 sae_gen
 XCOL15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen d_q15 sae sae_n q15 bl15 blb15 vdd_col 0 colslice
 
 * the other 15 columns as loads
-XCLWL0 wl0 0 cparasitic c=64.35f
-XCLWL1 wl1 0 cparasitic c=64.35f
-XCLWL2 wl2 0 cparasitic c=64.35f
-XCLWL3 wl3 0 cparasitic c=64.35f
-XCLWL4 wl4 0 cparasitic c=64.35f
-XCLWL5 wl5 0 cparasitic c=64.35f
-XCLWL6 wl6 0 cparasitic c=64.35f
-XCLWL7 wl7 0 cparasitic c=64.35f
-XCLWL8 wl8 0 cparasitic c=64.35f
-XCLWL9 wl9 0 cparasitic c=64.35f
-XCLWL10 wl10 0 cparasitic c=64.35f
-XCLWL11 wl11 0 cparasitic c=64.35f
-XCLWL12 wl12 0 cparasitic c=64.35f
-XCLWL13 wl13 0 cparasitic c=64.35f
-XCLWL14 wl14 0 cparasitic c=64.35f
-XCLWL15 wl15 0 cparasitic c=64.35f
-XCLPRE_N pre_n 0 cparasitic c=89.9f
-XCLWEN wen 0 cparasitic c=238.4f
-XCLSAE sae 0 cparasitic c=406.5f
-XCLSAE_N sae_n 0 cparasitic c=192.9f
+XCLWL0 wl0 0 cparasitic c=82.20f
+XCLWL1 wl1 0 cparasitic c=82.20f
+XCLWL2 wl2 0 cparasitic c=82.20f
+XCLWL3 wl3 0 cparasitic c=82.20f
+XCLWL4 wl4 0 cparasitic c=82.20f
+XCLWL5 wl5 0 cparasitic c=82.20f
+XCLWL6 wl6 0 cparasitic c=82.20f
+XCLWL7 wl7 0 cparasitic c=82.20f
+XCLWL8 wl8 0 cparasitic c=82.20f
+XCLWL9 wl9 0 cparasitic c=82.20f
+XCLWL10 wl10 0 cparasitic c=82.20f
+XCLWL11 wl11 0 cparasitic c=82.20f
+XCLWL12 wl12 0 cparasitic c=82.20f
+XCLWL13 wl13 0 cparasitic c=82.20f
+XCLWL14 wl14 0 cparasitic c=82.20f
+XCLWL15 wl15 0 cparasitic c=82.20f
+XCLPRE_N pre_n 0 cparasitic c=116.2f
+XCLWEN wen 0 cparasitic c=340.1f
+XCLSAE sae 0 cparasitic c=191.1f
+XCLSAE_N sae_n 0 cparasitic c=225.3f
 
 * Q load of column 15
 XLQ15 qload15 q15 vddio 0 sg13g2_buf_1

@@ -37,9 +37,9 @@ XLQ5 qload5 q5 vddio 0 sg13g2_buf_1
 CLQ5 q5 0 10f
 
 * the other 10 columns on the enables
-XCLPRE_N pre_n 0 cparasitic c=59.9f
-XCLSAE sae 0 cparasitic c=271.0f
-XCLSAE_N sae_n 0 cparasitic c=128.6f
+XCLPRE_N pre_n 0 cparasitic c=77.5f
+XCLSAE sae 0 cparasitic c=127.4f
+XCLSAE_N sae_n 0 cparasitic c=150.2f
 
 .ic v(bl0)=0.3375 v(blb0)=0.2625
 .ic v(xcol0.xsa_ql)=0 v(xcol0.xsa_qb)={vdd}

@@ -16,7 +16,7 @@ DRAWN_SLICE = True
 
 # Column loads of the reduced circuit: charge into one extracted column slice at tt when
 # each port swings 0 to 1.2 V, from scripts/column_load.py, times the 15 columns left out.
-COLUMN_LOAD_FF = {"WL": 4.29, "PRE_N": 5.99, "WEN": 15.89, "SAE": 27.10, "SAE_N": 12.86}
+COLUMN_LOAD_FF = {"WL": 5.48, "PRE_N": 7.75, "WEN": 22.67, "SAE": 12.74, "SAE_N": 15.02}
 MISSING_COLUMNS = 15
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
