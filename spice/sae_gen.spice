@@ -7,8 +7,8 @@
 * select is RD, so it opens only in a read.
 XDS RD RD DSEL_N VDD VSS dec_nand2
 XDWD DSEL_N DWL_EN_N SAE_WL DWL VDD VSS wl_driver
-* wire of 16 drawn columns of wordline (3.45 fF each in the extracted slice)
-XCDWL DWL VSS cparasitic c=55f
+* wire of 16 drawn columns of wordline (4.6 fF each in the extracted slice)
+XCDWL DWL VSS cparasitic c=74f
 
 * Replica column. All sixteen cells of the dummy row pull RBL, which carries
 * only the cells, the trim switches, its precharge and the detector, so that
