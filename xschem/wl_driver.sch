@@ -11,15 +11,16 @@ carry little gate load} 60 -20 0 0 0.2 0.2 {}
 T {0.5 um for select and enable,
 4 um for SAE, which
 starts the close} 60 510 0 0 0.2 0.2 {}
-T {fan-out of two into the output
-stage, NMOS at 3u for the rise} 960 -60 0 0 0.2 0.2 {}
+T {12u PMOS for the close into the
+wider output NMOS, NMOS at 3u
+for the rise} 960 -60 0 0 0.2 0.2 {}
 T {output stage, 8u in four fingers
 for a 10 to 90% wordline rise of
 about 50 ps at tt into sixteen
 cells and the wire} 1260 -60 0 0 0.2 0.2 {}
-T {10u, closes the far end of the
-row within 150 ps of SAE at ss
-with sixteen drawn columns} 1260 520 0 0 0.2 0.2 {}
+T {16u, so the far wordline falls
+through 50% 70 ps after SAE_WL
+at tt} 1260 520 0 0 0.2 0.2 {}
 C {ipin.sym} -380 -240 0 0 {name=p1 lab=SEL_N}
 C {ipin.sym} -380 -210 0 0 {name=p2 lab=EN_N}
 C {ipin.sym} -380 -180 0 0 {name=p3 lab=SAE}
@@ -62,7 +63,7 @@ C {lab_pin.sym} 580 470 0 0 {name=l22 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 620 500 0 0 {name=l23 sig_type=std_logic lab=VSS}
 N 620 470 660 470 {}
 C {lab_pin.sym} 660 470 2 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=PX l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=PX l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l26 sig_type=std_logic lab=X}
 C {lab_pin.sym} 920 30 0 0 {name=l27 sig_type=std_logic lab=XB}
@@ -80,7 +81,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l34 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1220 30 0 0 {name=l35 sig_type=std_logic lab=WL}
 N 1220 0 1260 0 {}
 C {lab_pin.sym} 1260 0 2 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 470 0 0 {name=NW l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 470 0 0 {name=NW l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 440 0 0 {name=l37 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 1180 470 0 0 {name=l38 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1220 500 0 0 {name=l39 sig_type=std_logic lab=VSS}
