@@ -87,3 +87,14 @@ C {lab_pin.sym} 1180 470 0 0 {name=l38 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1220 500 0 0 {name=l39 sig_type=std_logic lab=VSS}
 N 1220 470 1260 470 {}
 C {lab_pin.sym} 1260 470 2 0 {name=l40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 470 0 0 {name=ND l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 440 0 0 {name=l41 sig_type=std_logic lab=WL}
+C {lab_pin.sym} 1480 470 0 0 {name=l42 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 1520 500 0 0 {name=l43 sig_type=std_logic lab=VSS}
+N 1520 470 1560 470 {}
+C {lab_pin.sym} 1560 470 2 0 {name=l44 sig_type=std_logic lab=VSS}
+T {4u pulls the wordline down as
+SAE rises, two stages ahead of the
+output NMOS. It fights the 8u PMOS
+only until XB rises, and took 25 mV
+off the code 0 split at tt} 1560 520 0 0 0.2 0.2 {}
