@@ -449,3 +449,218 @@ sense gate take 116 ps after the far wordline is below 10%, and SAE_N's two stag
 ps more (wordline deck with more nodes saved, 1bc05df). The inverter trips near half of
 VDD on the falling dummy wordline, so a lower threshold there would take out part of
 the first figure.
+
+Shorter close after the trip
+----------------------------
+
+Only the rising edge of SAE_WL is timed, so the detector and the SAE_WL driver are now
+skewed toward it, and the close reaches the wordline sooner. The dummy row uses the same
+wl_driver as the rows, so every change below acts on both and the replica still tracks
+the far wordline. No gate leads the rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before (W in um)
+     - After (W in um)
+   * - det_inv pull-up
+     - 6
+     - 12, three fingers
+   * - SAE_WL predriver (drv_inv, now trip_inv in sae_gen)
+     - P 16, N 8
+     - P 3, N 16
+   * - sae_inv
+     - P 32, N 16
+     - P 56, N 4
+   * - wl_driver second stage PMOS (PX)
+     - 8
+     - 12
+   * - wl_driver output NMOS (NW)
+     - 10
+     - 16
+   * - wl_driver pull-down on WL gated by SAE (ND)
+     - none
+     - 4
+
+The pull-down on WL fights the 8 um output PMOS only until XB rises, two stages later.
+It starts the fall of the row while the NOR3 and the second stage are still switching.
+
+The figures below come from ``signoff sim signoff/sram16x16.toml wordline --corner C``
+on 0d25510, and the row ff, 0 C from ``signoff sim signoff/crossings/sram16x16.toml
+wordline --corner ff_cold`` on the same commit. The energy is what sae_gen draws in the
+code 2 read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Far wordline peak (VDD)
+     - SAE_WL after 90% (ps)
+     - Sense after close (ps)
+     - Split at code 0 (mV)
+     - Split at code 2 (mV)
+     - sae_gen energy (pJ)
+   * - tt
+     - 1.000
+     - 81.7
+     - 169.9
+     - 277.8
+     - 383.0
+     - 2.35
+   * - ss
+     - 1.001
+     - 140.1
+     - 267.5
+     - 239.5
+     - 338.5
+     - 1.90
+   * - ff
+     - 0.996
+     - 53.2
+     - 117.9
+     - 290.4
+     - 396.3
+     - 2.95
+   * - sf
+     - 1.004
+     - 118.4
+     - 209.5
+     - 223.7
+     - 321.5
+     - 1.88
+   * - fs
+     - 0.997
+     - 101.1
+     - 219.8
+     - 266.4
+     - 362.0
+     - 1.90
+   * - ff, 0 C
+     - 0.999
+     - 53.1
+     - 113.6
+     - 301.6
+     - 416.5
+     - 2.88
+
+On 7521b81, before the change, the same bench gave 396.0 mV at code 0, 505.0 mV at code 2
+and 119.6 ps of SAE_WL margin at tt, 408.9 mV at ff, and 430.7 mV with 80.0 ps of margin
+at ff, 0 C. The code0_split row (200 mV or less at tt) is still not met. The split at
+code 2 at ss is 338.5 mV, under the roughly 350 mV that the bitline floor needs at ss.
+
+At tt the far wordline now falls through 50% 146 ps after its 90% point, against 205 ps
+before. RBL crosses mid-rail 4 ps after the 90% point, DET rises 29 ps later, SAE_WL 49
+ps after DET, and the far wordline falls 64 ps after SAE_WL (plain ngspice on the deck
+that the tt command above wrote, with RBL, DET and the dummy wordline saved).
+
+The trim_step bench at tt (``signoff sim signoff/sram16x16.toml trim_step --corner tt``
+on 0d25510) gives steps of 46.4 to 56.3 mV, against 40.5 to 59.6 mV before, so the trim
+units were left as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Split (mV)
+     - 277.9
+     - 326.8
+     - 383.1
+     - 432.8
+     - 487.5
+     - 536.0
+     - 585.4
+     - 631.8
+   * - Step (mV)
+     -
+     - 49.0
+     - 56.3
+     - 49.7
+     - 54.7
+     - 48.5
+     - 49.4
+     - 46.4
+
+The read bench at tt (``signoff sim signoff/sram16x16.toml read --corner tt``) gives 48
+of its 48 bits right on both commits. The pull-down costs 0.2 pJ of read energy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Access (ns)
+     - Split at SAE (mV)
+     - Lowest bitline (V)
+     - Read energy (pJ)
+     - SAE_WL to far wordline fall (ps)
+   * - 356c9b9, without the pull-down
+     - 1.966
+     - 408.6
+     - 0.648
+     - 8.07
+     - 70.4
+   * - 0d25510
+     - 1.972
+     - 383.1
+     - 0.669
+     - 8.27
+     - 63.6
+
+The attempts below are plain ngspice runs of the wordline deck at tt that ``signoff sim
+signoff/sram16x16.toml wordline --corner tt`` wrote on 7521b81 (rows marked 7521b81) or
+on 0d25510, with the cells edited in the deck. The row for 356c9b9 is the bench itself
+on that commit, which holds every change above except the pull-down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - SAE_WL after 90% (ps)
+     - Split at code 0 (mV)
+   * - 7521b81, as it was
+     - 119.6
+     - 396.0
+   * - 7521b81, 4 um pull-down on WL only
+     - 128.9
+     - 377.5
+   * - 7521b81, NOR3 SAE NMOS 2 um in place of 4 um
+     - 114.5
+     - 408.7
+   * - 7521b81, predriver P 4 N 12, SAE_WL driver P 40 N 4
+     - 88.6
+     - 336.6
+   * - same, with the NOR3 SAE NMOS at 6 um
+     - 92.3
+     - 335.4
+   * - 7521b81, predriver P 2 N 16, SAE_WL driver P 56 N 3
+     - 85.2
+     - 326.8
+   * - same, detector pull-up 9 um
+     - 77.6
+     - 311.7
+   * - same, detector pull-up 12 um, PX 12 um, NW 16 um
+     - 75.0
+     - 299.2
+   * - 356c9b9 (bench)
+     - 76.8
+     - 303.0
+   * - 0d25510 (bench)
+     - 81.7
+     - 277.8
+   * - 0d25510, pull-down 8 um
+     - 85.4
+     - 265.0
+
+The 8 um pull-down took 13 mV more at the cost of 0.15 pJ in sae_gen and a longer fight
+with the output PMOS, so it was not kept. The row stays open 146 ps past its 90% point at
+tt, against about 90 ps for 200 mV. The SAE_WL margin is 53 ps at ff and at ff, 0 C, so
+a shorter chain after the trip could still take part of that, but skewing the present
+stages further gives little.
