@@ -658,9 +658,14 @@ on that commit, which holds every change above except the pull-down.
    * - 0d25510, pull-down 8 um
      - 85.4
      - 265.0
+   * - 0d25510, one detector stage (P 40 um, N 1 um) driving SAE_WL
+     - 78.6
+     - 287.9
 
 The 8 um pull-down took 13 mV more at the cost of 0.15 pJ in sae_gen and a longer fight
-with the output PMOS, so it was not kept. The row stays open 146 ps past its 90% point at
+with the output PMOS, so it was not kept. A single detector stage that drives SAE_WL
+itself puts its 40 um gate on RBL, which slows the trip more than the two stages it
+saves. The row stays open 146 ps past its 90% point at
 tt, against about 90 ps for 200 mV. The SAE_WL margin is 53 ps at ff and at ff, 0 C, so
 a shorter chain after the trip could still take part of that, but skewing the present
 stages further gives little.
