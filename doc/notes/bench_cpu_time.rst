@@ -448,3 +448,69 @@ stretched the pattern at ss to 11.4 minutes), and the five cycles runs of 7 to 9
 only 17 minutes in, behind the reads and the 150 offset runs. The last runs to end were
 the mismatch reads at ss, 28 minutes after the first simulations started, and the two
 planted faults took about two minutes more. The table of the run is ``doc/cpu_time.rst``.
+
+Fewer cycles in the read and pattern benches
+--------------------------------------------
+
+At 209 CPU-minutes the sign-off did not fit a 2-core machine within CI's two hours
+(design review of the drawn macro, item 25). Two benches simulated more macro cycles than
+their rows need, so they were cut down.
+
+* The read bench wrote words 15 and 0, read word 0 to set Q, and then read word 15, word 15
+  again and word 0. It now starts from the checkerboard that the ``.ic`` states already hold
+  and from Q latches opposite to word 15, as the mismatch read does, so the three reads that
+  its figures need are all it simulates. The read right after a write stays in the pattern
+  benches. On ``signoff sim signoff/sram16x16.toml read --corner tt`` (6cb1958, before the
+  sense-timing change) it ran 4.9 minutes against about 8 to 10 before, and gave an access
+  of 2.083 ns, a split of 431 mV and 7.84 pJ against 2.03 ns, 424 mV and 7.82 pJ.
+* The pattern bench wrote word 0, then words 1, 2, 4, 8 and 15 with opposite data. Its row
+  needs two words of opposite data written and read back, and the full pattern at tt covers
+  every pair of words that differ in one address bit. It now writes words 0 and 15, reads
+  word 0, writes word 1 (Q must hold through it), reads word 15, rewrites word 15 and reads
+  it in the next cycle. The run at tt took 6.3 minutes (same commit) and met every row.
+
+The time-step guide was checked again on the wordline deck at tt (plain ngspice on the deck
+that ``signoff sim`` wrote on c33b3d4), since it is most of a read's time points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Time (s)
+     - Split at code 0 (mV)
+     - Split at code 2 (mV)
+     - SAE_WL after the 90% point (ps)
+   * - corners every 25 ps (as committed)
+     - 59.6
+     - 326.6
+     - 424.4
+     - 67.5
+   * - corners every 10 ps
+     - 109.5
+     - 329.5
+     - 429.6
+     - 69.2
+   * - no guide, ``reltol=1e-5``
+     - 186.6
+     - 329.4
+     - 429.9
+     - 69.0
+   * - corners every 50 ps
+     - 50.8
+     - 298.1
+     - 418.1
+     - 56.2
+   * - no guide
+     - 41.9
+     - 276.1
+     - 390.4
+     - 46.5
+   * - smooth guide (a sine of 200 ps period on a capacitor, no corners)
+     - 57.5
+     - 298.8
+     - 394.9
+     - 55.3
+
+The solver's own step control is not enough here: without corners the split at code 0 is
+50 mV low, and only the 25 ps corners or a ten times tighter tolerance reach the figures of
+the 10 ps guide. The 25 ps guide stays, and the cut comes from the cycles above.
