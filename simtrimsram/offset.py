@@ -14,6 +14,14 @@ class OffsetError(RuntimeError):
     """The comparator gave no usable offset."""
 
 
+class UndecidedTrial(OffsetError):
+    """Q was still near mid-rail at the end of a trial: its input lies at the trip point."""
+
+    def __init__(self, message, trial=None):
+        super().__init__(message)
+        self.trial = trial
+
+
 # Trial timing in seconds. Each trial starts from a computed operating point with the latch
 # set to the start state and every other node precharged, as after the long precharge of a
 # macro cycle. The bitlines are released 0.2 ns before SAE, so the comparator's kickback
@@ -95,7 +103,16 @@ def bisect(decide, span, steps, report=None):
     low, high = -span, span
     for step in range(steps):
         middle = 0.5 * (low + high)
-        high_q = decide(middle)
+
+        # A latch that has not resolved by the end of the trial is balanced at this input,
+        # so the input is the trip point to within the band where it hangs.
+        try:
+            high_q = decide(middle)
+        except UndecidedTrial as error:
+            if report:
+                report(f"step {step + 1} of {steps}: BL - BLB {middle * 1e3:+.4f} mV leaves Q undecided ({error}), "
+                       "so the trip point is taken there")
+            return middle, middle
         if high_q:
             high = middle
         else:
@@ -131,7 +148,8 @@ def search(trial, span, steps, report=None):
     low, high = bisect(opposite, span, steps, report)
 
     # Repeat both ends of the bracket from the other stored state
-    if all(run(high, start) for start in (False, True)) and not any(run(low, start) for start in (False, True)):
+    if low < high and all(run(high, start) for start in (False, True)) \
+            and not any(run(low, start) for start in (False, True)):
         return 0.5 * (low + high)
 
     # Search from each stored state and keep the trip point farther from zero, since a read
@@ -272,14 +290,18 @@ class SpiceComparator:
         blb = self.ngspice.vector("blb")
         self.inputs.append((trial, float(np.interp(INPUT_SAMPLE, times, bl) - np.interp(INPUT_SAMPLE, times, blb))))
         self.common_modes.append(float(np.interp(INPUT_SAMPLE, times, bl) + np.interp(INPUT_SAMPLE, times, blb)) / 2)
-        start_q = level(float(np.interp(START_SAMPLE, times, q)), self.vdd)
-        trial_q = level(float(np.interp(TRIAL_SAMPLE, times, q)), self.vdd)
+        start_level = float(np.interp(START_SAMPLE, times, q))
+        trial_level = float(np.interp(TRIAL_SAMPLE, times, q))
         self.ngspice.command("destroy all")
 
+        start_q = level(start_level, self.vdd)
         if start_q != start:
             raise OffsetError(f"Q is {int(start_q)} before SAE where the latch was set to {int(start)}: "
                               "the operating point did not hold the latch, or the output polarity is swapped")
-        return trial_q
+        try:
+            return level(trial_level, self.vdd)
+        except OffsetError as error:
+            raise UndecidedTrial(str(error), trial) from None
 
     def prepare(self, trial, start):
         if self.circuits:

@@ -285,3 +285,40 @@ def test_common_mode_follows_the_row_or_vdd(monkeypatch):
     assert offset.common_mode(1.08, True) == pytest.approx(1.08)
     with pytest.raises(OffsetError, match="SIGNOFF_VCM"):
         offset.common_mode(1.08, False)
+
+
+class Metastable(Comparator):
+    """Q hangs near mid-rail for inputs within a band around the trip point."""
+
+    def __init__(self, trip, band):
+        super().__init__(trip)
+        self.band = band
+
+    def __call__(self, trial, start):
+        if abs(trial - self.trip_from_low) < self.band:
+            self.trials.append((trial, start))
+            raise offset.UndecidedTrial("Q is undecided at 0.600 V (VDD 1.200 V)", trial)
+        return super().__call__(trial, start)
+
+
+@pytest.mark.parametrize("trip", [-0.0093, 0.0121])
+def test_undecided_trial_is_taken_as_the_trip_point(trip):
+    print(f"a latch that hangs within 1 mV of a {trip * 1e3:+.1f} mV trip point")
+    comparator = Metastable(trip, 0.001)
+    found = offset.search(comparator, SPAN, STEPS)
+    assert abs(found - trip) < 0.001
+    assert comparator.trials[-1][0] == pytest.approx(found)
+
+
+def test_undecided_trial_stops_the_bisection_there():
+    print("the bisection ends at the first undecided trial")
+    comparator = Metastable(0.05, 0.02)
+    low, high = offset.bisect(lambda value: comparator(value, value <= 0), SPAN, STEPS)
+    assert low == high == pytest.approx(0.05)
+
+
+def test_undecided_start_state_still_fails():
+    print("a latch that is undecided before SAE is an error, not a trip point")
+    with pytest.raises(OffsetError, match="undecided") as error:
+        offset.level(0.6, 1.2)
+    assert not isinstance(error.value, offset.UndecidedTrial)
