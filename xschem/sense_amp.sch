@@ -97,65 +97,55 @@ minimum, for the wire to the latch} 1610 1480 0 0 0.2 0.2 {}
 T {stage output inverter, skewed down.
 Only its falling output times the read} 1610 1640 0 0 0.2 0.2 {}
 T {three PMOS in series into the latch
-node's wire. Half the former width cost
-20 ps at ss; Q falling is the slower read} 30 2480 0 0 0.2 0.2 {}
+node's wire. Q falling is the slower read} 30 2480 0 0 0.2 0.2 {}
 T {three PMOS in series into the latch
-node's wire. Half the former width cost
-20 ps at ss; Q falling is the slower read} 330 2480 0 0 0.2 0.2 {}
+node's wire. Q falling is the slower read} 330 2480 0 0 0.2 0.2 {}
 T {three PMOS in series into the latch
-node's wire. Half the former width cost
-20 ps at ss; Q falling is the slower read} 30 2680 0 0 0.2 0.2 {}
+node's wire. Q falling is the slower read} 30 2680 0 0 0.2 0.2 {}
 T {three PMOS in series into the latch
-node's wire. Half the former width cost
-20 ps at ss; Q falling is the slower read} 330 2680 0 0 0.2 0.2 {}
+node's wire. Q falling is the slower read} 330 2680 0 0 0.2 0.2 {}
 T {three PMOS in series into the latch
-node's wire. Half the former width cost
-20 ps at ss; Q falling is the slower read} 30 2880 0 0 0.2 0.2 {}
+node's wire. Q falling is the slower read} 30 2880 0 0 0.2 0.2 {}
 T {set or reset counts only while the stage's
 other output is high. Two in series into
-the latch node's wire, sized with the PMOS} 30 3070 0 0 0.2 0.2 {}
+the latch node's wire} 30 3070 0 0 0.2 0.2 {}
 T {set or reset counts only while the stage's
 other output is high. Two in series into
-the latch node's wire, sized with the PMOS} 30 3210 0 0 0.2 0.2 {}
+the latch node's wire} 30 3210 0 0 0.2 0.2 {}
 T {set or reset counts only while the stage's
 other output is high. Two in series into
-the latch node's wire, sized with the PMOS} 330 3070 0 0 0.2 0.2 {}
+the latch node's wire} 330 3070 0 0 0.2 0.2 {}
 T {set or reset counts only while the stage's
 other output is high. Two in series into
-the latch node's wire, sized with the PMOS} 330 3210 0 0 0.2 0.2 {}
+the latch node's wire} 330 3210 0 0 0.2 0.2 {}
 T {weak latch feedback} 630 3070 0 0 0.2 0.2 {}
 T {three PMOS in series into the latch
-node's wire. Half the former width cost
-20 ps at ss; Q falling is the slower read} 1030 2480 0 0 0.2 0.2 {}
+node's wire. Q falling is the slower read} 1030 2480 0 0 0.2 0.2 {}
 T {three PMOS in series into the latch
-node's wire. Half the former width cost
-20 ps at ss; Q falling is the slower read} 1330 2480 0 0 0.2 0.2 {}
+node's wire. Q falling is the slower read} 1330 2480 0 0 0.2 0.2 {}
 T {three PMOS in series into the latch
-node's wire. Half the former width cost
-20 ps at ss; Q falling is the slower read} 1030 2680 0 0 0.2 0.2 {}
+node's wire. Q falling is the slower read} 1030 2680 0 0 0.2 0.2 {}
 T {three PMOS in series into the latch
-node's wire. Half the former width cost
-20 ps at ss; Q falling is the slower read} 1330 2680 0 0 0.2 0.2 {}
+node's wire. Q falling is the slower read} 1330 2680 0 0 0.2 0.2 {}
 T {three PMOS in series into the latch
-node's wire. Half the former width cost
-20 ps at ss; Q falling is the slower read} 1030 2880 0 0 0.2 0.2 {}
+node's wire. Q falling is the slower read} 1030 2880 0 0 0.2 0.2 {}
 T {set or reset counts only while the stage's
 other output is high. Two in series into
-the latch node's wire, sized with the PMOS} 1030 3070 0 0 0.2 0.2 {}
+the latch node's wire} 1030 3070 0 0 0.2 0.2 {}
 T {set or reset counts only while the stage's
 other output is high. Two in series into
-the latch node's wire, sized with the PMOS} 1030 3210 0 0 0.2 0.2 {}
+the latch node's wire} 1030 3210 0 0 0.2 0.2 {}
 T {set or reset counts only while the stage's
 other output is high. Two in series into
-the latch node's wire, sized with the PMOS} 1330 3070 0 0 0.2 0.2 {}
+the latch node's wire} 1330 3070 0 0 0.2 0.2 {}
 T {set or reset counts only while the stage's
 other output is high. Two in series into
-the latch node's wire, sized with the PMOS} 1330 3210 0 0 0.2 0.2 {}
+the latch node's wire} 1330 3210 0 0 0.2 0.2 {}
 T {weak latch feedback} 1630 3070 0 0 0.2 0.2 {}
-T {Q buffer, drives a kit buffer
-input and 10 fF in 0.15 ns at ss} 2110 2620 0 0 0.2 0.2 {}
-T {Q buffer, drives a kit buffer
-input and 10 fF in 0.15 ns at ss} 2110 2780 0 0 0.2 0.2 {}
+T {Q buffer, drives a kit
+buffer input and 10 fF} 2110 2620 0 0 0.2 0.2 {}
+T {Q buffer, drives a kit
+buffer input and 10 fF} 2110 2780 0 0 0.2 0.2 {}
 T {clock device at ground, shared by both
 NAND3 gates, so its threshold is common
 and the inputs steer one tail current.
@@ -163,20 +153,20 @@ It carries no offset, so it is short and
 narrow to keep the load on SAE small} 160 455 0 0 0.2 0.2 {}
 T {true polarity for the latch, so
 no latch gate loads a stage output} 110 1880 0 0 0.2 0.2 {}
-T {drives two latch gates, so
-it is near minimum} 110 2040 0 0 0.2 0.2 {}
+T {same size as the stage output
+inverter, drives two latch gates} 110 2040 0 0 0.2 0.2 {}
 T {true polarity for the latch, so
 no latch gate loads a stage output} 610 1880 0 0 0.2 0.2 {}
-T {drives two latch gates, so
-it is near minimum} 610 2040 0 0 0.2 0.2 {}
+T {same size as the stage output
+inverter, drives two latch gates} 610 2040 0 0 0.2 0.2 {}
 T {true polarity for the latch, so
 no latch gate loads a stage output} 1110 1880 0 0 0.2 0.2 {}
-T {drives two latch gates, so
-it is near minimum} 1110 2040 0 0 0.2 0.2 {}
+T {same size as the stage output
+inverter, drives two latch gates} 1110 2040 0 0 0.2 0.2 {}
 T {true polarity for the latch, so
 no latch gate loads a stage output} 1610 1880 0 0 0.2 0.2 {}
-T {drives two latch gates, so
-it is near minimum} 1610 2040 0 0 0.2 0.2 {}
+T {same size as the stage output
+inverter, drives two latch gates} 1610 2040 0 0 0.2 0.2 {}
 N 20 -70 20 0 {}
 N 20 30 20 90 {}
 N -40 0 -20 0 {}
@@ -580,15 +570,15 @@ C {lab_pin.sym} 1520 1440 0 0 {name=l77 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 1720 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 1580 2 0 {name=l79 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 1440 1580 0 0 {name=l80 sig_type=std_logic lab=P2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2440 0 0 {name=T1A l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2440 0 0 {name=T1B l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=T2A l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2640 0 0 {name=T2B l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2840 0 0 {name=TQ l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3030 0 0 {name=S1A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3170 0 0 {name=S1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3030 0 0 {name=S2A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3170 0 0 {name=S2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2440 0 0 {name=T1A l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2440 0 0 {name=T1B l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=T2A l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2640 0 0 {name=T2B l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2840 0 0 {name=TQ l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3030 0 0 {name=S1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3170 0 0 {name=S1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3030 0 0 {name=S2A l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3170 0 0 {name=S2B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3030 0 0 {name=SQ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l81 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 2530 2 0 {name=l82 sig_type=std_logic lab=T1}
@@ -612,15 +602,15 @@ C {lab_pin.sym} -40 3170 0 0 {name=l99 sig_type=std_logic lab=N2T}
 C {lab_pin.sym} 260 3030 0 0 {name=l100 sig_type=std_logic lab=P2T}
 C {lab_pin.sym} 260 3170 0 0 {name=l101 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 560 3030 0 0 {name=l102 sig_type=std_logic lab=QL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2440 0 0 {name=U1A l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2440 0 0 {name=U1B l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2640 0 0 {name=U2A l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2640 0 0 {name=U2B l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2840 0 0 {name=UQ l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3030 0 0 {name=R1A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3170 0 0 {name=R1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3030 0 0 {name=R2A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3170 0 0 {name=R2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2440 0 0 {name=U1A l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2440 0 0 {name=U1B l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2640 0 0 {name=U2A l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2640 0 0 {name=U2B l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2840 0 0 {name=UQ l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3030 0 0 {name=R1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3170 0 0 {name=R1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3030 0 0 {name=R2A l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3170 0 0 {name=R2B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3030 0 0 {name=RQ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2370 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1380 2530 2 0 {name=l104 sig_type=std_logic lab=U1}
@@ -644,32 +634,32 @@ C {lab_pin.sym} 960 3170 0 0 {name=l121 sig_type=std_logic lab=N1T}
 C {lab_pin.sym} 1260 3030 0 0 {name=l122 sig_type=std_logic lab=P1T}
 C {lab_pin.sym} 1260 3170 0 0 {name=l123 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 1560 3030 0 0 {name=l124 sig_type=std_logic lab=QB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2640 0 0 {name=OP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2800 0 0 {name=ON l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2640 0 0 {name=OP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2800 0 0 {name=ON l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2580 0 0 {name=l125 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 2860 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 2720 2 0 {name=l127 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1940 2720 0 0 {name=l128 sig_type=std_logic lab=QB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=IN1TP l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2060 0 0 {name=IN1TN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=IN1TP l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2060 0 0 {name=IN1TN l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1840 0 0 {name=l134 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 2120 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 1980 2 0 {name=l136 sig_type=std_logic lab=N1T}
 C {lab_pin.sym} -60 1980 0 0 {name=l137 sig_type=std_logic lab=N1B}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1900 0 0 {name=IN2TP l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2060 0 0 {name=IN2TN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1900 0 0 {name=IN2TP l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2060 0 0 {name=IN2TN l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1840 0 0 {name=l138 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 2120 0 0 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 1980 2 0 {name=l140 sig_type=std_logic lab=N2T}
 C {lab_pin.sym} 440 1980 0 0 {name=l141 sig_type=std_logic lab=N2B}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1900 0 0 {name=IP1TP l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2060 0 0 {name=IP1TN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1900 0 0 {name=IP1TP l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2060 0 0 {name=IP1TN l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1840 0 0 {name=l142 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 2120 0 0 {name=l143 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1080 1980 2 0 {name=l144 sig_type=std_logic lab=P1T}
 C {lab_pin.sym} 940 1980 0 0 {name=l145 sig_type=std_logic lab=P1B}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1900 0 0 {name=IP2TP l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2060 0 0 {name=IP2TN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1900 0 0 {name=IP2TP l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2060 0 0 {name=IP2TN l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1840 0 0 {name=l146 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 2120 0 0 {name=l147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 1980 2 0 {name=l148 sig_type=std_logic lab=P2T}
