@@ -165,11 +165,15 @@ A code above 7 fails the die. The code that the trim picks on the model for each
 the table that the transistor benches use across supply and temperature
 (``trim/codes.spice``).
 
-The table's code comes from the trim on the real-number model (``make trim-table``), which
-picked code 2 at every process, because code 0 already reads clean with a split of 284 to
-367 mV against an offset sigma of 9.6 to 11.1 mV (design note on the model). The trim on the
-transistors at tt (``make trim-transistors``) picked code 2 as well, after one code and 32
-reads in 52 CPU-minutes (design note on the trim and the March pattern).
+The table's code comes from the trim on the real-number model (``make trim-table`` on
+9a21cc0), which picked code 2 at every process. On 30 fixed-seed dies of the model at tt
+(``make trim-dies``) every die read clean at code 0, since the split at code 0 is about
+280 mV at tt against an offset sigma of about 8 mV (design note on the sense timing). At
+this timing the trim therefore returns code 2 on an ordinary die. It guards against a die
+whose replica or one of whose columns lies far outside the distribution, which would read
+wrong at code 0 and move the first clean code up. The trim on the transistors at tt
+(``make trim-transistors``) was last run before this timing, on the lead-timed replica,
+and picked code 2 there (design note on the trim and the March pattern).
 
 .. list-table::
    :header-rows: 1
@@ -187,8 +191,8 @@ reads in 52 CPU-minutes (design note on the trim and the March pattern).
      - 2
      - 2
 
-The split at sense enable grows by 40 to 57 mV a code at the five corners, from 287 to
-333 mV at code 0 to 614 to 682 mV at code 7 (``make trim-splits`` on b5fe783,
+The split at sense enable grows by 40 to 57 mV a code at the five corners, from 223 to
+290 mV at code 0 to 546 to 631 mV at code 7 (``make trim-splits`` on 8462123,
 ``doc/plots/split_trim.png``).
 
 Model
@@ -196,14 +200,15 @@ Model
 
 The real-number SystemVerilog model (``model/sram16x16_model.sv``) has the macro's pins and
 runs in Icarus. Its parameters come from block runs at each corner, and it gives the
-access time and the split of each read. At tt it reads in 1.964 ns against 2.094 ns on the
-transistors (6.2%, limit 15%), with splits of 427.7 and 426.8 mV (design note on the model).
+access time and the split of each read. At tt it reads in 1.765 ns against 1.915 ns on the
+transistors (7.9%, limit 15%), with splits of 381.5 and 382.2 mV (the sign-off run of
+8462123).
 
 Area
 ----
 
-The drawn column slice measures 33.35 by 152.11 um (5073 um2), from
-``layout/colslice.py``. Its layout is in ``doc/plots/colslice_layout.png``.
+The drawn column slice measures 35.67 by 160.91 um (5740 um2), from
+``layout/colslice.py`` on 8462123. Its layout is in ``doc/plots/colslice_layout.png``.
 
 Stability, start-up and noise
 -----------------------------
@@ -216,9 +221,9 @@ is not simulated. The sense amplifier's offset is simulated with the kit's misma
 Plots
 -----
 
-The plots are drawn by ``make plots`` (``scripts/plots.py``) from the sign-off run of
-56b6e45 (access time), ``make offset-sweep`` on b5fe783 (offset) and ``make trim-splits`` on
-b5fe783 (split), and the layout by ``layout/plot_layout.py``.
+The plots are drawn by ``scripts/plots.py`` from the sign-off run of 8462123 (access time
+at the corners, and the offset sigma of the sense_offset row at its five common modes) and
+from ``make trim-splits`` on 8462123 (split), and the layout by ``layout/plot_layout.py``.
 
 .. image:: plots/access_corners.png
 

@@ -305,8 +305,9 @@ two analyses that the project's own figures contradicted.
      - high
      - The dummy row is a row of the array in every part that sets its rise (the rows'
        own enable, a select gate like the row NAND2, the row driver and a row's load), so
-       the replica starts as the far wordline arrives, with no lead (note on the sense
-       timing).
+       the replica starts as the far wordline arrives, with no lead. A skewed detector
+       chain and a pull-down on each wordline shorten the close (note on the sense
+       timing). Code 0 still gives more than 200 mV at tt (pending).
      - Rows ``code0_split`` at tt, ``code2_split``, ``wordline_peak``,
        ``wordline_settled`` and ``sense_after_close`` at every corner, ``trim_step_min``
        and ``trim_step_max`` at tt, ``read_access_stretch`` at every corner, and ``make
@@ -316,10 +317,11 @@ two analyses that the project's own figures contradicted.
        the offset budget gives 0.00 mV at every common mode, and the budget table came from
        an older amplifier.
      - high
-     - The budget is regenerated on the amplifier as it is, and the devices that carry no
-       offset (shared tail, latch, stage-output inverters, Q buffer, SAE and SAE_N
-       drivers) are sized to the least that meets the read at ss (note on the read
-       energy).
+     - The budget is regenerated on the amplifier as it is. The shared tail is 4/0.13 um
+       and the SAE chain is sized for its load. The latch and output stage, halved at
+       first, are back at their former sizes, since the extracted amplifier then missed
+       the offset row at 0.3 V (notes on the read energy and the sense amplifier offset).
+       The row is still missed (pending).
      - Row ``read_energy``; ``make offset-budget``.
    * - 22
      - The bitline floor note blamed a lead that could not grow; at ss the floor came from
@@ -341,20 +343,23 @@ two analyses that the project's own figures contradicted.
      - high
      - The amplifier is a cell of its own in the slice's layout, and the offset bench
        simulates its extraction on the column's loads.
-     - Row ``sense_offset`` on the extracted amplifier.
+     - Rows ``sense_offset`` and ``offset_at_vdd`` on the extracted amplifier.
    * - 25
      - The sign-off took 209 CPU-minutes, too many for a 2-core machine within CI's 120
        minutes.
      - high
      - The read bench reads from the start checkerboard in three reads, the pattern
        bench writes the two words its row needs, and the sense-enable generator lost its
-       dummy amplifier and its unused replica cells (note on bench CPU time).
+       dummy amplifier and its unused replica cells (note on bench CPU time). The
+       clean-clone run of 8462123 still took 210 CPU-minutes, since the new offset rows
+       took the saving back (pending).
      - ``doc/cpu_time.rst`` from the clean-clone run, with the estimate for 2 cores.
    * - 26
      - The drawn slice gave the amplifier a systematic offset of up to 64 mV: BL and BLB
        had unequal wire and coupled mostly to one side's inner nets.
      - high
      - The slice is redrawn so that each bitline sees its own side as the other does
-       (note on the symmetric slice).
+       (note on the symmetric slice). The latch state's hysteresis at low common mode
+       still leaves 7.6 mV at tt (pending).
      - Row ``offset_nominal``: the trip point of the drawn slice without mismatch at the
        five common modes, at tt and ff.

@@ -41,7 +41,14 @@ def main():
     parser.add_argument("spec_folder", help="the spec folder of a sign-off run, e.g. build/signoff/sram16x16/spec")
     parser.add_argument("--run", required=True, help="name of the run, printed in the table's heading")
     parser.add_argument("--out", default="doc/cpu_time.rst")
+    parser.add_argument("--shell-cpu", type=float, required=True,
+                        help="user CPU-minutes of the whole .ci/run by the shell's time")
+    parser.add_argument("--shell-wall", type=float, required=True,
+                        help="wall minutes of the whole .ci/run by the shell's time")
+    parser.add_argument("--cores", type=int, default=8, help="cores of the machine that ran it")
     args = parser.parse_args()
+    if args.shell_cpu <= 0 or args.shell_wall <= 0 or args.cores < 1:
+        sys.exit("cpu_table: the shell's CPU and wall minutes must be positive and the cores at least 1")
 
     folder = pathlib.Path(args.spec_folder)
     if not folder.is_dir():
@@ -81,8 +88,20 @@ def main():
         f"     - {total:.1f}",
         "",
     ]
-    verdict = "within" if total <= BUDGET_MINUTES else "over"
-    lines.append(f"The total is {verdict} the budget of {BUDGET_MINUTES} CPU-minutes.")
+    # Budget on the shell's own count, and the time on a 2-core machine
+    longest = max(max(r) for r in table.values()) / 60
+    two_cores = max(args.shell_cpu / 2, longest)
+    verdict = "within" if args.shell_cpu <= BUDGET_MINUTES else "over"
+    lines += [
+        f"The whole of .ci/run took {args.shell_wall:.1f} minutes of wall time on {args.cores} cores and "
+        f"{args.shell_cpu:.1f} CPU-minutes",
+        f"of user time by the shell's time, {verdict} the budget of {BUDGET_MINUTES} CPU-minutes. The sum above "
+        "counts wall time",
+        "of runs that shared the cores, so it overstates their CPU time. Every ngspice run is",
+        f"single-threaded, so a 2-core machine would take about {two_cores:.0f} minutes, half the CPU-minutes "
+        f"or the longest run ({longest:.1f} minutes),",
+        "whichever is longer.",
+    ]
     slow = sorted(bench for bench, runs in table.items() if max(runs) / 60 > LONGEST_RUN_MINUTES)
     if slow:
         lines.append(f"Runs of {', '.join(slow)} take longer than the {LONGEST_RUN_MINUTES} minutes allowed for one run.")

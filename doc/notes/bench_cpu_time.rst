@@ -514,3 +514,11 @@ that ``signoff sim`` wrote on c33b3d4), since it is most of a read's time points
 The solver's own step control is not enough here: without corners the split at code 0 is
 50 mV low, and only the 25 ps corners or a ten times tighter tolerance reach the figures of
 the 10 ps guide. The 25 ps guide stays, and the cut comes from the cycles above.
+
+The clean-clone sign-off run of 8462123 took 30.0 minutes of wall time on 8 cores and 210
+CPU-minutes of user time for the whole of ``.ci/run``, about as many as before. The read
+and pattern benches took 31.1 and 46.1 minutes of run-folder time against 39.1 and 56.2,
+while the rows added with them took the saving back: the offset at each corner's VDD (60
+bisections, 9.9 minutes), the drawn slice's trip point (2.1 minutes), and the offset bench
+on the extracted amplifier (28.7 minutes against 26.1 on its schematic). The table of the
+run is ``doc/cpu_time.rst``.

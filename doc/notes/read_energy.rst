@@ -2,7 +2,8 @@ Read energy
 ===========
 
 The read energy is specified at 6 pJ for one 16-bit read at tt, 1.2 V and 27 C. The
-macro with the drawn slice draws 7.82 pJ, so the row is on the pending list.
+macro with the drawn slice drew 7.82 pJ before the changes below and draws 8.69 pJ after
+them (Analysis), so the row is on the pending list.
 
 Energy by block
 ---------------
@@ -107,11 +108,51 @@ than the old one, about 0.1 pJ for 16 columns.
 Analysis
 --------
 
-With the new SAE load and the new amplifier the read comes to about 7.5 pJ (7.41 pJ from
-the what-if and 0.1 pJ for the amplifiers), 1.5 pJ over the row. The columns draw 4.2 pJ,
-of which the amplifiers alone draw about 3 pJ (186 fJ each), most of it on the NAND3
-outputs, whose gate load the offset at VDD sets. The sense-enable generator draws 1.7 to
-2.1 pJ, of which the SAE and SAE_N loads take about 0.5 pJ after the change. The
-remainder is the sequencer, decoder and replica. Matching the SAE driver chain to the new
-load, and the drawn amplifier's inner wire, are the next steps on this row. The amplifier
-cannot give up the gate on its NAND3 outputs without missing the offset row at ff.
+The integrated macro (8462123: the dummy-row sense timing with its shorter close, the
+amplifier with the offset-at-VDD pair and its former latch and output stage, and the
+symmetric slice) draws 8.69 pJ on the read bench at tt. The energy bench on the same tree
+(``signoff sim signoff/sram16x16.toml energy --corner tt``) gives it by block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Before (pJ, 33dbbb8)
+     - After (pJ, 8462123)
+   * - sequencer and clock buffers
+     - 0.858
+     - 0.887
+   * - row decoder and wordline
+     - 0.632
+     - 0.621
+   * - sense-enable generator
+     - 2.109
+     - 2.350
+   * - 16 columns
+     - 4.224
+     - 4.712
+   * - sum
+     - 7.824
+     - 8.571
+
+The levers of the row were tried in turn, each on the read bench at tt:
+
+#. The shared tail went from 8/0.24 to 4/0.13 um. SAE's load fell from 27.1 to 12.7 fF a
+   drawn column (``scripts/column_load.py`` on the redrawn slice), and the SAE chain was
+   resized for it (note on the sense timing).
+#. The split at the trimmed code fell from 494 mV (dummy row alone, 61a4e73) to 383 mV at
+   tt with the shorter close (0d25510), which leaves less charge to restore in each of the 16 columns.
+#. The latch, the true-polarity inverters and the Q buffer were halved. That read drew
+   8.27 pJ against 8.69 pJ with them restored, but on the extracted amplifier it missed the
+   offset row at 0.3 V (16.4 mV), so they were restored (note on the sense amplifier
+   offset).
+
+The row stays 2.7 pJ over its limit. The 16 amplifiers draw about 3 pJ, most of it on the
+NAND3 outputs, which carry the cross-coupled pair that the offset at VDD needs (note on the
+sense amplifier offset). The sense-enable generator draws 2.35 pJ: the replica bitline
+swings against its trim load (eight quarter units at code 2), SAE_WL drives seventeen
+wordline drivers with the pull-down that shortens the close, and SAE and SAE_N reach 16
+columns. The trim guards a die with an outlying column, so its code cannot fall below 2,
+and the split at code 0 is set by the close (note on the sense timing). A smaller
+amplifier would need a smaller NAND3 pair, which the offset at VDD does not allow at this
+topology.

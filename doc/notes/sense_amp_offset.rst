@@ -375,3 +375,68 @@ on the slow-corner read), so the 55 to 95 ps added here leave about 0.5 ns. The 
 stays inside its 0.20 ns at ss. The amplifier and latch took 0.40 to 0.61 ns at ss before
 the change and 0.45 to 0.65 ns after, against 0.30 ns in the architecture's budget, which
 neither meets.
+
+Latch and output stage restored for the extracted amplifier
+-----------------------------------------------------------
+
+The offset row is measured on the amplifier as drawn: the slice's layout writes the
+amplifier as a cell of its own (``build/layout/sense_amp.gds``), and the offset benches
+simulate its extraction on the column's loads. On the extraction the halved latch,
+true-polarity inverters and Q buffer failed the row at 0.3 V. Five of the 150 bisections
+at tt also stopped with Q near mid-rail at the end of a trial, each within 3 mV of its
+trip point, so the bench now takes such a trial's input as the trip point, which it is to
+within the band where the latch hangs. The latch state then moved each sample's trip point
+by several millivolts either way at low common mode, which the slice's trip point without
+mismatch shows as well (note on the symmetric slice).
+
+The table gives the sigma of 30 fixed-seed samples at tt on the extracted amplifier
+(``signoff sim signoff/sram16x16.toml offset --corner tt --at vcm=V --samples 30``, on
+48014fc with the schematic of each variant; the first row on 48014fc as it is). Only the sizes named change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - 0.3 V (mV)
+     - 0.45 V (mV)
+   * - cross-coupled pair and tail of the offset at VDD, latch and output stage halved
+     - 16.40
+     - 14.29
+   * - the amplifier before this change (cross-coupled 4/0.4 and 2.8/0.2, tail 8/0.24)
+     - 14.9
+     - not run
+   * - halved latch and output stage with the former cross-coupled pair
+     - 15.6
+     - not run
+   * - cross-coupled pair and tail of the offset at VDD, former latch and output stage
+     - 11.6
+     - 8.43
+
+The last variant is the committed one (042ca0e): the cross-coupled NMOS 8/0.4 um and
+PMOS 4/0.2 um and the tail 4/0.13 um stay, and the latch stacks (3 and 2 um), the
+true-polarity inverters (0.9/0.45 um) and the Q buffer (3/1.5 um) are back at their former
+sizes. On its extraction, with 30 samples each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, common mode
+     - Sigma (mV)
+   * - tt, 0.3 V
+     - 11.6
+   * - tt, 0.45 V
+     - 8.43
+   * - tt, 0.6 V
+     - 5.62
+   * - tt, 0.9 V
+     - 5.60
+   * - tt, 1.2 V
+     - 7.26
+   * - ss, 1.08 V (VDD, ``offset_vdd``)
+     - 7.79
+   * - ff, 1.32 V (VDD, ``offset_vdd``)
+     - 8.85
+
+The sign-off run gives the row's own figures. The stretch row (8 mV) is missed at 0.3 and
+0.45 V. The restored stage costs about 0.4 pJ of read energy (note on the read energy),
+and the read at ss took 3.07 ns against 3.17 ns with the halved stage.

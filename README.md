@@ -15,9 +15,10 @@ every corner within the 4 ns strobe, with and without mismatch. A real-number
 SystemVerilog model, fitted from block runs at each corner, gives the access time and the
 split of a read, and the production trim in Python runs on the model and on the
 transistors. The sequencer has a cocotb bench in Icarus and goes through the stock
-OpenROAD flow. The read energy is over its limit, and the lowest bitline of a read falls
-below its bound at the slow corners. The open items are listed in `signoff/pending`, and
-the datasheet is `doc/datasheet.rst`.
+OpenROAD flow. The read energy is over its limit. Of the project's own rows, the split at
+trim code 0, the lowest bitline of a read at fs and the drawn slice's trip point at tt
+miss their bounds. The open items are listed in `signoff/pending`, and the datasheet is
+`doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -50,58 +51,62 @@ the datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-All figures below come from the sign-off run of commit 56b6e45 by `.ci/run` on a clean
+All figures below come from the sign-off run of commit 8462123 by `.ci/run` on a clean
 clone (tt 1.2 V 27 C, ss 1.08 V 85 C, ff 1.32 V 85 C, sf 1.08 V 0 C, fs 1.08 V 85 C), and
 the table is written by `scripts/datasheet_rows.py` from that run, as in the datasheet. The
 column slice is simulated as extracted from its drawn layout inside the schematic macro,
-the sense amplifier's offset comes from its schematic with the slice's loads, and the read
-rows use the trim table's code 2, which the trim on the model picked at every process.
+the sense amplifier's offset comes from the extraction of the amplifier as drawn in the
+slice, with the column's loads, and the read rows use the trim table's code 2, which the
+trim on the model picked at every process.
 
 <!-- rows from scripts/datasheet_rows.py -->
 | Row | Limit | Worst (where) | Range | Status | Source |
 |---|---|---|---|---|---|
 | `function_typical`: whole macro: every word written and read back, checkerboard | at least 256 bits | 256 bits (tt) |  | met | schematic macro, extracted slice |
 | `function_corners`: whole macro: two words of opposite data written and read back | at least 32 bits | 32 bits (tt) | 32 to 32 bits | met | schematic macro, extracted slice |
-| `read_access`: clock to data out, trimmed code, extracted column slice | at most 4 ns | 3.372 ns (ss) | 1.496 to 3.372 ns | met | schematic macro, extracted slice |
-| `read_access_stretch`: clock to data out, trimmed code, extracted column slice | at most 3 ns | 3.372 ns (ss) | 1.496 to 3.372 ns | missed (stretch) | schematic macro, extracted slice |
-| `sense_offset`: sense amplifier input offset, untrimmed, bitline common mode 0.3 V to VDD, extracted | at most 15 mV | 12.83 mV (tt vcm=1.2, sigma of 30 samples) | 5.99 to 12.83 mV | met | sense amplifier schematic on the slice's loads |
-| `sense_offset_stretch`: sense amplifier input offset, untrimmed, bitline common mode 0.3 V to VDD, extracted | at most 8 mV | 12.83 mV (tt vcm=1.2, sigma of 30 samples) | 5.99 to 12.83 mV | missed (stretch) | sense amplifier schematic on the slice's loads |
-| `bitline_split`: bitline split at sense enable, trimmed code, extracted column slice | at least 75 mV | 382.6 mV (ff) | 382.6 to 432.5 mV | met | schematic macro, extracted slice |
+| `read_access`: clock to data out, trimmed code, extracted column slice | at most 4 ns | 3.069 ns (ss) | 1.372 to 3.069 ns | met | schematic macro, extracted slice |
+| `read_access_stretch`: clock to data out, trimmed code, extracted column slice | at most 3 ns | 3.069 ns (ss) | 1.372 to 3.069 ns | missed (stretch) | schematic macro, extracted slice |
+| `sense_offset`: sense amplifier input offset, untrimmed, bitline common mode 0.3 V to VDD, extracted | at most 15 mV | 11.64 mV (tt vcm=0.3, sigma of 30 samples) | 5.602 to 11.64 mV | met | extracted sense amplifier on the slice's loads |
+| `sense_offset_stretch`: sense amplifier input offset, untrimmed, bitline common mode 0.3 V to VDD, extracted | at most 8 mV | 11.64 mV (tt vcm=0.3, sigma of 30 samples) | 5.602 to 11.64 mV | missed (stretch) | extracted sense amplifier on the slice's loads |
+| `bitline_split`: bitline split at sense enable, trimmed code, extracted column slice | at least 75 mV | 321.6 mV (sf) | 321.6 to 382.6 mV | met | schematic macro, extracted slice |
 | `read_snm`: bitcell read static noise margin, schematic | at least 150 mV | 183.2 mV (fs) | 183.2 to 257.1 mV | met | bitcell schematic |
 | `write_read_cycles`: twenty write/read cycles on the critical row and column, the rest as loads | at least 20 reads | 20 reads (tt) | 20 to 20 reads | met | critical row and column, extracted slice |
 | `standby_current`: bitcells plus precharge, idle | at most 1 uA | 0.5618 uA (ff) |  | met | schematic bitcells and precharge |
-| `read_energy`: one 16-bit read cycle from the supply | at most 6 pJ | 7.819 pJ (tt) |  | missed | schematic macro, extracted slice |
-| `trim_step_min`: least bitline split added by one trim step | at least 40 mV | 46.22 mV (tt) |  | met | critical row and column, extracted slice |
-| `trim_step_max`: largest bitline split added by one trim step | at most 60 mV | 57.31 mV (tt) |  | met | critical row and column, extracted slice |
-| `model_agreement`: model access time against the transistors | at most 15 % | 6.2 % (tt) |  | met | real-number model against the critical row and column |
+| `read_energy`: one 16-bit read cycle from the supply | at most 6 pJ | 8.691 pJ (tt) |  | missed | schematic macro, extracted slice |
+| `trim_step_min`: least bitline split added by one trim step | at least 40 mV | 46.3 mV (tt) |  | met | critical row and column, extracted slice |
+| `trim_step_max`: largest bitline split added by one trim step | at most 60 mV | 56.24 mV (tt) |  | met | critical row and column, extracted slice |
+| `model_agreement`: model access time against the transistors | at most 15 % | 7.851 % (tt) |  | met | real-number model against the critical row and column |
 | `sequencer_bench`: sequencer against the model in Icarus, reset test included | at most 0 tests | 0 tests (tt) |  | met | sequencer RTL in Icarus against a cycle model |
 | `sequencer_setup_slack`: worst setup slack of slow and fast corners, 5% derate | at least 0 ns | 2.761 ns (tt) |  | met | sequencer through the OpenROAD flow |
 | `sequencer_hold_slack`: worst hold slack of slow and fast corners, 5% derate | at least 0 ns | 0.1169 ns (tt) |  | met | sequencer through the OpenROAD flow |
 | `sequencer_route_violations`: detailed-route violations | at most 0 violations | 0 violations (tt) |  | met | sequencer through the OpenROAD flow |
 | `write_keeps_q`: Q still holds the last read word at the end of the following write | at least 16 bits | 16 bits (tt) | 16 to 16 bits | met | schematic macro, extracted slice |
 | `read_after_write`: a word read in the cycle right after it is written, with D held at its complement in the read | at least 16 bits | 16 bits (tt) | 16 to 16 bits | met | schematic macro, extracted slice |
-| `precharge_after_write`: the precharge returns after the wordline and WEN of a write have fallen | at least 0 ps | 325.7 ps (sf) | 325.7 to 462.7 ps | met | schematic macro, extracted slice |
-| `sae_closes_wordline`: SAE rising to the far wordline falling, one gate | at most 150 ps | 148.8 ps (ss) | 65.29 to 148.8 ps | met | schematic macro, extracted slice |
-| `bitline_floor`: lowest bitline of the critical column in a read, so the read stops at the sensed split | at least 0.6 V | 0.5393 V (ss) | 0.5393 to 0.7066 V | missed | schematic macro, extracted slice |
-| `deselected_wordline`: peak of the deselected wordline when addresses 0000 and 1111 alternate with opposite data | at most 0.2 V | 0.0006597 V (ff) | 0.0004453 to 0.0006597 V | met | schematic macro, extracted slice |
+| `precharge_after_write`: the precharge returns after the wordline and WEN of a write have fallen | at least 0 ps | 411.1 ps (ff) | 411.1 to 634.5 ps | met | schematic macro, extracted slice |
+| `sae_closes_wordline`: SAE rising to the far wordline falling, one gate | at most 150 ps | 101.1 ps (ss) | 45.66 to 101.1 ps | met | schematic macro, extracted slice |
+| `bitline_floor`: lowest bitline of the critical column in a read, so the read stops at the sensed split | at least 0.6 V | 0.5797 V (fs) | 0.5797 to 0.7306 V | missed | schematic macro, extracted slice |
+| `deselected_wordline`: peak of the deselected wordline when addresses 0000 and 1111 alternate with opposite data | at most 0.2 V | 0.004468 V (ff) | 0.002437 to 0.004468 V | met | schematic macro, extracted slice |
 | `same_data_read`: Q bits that cross mid-rail when the same word is read twice | at most 0 bits | 0 bits (tt) | 0 to 0 bits | met | schematic macro, extracted slice |
 | `read_mismatch`: whole macro with mismatch: a word and its complement read, so every column reads a 0 and a 1 | at most 0 bits | 0 bits (tt sample 1) | 0 to 0 bits | met | schematic macro, extracted slice, mismatch |
 | `same_data_read_mismatch`: Q bits that cross mid-rail when the same word is read twice, whole macro with mismatch | at most 0 bits | 0 bits (tt sample 1) | 0 to 0 bits | met | schematic macro, extracted slice, mismatch |
-| `wordline_peak`: peak of the far selected wordline at code 0, as a fraction of VDD | at least 0.9 VDD | 1.022 VDD (ff) | 1.022 to 1.047 VDD | met | critical row and column, extracted slice |
-| `wordline_settled`: SAE_WL rising after the far wordline's 90% point at code 0 | at least 0 ps | 31.55 ps (ff) | 31.55 to 164.2 ps | met | critical row and column, extracted slice |
-| `sense_after_close`: SAE and SAE_N start to move after the far wordline has fallen below 10% of VDD, codes 0 and 2 | at least 0 ps | 141.1 ps (ff) | 141.1 to 311 ps | met | critical row and column, extracted slice |
-| `code2_split`: bitline split at SAE with the trim pins at code 2, the lowest code the trim returns | at least 75 mV | 389.1 mV (ff) | 389.1 to 424.8 mV | met | critical row and column, extracted slice |
+| `wordline_peak`: peak of the far selected wordline at code 0, as a fraction of VDD | at least 0.9 VDD | 0.9961 VDD (ff) | 0.9961 to 1.004 VDD | met | critical row and column, extracted slice |
+| `wordline_settled`: SAE_WL rising after the far wordline's 90% point at code 0 | at least 0 ps | 53.18 ps (ff) | 53.18 to 140.1 ps | met | critical row and column, extracted slice |
+| `sense_after_close`: SAE and SAE_N start to move after the far wordline has fallen below 10% of VDD, codes 0 and 2 | at least 0 ps | 117.9 ps (ff) | 117.9 to 267.6 ps | met | critical row and column, extracted slice |
+| `code2_split`: bitline split at SAE with the trim pins at code 2, the lowest code the trim returns | at least 75 mV | 321.1 mV (sf) | 321.1 to 395.8 mV | met | critical row and column, extracted slice |
 | `low_common_mode_read`: slice reads at 0.3, 0.45 and 0.6 V common mode with a 75 mV split, both signs, real PRE_N and SAE | at least 6 reads | 6 reads (tt) | 6 to 6 reads | met | extracted slice with the sense-enable generator |
+| `code0_split`: bitline split at SAE with the trim pins at code 0, so that a die with little offset can trim below code 2 | at most 200 mV | 277.4 mV (tt) |  | missed | critical row and column, extracted slice |
+| `offset_at_vdd`: sense amplifier input offset, untrimmed, bitline common mode at the corner's own VDD | at most 15 mV | 8.849 mV (ff, sigma of 30 samples) | 7.793 to 8.849 mV | met | extracted sense amplifier on the slice's loads |
+| `offset_nominal`: worst trip point of the extracted slice without mismatch over bitline common modes 0.3, 0.45, 0.6, 0.9 and 1.2 V | at most 5 mV | 7.614 mV (tt) | 4.79 to 7.614 mV | missed | extracted slice, no mismatch |
 <!-- end of rows -->
 
-The drawn column slice measures 33.35 by 152.11 um (5073 um2) with zero DRC errors and an
+The drawn column slice measures 35.67 by 160.91 um (5740 um2) with zero DRC errors and an
 LVS match (colslice SIGNOFF PASS in the same run). The sign-off of the macro ended SIGNOFF
 OPEN, with only the rows of `signoff/pending` failing, and both planted faults of its
-configuration were caught. The whole of `.ci/run` took 32.1 minutes on 8 cores and 209
-CPU-minutes by the shell's time, over the aim of 30 minutes and the plan's budget of 150
-(`doc/cpu_time.rst`). The crossing corners, the least clock times, the offset sweep, the
-low common-mode reads on 30 samples, the trim and the March pattern on transistors and
-the six-sample read at tt are recorded in the design notes.
+configuration were caught. The whole of `.ci/run` took 30.0 minutes on 8 cores and 210
+CPU-minutes by the shell's time, over the plan's budget of 150 (`doc/cpu_time.rst`); a
+2-core machine would take about 105 minutes. The design notes record the runs outside CI
+with the run that made each, and name the ones last made before the current sense timing
+and amplifier.
 
 ## Using it
 
@@ -142,11 +147,13 @@ command benches of the sign-off), and the setup and hold of the inputs at tt, ss
     make input-timing
 
 Fit the real-number model and compare it with one transistor read at tt, run the trim on
-the model at every process and write the trim table from it, and run the trim and the
-256-bit March C- pattern on the transistors at tt (one to two hours of one core each):
+the model at every process and write the trim table from it, trim 30 fixed-seed dies of
+the model fitted at tt (after `make trim-table`), and run the trim and the 256-bit March
+C- pattern on the transistors at tt (one to two hours of one core each):
 
     make model-agreement
     make trim-table
+    make trim-dies
     make trim-transistors
     make march
 
