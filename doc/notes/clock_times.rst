@@ -46,3 +46,11 @@ period in the other phase. Its run on 53ade47 gave these figures.
      - 322
 
 Shorter phases were not run.
+
+The same four runs were made again on 8462123 (the dummy-row sense timing, the resized
+amplifier and the symmetric slice), with the commands of ``make clock-times`` run side by
+side. Every deck read 32 of 32 bits, read the rewritten word right (16 of 16) and kept Q
+through the write (16 of 16). The precharge returned 652 ps (``pattern_short_high``, ss),
+445 ps (``pattern_short_high``, sf), 650 ps (``pattern_short_low``, ss) and 445 ps
+(``pattern_short_low``, sf) after the write's wordline and WEN had fallen, so the 4 ns
+least clock-high and clock-low times stand.
