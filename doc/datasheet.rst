@@ -4,7 +4,8 @@ sram16x16 datasheet
 sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2, built from
 sg13_lv devices for a 1.2 V supply. A word is a whole row. Every operation starts at the
 rising clock edge, a read is timed by a replica bitline with a 3-bit trim, and each column
-senses with a NAND3/NOR3 dynamic comparator that resolves at any bitline common mode.
+senses with a NAND3/NOR3 dynamic comparator that resolves at bitline common modes from
+0.3 V to VDD, except at 0.45 V at ss, 1.08 V and 0 C, where both reads fail (an open item).
 
 Block diagram
 -------------
@@ -143,16 +144,22 @@ Timing
      - pattern bench at ss and sf, in the design note on the clock times
 
 The setup and hold times of A, D, WE and EN below come from ``make input-timing``, which
-runs the sequencer's transistors alone (the kit cells of ``spice/sequencer.spice``) with its
-inputs and clock through kit buffers, as in the macro benches. For each input and each
-direction of its move, a bisection finds the latest move, measured from CLK at the pins,
-that the register still takes at this edge. A positive setup time means the input must
-arrive that long before CLK, and a negative hold time means it may change that long before
-CLK. A0 and D0 are judged on their registers and stand for their buses, whose bits have the
-same cells and loads. WE is judged on the write toggle and EN on the read toggle, which
-start the cycle.
+runs the sequencer's transistors alone (the kit cells of ``spice/sequencer.spice``) with
+one sg13g2_buf_1 on each input pin and an sg13g2_buf_4 on the clock, on the kit cells'
+netlists without layout wiring, so a stronger driver or the wiring of the placed sequencer
+moves the figures. For each input and each direction of its move, a bisection finds the
+latest move, measured from CLK at the pins, that the register still takes at this edge. A
+positive setup time means the input must arrive that long before CLK, and a negative hold
+time means it may change that long before CLK. A0 and D0 are judged on their registers and
+stand for their buses, whose bits have the same cells and loads. WE is judged on the write
+toggle and EN on the read toggle, which start the cycle.
 
 .. include:: input_timing_rows.rst
+
+The hold of D was measured with all sixteen D pins on one buffer. With each pin on its own
+buffer, a D that changed after the listed hold was written at tt, ss and ff, and after a
+cycle in which A changed late, a falling A that changed after the listed hold was
+registered at ss and ff.
 
 Trim
 ----
@@ -235,5 +242,8 @@ from ``make trim-splits`` on 8462123 (split), and the layout by ``layout/plot_la
 
 Figures
 -------
+
+sense_offset is run at tt only, and offset_at_vdd at ss and ff with the common mode at VDD
+only.
 
 .. include:: datasheet_rows.rst

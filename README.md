@@ -57,7 +57,8 @@ the table is written by `scripts/datasheet_rows.py` from that run, as in the dat
 column slice is simulated as extracted from its drawn layout inside the schematic macro,
 the sense amplifier's offset comes from the extraction of the amplifier as drawn in the
 slice, with the column's loads, and the read rows use the trim table's code 2, which the
-trim on the model picked at every process.
+trim on the model picked at every process. sense_offset is run at tt only, and
+offset_at_vdd at ss and ff with the common mode at VDD only.
 
 <!-- rows from scripts/datasheet_rows.py -->
 | Row | Limit | Worst (where) | Range | Status | Source |
